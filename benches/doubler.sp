@@ -1,0 +1,115 @@
+kobnfc_doubler doubler testbench
+
+.include ../cells/kobnfc_doubler.spice
+
+.param iload=0.001
+.param start_scale=1
+
+* offset codes, 1 ties a pin to vout and 0 to vss
+.subckt tie pin vout code=0
+rhigh pin vout {1+1e12*(1-code)}
+rlow pin 0 {1+1e12*code}
+.ends tie
+
+.param on_n1=0 on_n0=1 off_n1=0 off_n0=1
+.param on_p1=0 on_p0=1 off_p1=0 off_p0=1
+
+.param fc=13.56meg period={1/fc} omega={2*3.141592653589793*fc}
+.param lcoil=1u qcoil=20
+.param rcoil={omega*lcoil/qcoil}
+.param rparallel={qcoil*omega*lcoil}
+.param cin_estimate=10p
+.param ctune={1/(omega*omega*lcoil)-cin_estimate}
+
+* warm start
+* vout starts above the highest release level of the start-up block, so su
+* falls at once even where the settled output lies below it
+.param pce_estimate=0.75
+.param vout_estimate={2*vdd-300*iload}
+.param vout_release=2.35
+.param vout_start={max(start_scale*vout_estimate,vout_release)}
+.param rac_estimate={vdd*vdd*pce_estimate/(2*vout_estimate*iload)}
+.param emf_start={vdd*(1+rparallel/rac_estimate)/qcoil}
+
+.param loop_gain=30 loop_tau=1u emf_limit={3*emf_start}
+.param cycles_level=110 cycles_settle=12 cycles_window=20
+.param t_freeze={cycles_level*period}
+.param t_save={(cycles_level+cycles_settle-1)*period}
+.param t_stop={(cycles_level+cycles_settle+cycles_window+1)*period}
+
+* coil and tuning
+* numparam pastes each {expression} into a b source as text, so every one
+* is bracketed
+* the emf starts at vdd/qcoil so that the operating point puts the tank
+* current of the steady sine in the coil, then follows the loop
+bemf emf 0 v=v(amplitude)*cos(({omega})*time)+(({vdd/qcoil})-v(amplitude))*max(0,1-time/0.1n)
+rcoil emf coil {rcoil}
+lcoil coil tank {lcoil}
+ctune tank 0 {ctune}
+vpin tank vin 0
+
+xdut vin vout 0 on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 kobnfc_doubler
+
+xtie_on_n1 on_n1 vout tie code={on_n1}
+xtie_on_n0 on_n0 vout tie code={on_n0}
+xtie_off_n1 off_n1 vout tie code={off_n1}
+xtie_off_n0 off_n0 vout tie code={off_n0}
+xtie_on_p1 on_p1 vout tie code={on_p1}
+xtie_on_p0 on_p0 vout tie code={on_p0}
+xtie_off_p1 off_p1 vout tie code={off_p1}
+xtie_off_p0 off_p0 vout tie code={off_p0}
+
+* load
+* the sink fades out near 0 V so that it cannot pull vout below vss
+cout vout 0 1n
+bload vout 0 i=({iload})*tanh(max(v(vout),0)/0.02)
+
+* vin peak, once a cycle
+* vin peaks near a quarter period and is lowest near three quarters, so the
+* tracker is read at 0.60 and cleared at 0.70 of each period
+btrack 0 peak_track i=10m*max(v(vin)-v(peak_track),0)
+ctrack peak_track 0 1p
+bclear peak_track 0 i=10m*v(clear)*v(peak_track)
+vclear clear 0 pulse(0 1 {0.70*period} 1n 1n {0.06*period} {period})
+bsample 0 peak_hold i=10m*v(sample)*(v(peak_track)-v(peak_hold))
+chold peak_hold 0 1p
+vsample sample 0 pulse(0 1 {0.60*period} 1n 1n {0.06*period} {period})
+
+* emf leveling
+* proportional and integral, with the gain over qcoil because the peak moves
+* by qcoil times the emf once vout has followed. an integrator alone rings
+* against the slow pole of vout. the freeze keeps only the integral, since
+* the proportional part carries the scatter of the sampled peak. the emf is
+* capped so that a failed operating point cannot wind the loop up to tens of
+* volts at vin. camp is numerically the integral time.
+vrun run 0 pwl(0 1 {t_freeze} 1 {t_freeze+1n} 0)
+bintegrate 0 integral i=({loop_gain/qcoil})*v(run)*(({vdd})-v(peak_hold))
++ *(v(peak_hold) < ({vdd}) ? v(integral) < ({emf_limit}) : v(integral) > 0)
+camp integral 0 {loop_tau}
+rintegral integral 0 1e15
+bamplitude amplitude 0 v=min(max(v(integral)+({loop_gain/qcoil})*v(run)*(({vdd})-v(peak_hold)),0),({emf_limit}))
+
+* vd starts with c_in charged to the peak, at the rising zero crossing of vin
+.ic v(vin)=0 v(xdut.vd)={vdd} v(vout)={vout_start}
+.ic v(peak_track)=0 v(peak_hold)={vdd} v(integral)={emf_start}
+
+.save v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(amplitude)
+
+.csparam vdd={vdd}
+.csparam iload={iload}
+.csparam t_save={t_save}
+.csparam t_stop={t_stop}
+.csparam cycles_window={cycles_window}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5n $&t_stop $&t_save
+wrdata doubler.txt v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(amplitude)
+echo "vdd $&vdd" > doubler_setup.txt
+echo "iload $&iload" >> doubler_setup.txt
+echo "cycles_window $&cycles_window" >> doubler_setup.txt
+.endc
+
+.end

@@ -1,0 +1,72 @@
+kobnfc_doubler quiescent current testbench
+
+* offset codes, 1 ties a pin to vout and 0 to vss
+.subckt tie pin vout code=0
+rhigh pin vout {1+1e12*(1-code)}
+rlow pin 0 {1+1e12*code}
+.ends tie
+
+.param on_n1=0 on_n0=1 off_n1=0 off_n0=1
+.param on_p1=0 on_p0=1 off_p1=0 off_p0=1
+
+.param ramp=3u t_settle=15u t_stop=20u
+
+* supply and switching node
+vsupply vout 0 pwl(0 0 {ramp} {vrail})
+vmiddle middle 0 pwl(0 0 {ramp} {vrail/2})
+rmiddle middle vd 1k
+
+* blocks, wired as in kobnfc_doubler
+xcore vd vout 0 su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 core
+xbias vout 0 ibn ibp isu bok bias
+xstartup vout 0 isu bok su sub vgnr vgpr startup
+
+* wire loads of kobnfc_doubler
+xwvd vd 0 cparasitic c=0.5p
+xwvout vout 0 cparasitic c=0.3p
+xwibn ibn 0 cparasitic c=50f
+xwibp ibp 0 cparasitic c=50f
+xwisu isu 0 cparasitic c=50f
+xwbok bok 0 cparasitic c=30f
+xwsu su 0 cparasitic c=80f
+xwsub sub 0 cparasitic c=80f
+xwvgnr vgnr 0 cparasitic c=50f
+xwvgpr vgpr 0 cparasitic c=50f
+
+* offset codes
+xtie_on_n1 on_n1 vout tie code={on_n1}
+xtie_on_n0 on_n0 vout tie code={on_n0}
+xtie_off_n1 off_n1 vout tie code={off_n1}
+xtie_off_n0 off_n0 vout tie code={off_n0}
+xtie_on_p1 on_p1 vout tie code={on_p1}
+xtie_on_p0 on_p0 vout tie code={on_p0}
+xtie_off_p1 off_p1 vout tie code={off_p1}
+xtie_off_p0 off_p0 vout tie code={off_p0}
+
+.save i(vsupply) i(vmiddle) v(su) v(vout)
+
+.csparam vrail={vrail}
+.csparam t_settle={t_settle}
+.csparam t_stop={t_stop}
+
+.control
+set num_threads=1
+tran 5n $&t_stop
+
+* meas prints its own result line, which would read as a figure
+meas tran supply_current avg i(vsupply) from=$&t_settle to=$&t_stop > /dev/null
+meas tran middle_current avg i(vmiddle) from=$&t_settle to=$&t_stop > /dev/null
+meas tran su_highest max v(su) from=$&t_settle to=$&t_stop > /dev/null
+
+* a block still in start-up draws less, so no figure unless su is low
+if su_highest < 0.5*vrail
+  let iq_ua = -1e6*supply_current
+  let vd_ua = -1e6*middle_current
+  print iq_ua
+  print vd_ua
+else
+  echo "no figures: su stays high over the window"
+end
+.endc
+
+.end

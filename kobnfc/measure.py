@@ -1,0 +1,267 @@
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _floats(*arrays):
+    out = [np.asarray(a, dtype=float) for a in arrays]
+    for a in out:
+        if a.ndim != 1 or a.shape != out[0].shape:
+            raise MeasureError("signals must be one-dimensional and of equal length")
+        if not np.all(np.isfinite(a)):
+            raise MeasureError("signal holds NaN or infinite values")
+    return out
+
+
+def _interpolate_crossing(t0, t1, x0, x1):
+    if x1 == x0:
+        return t0
+    return t0 + (t1 - t0) * (-x0) / (x1 - x0)
+
+
+def rising_crossings(time, signal, level=0.0, hysteresis=0.0):
+    """Times at which signal rises through level, after having been below level - hysteresis."""
+    time, signal = _floats(time, signal)
+    x = signal - level
+    found = []
+    armed = False
+    for k in range(1, len(x)):
+        if x[k - 1] < -hysteresis:
+            armed = True
+        if armed and x[k - 1] < 0.0 <= x[k]:
+            found.append(_interpolate_crossing(time[k - 1], time[k], x[k - 1], x[k]))
+            armed = False
+    return np.array(found)
+
+
+def falling_crossings(time, signal, level=0.0, hysteresis=0.0):
+    """Times at which signal falls through level, after having been above level + hysteresis."""
+    time, signal = _floats(time, signal)
+    return rising_crossings(time, -signal, -level, hysteresis)
+
+
+def cycle_bounds(time, vin, cycles, hysteresis):
+    """Boundaries of the last `cycles` whole cycles, at the rising zero crossings of vin."""
+    crossings = rising_crossings(time, vin, 0.0, hysteresis)
+    if len(crossings) < cycles + 1:
+        raise MeasureError(f"{len(crossings) - 1 if len(crossings) else 0} whole cycles found, "
+                           f"{cycles} needed")
+    return crossings[-(cycles + 1):]
+
+
+def insert_points(time, signals, points):
+    """Add samples at the given times, interpolated linearly, to time and every signal."""
+    time = np.asarray(time, dtype=float)
+    points = np.asarray(points, dtype=float)
+    if len(points) and (points.min() < time[0] or points.max() > time[-1]):
+        raise MeasureError("a boundary lies outside the data")
+    points = points[~np.isin(points, time)]
+    index = np.searchsorted(time, points)
+    new_time = np.insert(time, index, points)
+    new_signals = [np.insert(np.asarray(s, dtype=float), index, np.interp(points, time, s))
+                   for s in signals]
+    return new_time, new_signals
+
+
+def _segments_in_cycles(time, bounds):
+    middle = 0.5 * (time[1:] + time[:-1])
+    return np.searchsorted(bounds, middle) - 1
+
+
+def integrate(time, signal, start, stop):
+    """Integral of signal from start to stop, trapezoidal."""
+    time, signal = _floats(time, signal)
+    time, (signal,) = insert_points(time, [signal], [start, stop])
+    inside = (time >= start) & (time <= stop)
+    return np.trapezoid(signal[inside], time[inside])
+
+
+def mean(time, signal, start, stop):
+    if stop <= start:
+        raise MeasureError("empty interval")
+    return integrate(time, signal, start, stop) / (stop - start)
+
+
+def _positive_where(time, value, condition):
+    """Per segment, the integral of max(value, 0) over the part where condition > 0."""
+    length = np.diff(time)
+    c0, c1 = condition[:-1], condition[1:]
+    v0, v1 = value[:-1], value[1:]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        cross = np.where(c0 != c1, c0 / (c0 - c1), 0.0)
+    lower = np.where(c0 > 0, 0.0, np.where(c1 > 0, cross, 1.0))
+    upper = np.where(c0 > 0, np.where(c1 > 0, 1.0, cross), 1.0)
+    span = np.clip(upper - lower, 0.0, 1.0)
+    a = v0 + (v1 - v0) * lower
+    b = v0 + (v1 - v0) * upper
+    both = (a >= 0) & (b >= 0)
+    mixed = (a > 0) != (b > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        part = np.where(mixed, np.maximum(a, b) ** 2 / (2.0 * (np.abs(a) + np.abs(b))), 0.0)
+    area = np.where(both, 0.5 * (a + b), part)
+    return area * span * length
+
+
+def conduction_charge(time, current, gate, vout, bounds, switch):
+    """Forward and reverse charge through the pin in each cycle's conduction window of a switch.
+
+    The window of N1 is gate above vout/2, that of P1 gate below vout/2. N1 conducts
+    forward when current flows out of the pin, P1 when it flows in (current is into the pin).
+    """
+    time, current, gate, vout = _floats(time, current, gate, vout)
+    if switch == "n":
+        window, forward_sign = gate - 0.5 * vout, -1.0
+    elif switch == "p":
+        window, forward_sign = 0.5 * vout - gate, 1.0
+    else:
+        raise MeasureError(f"unknown switch {switch!r}")
+    time, (current, window) = insert_points(time, [current, window], bounds)
+    cycle = _segments_in_cycles(time, bounds)
+    cycles = len(bounds) - 1
+    keep = (cycle >= 0) & (cycle < cycles)
+    forward = _positive_where(time, forward_sign * current, window)
+    reverse = _positive_where(time, -forward_sign * current, window)
+    return (np.bincount(cycle[keep], forward[keep], cycles),
+            np.bincount(cycle[keep], reverse[keep], cycles))
+
+
+def reverse_percent(*pairs):
+    """Worst reverse over forward charge, in percent, over all (forward, reverse) pairs and cycles."""
+    worst = None
+    for forward, reverse in pairs:
+        forward = np.asarray(forward, dtype=float)
+        reverse = np.asarray(reverse, dtype=float)
+        if len(forward) == 0 or np.any(forward <= 0.0):
+            raise MeasureError("a switch carried no forward charge in a cycle")
+        ratio = float(np.max(100.0 * reverse / forward))
+        worst = ratio if worst is None else max(worst, ratio)
+    if worst is None:
+        raise MeasureError("no switch given")
+    return worst
+
+
+def crossings_per_cycle(time, signal, level, bounds):
+    """How often signal crosses level (an array or a number) within each cycle."""
+    time, signal = _floats(time, signal)
+    level = np.broadcast_to(np.asarray(level, dtype=float), signal.shape)
+    time, (difference,) = insert_points(time, [signal - level], bounds)
+    counts = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        above = difference[(time >= start) & (time <= stop)] > 0.0
+        counts.append(int(np.count_nonzero(above[1:] != above[:-1])))
+    return np.array(counts, dtype=int)
+
+
+def missed_cycles(time, gn, gp, vout, bounds):
+    """Cycles in which gn or gp did not cross vout/2 exactly twice."""
+    n = crossings_per_cycle(time, gn, 0.5 * np.asarray(vout, dtype=float), bounds)
+    p = crossings_per_cycle(time, gp, 0.5 * np.asarray(vout, dtype=float), bounds)
+    return int(np.count_nonzero((n != 2) | (p != 2)))
+
+
+def _per_cycle(time, signal, bounds, reduce):
+    time, signal = _floats(time, signal)
+    time, (signal,) = insert_points(time, [signal], bounds)
+    return np.array([reduce(signal[(time >= start) & (time <= stop)])
+                     for start, stop in zip(bounds[:-1], bounds[1:])])
+
+
+def cycle_peaks(time, signal, bounds):
+    return _per_cycle(time, signal, bounds, np.max)
+
+
+def cycle_means(time, signal, bounds):
+    return np.array([mean(time, signal, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])])
+
+
+def ripple(time, vout, bounds):
+    """Largest peak-to-peak swing of vout within one cycle."""
+    return float(np.max(_per_cycle(time, vout, bounds, np.ptp)))
+
+
+def drift(time, vout, bounds):
+    """Change of the cycle mean of vout across the window, from a straight-line fit, relative to its mean."""
+    means = cycle_means(time, vout, bounds)
+    if len(means) < 2:
+        raise MeasureError("drift needs two cycles")
+    middles = 0.5 * (bounds[:-1] + bounds[1:])
+    slope = np.polyfit(middles - middles[0], means, 1)[0]
+    return float(slope * (bounds[-1] - bounds[0]) / np.mean(means))
+
+
+def settle_faults(time, vin, vout, su, bounds, vdd, peak_tolerance=0.005, drift_limit=0.0005):
+    """Reasons why a window is not a valid steady state; empty when it is."""
+    time, vin, vout, su = _floats(time, vin, vout, su)
+    faults = []
+    inside = (time >= bounds[0]) & (time <= bounds[-1])
+    if np.any(su[inside] >= 0.5 * vout[inside]):
+        faults.append("su is not low over the whole window")
+    peak = float(np.mean(cycle_peaks(time, vin, bounds)))
+    if abs(peak / vdd - 1.0) > peak_tolerance:
+        faults.append(f"vin peak {peak:.4f} V is {100 * (peak / vdd - 1):+.2f}% from {vdd:g} V")
+    change = drift(time, vout, bounds)
+    if abs(change) >= drift_limit:
+        faults.append(f"vout drifts {100 * change:+.3f}% across the window")
+    return faults
+
+
+def pce_percent(time, vin, iin, vout, iload, start, stop):
+    """Output power (iload times mean vout) over the mean input power at the pin, in percent."""
+    time, vin, iin, vout = _floats(time, vin, iin, vout)
+    power_in = mean(time, vin * iin, start, stop)
+    if power_in <= 0.0:
+        raise MeasureError("no power flows into the pin")
+    return 100.0 * iload * mean(time, vout, start, stop) / power_in
+
+
+def fundamental(time, signal, start, stop, cycles):
+    """Complex amplitude of the fundamental over `cycles` whole cycles from start to stop."""
+    time, signal = _floats(time, signal)
+    omega = 2.0 * np.pi * cycles / (stop - start)
+    time, (signal,) = insert_points(time, [signal], [start, stop])
+    inside = (time >= start) & (time <= stop)
+    t = time[inside]
+    phasor = signal[inside] * np.exp(-1j * omega * (t - start))
+    return 2.0 * np.trapezoid(phasor, t) / (stop - start), omega
+
+
+def input_capacitance(time, vin, iin, bounds):
+    """Capacitance from the fundamental of the pin current over that of vin."""
+    cycles = len(bounds) - 1
+    voltage, omega = fundamental(time, vin, bounds[0], bounds[-1], cycles)
+    current, _ = fundamental(time, iin, bounds[0], bounds[-1], cycles)
+    if abs(voltage) == 0.0:
+        raise MeasureError("vin has no fundamental")
+    return float((current / voltage).imag / omega)
+
+
+def first_reach(time, signal, level):
+    """First time signal reaches level, interpolated; None if it never does."""
+    time, signal = _floats(time, signal)
+    above = np.nonzero(signal >= level)[0]
+    if len(above) == 0:
+        return None
+    k = above[0]
+    if k == 0:
+        return float(time[0])
+    return float(_interpolate_crossing(time[k - 1], time[k], signal[k - 1] - level, signal[k] - level))
+
+
+def t90(time, vout, final):
+    return first_reach(time, vout, 0.9 * final)
+
+
+def release(time, su, vout):
+    """Time and vout level at which su last fell through vout/2 and stayed low; None if it never did."""
+    time, su, vout = _floats(time, su, vout)
+    difference = su - 0.5 * vout
+    if difference[-1] >= 0.0:
+        return None
+    high = np.nonzero(difference > 0.0)[0]
+    if len(high) == 0:
+        return None
+    k = high[-1] + 1
+    moment = _interpolate_crossing(time[k - 1], time[k], difference[k - 1], difference[k])
+    return float(moment), float(np.interp(moment, time, vout))

@@ -1,0 +1,162 @@
+import os
+import sys
+
+import numpy as np
+
+from kobnfc import measure
+
+
+class InputError(Exception):
+    pass
+
+
+DOUBLER_COLUMNS = ["time", "v(vin)", "i(vpin)", "v(vout)", "v(xdut.xcore.gn)",
+                   "v(xdut.xcore.gp)", "v(xdut.su)", "v(amplitude)"]
+LEVEL_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(amplitude)"]
+STARTUP_COLUMNS = ["time", "v(vout)", "v(xdut.su)"]
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise InputError(f"{path} is missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise InputError(f"{path} is empty")
+    names = lines[0]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise InputError(f"{path} lacks {', '.join(missing)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise InputError(f"{path} line {number} has {len(fields)} fields, {len(names)} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise InputError(f"{path} line {number} is not numeric") from None
+    if len(rows) < 2:
+        raise InputError(f"{path} holds fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise InputError(f"{path} holds NaN or infinite values")
+    if np.any(np.diff(data[:, names.index("time")]) <= 0.0):
+        raise InputError(f"{path} has a time column that does not increase")
+    return {name: data[:, names.index(name)] for name in columns}
+
+
+def read_setup(path, keys):
+    """Lines of name and value that a deck writes beside its data."""
+    if not os.path.isfile(path):
+        raise InputError(f"{path} is missing")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                if len(fields) != 2:
+                    raise ValueError
+                value = float(fields[1])
+            except ValueError:
+                raise InputError(f"{path} line {number} is not a name and a number") from None
+            if not np.isfinite(value):
+                raise InputError(f"{path} line {number} is not finite")
+            values[fields[0]] = value
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise InputError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def figure(name, value, decimals):
+    print(f"{name} = {value:.{decimals}f}")
+
+
+def doubler(folder):
+    setup = read_setup(os.path.join(folder, "doubler_setup.txt"), ["vdd", "iload", "cycles_window"])
+    data = read_wrdata(os.path.join(folder, "doubler.txt"), DOUBLER_COLUMNS)
+    vdd, iload = setup["vdd"], setup["iload"]
+    time, vin, iin, vout = data["time"], data["v(vin)"], data["i(vpin)"], data["v(vout)"]
+    gn, gp, su = data["v(xdut.xcore.gn)"], data["v(xdut.xcore.gp)"], data["v(xdut.su)"]
+
+    bounds = measure.cycle_bounds(time, vin, int(setup["cycles_window"]), 0.5 * vdd)
+    start, stop = bounds[0], bounds[-1]
+    faults = measure.settle_faults(time, vin, vout, su, bounds, vdd)
+    if faults:
+        print("no figures, the window is not a steady state: " + "; ".join(faults))
+        return 0
+
+    vout_mean = measure.mean(time, vout, start, stop)
+    forward_n, reverse_n = measure.conduction_charge(time, iin, gn, vout, bounds, "n")
+    forward_p, reverse_p = measure.conduction_charge(time, iin, gp, vout, bounds, "p")
+    figure("vout_ratio", vout_mean / (2.0 * vdd), 5)
+    figure("pce_pct", measure.pce_percent(time, vin, iin, vout, iload, start, stop), 3)
+    figure("missed_cycles", measure.missed_cycles(time, gn, gp, vout, bounds), 0)
+    try:
+        figure("reverse_pct", measure.reverse_percent((forward_n, reverse_n), (forward_p, reverse_p)), 3)
+    except measure.MeasureError as error:
+        print(f"no reverse charge figure: {error}")
+    figure("qn_pc", 1e12 * float(np.mean(forward_n)), 2)
+    figure("qp_pc", 1e12 * float(np.mean(forward_p)), 2)
+    figure("ripple_mv", 1e3 * measure.ripple(time, vout, bounds), 2)
+    figure("vin_peak", float(np.mean(measure.cycle_peaks(time, vin, bounds))), 5)
+    figure("emf_mv", 1e3 * measure.mean(time, data["v(amplitude)"], start, stop), 3)
+    figure("cin_pf", 1e12 * measure.input_capacitance(time, vin, iin, bounds), 2)
+    figure("vout_drift_pct", 100.0 * measure.drift(time, vout, bounds), 4)
+    return 0
+
+
+def startup(folder):
+    setup = read_setup(os.path.join(folder, "startup_setup.txt"), ["vdd", "cycles_window"])
+    level = read_wrdata(os.path.join(folder, "startup_level.txt"), LEVEL_COLUMNS)
+    run = read_wrdata(os.path.join(folder, "startup_run.txt"), STARTUP_COLUMNS)
+    vdd = setup["vdd"]
+    time, vin, vout, su = level["time"], level["v(vin)"], level["v(vout)"], level["v(xdut.su)"]
+
+    bounds = measure.cycle_bounds(time, vin, int(setup["cycles_window"]), 0.5 * vdd)
+    faults = measure.settle_faults(time, vin, vout, su, bounds, vdd)
+    if faults:
+        print("no figures, the leveled run is not a steady state: " + "; ".join(faults))
+        return 0
+    final = measure.mean(time, vout, bounds[0], bounds[-1])
+    figure("final_v", final, 4)
+    figure("vin_peak", float(np.mean(measure.cycle_peaks(time, vin, bounds))), 5)
+    figure("emf_mv", 1e3 * measure.mean(time, level["v(amplitude)"], bounds[0], bounds[-1]), 3)
+
+    released = measure.release(run["time"], run["v(xdut.su)"], run["v(vout)"])
+    if released is None:
+        print("no start-up figures: su did not release")
+        return 0
+    figure("release_us", 1e6 * released[0], 3)
+    figure("release_v", released[1], 4)
+    reached = measure.t90(run["time"], run["v(vout)"], final)
+    if reached is None:
+        print(f"no t90 figure: vout never reached 90% of {final:.4f} V")
+        return 0
+    figure("t90_us", 1e6 * reached, 3)
+    return 0
+
+
+BENCHES = {"doubler": doubler, "startup": startup}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m kobnfc.post {{{','.join(BENCHES)}}} [folder]", file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        return BENCHES[arguments[0]](folder)
+    except (InputError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,539 @@
+import math
+import os
+import re
+
+import numpy as np
+import pytest
+
+from kobnfc import measure, post
+
+FREQUENCY = 13.56e6
+PERIOD = 1.0 / FREQUENCY
+OMEGA = 2.0 * math.pi * FREQUENCY
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def grid(start_cycles, stop_cycles, points=1000):
+    count = int(round((stop_cycles - start_cycles) * points))
+    return PERIOD * (start_cycles + np.arange(count + 1) / points)
+
+
+def trapezoids(time, pulses, edge=0.002):
+    """Sum of trapezoidal pulses repeated every period.
+
+    Each pulse is (start, stop, amplitude), with start and stop as fractions of
+    the period at which the plateau begins and ends; amplitude may be a list
+    with one value per cycle. The area of one pulse is amplitude times
+    (stop - start + edge) periods.
+    """
+    phase = time / PERIOD
+    cycle = np.floor(phase).astype(int)
+    fraction = phase - cycle
+    total = np.zeros_like(time)
+    for start, stop, amplitude in pulses:
+        shape = np.interp(fraction, [start - edge, start, stop, stop + edge], [0, 1, 1, 0],
+                          left=0, right=0)
+        if np.ndim(amplitude):
+            amplitude = np.asarray(amplitude, dtype=float)[np.clip(cycle, 0, len(amplitude) - 1)]
+        total += amplitude * shape
+    return total
+
+
+def pulse_charge(start, stop, amplitude, edge=0.002):
+    return amplitude * (stop - start + edge) * PERIOD
+
+
+# crossings and cycles
+
+def test_rising_crossings_of_a_shifted_sine():
+    time = grid(0, 5)
+    shift = 0.3
+    signal = np.sin(OMEGA * time - shift)
+    crossings = measure.rising_crossings(time, signal)
+    expected = shift / OMEGA + PERIOD * np.arange(5)
+    assert crossings == pytest.approx(expected, abs=1e-4 * PERIOD)
+
+
+def test_falling_crossings_lie_half_a_period_later():
+    time = grid(-0.5, 5)
+    signal = np.sin(OMEGA * time - 0.3)
+    rising = measure.rising_crossings(time, signal, hysteresis=0.5)
+    falling = measure.falling_crossings(time, signal, hysteresis=0.5)
+    assert falling[: len(rising)] - rising[: len(falling)] == pytest.approx(
+        np.full(min(len(rising), len(falling)), 0.5 * PERIOD), abs=1e-4 * PERIOD)
+
+
+def test_hysteresis_ignores_ripple_at_the_crossing():
+    time = grid(-0.5, 4.5, points=2000)
+    signal = np.sin(OMEGA * time) + 0.1 * np.sin(40 * OMEGA * time + 1.0)
+    assert len(measure.rising_crossings(time, signal)) > 5
+    crossings = measure.rising_crossings(time, signal, hysteresis=0.5)
+    assert crossings == pytest.approx(PERIOD * np.arange(5), abs=0.01 * PERIOD)
+
+
+def test_cycle_bounds_take_the_last_whole_cycles():
+    time = grid(-0.5, 22.25)
+    vin = 1.4 * np.sin(OMEGA * time)
+    bounds = measure.cycle_bounds(time, vin, 20, 0.7)
+    assert len(bounds) == 21
+    assert bounds[0] == pytest.approx(2 * PERIOD, abs=1e-4 * PERIOD)
+    assert bounds[-1] == pytest.approx(22 * PERIOD, abs=1e-4 * PERIOD)
+
+
+def test_cycle_bounds_fail_when_cycles_are_short():
+    time = grid(-0.5, 10.25)
+    vin = 1.4 * np.sin(OMEGA * time)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_bounds(time, vin, 20, 0.7)
+
+
+# means and power
+
+def test_mean_over_whole_cycles_removes_the_carrier():
+    time = grid(0, 10, points=97)
+    signal = 2.0 + np.sin(OMEGA * time + 0.4)
+    assert measure.mean(time, signal, 2 * PERIOD, 7 * PERIOD) == pytest.approx(2.0, rel=1e-4)
+
+
+def test_integrate_between_samples():
+    time = np.array([0.0, 1.0, 2.0])
+    ramp = np.array([0.0, 1.0, 2.0])
+    assert measure.integrate(time, ramp, 0.5, 1.5) == pytest.approx(1.0)
+
+
+def test_pce_of_an_in_phase_current():
+    time = grid(0, 20)
+    vin = 1.4 * np.sin(OMEGA * time)
+    iin = 5e-3 * np.sin(OMEGA * time) + 20e-3 * np.cos(OMEGA * time)
+    vout = np.full_like(time, 2.5)
+    pce = measure.pce_percent(time, vin, iin, vout, 1e-3, 0.0, 20 * PERIOD)
+    assert pce == pytest.approx(100 * 1e-3 * 2.5 / (1.4 * 5e-3 / 2), rel=1e-4)
+
+
+def test_pce_fails_when_power_flows_out_of_the_pin():
+    time = grid(0, 20)
+    vin = 1.4 * np.sin(OMEGA * time)
+    with pytest.raises(measure.MeasureError):
+        measure.pce_percent(time, vin, -5e-3 * np.sin(OMEGA * time), np.full_like(time, 2.5),
+                            1e-3, 0.0, 20 * PERIOD)
+
+
+# conduction windows and reverse charge
+
+VOUT = 2.5
+P_WINDOW = (0.15, 0.35)
+N_WINDOW = (0.65, 0.85)
+
+
+def gates(time, skip_n=(), extra_p=()):
+    cycles = int(np.ceil(time[-1] / PERIOD)) + 1
+    n_height = [0.0 if k in skip_n else VOUT for k in range(cycles)]
+    extra = [VOUT if k in extra_p else 0.0 for k in range(cycles)]
+    gn = trapezoids(time, [(N_WINDOW[0], N_WINDOW[1], n_height)])
+    gp = VOUT - trapezoids(time, [(P_WINDOW[0], P_WINDOW[1], VOUT), (0.45, 0.5, extra)])
+    return gn, gp
+
+
+def pin_current(time, forward_p=4e-3, reverse_p=1e-3, forward_n=6e-3, reverse_n=0.5e-3):
+    return trapezoids(time, [
+        (0.18, 0.30, forward_p), (0.31, 0.33, -np.asarray(reverse_p)),
+        (0.68, 0.80, -np.asarray(forward_n)), (0.81, 0.83, reverse_n),
+        (0.40, 0.60, 9e-3), (0.90, 0.95, -7e-3)])
+
+
+def test_conduction_charge_splits_forward_and_reverse_per_switch():
+    time = grid(0, 4)
+    gn, gp = gates(time)
+    current = pin_current(time)
+    vout = np.full_like(time, VOUT)
+    bounds = PERIOD * np.arange(5)
+    forward_n, reverse_n = measure.conduction_charge(time, current, gn, vout, bounds, "n")
+    forward_p, reverse_p = measure.conduction_charge(time, current, gp, vout, bounds, "p")
+    assert forward_n == pytest.approx(np.full(4, pulse_charge(0.68, 0.80, 6e-3)), rel=1e-6)
+    assert reverse_n == pytest.approx(np.full(4, pulse_charge(0.81, 0.83, 0.5e-3)), rel=1e-6)
+    assert forward_p == pytest.approx(np.full(4, pulse_charge(0.18, 0.30, 4e-3)), rel=1e-6)
+    assert reverse_p == pytest.approx(np.full(4, pulse_charge(0.31, 0.33, 1e-3)), rel=1e-6)
+
+
+def test_conduction_charge_splits_a_window_edge_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    current = np.array([1.0, 1.0, 1.0, 1.0, 1.0])
+    gate = np.array([0.0, 0.0, 4.0, 4.0, 0.0])
+    vout = np.full(5, 2.0)
+    forward, reverse = measure.conduction_charge(time, -current, gate, vout, np.array([0.0, 4.0]), "n")
+    assert forward == pytest.approx([2.5])
+    assert reverse == pytest.approx([0.0])
+
+
+def test_conduction_charge_splits_a_sign_change_between_samples():
+    time = np.array([0.0, 1.0])
+    current = np.array([-1.0, 3.0])
+    gate = np.zeros(2)
+    vout = np.full(2, 2.0)
+    forward, reverse = measure.conduction_charge(time, current, gate, vout, np.array([0.0, 1.0]), "p")
+    assert forward == pytest.approx([1.125])
+    assert reverse == pytest.approx([0.125])
+
+
+def test_reverse_percent_picks_the_worse_switch_in_either_order():
+    n = (np.array([100.0, 100.0]), np.array([2.0, 3.0]))
+    p = (np.array([100.0, 100.0]), np.array([4.0, 1.0]))
+    assert measure.reverse_percent(n, p) == pytest.approx(4.0)
+    assert measure.reverse_percent(p, n) == pytest.approx(4.0)
+    n_worse = (n[0], np.array([6.0, 3.0]))
+    assert measure.reverse_percent(n_worse, p) == pytest.approx(6.0)
+    assert measure.reverse_percent(p, n_worse) == pytest.approx(6.0)
+
+
+def test_reverse_percent_picks_the_worst_cycle_first_or_last():
+    forward = np.array([80.0, 100.0, 100.0])
+    assert measure.reverse_percent((forward, np.array([4.0, 1.0, 1.0]))) == pytest.approx(5.0)
+    assert measure.reverse_percent((forward[::-1], np.array([1.0, 1.0, 4.0]))) == pytest.approx(5.0)
+
+
+def test_reverse_percent_of_waveforms_with_one_bad_cycle():
+    time = grid(0, 4)
+    gn, gp = gates(time)
+    vout = np.full_like(time, VOUT)
+    bounds = PERIOD * np.arange(5)
+    for bad in (0, 3):
+        reverse_n = [0.5e-3] * 4
+        reverse_n[bad] = 2e-3
+        current = pin_current(time, reverse_n=reverse_n)
+        n = measure.conduction_charge(time, current, gn, vout, bounds, "n")
+        p = measure.conduction_charge(time, current, gp, vout, bounds, "p")
+        expected = 100 * pulse_charge(0.81, 0.83, 2e-3) / pulse_charge(0.68, 0.80, 6e-3)
+        assert measure.reverse_percent(n, p) == pytest.approx(expected, rel=1e-6)
+
+
+def test_reverse_percent_fails_without_forward_charge():
+    with pytest.raises(measure.MeasureError):
+        measure.reverse_percent((np.array([100.0, 0.0]), np.array([1.0, 0.0])))
+
+
+def test_missed_cycles_counts_missing_and_extra_pulses():
+    time = grid(0, 5)
+    vout = np.full_like(time, VOUT)
+    bounds = PERIOD * np.arange(6)
+    gn, gp = gates(time)
+    assert measure.missed_cycles(time, gn, gp, vout, bounds) == 0
+    gn, gp = gates(time, skip_n=(1,))
+    assert measure.missed_cycles(time, gn, gp, vout, bounds) == 1
+    gn, gp = gates(time, skip_n=(1,), extra_p=(3,))
+    assert measure.missed_cycles(time, gn, gp, vout, bounds) == 2
+    gn, gp = gates(time, skip_n=(3,), extra_p=(3,))
+    assert measure.missed_cycles(time, gn, gp, vout, bounds) == 1
+
+
+# settling, ripple and drift
+
+def steady(cycles=20, peak=1.4, drift=0.0, ripple=0.04):
+    time = grid(0, cycles)
+    vin = peak * np.sin(OMEGA * time)
+    vout = 2.5 * (1 + drift * time / time[-1]) + 0.5 * ripple * np.cos(OMEGA * time)
+    su = np.zeros_like(time)
+    return time, vin, vout, su, PERIOD * np.arange(cycles + 1)
+
+
+def test_settle_faults_pass_a_steady_window():
+    time, vin, vout, su, bounds = steady()
+    assert measure.settle_faults(time, vin, vout, su, bounds, 1.4) == []
+
+
+@pytest.mark.parametrize("peak, failing", [(1.4 * 1.006, True), (1.4 * 1.004, False),
+                                           (1.4 * 0.994, True), (1.4 * 0.996, False)])
+def test_settle_faults_on_the_vin_peak(peak, failing):
+    time, vin, vout, su, bounds = steady(peak=peak)
+    faults = measure.settle_faults(time, vin, vout, su, bounds, 1.4)
+    assert bool(faults) == failing
+
+
+@pytest.mark.parametrize("drift, failing", [(0.0006, True), (-0.0006, True), (0.0004, False),
+                                            (-0.0004, False)])
+def test_settle_faults_on_vout_drift(drift, failing):
+    time, vin, vout, su, bounds = steady(drift=drift)
+    faults = measure.settle_faults(time, vin, vout, su, bounds, 1.4)
+    assert bool(faults) == failing
+
+
+def test_settle_faults_when_su_rises_inside_the_window():
+    time, vin, vout, su, bounds = steady()
+    su[len(su) // 2] = 2.5
+    assert any("su" in fault for fault in measure.settle_faults(time, vin, vout, su, bounds, 1.4))
+
+
+def test_drift_size_and_sign():
+    for drift in (0.002, -0.002):
+        time, vin, vout, su, bounds = steady(drift=drift)
+        assert measure.drift(time, vout, bounds) == pytest.approx(drift, rel=0.02)
+
+
+def test_ripple_is_the_largest_peak_to_peak_of_a_cycle():
+    time = grid(0, 4)
+    bounds = PERIOD * np.arange(5)
+    for swings in ([0.09, 0.05, 0.05, 0.05], [0.05, 0.05, 0.05, 0.09]):
+        vout = 2.5 + trapezoids(time, [(0.3, 0.6, swings)])
+        assert measure.ripple(time, vout, bounds) == pytest.approx(0.09, rel=1e-9)
+
+
+def test_cycle_peaks_follow_each_cycle():
+    time = grid(0, 3)
+    bounds = PERIOD * np.arange(4)
+    envelope = np.array([1.0, 1.2, 1.1])[np.clip(np.floor(time / PERIOD).astype(int), 0, 2)]
+    vin = envelope * np.sin(OMEGA * time)
+    assert measure.cycle_peaks(time, vin, bounds) == pytest.approx([1.0, 1.2, 1.1], rel=1e-3)
+
+
+# input capacitance
+
+@pytest.mark.parametrize("capacitance", [12e-12, -12e-12])
+def test_input_capacitance_from_the_fundamental(capacitance):
+    time = grid(0, 20)
+    vin = 1.4 * np.sin(OMEGA * time)
+    iin = (vin / 300.0 + capacitance * 1.4 * OMEGA * np.cos(OMEGA * time)
+           + 2e-3 * np.sin(3 * OMEGA * time + 0.5))
+    bounds = PERIOD * np.arange(21)
+    assert measure.input_capacitance(time, vin, iin, bounds) == pytest.approx(capacitance, rel=1e-3)
+
+
+# start-up
+
+def test_t90_of_an_exponential_rise():
+    time = np.linspace(0, 40e-6, 20001)
+    vout = 2.2 * (1 - np.exp(-time / 3.5e-6))
+    assert measure.t90(time, vout, 2.2) == pytest.approx(3.5e-6 * math.log(10), rel=1e-4)
+
+
+def test_t90_is_none_when_vout_stays_short():
+    time = np.linspace(0, 10e-6, 1001)
+    vout = 2.2 * (1 - np.exp(-time / 10e-6))
+    assert measure.t90(time, vout, 2.2) is None
+
+
+def startup_waveforms(release_at=12e-6, high_at_end=False, chatter=False):
+    time = np.linspace(0, 20e-6, 40001)
+    vout = 2.2 * (1 - np.exp(-time / 3.5e-6))
+    if high_at_end:
+        return time, vout.copy(), vout
+    fall = np.interp(time, [release_at, release_at + 5e-9], [1.0, 0.0])
+    if chatter:
+        fall = np.maximum(fall, np.interp(time, [14e-6, 14e-6 + 5e-9, 15e-6, 15e-6 + 5e-9],
+                                          [0.0, 1.0, 1.0, 0.0], left=0, right=0))
+    return time, vout * fall, vout
+
+
+def test_release_time_and_level():
+    time, su, vout = startup_waveforms()
+    moment, level = measure.release(time, su, vout)
+    assert moment == pytest.approx(12e-6 + 2.5e-9, abs=1e-9)
+    assert level == pytest.approx(2.2 * (1 - math.exp(-12 / 3.5)), rel=1e-3)
+
+
+def test_release_is_the_last_fall_of_su():
+    time, su, vout = startup_waveforms(chatter=True)
+    moment, _ = measure.release(time, su, vout)
+    assert moment == pytest.approx(15e-6 + 2.5e-9, abs=1e-9)
+
+
+def test_release_is_none_while_su_stays_high():
+    time, su, vout = startup_waveforms(high_at_end=True)
+    assert measure.release(time, su, vout) is None
+
+
+def test_release_is_none_when_su_never_rose():
+    time, _, vout = startup_waveforms()
+    assert measure.release(time, np.zeros_like(time), vout) is None
+
+
+def test_nan_input_fails():
+    time = grid(0, 2)
+    signal = np.sin(OMEGA * time)
+    signal[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.rising_crossings(time, signal)
+
+
+# reading and post-processing
+
+def test_reader_takes_genuine_ngspice_output():
+    # written by ngspice from tests/cases/wrdata_sample.sp
+    data = post.read_wrdata(os.path.join(CASES, "wrdata_sample.txt"),
+                            ["time", "v(vin)", "i(vpin)", "v(xdut.su)"])
+    assert len(data["time"]) > 10
+    assert data["v(vin)"].max() == pytest.approx(1.4, rel=1e-3)
+    assert data["i(vpin)"] == pytest.approx(data["v(vin)"] / 2e3, rel=1e-6, abs=1e-12)
+    assert data["v(xdut.su)"] == pytest.approx(data["v(vin)"] / 2, rel=1e-6, abs=1e-12)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(f"{name:<15s}" for name in names) + " \n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value: .8e}" for value in row) + " \n")
+
+
+def write_setup(path, values):
+    with open(path, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} {value}\n")
+
+
+def doubler_columns(peak=1.4, cycles=22.25):
+    time = grid(-0.5, cycles)
+    vin = peak * np.sin(OMEGA * time)
+    vout = 2.5 + 0.03 * np.cos(OMEGA * time)
+    gn, gp = gates(time)
+    gn = gn * vout / VOUT
+    gp = gp * vout / VOUT
+    current = pin_current(time)
+    return {"time": time, "v(vin)": vin, "i(vpin)": current, "v(vout)": vout,
+            "v(xdut.xcore.gn)": gn, "v(xdut.xcore.gp)": gp, "v(xdut.su)": np.zeros_like(time),
+            "v(amplitude)": np.full_like(time, 0.42)}
+
+
+def doubler_folder(folder, columns=None, setup=None):
+    write_wrdata(folder / "doubler.txt", columns if columns is not None else doubler_columns())
+    write_setup(folder / "doubler_setup.txt",
+                setup if setup is not None else {"vdd": 1.4, "iload": 0.001, "cycles_window": 20})
+    return folder
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_doubler_post_prints_every_figure(tmp_path, capsys):
+    doubler_folder(tmp_path)
+    assert post.main(["doubler", str(tmp_path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    columns = doubler_columns()
+    time = columns["time"]
+    window = (time >= 2 * PERIOD - 1e-15) & (time <= 22 * PERIOD + 1e-15)
+    power = np.trapezoid((columns["v(vin)"] * columns["i(vpin)"])[window], time[window]) / (20 * PERIOD)
+    assert printed["vout_ratio"] == pytest.approx(2.5 / 2.8, rel=1e-5)
+    assert printed["pce_pct"] == pytest.approx(100 * 1e-3 * 2.5 / power, rel=1e-4)
+    assert printed["missed_cycles"] == 0
+    reverse_p = pulse_charge(0.31, 0.33, 1e-3) / pulse_charge(0.18, 0.30, 4e-3)
+    reverse_n = pulse_charge(0.81, 0.83, 0.5e-3) / pulse_charge(0.68, 0.80, 6e-3)
+    assert printed["reverse_pct"] == pytest.approx(100 * max(reverse_p, reverse_n), rel=1e-4)
+    assert printed["qn_pc"] == pytest.approx(1e12 * pulse_charge(0.68, 0.80, 6e-3), rel=1e-4)
+    assert printed["qp_pc"] == pytest.approx(1e12 * pulse_charge(0.18, 0.30, 4e-3), rel=1e-4)
+    assert printed["ripple_mv"] == pytest.approx(60.0, rel=1e-3)
+    assert printed["vin_peak"] == pytest.approx(1.4, rel=1e-4)
+    assert printed["emf_mv"] == pytest.approx(420.0, rel=1e-6)
+    assert printed["vout_drift_pct"] == pytest.approx(0.0, abs=1e-4)
+    phase = np.exp(-1j * OMEGA * time[window])
+    admittance = (np.sum(columns["i(vpin)"][window] * phase)
+                  / np.sum(columns["v(vin)"][window] * phase))
+    assert printed["cin_pf"] == pytest.approx(1e12 * admittance.imag / OMEGA, rel=1e-2)
+
+
+def test_doubler_post_withholds_figures_off_the_vin_target(tmp_path, capsys):
+    doubler_folder(tmp_path, columns=doubler_columns(peak=1.42))
+    assert post.main(["doubler", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert figures(output) == {}
+    assert "vin peak" in output
+
+
+def test_doubler_post_withholds_figures_while_su_is_high(tmp_path, capsys):
+    columns = doubler_columns()
+    columns["v(xdut.su)"] = columns["v(vout)"].copy()
+    doubler_folder(tmp_path, columns=columns)
+    assert post.main(["doubler", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out) == {}
+
+
+def garble(folder, transform):
+    path = folder / "doubler.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(transform(lines)))
+
+
+@pytest.mark.parametrize("transform", [
+    lambda lines: lines[:1],
+    lambda lines: lines[:500] + [lines[500].replace("e", "x", 1)] + lines[501:],
+    lambda lines: lines[:500] + [" ".join(lines[500].split()[:-1]) + "\n"] + lines[501:],
+    lambda lines: lines[:500] + [" ".join(lines[500].split()[:-1] + ["nan"]) + "\n"] + lines[501:],
+    lambda lines: [lines[0].replace("v(xdut.xcore.gp)", "v(xdut.xcore.gq)")] + lines[1:],
+    lambda lines: lines[:1] + lines[1:3000],
+    lambda lines: lines[:1] + lines[1:500][::-1] + lines[500:],
+], ids=["no rows", "not numeric", "short row", "nan", "missing column", "too few cycles",
+        "time runs back"])
+def test_doubler_post_fails_on_garbled_data(tmp_path, transform):
+    doubler_folder(tmp_path)
+    garble(tmp_path, transform)
+    assert post.main(["doubler", str(tmp_path)]) == 1
+
+
+def test_reader_rejects_nan(tmp_path):
+    columns = doubler_columns()
+    columns["v(vout)"][100] = np.nan
+    write_wrdata(tmp_path / "doubler.txt", columns)
+    with pytest.raises(post.InputError):
+        post.read_wrdata(str(tmp_path / "doubler.txt"), post.DOUBLER_COLUMNS)
+
+
+def test_doubler_post_fails_on_missing_files(tmp_path):
+    assert post.main(["doubler", str(tmp_path)]) == 1
+    doubler_folder(tmp_path)
+    os.remove(tmp_path / "doubler.txt")
+    assert post.main(["doubler", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("setup", [{"vdd": 1.4, "iload": 0.001},
+                                   {"vdd": "1.4x", "iload": 0.001, "cycles_window": 20}])
+def test_doubler_post_fails_on_a_bad_setup(tmp_path, setup):
+    doubler_folder(tmp_path, setup=setup)
+    assert post.main(["doubler", str(tmp_path)]) == 1
+
+
+def test_post_fails_without_a_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["doubler"]) != 0
+    assert post.main(["unknown", "."]) != 0
+
+
+def startup_folder(folder, release_at=12e-6, peak=1.2):
+    time = grid(-0.5, 22.25)
+    write_wrdata(folder / "startup_level.txt", {
+        "time": time, "v(vin)": peak * np.sin(OMEGA * time),
+        "v(vout)": 2.2 + 0.005 * np.cos(OMEGA * time), "v(xdut.su)": np.zeros_like(time),
+        "v(amplitude)": np.full_like(time, 0.16)})
+    run_time, su, vout = startup_waveforms(release_at=release_at, high_at_end=release_at is None)
+    write_wrdata(folder / "startup_run.txt", {
+        "time": run_time, "v(vin)": np.zeros_like(run_time), "v(vout)": vout, "v(xdut.su)": su})
+    write_setup(folder / "startup_setup.txt", {"vdd": 1.2, "cycles_window": 20})
+    return folder
+
+
+def test_startup_post_prints_t90_and_release(tmp_path, capsys):
+    startup_folder(tmp_path)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["final_v"] == pytest.approx(2.2, rel=1e-5)
+    assert printed["t90_us"] == pytest.approx(3.5 * math.log(10), rel=1e-3)
+    assert printed["release_us"] == pytest.approx(12.0025, rel=1e-4)
+    assert printed["release_v"] == pytest.approx(2.2 * (1 - math.exp(-12 / 3.5)), rel=1e-3)
+    assert printed["vin_peak"] == pytest.approx(1.2, rel=1e-4)
+    assert printed["emf_mv"] == pytest.approx(160.0, rel=1e-6)
+
+
+def test_startup_post_withholds_t90_without_release(tmp_path, capsys):
+    startup_folder(tmp_path, release_at=None)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert "t90_us" not in printed and "release_us" not in printed
+
+
+def test_startup_post_withholds_figures_off_the_vin_target(tmp_path, capsys):
+    startup_folder(tmp_path, peak=1.23)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out) == {}
+
+
+def test_startup_post_fails_on_a_missing_run(tmp_path):
+    startup_folder(tmp_path)
+    os.remove(tmp_path / "startup_run.txt")
+    assert post.main(["startup", str(tmp_path)]) == 1
