@@ -32,6 +32,9 @@ rlow pin 0 {1+1e12*code}
 .param emf_start={vdd*(1+rparallel/rac_estimate)/qcoil}
 
 .param loop_gain=30 loop_tau=1u emf_limit={3*emf_start}
+* the step cap is 0.25 ns because at 0.5 ns the transient stalled with a time
+* step too small at some switch edges of the comparators
+.param t_step=0.25n
 .param cycles_level=110 cycles_settle=12 cycles_window=20
 .param t_freeze={cycles_level*period}
 .param t_save={(cycles_level+cycles_settle-1)*period}
@@ -44,6 +47,8 @@ rlow pin 0 {1+1e12*code}
 * current of the steady sine in the coil, then follows the loop
 bemf emf 0 v=v(amplitude)*cos(({omega})*time)+(({vdd/qcoil})-v(amplitude))*max(0,1-time/0.1n)
 rcoil emf coil {rcoil}
+* coil self-capacitance and pad
+ccoil coil 0 1p
 lcoil coil tank {lcoil}
 ctune tank 0 {ctune}
 vpin tank vin 0
@@ -67,7 +72,9 @@ bload vout 0 i=({iload})*tanh(max(v(vout),0)/0.02)
 * vin peak, once a cycle
 * vin peaks near a quarter period and is lowest near three quarters, so the
 * tracker is read at 0.60 and cleared at 0.70 of each period
-btrack 0 peak_track i=10m*max(v(vin)-v(peak_track),0)
+* the tracker charges through a smooth rectifier, because the corner of max()
+* at the peak of vin stalled the transient with a time step too small
+btrack 0 peak_track i=5m*((v(vin)-v(peak_track))+sqrt((v(vin)-v(peak_track))^2+1e-8))
 ctrack peak_track 0 1p
 bclear peak_track 0 i=10m*v(clear)*v(peak_track)
 vclear clear 0 pulse(0 1 {0.70*period} 1n 1n {0.06*period} {period})
@@ -97,6 +104,7 @@ bamplitude amplitude 0 v=min(max(v(integral)+({loop_gain/qcoil})*v(run)*(({vdd})
 
 .csparam vdd={vdd}
 .csparam iload={iload}
+.csparam t_step={t_step}
 .csparam t_save={t_save}
 .csparam t_stop={t_stop}
 .csparam cycles_window={cycles_window}
@@ -105,7 +113,7 @@ bamplitude amplitude 0 v=min(max(v(integral)+({loop_gain/qcoil})*v(run)*(({vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n $&t_stop $&t_save
+tran $&t_step $&t_stop $&t_save
 wrdata doubler.txt v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(amplitude)
 echo "vdd $&vdd" > doubler_setup.txt
 echo "iload $&iload" >> doubler_setup.txt

@@ -33,6 +33,9 @@ rlow pin 0 {1+1e12*code}
 .param emf_start={vdd*(1+rparallel/rac_estimate)/qcoil}
 
 .param loop_gain=30 loop_tau=1u emf_limit={3*emf_start}
+* the step cap is 0.25 ns because at 0.5 ns the transient stalled with a time
+* step too small at some switch edges of the comparators
+.param t_step=0.25n
 .param cycles_level=110 cycles_settle=12 cycles_window=20
 .param t_freeze={cycles_level*period}
 .param t_save={(cycles_level+cycles_settle-1)*period}
@@ -50,6 +53,8 @@ rlow pin 0 {1+1e12*code}
 bemf emf 0 v=({1-cold})*(v(amplitude)*cos(({omega})*time)+(({vdd/qcoil})-v(amplitude))*max(0,1-time/0.1n))
 + +({cold*emf_frozen})*sin(({omega})*time)
 rcoil emf coil {rcoil}
+* coil self-capacitance and pad
+ccoil coil 0 1p
 lcoil coil tank {lcoil}
 ctune tank 0 {ctune}
 vpin tank vin 0
@@ -72,7 +77,9 @@ rload vout 0 {rload}
 * vin peak, once a cycle
 * vin peaks near a quarter period and is lowest near three quarters, so the
 * tracker is read at 0.60 and cleared at 0.70 of each period
-btrack 0 peak_track i=10m*max(v(vin)-v(peak_track),0)
+* the tracker charges through a smooth rectifier, because the corner of max()
+* at the peak of vin stalled the transient with a time step too small
+btrack 0 peak_track i=5m*((v(vin)-v(peak_track))+sqrt((v(vin)-v(peak_track))^2+1e-8))
 ctrack peak_track 0 1p
 bclear peak_track 0 i=10m*v(clear)*v(peak_track)
 vclear clear 0 pulse(0 1 {0.70*period} 1n 1n {0.06*period} {period})
@@ -102,6 +109,7 @@ bamplitude amplitude 0 v=min(max(v(integral)+({loop_gain/qcoil})*v(run)*(({vdd})
 .save v(vin) v(vout) v(xdut.su) v(amplitude)
 
 .csparam vdd={vdd}
+.csparam t_step={t_step}
 .csparam t_save={t_save}
 .csparam t_stop={t_stop}
 .csparam t_cold={t_cold}
@@ -112,7 +120,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 0.5n $&t_stop $&t_save
+tran $&t_step $&t_stop $&t_save
 wrdata startup_level.txt v(vin) v(vout) v(xdut.su) v(amplitude)
 echo "vdd $&vdd" > startup_setup.txt
 echo "cycles_window $&cycles_window" >> startup_setup.txt
@@ -122,7 +130,7 @@ let emf_final = v(amplitude)[length(v(amplitude))-1]
 alterparam emf_frozen = $&emf_final
 alterparam cold = 1
 reset
-tran 0.5n $&t_cold 0 0.5n uic
+tran $&t_step $&t_cold 0 $&t_step uic
 wrdata startup_run.txt v(vout) v(xdut.su)
 .endc
 

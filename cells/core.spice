@@ -1,0 +1,37 @@
+.include cmp_n.spice
+.include cmp_p.spice
+
+.subckt core vd vout vss su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0
+
+* pass devices
+* n1: 40 x 10 um fingers, about 5.8 ohm at 2.5 V of gate drive
+xn1 vd gn vss vss sg13_hv_nmos w=400u l=0.6u ng=40
+* p1: 80 x 10 um fingers, about 9.5 ohm; its well follows the higher of vd and vout
+xp1 vd gp vout nw sg13_hv_pmos w=800u l=0.5u ng=80
+
+* well switch
+xpwd nw vout vd nw sg13_hv_pmos w=20u l=0.5u ng=2
+xpwo nw vd vout nw sg13_hv_pmos w=20u l=0.5u ng=2
+* p1 well to substrate, about 2500 um2 of nwell
+xwnw nw vss cparasitic c=0.6p
+
+* start-up gate hold
+* the replicas in the startup block reach the gates through rppd, so no switch
+* sits in series with a gate at a threshold below the rail; 100 kohm is 385 squares
+xrgn vgnr gn vss rppd w=0.5u l=192u
+xrgp vgpr gp vss rppd w=0.5u l=192u
+* the hold capacitors are switched at their rail ends, on only while su is high
+xchn gn hn cap_cmim w=51.6u l=51.6u
+xshn hn su vss vss sg13_hv_nmos w=4u l=0.6u ng=1
+xchp gp hp cap_cmim w=51.6u l=51.6u
+xshp hp sub vout vout sg13_hv_pmos w=8u l=0.5u ng=1
+
+* comparators
+xcmpn vd vout vss su sub ibn on_n1 on_n0 off_n1 off_n0 gn cmp_n
+xcmpp vd vout vss su sub ibp on_p1 on_p0 off_p1 off_p0 gp cmp_p
+
+* wire loads, dropped once the core is drawn
+xwgn gn vss cparasitic c=150f
+xwgp gp vss cparasitic c=200f
+
+.ends core

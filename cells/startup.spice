@@ -1,0 +1,57 @@
+.subckt startup vout vss isu bok su sub vgnr vgpr
+
+* level detector
+* the sense branch carries (vout - vsg - vgs) / r and its mirror is compared
+* with the bias sink on isu. the diode stack falls with temperature while the
+* bias current times r rises, so the trip levels move less than either.
+* l of 2 um on the diodes and mirror for matching and output resistance
+xsensep ps ps vout vout sg13_hv_pmos w=4u l=2u ng=1
+xsensen nd nd vss vss sg13_hv_nmos w=4u l=2u ng=1
+xmirror isu ps vout vout sg13_hv_pmos w=4u l=2u ng=1
+* 467 kohm and 268 kohm set the release and return levels at about 1 uA
+xrelease ps hm vss rppd w=0.5u l=898u
+xreturn hm nd vss rppd w=0.5u l=516u
+* hysteresis, shorts xreturn once released
+xhysteresis hm sub nd vss sg13_hv_nmos w=1u l=1u ng=1
+
+* detector gain
+* small first stage, since isu slews on a fraction of a microampere
+xgainp1 below isu vout vout sg13_hv_pmos w=1u l=2u ng=1
+xgainn1 below isu vss vss sg13_hv_nmos w=1u l=2u ng=1
+xgainp2 above below vout vout sg13_hv_pmos w=1u l=0.5u ng=1
+xgainn2 above below vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+
+* release gate
+* su falls only with vout above the trip level and bok high. the long
+* pull-down lets su fall slowly against xcsu, because at power-up bok can
+* rise for a moment before the isu sink has pulled the detector low.
+xnandpa su above vout vout sg13_hv_pmos w=1u l=0.5u ng=1
+xnandpb su bok vout vout sg13_hv_pmos w=1u l=0.5u ng=1
+xnandna su above mid vss sg13_hv_nmos w=1u l=4u ng=1
+xnandnb mid bok vss vss sg13_hv_nmos w=1u l=4u ng=1
+xinvp sub su vout vout sg13_hv_pmos w=2u l=0.5u ng=1
+xinvn sub su vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+
+* power-up hold
+* su follows vout and sub stays at vss before any gate has a threshold of supply
+xcsu vout su cap_cmim w=14u l=14u
+xcsub sub vss cap_cmim w=10u l=10u
+
+* nmos replica
+* same l as n1. the width sets its current density a little below threshold,
+* where n1 leaks little in reverse and still conducts with a small forward drop.
+* the switches are wide enough to pass the replica current from vout of 1 V.
+xheadn hn sub vout vout sg13_hv_pmos w=4u l=0.5u ng=1
+xfeedn hn vgnr vss rppd w=0.5u l=960u
+xreplican vgnr vgnr fn vss sg13_hv_nmos w=20u l=0.6u ng=2
+xfootn fn su vss vss sg13_hv_nmos w=4u l=0.6u ng=1
+
+* pmos replica
+* same l as p1, and twice the nmos width for the same offset
+* its bulk is its own source, as p1's switched well is while it conducts
+xheadp hp sub vout vout sg13_hv_pmos w=4u l=0.5u ng=1
+xreplicap vgpr vgpr hp hp sg13_hv_pmos w=40u l=0.5u ng=4
+xfeedp vgpr fp vss rppd w=0.5u l=960u
+xfootp fp su vss vss sg13_hv_nmos w=4u l=0.6u ng=1
+
+.ends startup
