@@ -6,7 +6,7 @@ CORNER ?= tt
 VDD ?= 1.4
 ILOAD ?= 0.001
 
-.PHONY: demo test pytest signoff doubler startup iq bias
+.PHONY: demo test pytest signoff doubler startup iq bias settle long codes
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0
@@ -29,3 +29,33 @@ doubler:
 
 startup iq bias:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# runs started 5% low and 5% high, against the demo run
+settle:
+	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --at start_scale=0.95 --samples 0 --out build/settle_low
+	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --at start_scale=1.05 --samples 0 --out build/settle_high
+
+# 1500 carrier cycles, all but the 70 of leveling at the frozen emf. the run
+# takes about eight times the bench's time-out, so a copy of the configuration
+# in build/ raises the patience.
+long:
+	@mkdir -p build
+	(echo "patience = 8"; cat $(CONFIG)) > build/long.toml
+	$(SIGNOFF) sim build/long.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --at cycles_settle=1410 --samples 0 --out build/long
+
+# each neighbour of the default offset codes (01 on every pin), one pin group
+# at a time, at both ends of the corner range
+CODE_RUNS := tt:1.4 ss_hot:1.2 ff_hot:1.6
+CODE_SETS := on=00 on=10 off=00 off=10
+
+codes:
+	@for run in $(CODE_RUNS); do \
+	  corner=$${run%%:*}; vdd=$${run#*:}; \
+	  for set in $(CODE_SETS); do \
+	    group=$${set%%=*}; code=$${set#*=}; \
+	    $(SIGNOFF) sim $(CONFIG) doubler --corner $$corner --at vdd=$$vdd --at iload=0.001 --samples 0 \
+	      --at $${group}_n1=$${code%?} --at $${group}_n0=$${code#?} \
+	      --at $${group}_p1=$${code%?} --at $${group}_p0=$${code#?} \
+	      --out build/codes/$${corner}_$${group}_$$code || exit 1; \
+	  done; \
+	done

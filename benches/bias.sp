@@ -9,20 +9,29 @@ kobnfc_doubler bias start-up testbench
 vslow supply_slow 0 pwl(0 0 {ramp_slow} {vrail})
 vfast supply_fast 0 pwl(0 0 {ramp_fast} {vrail})
 
+* comparator bias input
+* the ib pin of each comparator is a pmos diode under a rail switch, which
+* also carries the currents of that comparator's mirrors, so they are drawn
+* here with their drains at vss. the switch is on, as it is once su is low.
+.subckt ib_load ib supply mirror_width=1u mirror_fingers=1
+xrail rail 0 supply supply sg13_hv_pmos w=10u l=0.5u ng=2
+xdiode ib ib rail supply sg13_hv_pmos w=1u l=0.5u ng=1
+xmirrors 0 ib rail supply sg13_hv_pmos w={mirror_width} l=0.5u ng={mirror_fingers}
+.ends ib_load
+
 * slow copy
-* the loads stand in for the comparators' diode-connected pmos on ib and for
-* the level detector's mirror on isu
+* the level detector's mirror on isu is a pmos diode of its size
 xslow supply_slow 0 ibn_slow ibp_slow isu_slow bok_slow bias
 vsense_slow load_slow ibn_slow 0
-xloadn_slow load_slow load_slow supply_slow supply_slow sg13_hv_pmos w=4u l=2u ng=1
-xloadp_slow ibp_slow ibp_slow supply_slow supply_slow sg13_hv_pmos w=4u l=2u ng=1
+xloadn_slow load_slow supply_slow ib_load mirror_width=33.5u mirror_fingers=11
+xloadp_slow ibp_slow supply_slow ib_load mirror_width=2.5u mirror_fingers=3
 xloadsu_slow isu_slow isu_slow supply_slow supply_slow sg13_hv_pmos w=4u l=2u ng=1
 
 * fast copy
 xfast supply_fast 0 ibn_fast ibp_fast isu_fast bok_fast bias
 vsense_fast load_fast ibn_fast 0
-xloadn_fast load_fast load_fast supply_fast supply_fast sg13_hv_pmos w=4u l=2u ng=1
-xloadp_fast ibp_fast ibp_fast supply_fast supply_fast sg13_hv_pmos w=4u l=2u ng=1
+xloadn_fast load_fast supply_fast ib_load mirror_width=33.5u mirror_fingers=11
+xloadp_fast ibp_fast supply_fast ib_load mirror_width=2.5u mirror_fingers=3
 xloadsu_fast isu_fast isu_fast supply_fast supply_fast sg13_hv_pmos w=4u l=2u ng=1
 
 * wire loads of kobnfc_doubler

@@ -22,20 +22,20 @@ rlow pin 0 {1+1e12*code}
 .param ctune={1/(omega*omega*lcoil)-cin_estimate}
 
 * warm start
-* vout starts above the highest release level of the start-up block, so su
-* falls at once even where the settled output lies below it
+* vout starts near its expected level with su low, so the comparators run from
+* the first cycle and the slow pole of vout is barely excited
+.param ratio_estimate=0.9
 .param pce_estimate=0.75
-.param vout_estimate={2*vdd-300*iload}
-.param vout_release=2.35
-.param vout_start={max(start_scale*vout_estimate,vout_release)}
+.param vout_estimate={2*vdd*ratio_estimate-300*(iload-1m)}
+.param vout_start={start_scale*vout_estimate}
 .param rac_estimate={vdd*vdd*pce_estimate/(2*vout_estimate*iload)}
 .param emf_start={vdd*(1+rparallel/rac_estimate)/qcoil}
 
-.param loop_gain=30 loop_tau=1u emf_limit={3*emf_start}
-* the step cap is 0.25 ns because at 0.5 ns the transient stalled with a time
-* step too small at some switch edges of the comparators
-.param t_step=0.25n
-.param cycles_level=110 cycles_settle=12 cycles_window=20
+.param loop_gain=30 loop_tau=0.33u emf_limit={3*emf_start}
+* the step cap is 0.125 ns. at 0.5 ns some runs stalled with a time step too
+* small at switch edges, and 0.25 ns read vout_ratio about 0.004 high
+.param t_step=0.125n
+.param cycles_level=70 cycles_settle=10 cycles_window=20
 .param t_freeze={cycles_level*period}
 .param t_save={(cycles_level+cycles_settle-1)*period}
 .param t_stop={(cycles_level+cycles_settle+cycles_window+1)*period}
@@ -96,9 +96,20 @@ camp integral 0 {loop_tau}
 rintegral integral 0 1e15
 bamplitude amplitude 0 v=min(max(v(integral)+({loop_gain/qcoil})*v(run)*(({vdd})-v(peak_hold)),0),({emf_limit}))
 
-* vd starts with c_in charged to the peak, at the rising zero crossing of vin
-.ic v(vin)=0 v(xdut.vd)={vdd} v(vout)={vout_start}
-.ic v(peak_track)=0 v(peak_hold)={vdd} v(integral)={emf_start}
+* starting state
+* sources hold it through the operating point and let go within 0.2 ns. .ic
+* would do the same, but where the operating point fails ngspice falls back to
+* a transient one that drops every .ic and starts vout from 0 V. vd starts with
+* c_in charged to the peak, at the rising zero crossing of vin.
+vhold hold 0 pwl(0 1 0.1n 1 0.2n 0)
+bhold_vin vin 0 i=100*v(hold)*v(vin)
+bhold_vd xdut.vd 0 i=100*v(hold)*(v(xdut.vd)-({vdd}))
+bhold_vout vout 0 i=100*v(hold)*(v(vout)-({vout_start}))
+bhold_su xdut.su 0 i=100*v(hold)*v(xdut.su)
+bhold_sub xdut.sub 0 i=100*v(hold)*(v(xdut.sub)-({vout_start}))
+bhold_track peak_track 0 i=100*v(hold)*v(peak_track)
+bhold_peak peak_hold 0 i=100*v(hold)*(v(peak_hold)-({vdd}))
+bhold_integral integral 0 i=100*v(hold)*(v(integral)-({emf_start}))
 
 .save v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(amplitude)
 

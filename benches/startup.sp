@@ -3,7 +3,7 @@ kobnfc_doubler start-up testbench
 .include ../cells/kobnfc_doubler.spice
 
 .param rload=10k
-.param startup_us=20
+.param startup_us=20 long_run=0
 .param start_scale=1
 
 * offset codes, 1 ties a pin to vout and 0 to vss
@@ -23,24 +23,25 @@ rlow pin 0 {1+1e12*code}
 .param ctune={1/(omega*omega*lcoil)-cin_estimate}
 
 * warm start
-* vout starts above the highest release level of the start-up block, so su
-* falls at once even where the settled output lies below it
-.param pce_estimate=0.5
-.param vout_estimate={2*vdd*(1-300/rload)}
-.param vout_release=2.35
-.param vout_start={max(start_scale*vout_estimate,vout_release)}
+* vout starts near its expected level with su low, so the comparators run from
+* the first cycle. the estimates fit the settled ss_cold run at 1.2 V, which
+* gave 2.111 V and 185 mV of emf.
+.param ratio_estimate=0.88 pce_estimate=0.5
+.param vout_estimate={2*vdd*ratio_estimate}
+.param vout_start={start_scale*vout_estimate}
 .param rac_estimate={vdd*vdd*pce_estimate*rload/(2*vout_estimate*vout_estimate)}
 .param emf_start={vdd*(1+rparallel/rac_estimate)/qcoil}
 
-.param loop_gain=30 loop_tau=1u emf_limit={3*emf_start}
+.param loop_gain=30 loop_tau=0.33u emf_limit={3*emf_start}
 * the step cap is 0.25 ns because at 0.5 ns the transient stalled with a time
 * step too small at some switch edges of the comparators
 .param t_step=0.25n
-.param cycles_level=110 cycles_settle=12 cycles_window=20
+.param cycles_level=80 cycles_settle=12 cycles_window=20 cycles_check=5
 .param t_freeze={cycles_level*period}
 .param t_save={(cycles_level+cycles_settle-1)*period}
 .param t_stop={(cycles_level+cycles_settle+cycles_window+1)*period}
-.param t_cold={startup_us*1u}
+* long_run=1 doubles the cold run, to show that t90 does not move
+.param t_cold={startup_us*(1+long_run)*1u}
 
 * second run, from 0 V at the frozen emf
 .param cold=0 emf_frozen=0
@@ -101,12 +102,24 @@ camp integral 0 {loop_tau}
 rintegral integral 0 1e15
 bamplitude amplitude 0 v=min(max(v(integral)+({loop_gain/qcoil})*v(run)*(({vdd})-v(peak_hold)),0),({emf_limit}))
 
-* vd starts with c_in charged to the peak, at the rising zero crossing of
-* vin, and every node starts at 0 V in the second run
-.ic v(vin)=0 v(xdut.vd)={(1-cold)*vdd} v(vout)={(1-cold)*vout_start}
-.ic v(peak_track)=0 v(peak_hold)={(1-cold)*vdd} v(integral)={(1-cold)*emf_start}
+* starting state of the leveled run
+* sources hold it through the operating point and let go within 0.2 ns. .ic
+* would do the same, but where the operating point fails ngspice falls back to
+* a transient one that drops every .ic. vd starts with c_in charged to the
+* peak, at the rising zero crossing of vin. the cold run starts every node at
+* 0 V with the holds off.
+vhold hold 0 pwl(0 1 0.1n 1 0.2n 0)
+bhold_vin vin 0 i=({100*(1-cold)})*v(hold)*v(vin)
+bhold_vd xdut.vd 0 i=({100*(1-cold)})*v(hold)*(v(xdut.vd)-({vdd}))
+bhold_vout vout 0 i=({100*(1-cold)})*v(hold)*(v(vout)-({vout_start}))
+bhold_su xdut.su 0 i=({100*(1-cold)})*v(hold)*v(xdut.su)
+bhold_sub xdut.sub 0 i=({100*(1-cold)})*v(hold)*(v(xdut.sub)-({vout_start}))
+bhold_track peak_track 0 i=({100*(1-cold)})*v(hold)*v(peak_track)
+bhold_peak peak_hold 0 i=({100*(1-cold)})*v(hold)*(v(peak_hold)-({vdd}))
+bhold_integral integral 0 i=({100*(1-cold)})*v(hold)*(v(integral)-({emf_start}))
 
-.save v(vin) v(vout) v(xdut.su) v(amplitude)
+.save v(vin) v(vout) v(xdut.su) v(amplitude) v(xdut.xcore.gn) v(xdut.xcore.gp)
++ v(xdut.vgnr) v(xdut.vgpr)
 
 .csparam vdd={vdd}
 .csparam t_step={t_step}
@@ -114,6 +127,7 @@ bamplitude amplitude 0 v=min(max(v(integral)+({loop_gain/qcoil})*v(run)*(({vdd})
 .csparam t_stop={t_stop}
 .csparam t_cold={t_cold}
 .csparam cycles_window={cycles_window}
+.csparam cycles_check={cycles_check}
 
 .control
 set num_threads=1
@@ -124,14 +138,15 @@ tran $&t_step $&t_stop $&t_save
 wrdata startup_level.txt v(vin) v(vout) v(xdut.su) v(amplitude)
 echo "vdd $&vdd" > startup_setup.txt
 echo "cycles_window $&cycles_window" >> startup_setup.txt
+echo "cycles_check $&cycles_check" >> startup_setup.txt
 
-* reset reloads the deck, so the .ic lines above then read 0
+* reset reloads the deck, so the holds above are then off
 let emf_final = v(amplitude)[length(v(amplitude))-1]
 alterparam emf_frozen = $&emf_final
 alterparam cold = 1
 reset
 tran $&t_step $&t_cold 0 $&t_step uic
-wrdata startup_run.txt v(vout) v(xdut.su)
+wrdata startup_run.txt v(vin) v(vout) v(xdut.su) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.vgnr) v(xdut.vgpr)
 .endc
 
 .end

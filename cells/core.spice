@@ -17,9 +17,10 @@ xwnw nw vss cparasitic c=0.6p
 
 * start-up gate hold
 * the replicas in the startup block reach the gates through rppd, so no switch
-* sits in series with a gate at a threshold below the rail; 100 kohm is 385 squares
-xrgn vgnr gn vss rppd w=0.5u l=192u
-xrgp vgpr gp vss rppd w=0.5u l=192u
+* sits in series with a gate at a threshold below the rail. 25 kohm against
+* about 6 pF on each gate keeps the lag behind the rising replicas under 50 mV
+xrgn vgnr gn vss rppd w=0.5u l=48u
+xrgp vgpr gp vss rppd w=0.5u l=48u
 * the hold capacitors are switched at their rail ends, on only while su is high
 xchn gn hn cap_cmim w=51.6u l=51.6u
 xshn hn su vss vss sg13_hv_nmos w=4u l=0.6u ng=1

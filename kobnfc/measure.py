@@ -5,6 +5,12 @@ class MeasureError(ValueError):
     pass
 
 
+# a switch counts as conducting once its gate is this far from the off rail,
+# well short of the threshold, so that a late edge or a re-trigger pulse that
+# stays under mid-rail is still seen
+CONDUCTION_MARGIN = 0.4
+
+
 def _floats(*arrays):
     out = [np.asarray(a, dtype=float) for a in arrays]
     for a in out:
@@ -107,14 +113,15 @@ def _positive_where(time, value, condition):
 def conduction_charge(time, current, gate, vout, bounds, switch):
     """Forward and reverse charge through the pin in each cycle's conduction window of a switch.
 
-    The window of N1 is gate above vout/2, that of P1 gate below vout/2. N1 conducts
-    forward when current flows out of the pin, P1 when it flows in (current is into the pin).
+    The window of N1 is gn more than CONDUCTION_MARGIN above vss, that of P1 gp more
+    than CONDUCTION_MARGIN below vout. N1 conducts forward when current flows out of
+    the pin, P1 when it flows in (current is into the pin).
     """
     time, current, gate, vout = _floats(time, current, gate, vout)
     if switch == "n":
-        window, forward_sign = gate - 0.5 * vout, -1.0
+        window, forward_sign = gate - CONDUCTION_MARGIN, -1.0
     elif switch == "p":
-        window, forward_sign = 0.5 * vout - gate, 1.0
+        window, forward_sign = vout - CONDUCTION_MARGIN - gate, 1.0
     else:
         raise MeasureError(f"unknown switch {switch!r}")
     time, (current, window) = insert_points(time, [current, window], bounds)
@@ -155,9 +162,10 @@ def crossings_per_cycle(time, signal, level, bounds):
 
 
 def missed_cycles(time, gn, gp, vout, bounds):
-    """Cycles in which gn or gp did not cross vout/2 exactly twice."""
-    n = crossings_per_cycle(time, gn, 0.5 * np.asarray(vout, dtype=float), bounds)
-    p = crossings_per_cycle(time, gp, 0.5 * np.asarray(vout, dtype=float), bounds)
+    """Cycles in which N1 or P1 did not open and close its conduction window exactly once."""
+    vout = np.asarray(vout, dtype=float)
+    n = crossings_per_cycle(time, gn, CONDUCTION_MARGIN, bounds)
+    p = crossings_per_cycle(time, gp, vout - CONDUCTION_MARGIN, bounds)
     return int(np.count_nonzero((n != 2) | (p != 2)))
 
 
@@ -253,15 +261,74 @@ def t90(time, vout, final):
     return first_reach(time, vout, 0.9 * final)
 
 
-def release(time, su, vout):
-    """Time and vout level at which su last fell through vout/2 and stayed low; None if it never did."""
+def release(time, su, vout, hysteresis=0.25):
+    """Time and vout level at which su first fell through vout/2, after having been above it
+    by hysteresis; None if it never did."""
     time, su, vout = _floats(time, su, vout)
-    difference = su - 0.5 * vout
-    if difference[-1] >= 0.0:
+    falls = falling_crossings(time, su - 0.5 * vout, 0.0, hysteresis)
+    if len(falls) == 0:
         return None
-    high = np.nonzero(difference > 0.0)[0]
-    if len(high) == 0:
-        return None
-    k = high[-1] + 1
-    moment = _interpolate_crossing(time[k - 1], time[k], difference[k - 1], difference[k])
-    return float(moment), float(np.interp(moment, time, vout))
+    moment = float(falls[0])
+    return moment, float(np.interp(moment, time, vout))
+
+
+def relapse(time, su, vout, after):
+    """First sample time after `after` at which su is back above vout/2; None if it stayed low."""
+    time, su, vout = _floats(time, su, vout)
+    back = np.nonzero((time > after) & (su > 0.5 * vout))[0]
+    return float(time[back[0]]) if len(back) else None
+
+
+def hold_end(time, su, vout, moment, fraction=0.9):
+    """Last sample time before moment at which su was still within fraction of vout; None if never.
+
+    The comparators start to drive the gates as soon as su leaves vout, ahead of the release moment.
+    """
+    time, su, vout = _floats(time, su, vout)
+    held = np.nonzero((time < moment) & (su > fraction * vout))[0]
+    return float(time[held[-1]]) if len(held) else None
+
+
+def cycles_between(time, vin, start, stop, hysteresis):
+    """Boundaries of the whole cycles from start to stop, at the rising zero crossings of vin."""
+    crossings = rising_crossings(time, vin, 0.0, hysteresis)
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(inside) < 2:
+        raise MeasureError("no whole cycle between start and stop")
+    return inside
+
+
+def largest_cycle_gap(time, signal, reference, bounds):
+    """Cycle mean of signal minus reference, with its sign, in the cycle where its magnitude is largest.
+
+    The mean leaves out the carrier that the switching node couples onto both nets.
+    """
+    time, signal, reference = _floats(time, signal, reference)
+    gaps = cycle_means(time, signal - reference, bounds)
+    return float(gaps[np.argmax(np.abs(gaps))])
+
+
+def startup_faults(time, vout, su, gn, gp, final, bounds, end_tolerance=0.02):
+    """Reasons why a cold run gives no t90; empty when it does.
+
+    The run must release su, reach 90% of final, keep su low from its first release on,
+    end within end_tolerance of final over the cycles in bounds, and switch each gate
+    exactly once in each of those cycles.
+    """
+    time, vout, su, gn, gp = _floats(time, vout, su, gn, gp)
+    released = release(time, su, vout)
+    if released is None:
+        return ["su did not release"]
+    faults = []
+    if t90(time, vout, final) is None:
+        faults.append(f"vout never reached 90% of {final:.4f} V")
+    back = relapse(time, su, vout, released[0])
+    if back is not None:
+        faults.append(f"su rose again at {1e6 * back:.3f} us")
+    end = mean(time, vout, bounds[0], bounds[-1])
+    if abs(end / final - 1.0) > end_tolerance:
+        faults.append(f"vout ends at {end:.4f} V, {100 * (end / final - 1):+.2f}% from {final:.4f} V")
+    missed = missed_cycles(time, gn, gp, vout, bounds)
+    if missed:
+        faults.append(f"the gates missed {missed} of the last {len(bounds) - 1} cycles")
+    return faults

@@ -13,7 +13,8 @@ class InputError(Exception):
 DOUBLER_COLUMNS = ["time", "v(vin)", "i(vpin)", "v(vout)", "v(xdut.xcore.gn)",
                    "v(xdut.xcore.gp)", "v(xdut.su)", "v(amplitude)"]
 LEVEL_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(amplitude)"]
-STARTUP_COLUMNS = ["time", "v(vout)", "v(xdut.su)"]
+STARTUP_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(xdut.xcore.gn)",
+                   "v(xdut.xcore.gp)", "v(xdut.vgnr)", "v(xdut.vgpr)"]
 
 
 def read_wrdata(path, columns):
@@ -110,7 +111,7 @@ def doubler(folder):
 
 
 def startup(folder):
-    setup = read_setup(os.path.join(folder, "startup_setup.txt"), ["vdd", "cycles_window"])
+    setup = read_setup(os.path.join(folder, "startup_setup.txt"), ["vdd", "cycles_window", "cycles_check"])
     level = read_wrdata(os.path.join(folder, "startup_level.txt"), LEVEL_COLUMNS)
     run = read_wrdata(os.path.join(folder, "startup_run.txt"), STARTUP_COLUMNS)
     vdd = setup["vdd"]
@@ -126,17 +127,31 @@ def startup(folder):
     figure("vin_peak", float(np.mean(measure.cycle_peaks(time, vin, bounds))), 5)
     figure("emf_mv", 1e3 * measure.mean(time, level["v(amplitude)"], bounds[0], bounds[-1]), 3)
 
-    released = measure.release(run["time"], run["v(xdut.su)"], run["v(vout)"])
+    time, vout, su = run["time"], run["v(vout)"], run["v(xdut.su)"]
+    gn, gp = run["v(xdut.xcore.gn)"], run["v(xdut.xcore.gp)"]
+    end = measure.cycle_bounds(time, run["v(vin)"], int(setup["cycles_check"]), 0.5 * vdd)
+    figure("end_v", measure.mean(time, vout, end[0], end[-1]), 4)
+    released = measure.release(time, su, vout)
     if released is None:
         print("no start-up figures: su did not release")
         return 0
     figure("release_us", 1e6 * released[0], 3)
     figure("release_v", released[1], 4)
-    reached = measure.t90(run["time"], run["v(vout)"], final)
-    if reached is None:
-        print(f"no t90 figure: vout never reached 90% of {final:.4f} V")
+
+    start = measure.first_reach(time, vout, 1.0)
+    stop = measure.hold_end(time, su, vout, released[0])
+    if start is not None and stop is not None and start < stop:
+        held = measure.cycles_between(time, run["v(vin)"], start, stop, 0.1 * vdd)
+        figure("gn_track_mv", 1e3 * measure.largest_cycle_gap(time, gn, run["v(xdut.vgnr)"], held), 1)
+        figure("gp_track_mv", 1e3 * measure.largest_cycle_gap(time, gp, run["v(xdut.vgpr)"], held), 1)
+    else:
+        print("no tracking figures: su left vout before vout reached 1.0 V")
+
+    faults = measure.startup_faults(time, vout, su, gn, gp, final, end)
+    if faults:
+        print("no t90 figure: " + "; ".join(faults))
         return 0
-    figure("t90_us", 1e6 * reached, 3)
+    figure("t90_us", 1e6 * measure.t90(time, vout, final), 3)
     return 0
 
 

@@ -161,8 +161,29 @@ def test_conduction_charge_splits_a_window_edge_between_samples():
     gate = np.array([0.0, 0.0, 4.0, 4.0, 0.0])
     vout = np.full(5, 2.0)
     forward, reverse = measure.conduction_charge(time, -current, gate, vout, np.array([0.0, 4.0]), "n")
-    assert forward == pytest.approx([2.5])
+    assert forward == pytest.approx([2.8])
     assert reverse == pytest.approx([0.0])
+    forward, reverse = measure.conduction_charge(time, current, vout - gate, vout, np.array([0.0, 4.0]), "p")
+    assert forward == pytest.approx([2.8])
+    assert reverse == pytest.approx([0.0])
+
+
+def test_conduction_window_opens_below_mid_rail():
+    time = grid(0, 4)
+    gn, gp = gates(time)
+    vout = np.full_like(time, VOUT)
+    bounds = PERIOD * np.arange(5)
+    current = pin_current(time)
+    low_n = 0.4 * gn
+    low_p = VOUT - 0.4 * (VOUT - gp)
+    assert np.max(low_n) < 0.5 * VOUT
+    assert np.min(low_p) > 0.5 * VOUT
+    assert measure.conduction_charge(time, current, low_n, vout, bounds, "n")[0] == pytest.approx(
+        np.full(4, pulse_charge(0.68, 0.80, 6e-3)), rel=1e-6)
+    assert measure.conduction_charge(time, current, low_p, vout, bounds, "p")[1] == pytest.approx(
+        np.full(4, pulse_charge(0.31, 0.33, 1e-3)), rel=1e-6)
+    nearly_off = 0.12 * gn
+    assert np.all(measure.conduction_charge(time, current, nearly_off, vout, bounds, "n")[0] == 0.0)
 
 
 def test_conduction_charge_splits_a_sign_change_between_samples():
@@ -223,6 +244,17 @@ def test_missed_cycles_counts_missing_and_extra_pulses():
     assert measure.missed_cycles(time, gn, gp, vout, bounds) == 2
     gn, gp = gates(time, skip_n=(3,), extra_p=(3,))
     assert measure.missed_cycles(time, gn, gp, vout, bounds) == 1
+
+
+def test_missed_cycles_sees_a_retrigger_under_mid_rail():
+    time = grid(0, 5)
+    vout = np.full_like(time, VOUT)
+    bounds = PERIOD * np.arange(6)
+    gn, gp = gates(time)
+    retrigger = trapezoids(time, [(0.40, 0.45, [0.0, 0.0, 1.0, 0.0, 0.0, 0.0])])
+    assert measure.missed_cycles(time, gn + retrigger, gp, vout, bounds) == 1
+    assert measure.missed_cycles(time, gn, gp - retrigger, vout, bounds) == 1
+    assert measure.missed_cycles(time, gn + 0.3 * retrigger, gp, vout, bounds) == 0
 
 
 # settling, ripple and drift
@@ -329,10 +361,17 @@ def test_release_time_and_level():
     assert level == pytest.approx(2.2 * (1 - math.exp(-12 / 3.5)), rel=1e-3)
 
 
-def test_release_is_the_last_fall_of_su():
+def test_release_is_the_first_fall_of_su():
     time, su, vout = startup_waveforms(chatter=True)
     moment, _ = measure.release(time, su, vout)
-    assert moment == pytest.approx(15e-6 + 2.5e-9, abs=1e-9)
+    assert moment == pytest.approx(12e-6 + 2.5e-9, abs=1e-9)
+
+
+def test_release_ignores_su_before_it_has_risen():
+    time, su, vout = startup_waveforms()
+    su = np.where(time < 1e-6, 0.0, su)
+    moment, _ = measure.release(time, su, vout)
+    assert moment == pytest.approx(12e-6 + 2.5e-9, abs=1e-9)
 
 
 def test_release_is_none_while_su_stays_high():
@@ -343,6 +382,85 @@ def test_release_is_none_while_su_stays_high():
 def test_release_is_none_when_su_never_rose():
     time, _, vout = startup_waveforms()
     assert measure.release(time, np.zeros_like(time), vout) is None
+
+
+def test_relapse_finds_su_rising_again():
+    time, su, vout = startup_waveforms(chatter=True)
+    assert measure.relapse(time, su, vout, 12.1e-6) == pytest.approx(14e-6 + 2.5e-9, abs=1e-9)
+    time, su, vout = startup_waveforms()
+    assert measure.relapse(time, su, vout, 12.1e-6) is None
+
+
+@pytest.mark.parametrize("first, second, largest", [(-0.045, 0.030, -0.045), (0.030, -0.045, -0.045),
+                                                    (0.045, -0.030, 0.045), (-0.030, 0.045, 0.045)])
+def test_largest_cycle_gap_keeps_its_sign_in_either_order(first, second, largest):
+    time = grid(0, 10)
+    cycle = np.floor(time / PERIOD)
+    gap = (0.1 * np.sin(OMEGA * time) + first * (cycle == 3) + second * (cycle == 5)
+           + 0.3 * (cycle == 0))
+    reference = np.full_like(time, 0.6)
+    bounds = PERIOD * np.arange(2, 9)
+    assert measure.largest_cycle_gap(time, reference + gap, reference, bounds) == pytest.approx(largest, rel=1e-3)
+
+
+def test_cycles_between_take_the_crossings_inside():
+    time = grid(0, 10)
+    bounds = measure.cycles_between(time, np.sin(OMEGA * time), 2.5 * PERIOD, 7.5 * PERIOD, 0.1)
+    assert bounds == pytest.approx(PERIOD * np.arange(3, 8), rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.cycles_between(time, np.sin(OMEGA * time), 2.5 * PERIOD, 3.5 * PERIOD, 0.1)
+
+
+def bump(time, centre, width=0.5e-6):
+    return np.exp(-((time - centre) / width) ** 2)
+
+
+def cold_run(release_at=12e-6, chatter=False, final=2.2, skip_n=(), stop=20e-6):
+    """A cold run that rises to final with time constant 3.5 us and switches after release."""
+    time = np.linspace(0, stop, int(round(stop / 0.5e-9)) + 1)
+    vout = final * (1 - np.exp(-time / 3.5e-6))
+    if release_at is None:
+        su = vout.copy()
+    else:
+        su = vout * np.interp(time, [release_at, release_at + 5e-9], [1.0, 0.0])
+    if chatter:
+        su = np.maximum(su, vout * np.interp(time, [14e-6, 14e-6 + 5e-9, 15e-6, 15e-6 + 5e-9],
+                                             [0.0, 1.0, 1.0, 0.0], left=0, right=0))
+    switched = time >= (release_at + 2.5e-9 if release_at is not None else np.inf)
+    gn, gp = gates(time, skip_n=skip_n)
+    carrier = 0.08 * np.sin(OMEGA * time)
+    gap_n = carrier + 0.3 * bump(time, 0.5e-6) - 0.045 * bump(time, 6e-6) + 0.030 * bump(time, 9e-6)
+    gap_p = carrier + 0.3 * bump(time, 0.5e-6) - 0.030 * bump(time, 6e-6) + 0.045 * bump(time, 9e-6)
+    return {"time": time, "v(vin)": 1.2 * np.sin(OMEGA * time), "v(vout)": vout, "v(xdut.su)": su,
+            "v(xdut.xcore.gn)": np.where(switched, gn, 0.55), "v(xdut.xcore.gp)": np.where(switched, gp, 1.4),
+            "v(xdut.vgnr)": 0.55 - gap_n, "v(xdut.vgpr)": 1.4 - gap_p}
+
+
+def end_bounds(columns, cycles=5):
+    return measure.cycle_bounds(columns["time"], columns["v(vin)"], cycles, 0.6)
+
+
+def fault_list(columns, final=2.2):
+    return measure.startup_faults(columns["time"], columns["v(vout)"], columns["v(xdut.su)"],
+                                  columns["v(xdut.xcore.gn)"], columns["v(xdut.xcore.gp)"], final,
+                                  end_bounds(columns))
+
+
+def test_startup_faults_pass_a_clean_start():
+    assert fault_list(cold_run()) == []
+
+
+@pytest.mark.parametrize("columns, final, reason", [
+    (cold_run(release_at=None), 2.2, "did not release"),
+    (cold_run(chatter=True), 2.2, "rose again at 14.00"),
+    (cold_run(final=2.0), 2.2, "-9.4"),
+    (cold_run(final=2.2), 2.0, "+9.6"),
+    (cold_run(final=1.9), 2.2, "never reached 90%"),
+    (cold_run(skip_n=(268,)), 2.2, "missed 1 of the last 5"),
+], ids=["no release", "su rises again", "ends low", "ends high", "short of 90%", "gate misses a cycle"])
+def test_startup_faults_name_the_reason(columns, final, reason):
+    faults = fault_list(columns, final)
+    assert any(reason in fault for fault in faults), faults
 
 
 def test_nan_input_fails():
@@ -495,16 +613,14 @@ def test_post_fails_without_a_folder(monkeypatch):
     assert post.main(["unknown", "."]) != 0
 
 
-def startup_folder(folder, release_at=12e-6, peak=1.2):
+def startup_folder(folder, peak=1.2, **run):
     time = grid(-0.5, 22.25)
     write_wrdata(folder / "startup_level.txt", {
         "time": time, "v(vin)": peak * np.sin(OMEGA * time),
         "v(vout)": 2.2 + 0.005 * np.cos(OMEGA * time), "v(xdut.su)": np.zeros_like(time),
         "v(amplitude)": np.full_like(time, 0.16)})
-    run_time, su, vout = startup_waveforms(release_at=release_at, high_at_end=release_at is None)
-    write_wrdata(folder / "startup_run.txt", {
-        "time": run_time, "v(vin)": np.zeros_like(run_time), "v(vout)": vout, "v(xdut.su)": su})
-    write_setup(folder / "startup_setup.txt", {"vdd": 1.2, "cycles_window": 20})
+    write_wrdata(folder / "startup_run.txt", cold_run(**run))
+    write_setup(folder / "startup_setup.txt", {"vdd": 1.2, "cycles_window": 20, "cycles_check": 5})
     return folder
 
 
@@ -516,6 +632,9 @@ def test_startup_post_prints_t90_and_release(tmp_path, capsys):
     assert printed["t90_us"] == pytest.approx(3.5 * math.log(10), rel=1e-3)
     assert printed["release_us"] == pytest.approx(12.0025, rel=1e-4)
     assert printed["release_v"] == pytest.approx(2.2 * (1 - math.exp(-12 / 3.5)), rel=1e-3)
+    assert printed["gn_track_mv"] == pytest.approx(-45.0, rel=0.01)
+    assert printed["gp_track_mv"] == pytest.approx(45.0, rel=0.01)
+    assert printed["end_v"] == pytest.approx(2.2 * (1 - math.exp(-19.8 / 3.5)), rel=1e-3)
     assert printed["vin_peak"] == pytest.approx(1.2, rel=1e-4)
     assert printed["emf_mv"] == pytest.approx(160.0, rel=1e-6)
 
@@ -527,6 +646,16 @@ def test_startup_post_withholds_t90_without_release(tmp_path, capsys):
     assert "t90_us" not in printed and "release_us" not in printed
 
 
+@pytest.mark.parametrize("run", [{"chatter": True}, {"final": 2.0}, {"skip_n": (268,)}],
+                         ids=["su rises again", "ends low", "gate misses a cycle"])
+def test_startup_post_withholds_t90_after_a_faulty_start(tmp_path, capsys, run):
+    startup_folder(tmp_path, **run)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "release_us" in figures(output) and "t90_us" not in figures(output)
+    assert "no t90 figure" in output
+
+
 def test_startup_post_withholds_figures_off_the_vin_target(tmp_path, capsys):
     startup_folder(tmp_path, peak=1.23)
     assert post.main(["startup", str(tmp_path)]) == 0
@@ -536,4 +665,18 @@ def test_startup_post_withholds_figures_off_the_vin_target(tmp_path, capsys):
 def test_startup_post_fails_on_a_missing_run(tmp_path):
     startup_folder(tmp_path)
     os.remove(tmp_path / "startup_run.txt")
+    assert post.main(["startup", str(tmp_path)]) == 1
+
+
+def test_startup_post_fails_without_the_replica_columns(tmp_path):
+    startup_folder(tmp_path)
+    path = tmp_path / "startup_run.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text(lines[0].replace("v(xdut.vgpr)", "v(xdut.vgpx)") + "".join(lines[1:]))
+    assert post.main(["startup", str(tmp_path)]) == 1
+
+
+def test_startup_post_fails_on_a_setup_without_cycles_check(tmp_path):
+    startup_folder(tmp_path)
+    write_setup(tmp_path / "startup_setup.txt", {"vdd": 1.2, "cycles_window": 20})
     assert post.main(["startup", str(tmp_path)]) == 1

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of the doubler was reviewed before any circuit was drawn. The table below restates each finding of that review for the circuits and benches as built, with the fix that was taken and the run that covers it. Findings F1 to F3 came from a second reading of the plan against the first transistor-level runs, and C1 to C5 from a third reading of the plan alone. Figures are from schematic simulation. The covering run is named by its bench and corner; runs marked CI are part of ``signoff run`` on signoff/kobnfc_doubler.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R1
+     - With the coil as the source and a current sink as the load, the output settles with a time constant of about 10 us, so a short run from 0 V ends far from its steady state and a one-cycle drift test passes a wrong figure.
+     - blocks pce, vout, reverse_charge, function
+     - The doubler bench starts warm, with vout near its expected level and su low, and a leveling loop outside the IP holds the vin peak at the target until the EMF is frozen. No figure is printed unless su is low, the vin peak is within 0.5% and vout drifts less than 0.05% across the 20-cycle window.
+     - doubler bench at tt, 1.4 V, 1 mA started 5% high and 5% low (``make settle``), and one run of 1500 cycles at a fixed EMF (``make long``)
+   * - R2
+     - From 0 V a 1 mA sink holds the passive output under the release level at 1.2 V peak, so every cycle would count as missed.
+     - blocks function and reverse_charge at 1.2 V
+     - Warm start as in R1, and the sink fades out near 0 V so that it cannot pull vout below vss. Start-up under a 1 mA sink is a limit stated for the tag.
+     - doubler bench at ss_cold, 1.2 V, 1 mA (CI)
+   * - R3
+     - Runs long enough to settle from 0 V would take most of an hour of CI.
+     - blocks, because time-outs fail checks
+     - One transient of at most 150 carrier cycles a doubler run, with the warm start of R1 (100 cycles as built).
+     - CI run time from signoff's report, given in the README
+   * - R4
+     - The coil reflects to vout as about 13.6 kOhm, so start-up time is set by the coil and the load more than by the circuit.
+     - risks startup
+     - Only the bias core and the replicas run in the passive phase. The release level is set below the passive output at the frozen EMF (see F4).
+     - startup bench at every corner (CI)
+   * - R5
+     - Threshold compensation could not reach the gates until vout was about 1.75 V at ss_cold.
+     - blocks startup at ss_cold
+     - Replicas fed from vout through rppd, switches at the rails, comparator drivers high impedance in start-up.
+     - startup bench at ss_cold, figures gn_track_mv and gp_track_mv
+   * - R6
+     - A start-up run cut short, or run at the EMF of another load, reports a wrong t90.
+     - measures startup wrongly
+     - The EMF is found and frozen for 1.2 V at vin with 10 kOhm in steady state, and the final output is taken from that steady state. t90 is printed only if su released and vout crossed 90% of the final.
+     - startup bench at one corner rerun at twice the length
+   * - R7
+     - A dead bias could pass the start check, since both copies then carry the same leakage, and su could hand the gates to unbiased comparators.
+     - measures bias_start wrongly, risks startup
+     - No start_ratio unless each copy carries half its typical current. The release of su is gated by the bias-present flag.
+     - planted fault bias_no_start (CI faults check)
+   * - R8
+     - A comparator delay of about 3 ns leaves no single turn-off code that holds at every corner.
+     - risks reverse_charge, function
+     - Offset-2 is armed after blanking, and the default code is an interior one. The delay target of 1.5 ns at 20 mV was not met (see doc/failures.rst).
+     - code sweep at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V, not yet run (signoff/pending)
+   * - R9
+     - The switch-charge budget left out the IP's own supply current and gate charge.
+     - wastes sizing effort
+     - The budget counts load, quiescent current and gate charge. The model, which is not built yet, is to do the same.
+     - doubler bench prints qn_pc and qp_pc (CI). The model bench is pending.
+   * - F1
+     - Lowering the release level far below 90% of the final would start the comparators and the gate drive during the passive phase and slow the start-up.
+     - risks startup
+     - Superseded by F4. The release level stays as high as the passive output allows.
+     - startup bench at every corner (CI)
+   * - F2
+     - On the coil the turn-on window of N1 is only 1.1 to 1.5 ns wide, so a delay spread of several nanoseconds over corners leaves no code that suits all of them.
+     - risks vout, pce
+     - Faster comparators, and one code checked at every corner.
+     - doubler bench at every corner (CI)
+   * - F3
+     - The best turn-on code of the first comparators sat at the end of the code range, with no neighbour beyond it.
+     - risks mismatch rows
+     - The code ranges were shifted so that the default has neighbours on both sides.
+     - doubler bench at tt with each neighbouring code
+   * - F4
+     - On the coil at the frozen EMF of 1.2 V peak into 10 kOhm the passive output levels off near 2.09 V, under the release level of 2.1 to 2.23 V first set, so su never released.
+     - blocks startup
+     - The release level was moved below the passive plateau at every corner, and the return level down with it, with the comparators made to work from the lower supply.
+     - startup bench at every corner (CI)
+   * - C1
+     - The tag cannot see the end of start-up, so a 1 mA load connected early, or kept through a brown-out, can hold the doubler in the passive phase.
+     - risks function in the tag
+     - Not built. A buffered power-good output (sub) and a brown-out run with load control are listed as open items.
+     - signoff/pending
+   * - C2
+     - The start-up row could pass a doubler that collapses when the comparators take over.
+     - measures startup wrongly
+     - t90 is printed only if su has stayed low since its first release, vout ends within 2% of the final and both gates switch once a cycle at the end of the run.
+     - startup bench at every corner (CI)
+   * - C3
+     - No block has a reference accurate enough to hold the release and return levels over corners.
+     - risks startup and function
+     - The detector balances a falling diode stack against a rising bias current times rppd. The levels at every corner are measured, and a bandgap reference is listed as an open item.
+     - startup bench at every corner (CI)
+   * - C4
+     - Reverse charge is counted only while a gate is beyond mid-rail, though the switch conducts down to about its threshold.
+     - measures reverse_charge wrongly
+     - Not yet changed. Listed as an open item.
+     - signoff/pending
+   * - C5
+     - A return level above the ripple valley at 1.2 V and 2 mA sends the doubler back into start-up.
+     - risks vout_2ma
+     - The return level was set below the ripple valley at 1.2 V and 2 mA.
+     - doubler bench at 1.2 V and 2 mA at every corner (CI)

@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and its fix. Figures are from schematic simulation; the deck and corner are named where they matter.
+
+Comparators
+-----------
+
+Sense node slewing rail to rail
+   With a plain current-source load the sense node of cmp_n swung between the rails, and the delay was 5.4 ns at turn-on and 19 ns at turn-off. The sense node is now clamped about a threshold inside each rail, the load is cascoded, and the offset-2 currents enter at the cascode source.
+
+Reverse charge of 22 % per switch
+   In the first doubler run offset-2 was only 12 mV against about 3 ns of delay, so both switches turned off long after their current had reversed. The offset-2 currents were raised.
+
+cmp_p turning on 54 mV early at code 00
+   Its input device ran at a high current density in strong inversion, so its threshold sat well below vout. The reference device was cut to 1 um at 4 uA and the input to 3 um.
+
+cmp_p turn-on codes without effect
+   NMOS code switches could not pass the sense node above the trip point at a 2 V rail. The code switches are now PMOS, driven by the inverted code bits.
+
+cmp_n offset-2 range squeezed
+   The 4 um rail switch dropped too much voltage at the armed offset-2 current. It is now 10 um wide.
+
+Quiescent current of cmp_p at 32 uA
+   The reference and clamp-bias branches were oversized. The reference now runs at 4 uA and the clamp-bias stacks at 1 uA.
+
+cmp_n drawing 40 uA at ff_hot while su is high
+   The idle pull-up fed the idle clamp and, backwards through the cascode, the bias rail, and the hold-off node floated half way and let two gates conduct. clamp_high is forced to vout and the hold-off node low during start-up, and the input devices have series switches.
+
+Output-stage shoot-through
+   One edge of the predriver was too slow, so both output devices conducted at once. A wider predriver NMOS cut the comparator supply current in the doubler from 109 to 97 uA and raised the tt PCE on a stiff source from 74.0 to 75.1 %.
+
+Comparators too slow on the coil
+   The first comparators (cascoded load, stacked-diode clamps on sense, Offset-1 as extra input width) gave vout_ratio 0.80 at tt, 1.4 V and 1 mA on the doubler bench, against 0.94 for near-ideal diodes of the same on-resistance. On the tank vin overshot by about 0.13 V before each turn-on, and N1 turned off with about 7 mA still flowing. Their delay at 20 mV of overdrive was 3.2 to 6.8 ns against a target of 1.5 ns, and three recorded attempts (smaller sense devices, a low clamp with a state-dependent inverter, both clamps with the cascode and Offset-2 at the cascode) reached 4.3 ns at best. The sense chain was rebuilt. Offset-1 is now a coded rppd foot under the reference device, shorted once armed, the cascode and clamps are gone, the pair runs at twice the current, and a three-stage decision chain drives the predrivers. The default codes give 0.93 at tt on the same bench. The delay of the rebuilt comparators at 20 mV was not measured.
+
+Transient stalled with a single decision inverter
+   A variant with one inverter between sense and the predrivers stopped at tt with "Timestep too small". It was dropped for the three-stage chain.
+
+Gates fired twice a cycle
+   With the hold-off release pulled straight to vout the hold-off ended too soon and each gate fired twice a cycle. The release node recharges from its 2 uA mirror again.
+
+Doubler lost its starting state
+   At ss_cold 1.2 V, ff_hot 1.2 V and ff_hot 1.4 V the operating point of the doubler bench failed, ngspice fell back to a transient operating point, which drops every .ic, and the run started with vout at 0 V under the 1 mA sink, so su never released. Which cases failed changed with small edits anywhere in the comparators. The bench now holds its starting state with sources that let go 0.2 ns after the operating point.
+
+Bias and start-up
+-----------------
+
+su stuck near mid-rail
+   At a vout just at the trip level su sat at 1.98 V with vout at 2.08 V, because the current comparator of the level detector had too little gain. Two inverter stages were added behind it.
+
+False release at power-up at ff_hot
+   On a 100 ns ramp of vout to 1 V the detector node charged before the bias sink ran, while bok was already rising. The NAND pull-down that drives su was lengthened, so that su falls slowly; its dip is now under 8 mV at every corner.
+
+Release 60 mV above its slow-ramp level
+   In a doubler the detector node slews on less than 1 uA into about 150 fF, so the release came late (2.319 V at ss_hot). The first gain stage was made smaller, a hold capacitor removed and the resistor trimmed, giving 2.272 V.
+
+No release on the coil
+   On the startup bench at tt and ss_cold the passive output at the frozen EMF levelled off near 2.09 V, under the release levels of 2.13 and 2.17 V first set, so su never fell and no corner printed t90. The detector resistors went from 467 and 268 kohm to 335 and 135 kohm, which puts the release at 1.82 to 1.98 V and the return at 1.65 to 1.83 V over the corners (slow vout ramp of the block).
+
+su rising again after release
+   Once the comparators start they kick the bias sink on isu (its gate rose 14 mV at tt), and with the hysteresis switch gated by sub su rose again about 30 ns after the first release at tt and ss_cold. The hysteresis switch is now gated by the detector output itself.
+
+Gates lagging their replicas
+   At ss_cold gn and gp trailed vgnr and vgpr by up to 125 mV while vout rose from 1.0 V, which is the lag of the 100 kohm links against about 6 pF on each gate with the replicas rising at about 0.2 V/us. The links are now 25 kohm, which gave 35 mV in a scratch run.
+
+Benches
+-------
+
+Leveling loop ringing
+   An integrator alone on the EMF amplitude rang against the slow pole of vout, with a period of about 7 us. The loop is proportional and integral.
+
+EMF scatter at the freeze
+   The proportional part carries the cycle-to-cycle scatter of the sampled peak, which brought the drift over the window close to 0.044 %. The freeze keeps only the integral, which brought it to 0.016 % or less on the development stand-ins.
+
+Expressions pasted as text
+   ngspice pastes a parameter expression into a behavioural source as text, so `{1-cold}*x` evaluated as `1-(cold*x)`. Every such expression is bracketed.
+
+Loop wind-up after a failed operating point
+   With the first placeholder cells the operating point failed and the loop wound the EMF up to 23 V at the pin. The EMF is capped at three times its first estimate and the integral has an anti-windup limit.
+
+meas results read as figures
+   Each `meas` prints a result line in the form of a figure, which the sign-off tool would judge. The `meas` output of the decks goes to /dev/null.
+
+Transient stalled at switch edges
+   On the real cells several doubler runs stopped with "Timestep too small" (trouble reported at node coil), always during a switch edge and before the freeze. The corner of ``max()`` in the peak tracker at the top of vin was one cause, and the tracker now charges through a smooth rectifier. The rest went away with the step capped at 0.25 ns instead of 0.5 ns (four tt runs at 0.25 ns completed where all four had failed at 0.5 ns with other options).
+
+Figures that depended on the step cap
+   With the first comparators at tt, 1.4 V and 1 mA, vout_ratio read 0.8123 at a 0.5 ns cap, 0.8077 at 0.25 ns, 0.8031 at 0.125 ns and 0.8043 at 0.0625 ns, and the gate edges moved by 0.2 to 0.3 ns between caps. The cap is now 0.125 ns, within about 0.001 of the finest run.
+
+Windows refused for drift
+   Most doubler runs of the first CI run printed no figures, because vout still drifted by more than 0.05% across the window. The warm start had put vout 12% above its level, at least 2.35 V so that su would fall, and the leveling loop then took more than 100 cycles to pull the vin peak back to the target, with vout creeping behind it. vout now starts near its expected level (2 x vdd x 0.9) with su and sub set to the released state, and the integral time of the loop was cut from 1 us to 0.33 us. At tt the window's drift fell to 0.001% and runs started 5% low and high agree within 0.0003 in vout_ratio, with 70 cycles of leveling instead of 110.
