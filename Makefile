@@ -6,7 +6,7 @@ CORNER ?= tt
 VDD ?= 1.4
 ILOAD ?= 0.001
 
-.PHONY: demo test pytest signoff doubler startup iq bias settle long codes
+.PHONY: demo test pytest signoff doubler startup iq bias settle long startup_long codes
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0
@@ -42,6 +42,12 @@ long:
 	@mkdir -p build
 	(echo "patience = 8"; cat $(CONFIG)) > build/long.toml
 	$(SIGNOFF) sim build/long.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --at cycles_settle=1410 --samples 0 --out build/long
+
+# the startup bench with a cold run of 40 us instead of 20 us
+startup_long:
+	@mkdir -p build
+	(echo "patience = 8"; cat $(CONFIG)) > build/long.toml
+	$(SIGNOFF) sim build/long.toml startup --corner $(CORNER) --at long_run=1 --samples 0 --out build/startup_long
 
 # each neighbour of the default offset codes (01 on every pin), one pin group
 # at a time, at both ends of the corner range

@@ -65,11 +65,14 @@ xblank_n blank trip vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xblank_c vss blank vss vss sg13_hv_nmos w=2u l=4u ng=1
 
 * hold-off delay
-* release recharges from a 2 uA mirror, which sets the hold-off time
+* release recharges from a 2 uA mirror into about 50 fF, which sets the hold-off
+* time. at about 9 ns, a short pulse at light load and ff_hot ended near the peak
+* of vin and the switch fired again while vd was still within the turn-on offset
+* of the rail, so the gate capacitor went from 2 to 8 um2.
 xstarve starve ib rail vout sg13_hv_pmos w=1u l=0.5u ng=1
 xrelease_p release blank starve vout sg13_hv_pmos w=1u l=0.5u ng=1
 xrelease_n release blank vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xrelease_c vss release vss vss sg13_hv_nmos w=1u l=2u ng=1
+xrelease_c vss release vss vss sg13_hv_nmos w=2u l=4u ng=1
 * release is held low in start-up, so the comparator waits one hold-off time before it may fire
 xrelease_off release su vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xarm_off_p arm_off release vout vout sg13_hv_pmos w=1u l=0.5u ng=1

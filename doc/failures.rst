@@ -42,6 +42,9 @@ Gates fired twice a cycle
 Doubler lost its starting state
    At ss_cold 1.2 V, ff_hot 1.2 V and ff_hot 1.4 V the operating point of the doubler bench failed, ngspice fell back to a transient operating point, which drops every .ic, and the run started with vout at 0 V under the 1 mA sink, so su never released. Which cases failed changed with small edits anywhere in the comparators. The bench now holds its starting state with sources that let go 0.2 ns after the operating point.
 
+P1 firing twice a cycle at light load
+   On the startup bench at ff_hot (1.2 V peak into 10 kohm) P1 turned off near the peak of vin after a short pulse, and when the hold-off of about 9 ns ended vd was still within the turn-on offset of vout, which at ff_hot is larger than at tt because it scales with the bias current. P1 fired again on the falling side of vin and pulled about 75 mV back out of vout each cycle. The leveled run never settled and no t90 was printed. The hold-off capacitor of both comparators went from 2 to 8 um2 of gate.
+
 Bias and start-up
 -----------------
 
@@ -59,6 +62,9 @@ No release on the coil
 
 su rising again after release
    Once the comparators start they kick the bias sink on isu (its gate rose 14 mV at tt), and with the hysteresis switch gated by sub su rose again about 30 ns after the first release at tt and ss_cold. The hysteresis switch is now gated by the detector output itself.
+
+Start-up slower than 10 us
+   The startup bench gives t90 of 10.1 to 10.9 us at three corners against a limit of 10 us. Three attempts were recorded: the lowered release levels with the first comparators (10.216 us at tt, 10.661 us at ss_cold), the same with 25 kohm gate links (10.586 us at ss_cold), and the rebuilt comparators (10.657 us at tt, 10.880 us at ss_cold, 10.067 us at ss_hot). The passive phase is the faster one (about 54 mV/us just before release, 31 mV/us after it), so moving the release does not help. The coil reflects to vout as about 13.6 kohm, which with about 1.3 nF sets the time constant. The row stays open.
 
 Gates lagging their replicas
    At ss_cold gn and gp trailed vgnr and vgpr by up to 125 mV while vout rose from 1.0 V, which is the lag of the 100 kohm links against about 6 pF on each gate with the replicas rising at about 0.2 V/us. The links are now 25 kohm, which gave 35 mV in a scratch run.
