@@ -124,6 +124,9 @@ bhold_integral integral 0 i=100*v(hold)*(v(integral)-({emf_start}))
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* where the operating point fails, the transient fallback runs on a finer step
+* and for longer than by default, which failed at tt and 1.2 V
+optran 1 1 1 10p 200n 0
 tran $&t_step $&t_stop $&t_save
 wrdata doubler.txt v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(amplitude)
 echo "vdd $&vdd" > doubler_setup.txt

@@ -51,7 +51,8 @@ xtie_off_p0 off_p0 vout tie code={off_p0}
 
 .control
 set num_threads=1
-tran 5n $&t_stop
+* a 5 ns step cap stopped with a time step too small during the supply ramp
+tran 1n $&t_stop
 
 * meas prints its own result line, which would read as a figure
 meas tran supply_current avg i(vsupply) from=$&t_settle to=$&t_stop > /dev/null

@@ -134,6 +134,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* where the operating point fails, the transient fallback runs on a finer step
+* and for longer than by default, which failed at tt and 1.2 V
+optran 1 1 1 10p 200n 0
 tran $&t_step $&t_stop $&t_save
 wrdata startup_level.txt v(vin) v(vout) v(xdut.su) v(amplitude)
 echo "vdd $&vdd" > startup_setup.txt

@@ -94,4 +94,4 @@ Figures that depended on the step cap
    With the first comparators at tt, 1.4 V and 1 mA, vout_ratio read 0.8123 at a 0.5 ns cap, 0.8077 at 0.25 ns, 0.8031 at 0.125 ns and 0.8043 at 0.0625 ns, and the gate edges moved by 0.2 to 0.3 ns between caps. The cap is now 0.125 ns, within about 0.001 of the finest run.
 
 Windows refused for drift
-   Most doubler runs of the first CI run printed no figures, because vout still drifted by more than 0.05% across the window. The warm start had put vout 12% above its level, at least 2.35 V so that su would fall, and the leveling loop then took more than 100 cycles to pull the vin peak back to the target, with vout creeping behind it. vout now starts near its expected level (2 x vdd x 0.9) with su and sub set to the released state, and the integral time of the loop was cut from 1 us to 0.33 us. At tt the window's drift fell to 0.001% and runs started 5% low and high agree within 0.0003 in vout_ratio, with 70 cycles of leveling instead of 110.
+   Most doubler runs of the first CI run printed no figures, because vout still drifted by more than 0.05% across the window. The warm start had put vout 12% above its level, at least 2.35 V so that su would fall, and the leveling loop then took more than 100 cycles to pull the vin peak back to the target, with vout creeping behind it. vout now starts near its expected level (2 x vdd x 0.9) with su and sub set to the released state, and the integral time of the loop was cut from 1 us to 0.33 us. With 70 cycles of leveling instead of 110, the tt runs of ``make demo`` and ``make settle`` on the cells of commit b8961e2 (schematic) drift by 0.007 to 0.017% across the window, and the runs started 5% low and 5% high agree with the nominal one within 0.0003 in vout_ratio and 0.02 points in PCE.
