@@ -16,17 +16,17 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - With the coil as the source and a current sink as the load, the output settles with a time constant of about 10 us, so a short run from 0 V ends far from its steady state and a one-cycle drift test passes a wrong figure.
      - blocks pce, vout, reverse_charge, function
      - The doubler bench starts warm, with vout near its expected level and su low, and a leveling loop outside the IP holds the vin peak at the target until the EMF is frozen. No figure is printed unless su is low, the vin peak is within 0.5% and vout drifts less than 0.05% across the 20-cycle window.
-     - doubler bench at tt, 1.4 V, 1 mA started 5% high and 5% low (``make settle``), and one run of 1500 cycles at a fixed EMF (``make long``)
+     - ``make demo`` and ``make settle`` on the cells of commit b8961e2 (schematic, tt, 1.4 V, 1 mA): vout_ratio 0.92784, 0.92796 started 5% low and 0.92770 started 5% high, PCE 75.813, 75.804 and 75.823%. ``make long`` on the same cells was started and had not finished when this table was written (open item)
    * - R2
      - From 0 V a 1 mA sink holds the passive output under the release level at 1.2 V peak, so every cycle would count as missed.
      - blocks function and reverse_charge at 1.2 V
      - Warm start as in R1, and the sink fades out near 0 V so that it cannot pull vout below vss. Start-up under a 1 mA sink is a limit stated for the tag.
-     - doubler bench at ss_cold, 1.2 V, 1 mA (CI)
+     - doubler bench at ss_cold, 1.2 V, 1 mA in the CI run of commit 3b9a588: su low over the window, missed_cycles 0, vout_ratio 0.924 (schematic)
    * - R3
      - Runs long enough to settle from 0 V would take most of an hour of CI.
      - blocks, because time-outs fail checks
      - One transient of at most 150 carrier cycles a doubler run, with the warm start of R1 (100 cycles as built).
-     - CI run time from signoff's report, given in the README
+     - the spec check of the CI run of commit 3b9a588 took 2590 s, with one more ngspice run sharing the cores; the aim is not met and the doubler runs are the first place to cut on 8 cores, against an aim of 30 minutes
    * - R4
      - The coil reflects to vout as about 13.6 kOhm, so start-up time is set by the coil and the load more than by the circuit.
      - risks startup
@@ -36,12 +36,12 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - Threshold compensation could not reach the gates until vout was about 1.75 V at ss_cold.
      - blocks startup at ss_cold
      - Replicas fed from vout through rppd, switches at the rails, comparator drivers high impedance in start-up.
-     - startup bench at ss_cold, figures gn_track_mv and gp_track_mv
+     - startup bench at ss_cold in the CI run of commit 3b9a588: gn_track_mv -36.5 and gp_track_mv 35.4 from vout of 1.0 V to release (schematic)
    * - R6
      - A start-up run cut short, or run at the EMF of another load, reports a wrong t90.
      - measures startup wrongly
      - The EMF is found and frozen for 1.2 V at vin with 10 kOhm in steady state, and the final output is taken from that steady state. t90 is printed only if su released and vout crossed 90% of the final.
-     - startup bench at one corner rerun at twice the length
+     - on the design before the comparators were rebuilt, the startup bench at tt gave t90 of 10.216 us with both a 20 us and a 40 us cold run (signoff sim, schematic). ``make startup_long`` on the present design was started and not completed, and stays an open item.
    * - R7
      - A dead bias could pass the start check, since both copies then carry the same leakage, and su could hand the gates to unbiased comparators.
      - measures bias_start wrongly, risks startup
@@ -95,10 +95,10 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
    * - C4
      - Reverse charge is counted only while a gate is beyond mid-rail, though the switch conducts down to about its threshold.
      - measures reverse_charge wrongly
-     - Not yet changed. Listed as an open item.
-     - signoff/pending
+     - A switch now counts as conducting once its gate is 0.4 V from its off rail, every such interval is integrated, and missed_cycles counts window edges at the same level, so a re-trigger under mid-rail is seen.
+     - tests in tests/test_measure.py, and reverse_charge and function in CI
    * - C5
      - A return level above the ripple valley at 1.2 V and 2 mA sends the doubler back into start-up.
      - risks vout_2ma
-     - The return level was set below the ripple valley at 1.2 V and 2 mA.
-     - doubler bench at 1.2 V and 2 mA at every corner (CI)
+     - The return level was lowered to 1.65 to 1.83 V. At ss_cold, ss_hot and ff_hot the 2 mA runs keep su low, but at tt su rose during the window, which stays an open item.
+     - doubler bench at 1.2 V and 2 mA at every corner (CI), signoff/pending

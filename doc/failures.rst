@@ -64,7 +64,7 @@ su rising again after release
    Once the comparators start they kick the bias sink on isu (its gate rose 14 mV at tt), and with the hysteresis switch gated by sub su rose again about 30 ns after the first release at tt and ss_cold. The hysteresis switch is now gated by the detector output itself.
 
 Start-up slower than 10 us
-   The startup bench gives t90 of 10.1 to 10.9 us at three corners against a limit of 10 us. Three attempts were recorded: the lowered release levels with the first comparators (10.216 us at tt, 10.661 us at ss_cold), the same with 25 kohm gate links (10.586 us at ss_cold), and the rebuilt comparators (10.657 us at tt, 10.880 us at ss_cold, 10.067 us at ss_hot). The passive phase is the faster one (about 54 mV/us just before release, 31 mV/us after it), so moving the release does not help. The coil reflects to vout as about 13.6 kohm, which with about 1.3 nF sets the time constant. The row stays open.
+   The startup bench gives t90 of 10.1 to 10.9 us at three corners against a limit of 10 us. Three attempts were recorded: the lowered release levels with the first comparators (10.216 us at tt, 10.661 us at ss_cold), the same with 25 kohm gate links (10.586 us at ss_cold), and the rebuilt comparators (10.657 us at tt, 10.880 us at ss_cold, 10.067 us at ss_hot, scratch runs of commit b8961e2). The CI run of commit 3b9a588, with the longer hold-off, gives 10.215 us at tt and 10.657 us at ss_cold. The passive phase is the faster one (about 54 mV/us just before release, 31 mV/us after it), so moving the release does not help. The coil reflects to vout as about 13.6 kohm, which with about 1.3 nF sets the time constant. The row stays open.
 
 Gates lagging their replicas
    At ss_cold gn and gp trailed vgnr and vgpr by up to 125 mV while vout rose from 1.0 V, which is the lag of the 100 kohm links against about 6 pF on each gate with the replicas rising at about 0.2 V/us. The links are now 25 kohm, which gave 35 mV in a scratch run.
@@ -89,6 +89,12 @@ meas results read as figures
 
 Transient stalled at switch edges
    On the real cells several doubler runs stopped with "Timestep too small" (trouble reported at node coil), always during a switch edge and before the freeze. The corner of ``max()`` in the peak tracker at the top of vin was one cause, and the tracker now charges through a smooth rectifier. The rest went away with the step capped at 0.25 ns instead of 0.5 ns (four tt runs at 0.25 ns completed where all four had failed at 0.5 ns with other options).
+
+Operating point lost at tt and 1.2 V
+   With the starting state held by sources, the operating point of the doubler bench at tt and 1.2 V still failed, in gmin stepping, source stepping and ngspice's transient fallback alike, so the CI run of commit d4c1c92 had no figure there at 1 and 2 mA. The benches now set the transient fallback to a 10 ps step for 200 ns (``optran``), with which that operating point is found and the held starting state kept. Runs whose operating point converges directly are not affected.
+
+iq bench stopped during the supply ramp
+   After the hold-off change the iq bench stopped at tt with a time step too small at node vd, 2.5 us into the 3 us ramp of vout, at a 5 ns step cap. At 1 ns it completes.
 
 Figures that depended on the step cap
    With the first comparators at tt, 1.4 V and 1 mA, vout_ratio read 0.8123 at a 0.5 ns cap, 0.8077 at 0.25 ns, 0.8031 at 0.125 ns and 0.8043 at 0.0625 ns, and the gate edges moved by 0.2 to 0.3 ns between caps. The cap is now 0.125 ns, within about 0.001 of the finest run.

@@ -31,7 +31,28 @@ kobnfc-doubler is a 13.56 MHz active voltage doubler for a batteryless NFC senso
 | on_n1, on_n0, off_n1, off_n0 | static input | turn-on and turn-off offset codes of cmp_n, tied to vout (1) or vss (0) |
 | on_p1, on_p0, off_p1, off_p0 | static input | the same for cmp_p |
 
-RESULTS
+## Results
+
+The table gives the worst figure of each row of the specification over the corners and mismatch samples that the row names, from the schematic (no layout is drawn yet). Every figure comes from the CI run of commit 3b9a588: `.ci/run` on a clean clone, which ran `signoff run signoff/kobnfc_doubler.toml` whole in 2590 s (43 minutes) on 8 cores, over the aim of 30 minutes, and ended in SIGNOFF OPEN. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner.
+
+| Row | Condition | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|---|
+| pce | 1.4 V peak, 1 mA, every corner | at least 65 % | 73.692 % | ff_hot | met |
+| vout | 1.4 V peak, 1 mA, every corner | at least 0.85 | 0.90716 | ff_hot | met |
+| reverse_charge | 1.2, 1.4 and 1.6 V peak, 1 mA, every corner | at most 5 % | 3.958 % | ss_cold, 1.6 V | met |
+| startup | 1.2 V peak, 1 nF and 10 kOhm, every corner | at most 10 us | 10.657 us (10.215 at tt, 9.845 at ss_hot, 9.771 at ff_hot) | ss_cold | open |
+| iq | tt | at most 120 uA | 42.968 uA | tt | met |
+| model_pce | tt | within 3 points | no model yet | | open |
+| function_tt | tt, 1.4 V peak, 1 mA | vout_ratio at least 0.85 | 0.92764 | tt | met |
+| function | 1.2 and 1.6 V peak, 1 mA, every corner | 0 missed cycles | 0 | all | met |
+| bias_start | every corner | 0.95 to 1.05 | 1.00 | all | met |
+| pce_mismatch | tt, 1.4 V, 6 samples | at least 65 % | 74.853 % | sample 1 | met |
+| vout_mismatch | tt, 1.4 V, 6 samples | at least 0.85 | 0.91992 | sample 6 | met |
+| reverse_mismatch | tt, 1.4 V, 6 samples | at most 5 % | 1.875 % | sample 5 | met |
+| pce_stretch (stretch) | tt, 1.4 V, 1 mA | at least 78 % | 75.146 % | tt | missed |
+| vout_2ma (stretch) | 1.2 V peak, 2 mA, every corner | at least 0.80 | 0.86287 at ss_hot; no figure at tt | tt | not measured at tt |
+
+Rows not met, and the parts of the specification not built yet, are listed with their reasons in signoff/pending. The default offset code is 01 on every pin (on_n, off_n, on_p, off_p).
 
 ## Set-up and use
 
@@ -42,7 +63,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of a `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items, signoff/pending. `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest from PyPI) and the Debian packages it uses, then calls `make test`.
 
-For design work, `make doubler`, `make startup`, `make iq` and `make bias` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`).
+For design work, `make doubler`, `make startup`, `make iq` and `make bias` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`). Runs too long for CI are make targets: `make settle` (the doubler bench at tt started 5% low and 5% high), `make long` (1500 carrier cycles at a fixed EMF), `make startup_long` (the startup bench with a 40 us cold run) and `make codes` (each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V). Their results are recorded in doc/design_review.rst.
 
 ## Layout of the repository
 
