@@ -38,15 +38,15 @@ settle:
 # 1500 carrier cycles, all but the 70 of leveling at the frozen emf. the run
 # takes about eight times the bench's time-out, so a copy of the configuration
 # in build/ raises the patience.
-long:
-	@mkdir -p build
-	(echo "patience = 8"; cat $(CONFIG)) > build/long.toml
+long: build/long.toml
 	$(SIGNOFF) sim build/long.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --at cycles_settle=1410 --samples 0 --out build/long
 
-# the startup bench with a cold run of 40 us instead of 20 us
-startup_long:
+build/long.toml: $(CONFIG)
 	@mkdir -p build
-	(echo "patience = 8"; cat $(CONFIG)) > build/long.toml
+	(echo "patience = 8"; cat $(CONFIG)) > $@
+
+# the startup bench with a cold run of 40 us instead of 20 us
+startup_long: build/long.toml
 	$(SIGNOFF) sim build/long.toml startup --corner $(CORNER) --at long_run=1 --samples 0 --out build/startup_long
 
 # each neighbour of the default offset codes (01 on every pin), one pin group
