@@ -12,6 +12,7 @@ class InputError(Exception):
 
 DOUBLER_COLUMNS = ["time", "v(vin)", "i(vpin)", "v(vout)", "v(xdut.xcore.gn)",
                    "v(xdut.xcore.gp)", "v(xdut.su)", "v(amplitude)"]
+CORE_COLUMNS = DOUBLER_COLUMNS[:-1] + ["v(source)"]
 LEVEL_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(amplitude)"]
 STARTUP_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(xdut.xcore.gn)",
                    "v(xdut.xcore.gp)", "v(xdut.vgnr)", "v(xdut.vgpr)"]
@@ -76,9 +77,8 @@ def figure(name, value, decimals):
     print(f"{name} = {value:.{decimals}f}")
 
 
-def doubler(folder):
-    setup = read_setup(os.path.join(folder, "doubler_setup.txt"), ["vdd", "iload", "cycles_window"])
-    data = read_wrdata(os.path.join(folder, "doubler.txt"), DOUBLER_COLUMNS)
+def steady_state(setup, data):
+    """Figures of the window of a warm-started run; the cycle bounds, or None with no figures."""
     vdd, iload = setup["vdd"], setup["iload"]
     time, vin, iin, vout = data["time"], data["v(vin)"], data["i(vpin)"], data["v(vout)"]
     gn, gp, su = data["v(xdut.xcore.gn)"], data["v(xdut.xcore.gp)"], data["v(xdut.su)"]
@@ -88,7 +88,7 @@ def doubler(folder):
     faults = measure.settle_faults(time, vin, vout, su, bounds, vdd)
     if faults:
         print("no figures, the window is not a steady state: " + "; ".join(faults))
-        return 0
+        return None
 
     vout_mean = measure.mean(time, vout, start, stop)
     forward_n, reverse_n = measure.conduction_charge(time, iin, gn, vout, bounds, "n")
@@ -104,9 +104,23 @@ def doubler(folder):
     figure("qp_pc", 1e12 * float(np.mean(forward_p)), 2)
     figure("ripple_mv", 1e3 * measure.ripple(time, vout, bounds), 2)
     figure("vin_peak", float(np.mean(measure.cycle_peaks(time, vin, bounds))), 5)
-    figure("emf_mv", 1e3 * measure.mean(time, data["v(amplitude)"], start, stop), 3)
     figure("cin_pf", 1e12 * measure.input_capacitance(time, vin, iin, bounds), 2)
     figure("vout_drift_pct", 100.0 * measure.drift(time, vout, bounds), 4)
+    return bounds
+
+
+def doubler(folder):
+    setup = read_setup(os.path.join(folder, "doubler_setup.txt"), ["vdd", "iload", "cycles_window"])
+    data = read_wrdata(os.path.join(folder, "doubler.txt"), DOUBLER_COLUMNS)
+    bounds = steady_state(setup, data)
+    if bounds is not None:
+        figure("emf_mv", 1e3 * measure.mean(data["time"], data["v(amplitude)"], bounds[0], bounds[-1]), 3)
+    return 0
+
+
+def core(folder):
+    setup = read_setup(os.path.join(folder, "core_setup.txt"), ["vdd", "iload", "cycles_window"])
+    steady_state(setup, read_wrdata(os.path.join(folder, "core.txt"), CORE_COLUMNS))
     return 0
 
 
@@ -155,7 +169,7 @@ def startup(folder):
     return 0
 
 
-BENCHES = {"doubler": doubler, "startup": startup}
+BENCHES = {"doubler": doubler, "core": core, "startup": startup}
 
 
 def main(arguments):

@@ -547,6 +547,22 @@ def test_doubler_post_prints_every_figure(tmp_path, capsys):
     assert printed["cin_pf"] == pytest.approx(1e12 * admittance.imag / OMEGA, rel=1e-2)
 
 
+def test_core_post_prints_the_window_figures_without_an_emf(tmp_path, capsys):
+    columns = doubler_columns()
+    columns["v(source)"] = columns.pop("v(amplitude)")
+    write_wrdata(tmp_path / "core.txt", columns)
+    write_setup(tmp_path / "core_setup.txt", {"vdd": 1.4, "iload": 0.001, "cycles_window": 20})
+    assert post.main(["core", str(tmp_path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    reverse_p = pulse_charge(0.31, 0.33, 1e-3) / pulse_charge(0.18, 0.30, 4e-3)
+    reverse_n = pulse_charge(0.81, 0.83, 0.5e-3) / pulse_charge(0.68, 0.80, 6e-3)
+    assert printed["reverse_pct"] == pytest.approx(100 * max(reverse_p, reverse_n), rel=1e-4)
+    assert printed["vout_ratio"] == pytest.approx(2.5 / 2.8, rel=1e-5)
+    assert "emf_mv" not in printed
+    os.remove(tmp_path / "core.txt")
+    assert post.main(["core", str(tmp_path)]) == 1
+
+
 def test_doubler_post_withholds_figures_off_the_vin_target(tmp_path, capsys):
     doubler_folder(tmp_path, columns=doubler_columns(peak=1.42))
     assert post.main(["doubler", str(tmp_path)]) == 0

@@ -1,0 +1,84 @@
+kobnfc_doubler core testbench
+
+.include ../cells/kobnfc_doubler.spice
+.include ../cells/bias.spice
+.include ../cells/startup.spice
+
+.param iload=0.001
+
+* offset codes, 1 ties a pin to vout and 0 to vss
+.subckt tie pin vout code=0
+rhigh pin vout {1+1e12*(1-code)}
+rlow pin 0 {1+1e12*code}
+.ends tie
+
+.param on_n1=0 on_n0=1 off_n1=0 off_n0=1
+.param on_p1=0 on_p0=1 off_p1=0 off_p0=1
+
+.param fc=13.56meg period={1/fc} omega={2*3.141592653589793*fc}
+
+* warm start
+* the stiff source settles vout within a few cycles, so the start only has
+* to lie above the release level
+.param vout_start={2*vdd*0.93}
+
+* the step cap is that of the doubler bench
+.param t_step=0.125n
+.param cycles_settle=30 cycles_window=20
+.param t_save={(cycles_settle-1)*period}
+.param t_stop={(cycles_settle+cycles_window+1)*period}
+
+* stiff source
+* 0.2 ohm and the pad keep the vin peak within 0.5% of vdd at the pump's
+* peak current, while the sine's edges stay those of a real driver
+vsource source 0 sin(0 {vdd} {fc})
+rsource source pad 0.2
+cpad pad 0 1p
+vpin pad vin 0
+
+xdut vin vout 0 on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 kobnfc_doubler
+
+xtie_on_n1 on_n1 vout tie code={on_n1}
+xtie_on_n0 on_n0 vout tie code={on_n0}
+xtie_off_n1 off_n1 vout tie code={off_n1}
+xtie_off_n0 off_n0 vout tie code={off_n0}
+xtie_on_p1 on_p1 vout tie code={on_p1}
+xtie_on_p0 on_p0 vout tie code={on_p0}
+xtie_off_p1 off_p1 vout tie code={off_p1}
+xtie_off_p0 off_p0 vout tie code={off_p0}
+
+* load
+* the sink fades out near 0 V so that it cannot pull vout below vss
+cout vout 0 1n
+bload vout 0 i=({iload})*tanh(max(v(vout),0)/0.02)
+
+* starting state
+* sources hold it through the operating point and let go within 0.2 ns.
+* vd starts with c_in charged to the peak, at the rising zero crossing of vin.
+vhold hold 0 pwl(0 1 0.1n 1 0.2n 0)
+bhold_vd xdut.vd 0 i=100*v(hold)*(v(xdut.vd)-({vdd}))
+bhold_vout vout 0 i=100*v(hold)*(v(vout)-({vout_start}))
+bhold_su xdut.su 0 i=100*v(hold)*v(xdut.su)
+bhold_sub xdut.sub 0 i=100*v(hold)*(v(xdut.sub)-({vout_start}))
+
+.save v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(source)
+
+.csparam vdd={vdd}
+.csparam iload={iload}
+.csparam t_step={t_step}
+.csparam t_save={t_save}
+.csparam t_stop={t_stop}
+.csparam cycles_window={cycles_window}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran $&t_step $&t_stop $&t_save
+wrdata core.txt v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(source)
+echo "vdd $&vdd" > core_setup.txt
+echo "iload $&iload" >> core_setup.txt
+echo "cycles_window $&cycles_window" >> core_setup.txt
+.endc
+
+.end
