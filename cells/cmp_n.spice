@@ -13,8 +13,8 @@ xreference common common foot vss sg13_hv_nmos w=2u l=0.6u ng=1
 
 * offset-1, foot resistor under the reference while idle
 * default code on1,on0 = 01
-* 57.5, 12.5 and 25 squares of 1 um rppd, 16 uA through 70 squares puts the trip near +290 mV
-xfoot0 foot foot_a vss rppd w=1u l=57.5u
+* 37.5, 12.5 and 25 squares of 1 um rppd, 16 uA through 50 squares puts the trip near +210 mV
+xfoot0 foot foot_a vss rppd w=1u l=37.5u
 xfoot1 foot_a foot_b vss rppd w=1u l=12.5u
 xfoot2 foot_b vss vss rppd w=1u l=25u
 * once armed the foot is shorted, so the turn-off threshold sits below vss
@@ -37,8 +37,8 @@ xcommon_off common su vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * offset-2, extra load current once armed
 * default code off1,off0 = 01
-* 16 uA always armed, 4 uA and 8 uA by code
-xcut cut ib rail vout sg13_hv_pmos w=8u l=0.5u ng=2
+* 28 uA always armed, 4 uA and 8 uA by code
+xcut cut ib rail vout sg13_hv_pmos w=14u l=0.5u ng=2
 xcut0 cut0 ib rail vout sg13_hv_pmos w=2u l=0.5u ng=1
 xcut0_switch cut off0_bar cut0 vout sg13_hv_pmos w=2u l=0.5u ng=1
 xcut1 cut1 ib rail vout sg13_hv_pmos w=4u l=0.5u ng=1
@@ -68,8 +68,8 @@ xramp_p ramp trip vout vout sg13_hv_pmos w=1u l=0.5u ng=1
 xramp_n ramp_foot trip vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xramp_r ramp ramp_foot vss rppd w=0.5u l=48u
 xramp_c vss ramp vss vss sg13_hv_nmos w=4u l=4u ng=1
-xblank_p blank ramp vout vout sg13_hv_pmos w=1u l=0.5u ng=1
-xblank_n blank ramp vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xblank_p blank ramp vout vout sg13_hv_pmos w=0.5u l=2u ng=1
+xblank_n blank ramp vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 
 * hold-off delay
 * release recharges from a 2 uA mirror into about 50 fF, which sets the hold-off
@@ -79,20 +79,20 @@ xblank_n blank ramp vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xstarve starve ib rail vout sg13_hv_pmos w=1u l=0.5u ng=1
 xrelease_p release blank starve vout sg13_hv_pmos w=1u l=0.5u ng=1
 xrelease_n release blank vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xrelease_c vss release vss vss sg13_hv_nmos w=2u l=4u ng=1
+xrelease_c vss release vss vss sg13_hv_nmos w=2u l=2.4u ng=1
 * release is held low in start-up, so the comparator waits one hold-off time before it may fire
 xrelease_off release su vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xarm_off_p arm_off release vout vout sg13_hv_pmos w=1u l=0.5u ng=1
-xarm_off_n arm_off release vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xarm_off_p arm_off release vout vout sg13_hv_pmos w=0.5u l=3u ng=1
+xarm_off_n arm_off release vss vss sg13_hv_nmos w=0.5u l=3u ng=1
 xarm_on_p arm_on arm_off vout vout sg13_hv_pmos w=1u l=0.5u ng=1
 xarm_on_n arm_on arm_off vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xshort_p short arm_on vout vout sg13_hv_pmos w=3u l=0.5u ng=1
 xshort_n short arm_on vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 
 * hold = nor(release, trip)
-xhold_p1 hold_stack release vout vout sg13_hv_pmos w=2u l=0.5u ng=1
+xhold_p1 hold_stack release vout vout sg13_hv_pmos w=0.5u l=3u ng=1
 xhold_p2 hold trip hold_stack vout sg13_hv_pmos w=2u l=0.5u ng=1
-xhold_n1 hold release vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xhold_n1 hold release vss vss sg13_hv_nmos w=0.5u l=3u ng=1
 xhold_n2 hold trip vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * predriver, pull_up = nand(trip, sub)
@@ -111,7 +111,7 @@ xpull_down_n2 pull_down su vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 
 * output stage
 * gn is about 1.15 pF, and the nmos sets the turn-off edge
-xout_p g pull_up vout vout sg13_hv_pmos w=60u l=0.5u ng=6
-xout_n g pull_down vss vss sg13_hv_nmos w=30u l=0.6u ng=6
+xout_p g pull_up vout vout sg13_hv_pmos w=36u l=0.5u ng=4
+xout_n g pull_down vss vss sg13_hv_nmos w=18u l=0.6u ng=4
 
 .ends cmp_n

@@ -16,12 +16,12 @@ xreference common common foot vout sg13_hv_pmos w=4u l=0.5u ng=2
 
 * offset-1, foot resistor over the reference while idle
 * default code on1,on0 = 01
-* 57.5, 12.5 and 25 squares of 1 um rppd, 16 uA through 70 squares puts the trip near vout - 290 mV
-xfoot0 foot foot_a vss rppd w=1u l=57.5u
+* 37.5, 12.5 and 25 squares of 1 um rppd, 16 uA through 50 squares puts the trip near vout - 210 mV
+xfoot0 foot foot_a vss rppd w=1u l=37.5u
 xfoot1 foot_a foot_b vss rppd w=1u l=12.5u
 xfoot2 foot_b vout vss rppd w=1u l=25u
 * once armed the foot is shorted, so the turn-off threshold sits above vout
-xfoot_short foot short_bar vout vout sg13_hv_pmos w=20u l=0.5u ng=2
+xfoot_short foot arm_on vout vout sg13_hv_pmos w=20u l=0.5u ng=2
 * code switches short the segments that are not selected
 xon0_short foot_a on0 foot_b vout sg13_hv_pmos w=6u l=0.5u ng=1
 xon1_short foot_b on1 vout vout sg13_hv_pmos w=6u l=0.5u ng=1
@@ -37,13 +37,13 @@ xcommon_off common sub vout vout sg13_hv_pmos w=1u l=0.5u ng=1
 
 * offset-2, extra load current once armed
 * default code off1,off0 = 01
-* 16 uA always armed, 4 uA and 8 uA by code
-xcut cut bias_n vss vss sg13_hv_nmos w=4u l=0.6u ng=1
+* 28 uA always armed, 4 uA and 8 uA by code
+xcut cut bias_n vss vss sg13_hv_nmos w=7u l=0.6u ng=1
 xcut0 cut0 bias_n vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xcut0_switch cut off0 cut0 vss sg13_hv_nmos w=2u l=0.6u ng=1
 xcut1 cut1 bias_n vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 xcut1_switch cut off1 cut1 vss sg13_hv_nmos w=2u l=0.6u ng=1
-xcut_arm sense arm_off cut vss sg13_hv_nmos w=2u l=0.6u ng=1
+xcut_arm sense short cut vss sg13_hv_nmos w=2u l=0.6u ng=1
 
 * offset-3, common gate pulled to vout during hold-off
 xhold common hold_bar vout vout sg13_hv_pmos w=1u l=0.5u ng=1
@@ -72,21 +72,21 @@ xblank_c vss blank vss vss sg13_hv_nmos w=2u l=4u ng=1
 xstarve starve ib rail vout sg13_hv_pmos w=1u l=0.5u ng=1
 xrelease_p release blank starve vout sg13_hv_pmos w=1u l=0.5u ng=1
 xrelease_n release blank vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xrelease_c vss release vss vss sg13_hv_nmos w=2u l=4u ng=1
+xrelease_c vss release vss vss sg13_hv_nmos w=2u l=3.6u ng=1
 * release is held low in start-up, so the comparator waits one hold-off time before it may fire
 xrelease_off release su vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xarm_off_p arm_off release vout vout sg13_hv_pmos w=1u l=0.5u ng=1
-xarm_off_n arm_off release vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xarm_on_p arm_on arm_off vout vout sg13_hv_pmos w=1u l=0.5u ng=1
+xarm_off_p arm_off release vout vout sg13_hv_pmos w=0.5u l=3u ng=1
+xarm_off_n arm_off release vss vss sg13_hv_nmos w=0.5u l=3u ng=1
+xarm_on_p arm_on arm_off vout vout sg13_hv_pmos w=2u l=0.5u ng=1
 xarm_on_n arm_on arm_off vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xshort_p short_bar arm_off vout vout sg13_hv_pmos w=3u l=0.5u ng=1
-xshort_n short_bar arm_off vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xshort_p short arm_on vout vout sg13_hv_pmos w=2u l=0.5u ng=1
+xshort_n short arm_on vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
-* hold_bar = nand(trip, arm_off)
+* hold_bar = nand(trip, short)
 xhold_p1 hold_bar trip vout vout sg13_hv_pmos w=1u l=0.5u ng=1
-xhold_p2 hold_bar arm_off vout vout sg13_hv_pmos w=1u l=0.5u ng=1
+xhold_p2 hold_bar short vout vout sg13_hv_pmos w=1u l=0.5u ng=1
 xhold_n1 hold_bar trip hold_stack vss sg13_hv_nmos w=1u l=0.6u ng=1
-xhold_n2 hold_stack arm_off vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xhold_n2 hold_stack short vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * predriver, pull_up = nand(trip, sub)
 * the series nmos sets the turn-off edge of p1
@@ -104,7 +104,7 @@ xpull_down_n2 pull_down su vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 
 * output stage
 * gp is about 1.65 pF plus wire, and the pmos sets the turn-off edge
-xout_p g pull_up vout vout sg13_hv_pmos w=80u l=0.5u ng=8
-xout_n g pull_down vss vss sg13_hv_nmos w=40u l=0.6u ng=8
+xout_p g pull_up vout vout sg13_hv_pmos w=48u l=0.5u ng=6
+xout_n g pull_down vss vss sg13_hv_nmos w=24u l=0.6u ng=6
 
 .ends cmp_p

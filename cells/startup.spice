@@ -48,7 +48,7 @@ xcsub sub vss cap_cmim w=10u l=10u
 * where n1 leaks little in reverse and still conducts with a small forward drop.
 * the switches are wide enough to pass the replica current from vout of 1 V.
 xheadn hn sub vout vout sg13_hv_pmos w=4u l=0.5u ng=1
-xfeedn hn vgnr vss rppd w=0.5u l=960u
+xfeedn hn vgnr vss rppd w=0.5u l=3840u
 xreplican vgnr vgnr fn vss sg13_hv_nmos w=20u l=0.6u ng=2
 xfootn fn su vss vss sg13_hv_nmos w=4u l=0.6u ng=1
 
@@ -57,7 +57,7 @@ xfootn fn su vss vss sg13_hv_nmos w=4u l=0.6u ng=1
 * its bulk is its own source, as p1's switched well is while it conducts
 xheadp hp sub vout vout sg13_hv_pmos w=4u l=0.5u ng=1
 xreplicap vgpr vgpr hp hp sg13_hv_pmos w=40u l=0.5u ng=4
-xfeedp vgpr fp vss rppd w=0.5u l=960u
+xfeedp vgpr fp vss rppd w=0.5u l=3840u
 xfootp fp su vss vss sg13_hv_nmos w=4u l=0.6u ng=1
 
 .ends startup
