@@ -1,12 +1,14 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT ?= klayout
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/kobnfc_doubler.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VDD ?= 1.4
 ILOAD ?= 0.001
 
-.PHONY: demo test pytest signoff doubler startup iq bias settle long startup_long codes
+.PHONY: demo test pytest signoff layout picture doubler startup iq bias settle long startup_long codes
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0
@@ -16,13 +18,21 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
 	  $(SIGNOFF) run $$config 2>&1 | tee $$log; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# the drawn core. the script always runs, since it reads the cells' sizes and
+# takes a few seconds.
+layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/core.py
+
+picture: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
 
 doubler:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER) --at vdd=$(VDD) --at iload=$(ILOAD) --samples 0

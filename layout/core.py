@@ -1,0 +1,636 @@
+import math
+import os
+import re
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = ["cells/core.spice", "cells/cmp_n.spice", "cells/cmp_p.spice"]
+OUTPUT = "build/gds/core.gds"
+TOP = "core"
+
+# rows from the bottom, by block and instance. "a~b" interleaves the fingers
+# of a and b, and a kind (nmos, pmos, rppd, cap) stands for the rest of the
+# block's devices of that kind.
+ROWS = {
+    "": ["xn1", "xpwd xpwo xp1", "xchn xchp", "xrgn xrgp", "nmos", "pmos", "rppd", "cap"],
+    "xcmpn": ["xinput~xreference xcommon_off xidle", "xfoot0 xfoot1 xfoot2 rppd", "nmos", "pmos"],
+    "xcmpp": ["xinput~xreference xcommon_off xidle", "xfoot0 xfoot1 xfoot2 rppd", "pmos", "nmos"],
+}
+KINDS = ["nmos", "pmos", "rppd", "cap"]
+PCELLS = {"sg13_hv_nmos": ("nmos", "nmosHV"), "sg13_hv_pmos": ("pmos", "pmosHV"),
+          "rppd": ("rppd", "rppd"), "cap_cmim": ("cap", "cmim")}
+SUBSTRATE = "vss"
+
+# pass devices drawn as combs, with the side their drains leave by
+COMBS = {"xn1": "up", "xp1": "down"}
+RINGS = {"xn1"}
+
+# comb sizing
+# the peak current through each switch is about 40 mA (2 mA load, ff_hot).
+# limits of the SG13G2 Process Specification, section 2.15 (11 years at
+# 105 C): Metal1 0.36 mA up to 0.36 um wide, Metal2 to Metal4 2 mA/um,
+# Contact 0.3 mA, Via1 to Via3 0.4 mA each. each stripe carries its share on
+# Metal1, Metal2 and Metal3 in parallel, and each bus on Metal2 to Metal4.
+PEAK_MA = 40.0
+METAL1_MA = 0.36
+METAL_MA_PER_UM = 2.0
+VIA_MA = 0.4
+CONTACT_MA = 0.3
+
+MAX_ROW = 100.0
+GAP = 1.3
+TAP_EVERY = 12.0
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.3
+CHANNEL_MARGIN = 0.8
+MIN_CHANNEL = 3.0
+UP_WIDTH = 0.28
+DOWN_WIDTH = 0.3
+TRUNK_WIDTH = 0.3
+SUPPLY_TRUNK_WIDTH = 1.0
+SUPPLIES = {"vss", "vout", "vd"}
+VIA = 0.19
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0), "tgo": (44, 0),
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+          "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0)}
+LABEL = (30, 25)
+
+
+def micron(text):
+    scale = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
+    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise ValueError(f"cannot read the size {text!r}")
+    return float(match[1]) * scale.get(match[2], 1e6)
+
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+# netlist
+
+def read_subckts(paths):
+    subckts, current = {}, None
+    for path in paths:
+        lines = []
+        for raw in open(os.path.join(ROOT, path)):
+            line = raw.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip() and not line.lstrip().startswith("*"):
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                current = subckts[words[1]] = (words[2:], [])
+            elif head == ".ends":
+                current = None
+            elif current is not None and not head.startswith("."):
+                plain = [word for word in words[1:] if "=" not in word]
+                params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                current[1].append((words[0].lower(), plain[:-1], plain[-1], params))
+    return subckts
+
+
+def flatten(subckts, name, prefix="", nets=None):
+    ports, elements = subckts[name]
+    nets = nets or {port: port for port in ports}
+    for instance, nodes, model, params in elements:
+        mapped = [nets.get(node, prefix + node) for node in nodes]
+        if model in subckts:
+            yield from flatten(subckts, model, prefix + instance + ".", dict(zip(subckts[model][0], mapped)))
+        elif model != "cparasitic":
+            if model not in PCELLS:
+                raise SystemExit(f"{prefix}{instance}: no PCell is known for {model}")
+            yield {"name": prefix + instance, "model": model, "kind": PCELLS[model][0], "nodes": mapped, "params": params}
+
+
+# drawing helpers
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout, self.cell, self.pcells = layout, cell, {}
+
+    def box(self, layer, left, bottom, right, top):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(pya.DBox(left, bottom, right, top))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def vias(self, layer, left, bottom, right, top, size=VIA, pitch=0.48, margin=0.1):
+        columns = max(1, int((right - left - 2 * margin - size) // pitch) + 1)
+        rows = max(1, int((top - bottom - 2 * margin - size) // pitch) + 1)
+        x0 = (left + right) / 2 - (columns - 1) * pitch / 2
+        y0 = (bottom + top) / 2 - (rows - 1) * pitch / 2
+        for i in range(columns):
+            for j in range(rows):
+                self.square(layer, x0 + i * pitch, y0 + j * pitch, size)
+        return columns * rows
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise SystemExit(f"the PCell {name} did not build; is KLAYOUT_PATH set to the kit's klayout folder?")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def place(self, cell, x, y, mirror=False):
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, mirror, x, y)))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
+
+    def shapes_of(self, cell, layer):
+        index = self.layout.find_layer(*LAYERS[layer])
+        return sorted((shape.dbbox() for shape in cell.each_shape(index)), key=lambda box: box.left) if index is not None else []
+
+
+def via_stack(canvas, x, y, low, high):
+    """Vias from metal low up to metal high at one point, each level with a pad."""
+    for level in range(low, high):
+        canvas.square(f"via{level}", x, y, VIA)
+    for level in range(max(low, 2), high + 1):
+        canvas.square(f"m{level}", x, y, 0.38)
+    if low == 1:
+        canvas.square("m1", x, y, 0.32)
+
+
+# parts: each is drawn at (x, base) and gives stubs (dx, dy, net, direction).
+# a stub going up starts on Metal1, one going down on Metal3.
+
+class Tap:
+    def __init__(self, net, well):
+        self.net, self.well, self.width, self.bottom, self.top = net, well, 0.6, 0.0, 1.2
+        self.stubs = [(0.3, 1.0, net, "up")]
+
+    def draw(self, canvas, x, y):
+        canvas.box("activ", x, y, x + 0.6, y + 1.2)
+        if not self.well:
+            canvas.box("psd", x - 0.1, y - 0.1, x + 0.7, y + 1.3)
+        for j in range(3):
+            canvas.square("cont", x + 0.3, y + 0.24 + j * 0.36, 0.16)
+        canvas.box("m1", x + 0.16, y + 0.1, x + 0.44, y + 1.1)
+
+
+class Mos:
+    def __init__(self, canvas, device, width, fingers):
+        self.device = device
+        length = micron(device["params"]["l"])
+        self.cell = canvas.pcell(PCELLS[device["model"]][1], {"w": um(width), "l": um(length), "ng": fingers})
+        drain, gate, source, _ = device["nodes"]
+        stripes = canvas.shapes_of(self.cell, "m1")
+        self.gates = canvas.shapes_of(self.cell, "poly")
+        active = pya.DBox()
+        for box in canvas.shapes_of(self.cell, "activ"):
+            active += box
+        self.height, self.width, self.bottom = active.height(), active.width(), -0.6
+        self.top = self.height + 0.2
+        self.stubs = [(box.center().x, self.height - 0.1, source if k % 2 == 0 else drain, "up") for k, box in enumerate(stripes)]
+        middle = self.gates[len(self.gates) // 2].center().x
+        self.stubs.append((middle, -0.38, gate, "down"))
+
+    def draw(self, canvas, x, y):
+        canvas.place(self.cell, x, y)
+        canvas.box("poly", x + self.gates[0].left, y - 0.58, x + self.gates[-1].right, y - 0.18)
+        for gate in self.gates:
+            canvas.square("cont", x + gate.center().x, y - 0.38, 0.16)
+        canvas.box("m1", x + self.gates[0].center().x - 0.16, y - 0.54, x + self.gates[-1].center().x + 0.16, y - 0.22)
+        via_stack(canvas, x + self.stubs[-1][0], y - 0.38, 1, 3)
+
+
+class Resistor:
+    def __init__(self, canvas, device):
+        params = device["params"]
+        self.width_um, self.length = micron(params["w"]), micron(params["l"])
+        self.cell = canvas.pcell("rppd", {"w": um(self.width_um), "l": um(self.length), "b": 0})
+        first, second, body = device["nodes"]
+        if body != SUBSTRATE:
+            raise SystemExit(f"{device['name']}: its body must be on {SUBSTRATE}")
+        self.width, self.bottom, self.top = self.width_um + 0.4, -0.7, self.length + 0.7
+        middle = self.width / 2
+        self.stubs = [(middle, self.length + 0.28, first, "up"), (middle, -0.28, second, "down")]
+
+    def draw(self, canvas, x, y):
+        canvas.place(self.cell, x + 0.2, y)
+        via_stack(canvas, x + self.width / 2, y - 0.28, 1, 3)
+
+
+class Capacitor:
+    def __init__(self, canvas, device):
+        self.side_w, self.side_l = micron(device["params"]["w"]), micron(device["params"]["l"])
+        self.cell = canvas.pcell("cmim", {"w": um(self.side_w), "l": um(self.side_l)})
+        top_plate, bottom_plate = device["nodes"]
+        self.width, self.bottom, self.top = self.side_w + 1.2, -2.6, self.side_l + 4.2
+        middle = self.width / 2
+        self.via_y = self.side_l + 0.6 + 1.8
+        self.stubs = [(middle, self.via_y, top_plate, "up"), (middle, -1.9, bottom_plate, "down")]
+
+    def draw(self, canvas, x, y):
+        middle, origin = x + self.width / 2, x + 0.6
+        canvas.place(self.cell, origin, y)
+        top = y + self.via_y
+        canvas.box("tm1", middle - 0.82, y + self.side_l, middle + 0.82, top + 0.7)
+        canvas.square("topvia1", middle, top, 0.42)
+        canvas.square("m5", middle, top, 0.7)
+        via_stack(canvas, middle, top, 1, 5)
+        canvas.box("m5", middle - 0.4, y - 2.3, middle + 0.4, y - 0.5)
+        via_stack(canvas, middle, y - 1.9, 3, 5)
+
+
+class Comb:
+    """A wide switch: stripes on Metal1 to Metal3, drains to one bus and sources to the other."""
+
+    def __init__(self, canvas, device, drains, rings):
+        self.device, self.flip, self.rings = device, drains == "down", rings
+        params = device["params"]
+        fingers = int(params["ng"])
+        self.cell = canvas.pcell(PCELLS[device["model"]][1], {"w": params["w"], "l": params["l"], "ng": fingers})
+        self.stripes = [box.center().x for box in canvas.shapes_of(self.cell, "m1")]
+        self.gates = canvas.shapes_of(self.cell, "poly")
+        active = pya.DBox()
+        for box in canvas.shapes_of(self.cell, "activ"):
+            active += box
+        self.height = active.height()
+        pitch = self.stripes[1] - self.stripes[0]
+
+        # stripe and bus sizes from the current limits
+        stripe_ma = PEAK_MA / fingers * (2 if fingers > 1 else 1)
+        self.stripe_width = max(0.5, math.ceil((stripe_ma - METAL1_MA) / (2 * METAL_MA_PER_UM) / 0.01) * 0.01)
+        self.bus_height = math.ceil(PEAK_MA / (3 * METAL_MA_PER_UM) / 0.5) * 0.5
+        vias = int((self.height - 0.4 - VIA) // 0.41) + 1
+        if self.stripe_width > pitch - 0.25 or vias * VIA_MA < stripe_ma or self.height / 0.34 * CONTACT_MA < stripe_ma:
+            raise SystemExit(f"{device['name']}: a stripe of {pitch:.2f} um pitch cannot carry {stripe_ma:.2f} mA")
+        self.vias = vias
+
+        drain, gate, source, well = device["nodes"]
+        self.nets = {"drain": drain, "gate": gate, "source": source, "well": well}
+        self.left, self.right = self.stripes[0] - 0.4, self.stripes[-1] + 0.4
+        self.gate_x = self.right + 1.0
+        h, bus = self.height, self.bus_height
+        self.drain_bus = (h + 1.2, h + 1.2 + bus)
+        self.source_bus = (-1.2 - bus, -1.2)
+        low, high = self.source_bus[0], self.drain_bus[1]
+        self.frame = pya.DBox(self.left - 2.0, low - 1.0, self.gate_x + 1.5, high + 1.0)
+        if rings:
+            self.frame = self.frame.enlarged(pya.DVector(4.0, 4.0))
+
+        # stubs in local coordinates, drains up
+        stubs = [(self.right - 1.0, high - 0.3, drain, "up"), (self.right - 1.0, low + 0.3, source, "down"),
+                 (self.gate_x, h + 0.38, gate, "up")]
+        if rings:
+            stubs.append((self.frame.left + 2.5, self.frame.top - 1.5, "vout", "up"))
+        else:
+            self.tie = canvas.shapes_of(self.cell, "psd")[0].bottom - 0.1
+            stubs.append((self.left - 1.0, self.tie - 0.175, well, "down"))
+        self.local_stubs = stubs
+        sign = -1 if self.flip else 1
+        flipped = {"up": "down", "down": "up"}
+        self.stubs = [(x, sign * y, net, flipped[way] if self.flip else way) for x, y, net, way in stubs]
+        self.bottom = min(sign * self.frame.bottom, sign * self.frame.top)
+        self.top = max(sign * self.frame.bottom, sign * self.frame.top)
+        self.offset = -self.frame.left
+        self.stubs = [(x + self.offset, y, net, way) for x, y, net, way in self.stubs]
+        self.width = self.frame.width()
+
+    def buses(self, x, y):
+        """The drain bus, for the strap on Metal4 to a comb in the next row."""
+        sign = -1 if self.flip else 1
+        low, high = sorted(sign * value for value in self.drain_bus)
+        return self.nets["drain"], pya.DBox(x + self.offset + self.left, y + low, x + self.offset + self.right, y + high)
+
+    def draw(self, canvas, x, y):
+        cell = canvas.layout.create_cell(f"comb_{self.device['name']}")
+        inner = Canvas(canvas.layout, cell)
+        inner.pcells = canvas.pcells
+        self._draw(inner)
+        canvas.place(cell, x + self.offset, y, self.flip)
+
+    def _draw(self, canvas):
+        h, left, right = self.height, self.left, self.right
+        canvas.place(self.cell, 0, 0)
+        half = self.stripe_width / 2
+        for k, x in enumerate(self.stripes):
+            canvas.box("m1", x - 0.15, 0, x + 0.15, h)
+            drain = k % 2 == 1
+            low, high = (0.1, self.drain_bus[0]) if drain else (self.source_bus[1], h - 0.1)
+            canvas.box("m2", x - half, low, x + half, high)
+            canvas.box("m3", x - half, low, x + half, high)
+            for j in range(self.vias):
+                y = h / 2 + (j - (self.vias - 1) / 2) * 0.41
+                canvas.square("via1", x, y, VIA)
+                canvas.square("via2", x, y, VIA)
+
+        # buses on metal2 to metal4
+        for low, high in (self.drain_bus, self.source_bus):
+            for layer in ("m2", "m3", "m4"):
+                canvas.box(layer, left, low, right, high)
+            canvas.vias("via2", left, low, right, high)
+            canvas.vias("via3", left, low, right, high)
+
+        # gate bar with a strap on metal1
+        canvas.box("poly", self.gates[0].left, h + 0.18, self.gates[-1].right, h + 0.58)
+        for gate in self.gates:
+            canvas.square("cont", gate.center().x, h + 0.38, 0.16)
+        canvas.box("m1", self.gates[0].center().x - 0.16, h + 0.22, self.gate_x + 0.16, h + 0.54)
+
+        # stub starts
+        for x, y, net, way in self.local_stubs:
+            final = {"up": "down", "down": "up"}[way] if self.flip else way
+            on_bus = net in (self.nets["drain"], self.nets["source"]) and (y > self.drain_bus[0] or y < self.source_bus[1])
+            if net == self.nets["gate"] and final == "down":
+                via_stack(canvas, x, y, 1, 3)
+            elif on_bus and final == "up":
+                via_stack(canvas, x, y, 1, 2)
+
+        if self.rings:
+            self._rings(canvas)
+        else:
+            self._well_tie(canvas)
+
+    def _well_tie(self, canvas):
+        """n-well tie along the source side, for the well of the switch."""
+        left, right, top = self.left, self.right, self.tie
+        canvas.box("activ", left, top - 0.35, right, top)
+        for x in frange(left + 0.2, right - 0.2, 0.5):
+            canvas.square("cont", x, top - 0.175, 0.16)
+        canvas.box("m1", left - 1.14, top - 0.32, right - 0.05, top - 0.03)
+        frame = self.frame
+        canvas.box("nwell", frame.left, frame.bottom, frame.right, frame.top)
+
+    def _rings(self, canvas):
+        """Substrate ring on vss and n-well ring on vout around the switch."""
+        frame = self.frame
+        inner = frame.enlarged(pya.DVector(-3.4, -3.4))
+        crossings = [x for x, y, net, way in self.local_stubs if way == "up" and y < inner.top]
+        self._ring(canvas, inner, 0.6, crossings, well=False)
+        outer = frame.enlarged(pya.DVector(-1.2, -1.2))
+        self._ring(canvas, outer, 0.6, crossings, well=True)
+        # the substrate ring reaches the source bus through a strip of metal2
+        canvas.box("m2", self.left, inner.bottom, self.right, self.source_bus[0])
+        canvas.vias("via1", self.left, inner.bottom, self.right, inner.bottom + 0.6, margin=0.2)
+
+    def _ring(self, canvas, box, width, crossings, well):
+        sides = [pya.DBox(box.left, box.bottom, box.right, box.bottom + width), pya.DBox(box.left, box.top - width, box.right, box.top),
+                 pya.DBox(box.left, box.bottom, box.left + width, box.top), pya.DBox(box.right - width, box.bottom, box.right, box.top)]
+        for side in sides:
+            canvas.box("activ", side.left, side.bottom, side.right, side.top)
+            if well:
+                grown = side.enlarged(pya.DVector(0.62, 0.62))
+                canvas.box("nwell", grown.left, grown.bottom, grown.right, grown.top)
+        if not well:
+            outside, inside = box.enlarged(pya.DVector(0.1, 0.1)), box.enlarged(pya.DVector(-width - 0.1, -width - 0.1))
+            canvas.region("psd", region_of(outside) - region_of(inside))
+
+        # metal1 and contacts, left open where a stub crosses the top side
+        cuts = pya.Region()
+        for x in crossings:
+            cuts += region_of(pya.DBox(x - 0.6, box.top - width - 0.1, x + 0.6, box.top + 0.1))
+        metal = pya.Region()
+        for side in sides:
+            metal += region_of(side.enlarged(pya.DVector(-0.07, -0.07)))
+        canvas.region("m1", metal.merged() - cuts)
+        middle = width / 2
+        points = []
+        for x in frange(box.left + middle, box.right - middle, 0.5):
+            points += [(x, box.bottom + middle), (x, box.top - middle)]
+        for y in frange(box.bottom + 0.9, box.top - 0.9, 0.5):
+            points += [(box.left + middle, y), (box.right - middle, y)]
+        for x, y in points:
+            if not any(abs(x - crossing) < 0.75 for crossing in crossings) or y < box.top - width:
+                canvas.square("cont", x, y, 0.16)
+
+
+def region_of(box):
+    return pya.Region(box.to_itype(0.001))
+
+
+def frange(start, stop, step):
+    count = int((stop - start) // step) + 1
+    offset = (stop - start - (count - 1) * step) / 2
+    return [start + offset + k * step for k in range(count)]
+
+
+# placement
+
+def interleave(parts_a, parts_b):
+    tagged = [((k + 0.5) / len(parts_a), 1, part) for k, part in enumerate(parts_a)]
+    tagged += [((k + 0.5) / len(parts_b), 0, part) for k, part in enumerate(parts_b)]
+    return [part for _, _, part in sorted(tagged, key=lambda item: item[:2])]
+
+
+def parts_of(canvas, device):
+    kind, name = device["kind"], device["name"]
+    if name in COMBS:
+        return [Comb(canvas, device, COMBS[name], name in RINGS)]
+    if kind in ("nmos", "pmos"):
+        return [Mos(canvas, device, micron(device["params"]["w"]), int(device["params"].get("ng", 1)))]
+    if kind == "rppd":
+        return [Resistor(canvas, device)]
+    return [Capacitor(canvas, device)]
+
+
+def fingers_of(canvas, device):
+    fingers = int(device["params"].get("ng", 1))
+    each = micron(device["params"]["w"]) / fingers
+    return [Mos(canvas, device, each, 1) for _ in range(fingers)]
+
+
+def plan_rows(canvas, devices):
+    blocks = list(dict.fromkeys(device["name"].rpartition(".")[0] for device in devices))
+    by_name = {device["name"]: device for device in devices}
+    placed, rows = set(), []
+    for block in blocks:
+        prefix = block + "." if block else ""
+        mine = [device for device in devices if device["name"].rpartition(".")[0] == block]
+        entries = ROWS.get(block, KINDS) + [kind for kind in KINDS if kind not in ROWS.get(block, KINDS)]
+        for entry in entries:
+            if entry in KINDS:
+                rest = [device for device in mine if device["kind"] == entry and device["name"] not in placed]
+                row = []
+                for device in rest:
+                    placed.add(device["name"])
+                    for part in parts_of(canvas, device):
+                        if row and sum(one.width + GAP for one in row) + part.width > MAX_ROW:
+                            rows.append((entry, row))
+                            row = []
+                        row.append(part)
+                if row:
+                    rows.append((entry, row))
+                continue
+            row, kind = [], None
+            for word in entry.split():
+                names = [prefix + name for name in word.split("~")]
+                if word in KINDS:
+                    names = [device["name"] for device in mine if device["kind"] == word]
+                found = [by_name[name] for name in names if name in by_name and name not in placed]
+                if not found:
+                    continue
+                kind = kind or found[0]["kind"]
+                found = [device for device in found if device["kind"] == kind]
+                placed.update(device["name"] for device in found)
+                if len(found) == 2 and "~" in word:
+                    row += interleave(fingers_of(canvas, found[0]), fingers_of(canvas, found[1]))
+                else:
+                    for device in found:
+                        row += parts_of(canvas, device)
+            if row:
+                rows.append((kind, row))
+    # devices of a kind that their block's rows did not expect
+    for kind in KINDS:
+        row = []
+        for device in devices:
+            if device["kind"] == kind and device["name"] not in placed:
+                placed.add(device["name"])
+                row += parts_of(canvas, device)
+        if row:
+            rows.append((kind, row))
+    return [with_taps(kind, row) for kind, row in rows]
+
+
+def with_taps(kind, row):
+    if kind not in ("nmos", "pmos") or all(isinstance(part, Comb) for part in row):
+        return kind, None, row
+    well = None
+    if kind == "pmos":
+        bodies = {part.device["nodes"][3] for part in row}
+        if len(bodies) != 1:
+            raise SystemExit(f"a pmos row holds devices on the wells {sorted(bodies)}")
+        well = bodies.pop()
+    else:
+        bodies = {part.device["nodes"][3] for part in row}
+        if bodies != {SUBSTRATE}:
+            raise SystemExit(f"an nmos row holds devices with bodies on {sorted(bodies)}")
+    net = well or SUBSTRATE
+    tapped, since = [Tap(net, well)], 0.0
+    for part in row:
+        if since + part.width > TAP_EVERY and not isinstance(part, Comb):
+            tapped.append(Tap(net, well))
+            since = 0.0
+        tapped.append(part)
+        since += part.width + GAP
+    tapped.append(Tap(net, well))
+    return kind, well, tapped
+
+
+def build():
+    subckts = read_subckts(CELLS)
+    ports = subckts[TOP][0]
+    devices = list(flatten(subckts, TOP))
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(TOP)
+    canvas = Canvas(layout, top)
+    rows = plan_rows(canvas, devices)
+
+    # x of every part, and the nets of each channel
+    placed = []
+    for kind, well, row in rows:
+        x, spots = 0.0, []
+        for part in row:
+            spots.append((x, part))
+            x += part.width + GAP
+        placed.append((kind, well, spots, x - GAP))
+    channels = [dict() for _ in range(len(rows) + 1)]
+    for index, (_, _, spots, _) in enumerate(placed):
+        for x, part in spots:
+            for dx, dy, net, way in part.stubs:
+                channel = index + 1 if way == "up" else index
+                channels[channel].setdefault(net, []).append(x + dx)
+    uses = {}
+    for index, nets in enumerate(channels):
+        for net in nets:
+            uses.setdefault(net, set()).add(index)
+    missing = [port for port in ports if port not in uses]
+    if missing:
+        raise SystemExit(f"ports on no device: {missing}")
+    trunked = [net for net in ports] + sorted(net for net in uses if len(uses[net]) > 1 and net not in ports)
+    column = max(end for *_, end in placed) + 3.0
+    trunk_x, x = {}, column
+    for net in trunked:
+        width = SUPPLY_TRUNK_WIDTH if net in SUPPLIES else TRUNK_WIDTH
+        trunk_x[net] = x + width / 2
+        x += width + 0.5
+
+    # heights of channels and rows
+    tracks, y, bases = [], 0.0, []
+    for index, nets in enumerate(channels):
+        order = sorted(nets, key=lambda net: (net not in trunk_x, min(nets[net])))
+        height = max(MIN_CHANNEL, 2 * CHANNEL_MARGIN + (len(order) - 1) * TRACK_PITCH + TRACK_WIDTH)
+        start = y + (height - (len(order) - 1) * TRACK_PITCH) / 2
+        tracks.append({net: start + k * TRACK_PITCH for k, net in enumerate(order)})
+        y += height
+        if index < len(placed):
+            spots = placed[index][2]
+            bottom = min(part.bottom for _, part in spots)
+            top_edge = max(part.top for _, part in spots)
+            bases.append(y - bottom)
+            y += top_edge - bottom
+
+    # devices, wells and thick oxide
+    for index, (kind, well, spots, end) in enumerate(placed):
+        base = bases[index]
+        for x, part in spots:
+            part.draw(canvas, x, base)
+        low = base + min(part.bottom for _, part in spots)
+        high = base + max(part.top for _, part in spots)
+        if kind in ("nmos", "pmos"):
+            canvas.box("tgo", -1.0, low - 1.0, end + 1.0, high + 1.0)
+        if well:
+            canvas.box("nwell", -0.8, low - 0.1, end + 0.8, high + 0.7)
+
+    # drain buses of combs in neighbouring rows share a strap on metal4
+    buses = [[part.buses(x, bases[index]) for x, part in spots if isinstance(part, Comb)] for index, (_, _, spots, _) in enumerate(placed)]
+    for lower, upper in zip(buses, buses[1:]):
+        for net, box in lower:
+            for other, box_above in upper:
+                if net == other and box.right > box_above.left and box_above.right > box.left:
+                    canvas.box("m4", max(box.left, box_above.left), box.top - 0.5, min(box.right, box_above.right), box_above.bottom + 0.5)
+
+    # stubs
+    for index, (_, _, spots, _) in enumerate(placed):
+        for x, part in spots:
+            for dx, dy, net, way in part.stubs:
+                sx, sy = x + dx, bases[index] + dy
+                if way == "up":
+                    ty = tracks[index + 1][net]
+                    canvas.box("m1", sx - UP_WIDTH / 2, sy - 0.14, sx + UP_WIDTH / 2, ty + 0.2)
+                    canvas.square("via1", sx, ty, VIA)
+                else:
+                    ty = tracks[index][net]
+                    canvas.box("m3", sx - DOWN_WIDTH / 2, ty - 0.2, sx + DOWN_WIDTH / 2, sy + 0.15)
+                    canvas.square("via2", sx, ty, VIA)
+
+    # tracks and trunks
+    spans = {}
+    for index, nets in enumerate(channels):
+        for net, xs in nets.items():
+            ty = tracks[index][net]
+            right = max(xs + [trunk_x[net]] if net in trunk_x else xs)
+            canvas.box("m2", min(xs) - 0.3, ty - TRACK_WIDTH / 2, right + 0.3, ty + TRACK_WIDTH / 2)
+            if net in trunk_x:
+                canvas.square("via2", trunk_x[net], ty, VIA)
+                spans.setdefault(net, []).append(ty)
+    for net, x in trunk_x.items():
+        width = SUPPLY_TRUNK_WIDTH if net in SUPPLIES else TRUNK_WIDTH
+        canvas.box("m3", x - width / 2, min(spans[net]) - 0.3, x + width / 2, max(spans[net]) + 0.3)
+
+    # port labels, in the order of the subcircuit
+    for port in ports:
+        top.shapes(layout.layer(*LABEL)).insert(pya.DText(port, trunk_x[port], max(spans[port])))
+
+    path = os.path.join(ROOT, OUTPUT)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
+    box = top.dbbox()
+    print(f"{OUTPUT}: {len(devices)} devices in {len(rows)} rows, {len(trunk_x)} trunks, {box.width():.1f} x {box.height():.1f} um")
+
+
+build()
