@@ -31,8 +31,4 @@ xshp hp sub vout vout sg13_hv_pmos w=8u l=0.5u ng=1
 xcmpn vd vout vss su sub ibn on_n1 on_n0 off_n1 off_n0 gn cmp_n
 xcmpp vd vout vss su sub ibp on_p1 on_p0 off_p1 off_p0 gp cmp_p
 
-* wire loads, dropped once the core is drawn
-xwgn gn vss cparasitic c=150f
-xwgp gp vss cparasitic c=200f
-
 .ends core
