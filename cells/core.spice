@@ -12,8 +12,6 @@ xp1 vd gp vout nw sg13_hv_pmos w=800u l=0.5u ng=80
 * well switch
 xpwd nw vout vd nw sg13_hv_pmos w=20u l=0.5u ng=2
 xpwo nw vd vout nw sg13_hv_pmos w=20u l=0.5u ng=2
-* p1 well to substrate, about 2500 um2 of nwell
-xwnw nw vss cparasitic c=0.6p
 
 * start-up gate hold
 * the replicas in the startup block reach the gates through rppd, so no switch
