@@ -11,11 +11,12 @@ TOP = "core"
 
 # rows from the bottom, by block and instance. "a~b" interleaves the fingers
 # of a and b, and a kind (nmos, pmos, rppd, cap) stands for the rest of the
-# block's devices of that kind.
+# block's devices of that kind. the segments of offset-1 lie side by side in
+# rows of their own.
 ROWS = {
     "": ["xn1", "xpwd xpwo xp1", "xchn xchp", "xrgn xrgp", "nmos", "pmos", "rppd", "cap"],
-    "xcmpn": ["xinput~xreference xcommon_off xidle", "xfoot0 xfoot1 xfoot2 rppd", "nmos", "pmos"],
-    "xcmpp": ["xinput~xreference xcommon_off xidle", "xfoot0 xfoot1 xfoot2 rppd", "pmos", "nmos"],
+    "xcmpn": ["xfoot2", "xfoot1", "xfoot0", "xinput~xreference xcommon_off xidle", "nmos", "rppd", "pmos"],
+    "xcmpp": ["xfoot2", "xfoot1", "xfoot0", "xinput~xreference xcommon_off xidle", "pmos", "rppd", "nmos"],
 }
 KINDS = ["nmos", "pmos", "rppd", "cap"]
 PCELLS = {"sg13_hv_nmos": ("nmos", "nmosHV"), "sg13_hv_pmos": ("pmos", "pmosHV"),
@@ -38,16 +39,18 @@ METAL_MA_PER_UM = 2.0
 VIA_MA = 0.4
 CONTACT_MA = 0.3
 
-MAX_ROW = 100.0
+MAX_ROW = 60.0
+MAX_CORE_ROW = 110.0
 GAP = 1.3
 TAP_EVERY = 12.0
-TRACK_PITCH = 0.7
+TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.3
 CHANNEL_MARGIN = 0.8
 MIN_CHANNEL = 3.0
 UP_WIDTH = 0.28
 DOWN_WIDTH = 0.3
 TRUNK_WIDTH = 0.3
+TRUNK_SPACE = 0.7
 SUPPLY_TRUNK_WIDTH = 1.0
 SUPPLIES = {"vss", "vout", "vd"}
 VIA = 0.19
@@ -205,6 +208,8 @@ class Mos:
 
 
 class Resistor:
+    """An rppd turned to lie along the row, so that both its ends reach the channel above."""
+
     def __init__(self, canvas, device):
         params = device["params"]
         self.width_um, self.length = micron(params["w"]), micron(params["l"])
@@ -212,13 +217,12 @@ class Resistor:
         first, second, body = device["nodes"]
         if body != SUBSTRATE:
             raise SystemExit(f"{device['name']}: its body must be on {SUBSTRATE}")
-        self.width, self.bottom, self.top = self.width_um + 0.4, -0.7, self.length + 0.7
-        middle = self.width / 2
-        self.stubs = [(middle, self.length + 0.28, first, "up"), (middle, -0.28, second, "down")]
+        self.width, self.bottom, self.top = self.length + 1.22, -0.3, self.width_um + 0.3
+        middle = self.width_um / 2
+        self.stubs = [(0.33, middle, first, "up"), (self.length + 0.89, middle, second, "up")]
 
     def draw(self, canvas, x, y):
-        canvas.place(self.cell, x + 0.2, y)
-        via_stack(canvas, x + self.width / 2, y - 0.28, 1, 3)
+        canvas.cell.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DCplxTrans(1, 90, False, x + self.length + 0.61, y)))
 
 
 class Capacitor:
@@ -442,55 +446,51 @@ def fingers_of(canvas, device):
 
 
 def plan_rows(canvas, devices):
+    """[(block, kind, parts)] from the bottom up, with every device of the netlist placed."""
     blocks = list(dict.fromkeys(device["name"].rpartition(".")[0] for device in devices))
     by_name = {device["name"]: device for device in devices}
     placed, rows = set(), []
+
+    def take(found):
+        placed.update(device["name"] for device in found)
+        return [part for device in found for part in parts_of(canvas, device)]
+
     for block in blocks:
         prefix = block + "." if block else ""
         mine = [device for device in devices if device["name"].rpartition(".")[0] == block]
+        widest = MAX_CORE_ROW if not block else MAX_ROW
         entries = ROWS.get(block, KINDS) + [kind for kind in KINDS if kind not in ROWS.get(block, KINDS)]
         for entry in entries:
             if entry in KINDS:
-                rest = [device for device in mine if device["kind"] == entry and device["name"] not in placed]
                 row = []
-                for device in rest:
-                    placed.add(device["name"])
-                    for part in parts_of(canvas, device):
-                        if row and sum(one.width + GAP for one in row) + part.width > MAX_ROW:
-                            rows.append((entry, row))
-                            row = []
-                        row.append(part)
+                for part in take([device for device in mine if device["kind"] == entry and device["name"] not in placed]):
+                    if row and sum(one.width + GAP for one in row) + part.width > widest:
+                        rows.append((block, entry, row))
+                        row = []
+                    row.append(part)
                 if row:
-                    rows.append((entry, row))
+                    rows.append((block, entry, row))
                 continue
             row, kind = [], None
             for word in entry.split():
-                names = [prefix + name for name in word.split("~")]
-                if word in KINDS:
-                    names = [device["name"] for device in mine if device["kind"] == word]
+                names = [device["name"] for device in mine if device["kind"] == word] if word in KINDS else [prefix + name for name in word.split("~")]
                 found = [by_name[name] for name in names if name in by_name and name not in placed]
-                if not found:
-                    continue
-                kind = kind or found[0]["kind"]
+                kind = kind or (found[0]["kind"] if found else None)
                 found = [device for device in found if device["kind"] == kind]
-                placed.update(device["name"] for device in found)
                 if len(found) == 2 and "~" in word:
+                    placed.update(device["name"] for device in found)
                     row += interleave(fingers_of(canvas, found[0]), fingers_of(canvas, found[1]))
                 else:
-                    for device in found:
-                        row += parts_of(canvas, device)
+                    row += take(found)
             if row:
-                rows.append((kind, row))
+                rows.append((block, kind, row))
+
     # devices of a kind that their block's rows did not expect
     for kind in KINDS:
-        row = []
-        for device in devices:
-            if device["kind"] == kind and device["name"] not in placed:
-                placed.add(device["name"])
-                row += parts_of(canvas, device)
-        if row:
-            rows.append((kind, row))
-    return [with_taps(kind, row) for kind, row in rows]
+        left = [device for device in devices if device["kind"] == kind and device["name"] not in placed]
+        if left:
+            rows.append((left[0]["name"].rpartition(".")[0], kind, take(left)))
+    return [(block, *with_taps(kind, row)) for block, kind, row in rows]
 
 
 def with_taps(kind, row):
@@ -532,18 +532,20 @@ def build():
 
     # x of every part, and the nets of each channel
     placed = []
-    for kind, well, row in rows:
+    for block, kind, well, row in rows:
         x, spots = 0.0, []
         for part in row:
             spots.append((x, part))
             x += part.width + GAP
-        placed.append((kind, well, spots, x - GAP))
+        placed.append((block, kind, well, spots, x - GAP))
     channels = [dict() for _ in range(len(rows) + 1)]
-    for index, (_, _, spots, _) in enumerate(placed):
+    blocks_of = {}
+    for index, (block, _, _, spots, _) in enumerate(placed):
         for x, part in spots:
             for dx, dy, net, way in part.stubs:
                 channel = index + 1 if way == "up" else index
                 channels[channel].setdefault(net, []).append(x + dx)
+                blocks_of.setdefault(net, set()).add(block)
     uses = {}
     for index, nets in enumerate(channels):
         for net in nets:
@@ -551,31 +553,69 @@ def build():
     missing = [port for port in ports if port not in uses]
     if missing:
         raise SystemExit(f"ports on no device: {missing}")
-    trunked = [net for net in ports] + sorted(net for net in uses if len(uses[net]) > 1 and net not in ports)
-    column = max(end for *_, end in placed) + 3.0
-    trunk_x, x = {}, column
-    for net in trunked:
+
+    # trunks. a comparator's own nets get theirs among its devices, at the
+    # free x nearest the middle of their stubs. metal3 there lies only in the
+    # gate stacks and their stubs, which the trunk keeps clear of.
+    local = {net: next(iter(found)) for net, found in blocks_of.items() if len(found) == 1 and net not in ports}
+    keepout = []
+    for block, _, _, spots, _ in placed:
+        spans = []
+        for x, part in spots:
+            if isinstance(part, (Comb, Capacitor)):
+                spans.append((x - 1.0, x + part.width + 1.0))
+            spans += [(x + dx - 0.75, x + dx + 0.75) for dx, _, _, way in part.stubs if way == "down"]
+        keepout.append(spans)
+    trunk_x, reach, outer = {}, {}, 0.0
+    for net in sorted(net for net in uses if net in local and local[net] and len(uses[net]) > 1):
+        low, high = min(uses[net]), max(uses[net])
+        xs = sorted(x for index in uses[net] for x in channels[index][net])
+        middle = xs[len(xs) // 2]
+        blocked = [span for row in keepout[low:min(high, len(placed) - 1) + 1] for span in row]
+        for step in range(1600):
+            x = round(middle + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1), 2)
+            if x > 0.5 and not any(left < x < right for left, right in blocked) and not any(
+                    abs(x - other) < TRUNK_WIDTH + TRUNK_SPACE and reach[name][0] <= high and low <= reach[name][1]
+                    for name, other in trunk_x.items()):
+                trunk_x[net], reach[net] = x, (low, high)
+                break
+    for block in dict.fromkeys(block for block, *_ in placed):
+        x = max(end for one, *_, end in placed if one == block) + 3.0
+        for net in sorted(net for net in uses if local.get(net) == block and len(uses[net]) > 1 and net not in trunk_x):
+            trunk_x[net] = x + TRUNK_WIDTH / 2
+            x += TRUNK_WIDTH + TRUNK_SPACE
+        outer = max(outer, x)
+    x = max(outer, max(end for *_, end in placed) + 3.0)
+    for net in ports + sorted(net for net in uses if net not in local and net not in ports):
         width = SUPPLY_TRUNK_WIDTH if net in SUPPLIES else TRUNK_WIDTH
         trunk_x[net] = x + width / 2
-        x += width + 0.5
+        x += width + TRUNK_SPACE
 
-    # heights of channels and rows
+    # heights of channels and rows. in a channel between two blocks the
+    # tracks of the lower block's own nets lie lowest and those of the upper
+    # block's highest, so that the two blocks' trunks never meet.
     tracks, y, bases = [], 0.0, []
     for index, nets in enumerate(channels):
-        order = sorted(nets, key=lambda net: (net not in trunk_x, min(nets[net])))
+        below = placed[index - 1][0] if index else None
+        above = placed[index][0] if index < len(placed) else None
+
+        def group(net):
+            return 0 if local.get(net, "") == below and net in local else 2 if net in local and local[net] == above else 1
+
+        order = sorted(nets, key=lambda net: (group(net), min(nets[net])))
         height = max(MIN_CHANNEL, 2 * CHANNEL_MARGIN + (len(order) - 1) * TRACK_PITCH + TRACK_WIDTH)
         start = y + (height - (len(order) - 1) * TRACK_PITCH) / 2
         tracks.append({net: start + k * TRACK_PITCH for k, net in enumerate(order)})
         y += height
         if index < len(placed):
-            spots = placed[index][2]
+            spots = placed[index][3]
             bottom = min(part.bottom for _, part in spots)
             top_edge = max(part.top for _, part in spots)
             bases.append(y - bottom)
             y += top_edge - bottom
 
     # devices, wells and thick oxide
-    for index, (kind, well, spots, end) in enumerate(placed):
+    for index, (_, kind, well, spots, end) in enumerate(placed):
         base = bases[index]
         for x, part in spots:
             part.draw(canvas, x, base)
@@ -587,7 +627,7 @@ def build():
             canvas.box("nwell", -0.8, low - 0.1, end + 0.8, high + 0.7)
 
     # drain buses of combs in neighbouring rows share a strap on metal4
-    buses = [[part.buses(x, bases[index]) for x, part in spots if isinstance(part, Comb)] for index, (_, _, spots, _) in enumerate(placed)]
+    buses = [[part.buses(x, bases[index]) for x, part in spots if isinstance(part, Comb)] for index, (*_, spots, _) in enumerate(placed)]
     for lower, upper in zip(buses, buses[1:]):
         for net, box in lower:
             for other, box_above in upper:
@@ -595,7 +635,7 @@ def build():
                     canvas.box("m4", max(box.left, box_above.left), box.top - 0.5, min(box.right, box_above.right), box_above.bottom + 0.5)
 
     # stubs
-    for index, (_, _, spots, _) in enumerate(placed):
+    for index, (*_, spots, _) in enumerate(placed):
         for x, part in spots:
             for dx, dy, net, way in part.stubs:
                 sx, sy = x + dx, bases[index] + dy
@@ -613,8 +653,8 @@ def build():
     for index, nets in enumerate(channels):
         for net, xs in nets.items():
             ty = tracks[index][net]
-            right = max(xs + [trunk_x[net]] if net in trunk_x else xs)
-            canvas.box("m2", min(xs) - 0.3, ty - TRACK_WIDTH / 2, right + 0.3, ty + TRACK_WIDTH / 2)
+            ends = xs + [trunk_x[net]] if net in trunk_x else xs
+            canvas.box("m2", min(ends) - 0.3, ty - TRACK_WIDTH / 2, max(ends) + 0.3, ty + TRACK_WIDTH / 2)
             if net in trunk_x:
                 canvas.square("via2", trunk_x[net], ty, VIA)
                 spans.setdefault(net, []).append(ty)
