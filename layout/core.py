@@ -15,8 +15,20 @@ TOP = "core"
 # rows of their own.
 ROWS = {
     "": ["xn1", "xpwd xpwo xp1", "xchn xchp", "xrgn xrgp", "nmos", "pmos", "rppd", "cap"],
-    "xcmpn": ["xfoot2", "xfoot1", "xfoot0", "xinput~xreference xcommon_off xidle", "nmos", "rppd", "pmos"],
-    "xcmpp": ["xfoot2", "xfoot1", "xfoot0", "xinput~xreference xcommon_off xidle", "pmos", "rppd", "nmos"],
+    "xcmpn": ["xfoot2", "xfoot1", "xfoot0",
+              "xon1_short xon0_short xfoot_short xinput~xreference xidle xcommon_off xhold xon0_n xon1_n xoff0_n xoff1_n",
+              "xreference_source xload xcut_arm xcut xcut0_switch xcut0 xcut1_switch xcut1 xon0_p xon1_p xoff0_p xoff1_p",
+              "xrail xdiode xstarve xfirst_p xsecond_p xtrip_p xramp_p xblank_p xrelease_p xarm_off_p xarm_on_p xshort_p xhold_p1 xhold_p2",
+              "xfirst_n xsecond_n xtrip_n xramp_n xblank_n xrelease_n xrelease_off xrelease_c xramp_c xarm_off_n xarm_on_n xshort_n xhold_n1 xhold_n2",
+              "rppd", "xpull_up_n1 xpull_up_n2 xpull_down_n1 xpull_down_n2 xout_n", "xpull_up_p1 xpull_up_p2 xpull_down_p1 xpull_down_p2 xout_p",
+              "nmos", "pmos"],
+    "xcmpp": ["xfoot2", "xfoot1", "xfoot0",
+              "xon1_short xon0_short xfoot_short xinput~xreference xidle xcommon_off xhold",
+              "xbias xreference_sink xload xcut_arm xcut xcut0_switch xcut0 xcut1_switch xcut1",
+              "xfirst_n xsecond_n xtrip_n xblank_n xrelease_n xrelease_off xrelease_c xblank_c xarm_off_n xarm_on_n xshort_n xhold_n1 xhold_n2",
+              "xrail xdiode xbias_source xstarve xfirst_p xsecond_p xtrip_p xblank_p xrelease_p xarm_off_p xarm_on_p xshort_p xhold_p1 xhold_p2",
+              "rppd", "xpull_up_n1 xpull_up_n2 xpull_down_n1 xpull_down_n2 xout_n", "xpull_up_p1 xpull_up_p2 xpull_down_p1 xpull_down_p2 xout_p",
+              "nmos", "pmos"],
 }
 KINDS = ["nmos", "pmos", "rppd", "cap"]
 PCELLS = {"sg13_hv_nmos": ("nmos", "nmosHV"), "sg13_hv_pmos": ("pmos", "pmosHV"),
@@ -539,12 +551,14 @@ def build():
             x += part.width + GAP
         placed.append((block, kind, well, spots, x - GAP))
     channels = [dict() for _ in range(len(rows) + 1)]
+    downward = [dict() for _ in range(len(rows) + 1)]
     blocks_of = {}
     for index, (block, _, _, spots, _) in enumerate(placed):
         for x, part in spots:
             for dx, dy, net, way in part.stubs:
                 channel = index + 1 if way == "up" else index
                 channels[channel].setdefault(net, []).append(x + dx)
+                downward[channel].setdefault(net, []).append(way == "down")
                 blocks_of.setdefault(net, set()).add(block)
     uses = {}
     for index, nets in enumerate(channels):
@@ -593,7 +607,9 @@ def build():
 
     # heights of channels and rows. in a channel between two blocks the
     # tracks of the lower block's own nets lie lowest and those of the upper
-    # block's highest, so that the two blocks' trunks never meet.
+    # block's highest, so that the two blocks' trunks never meet. within
+    # that, nets reached from below lie low and those reached from above
+    # high, to keep the stubs short.
     tracks, y, bases = [], 0.0, []
     for index, nets in enumerate(channels):
         below = placed[index - 1][0] if index else None
@@ -602,7 +618,7 @@ def build():
         def group(net):
             return 0 if local.get(net, "") == below and net in local else 2 if net in local and local[net] == above else 1
 
-        order = sorted(nets, key=lambda net: (group(net), min(nets[net])))
+        order = sorted(nets, key=lambda net: (group(net), sum(downward[index][net]) / len(nets[net]), min(nets[net])))
         height = max(MIN_CHANNEL, 2 * CHANNEL_MARGIN + (len(order) - 1) * TRACK_PITCH + TRACK_WIDTH)
         start = y + (height - (len(order) - 1) * TRACK_PITCH) / 2
         tracks.append({net: start + k * TRACK_PITCH for k, net in enumerate(order)})
