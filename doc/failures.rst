@@ -101,3 +101,17 @@ Figures that depended on the step cap
 
 Windows refused for drift
    Most doubler runs of the first CI run printed no figures, because vout still drifted by more than 0.05% across the window. The warm start had put vout 12% above its level, at least 2.35 V so that su would fall, and the leveling loop then took more than 100 cycles to pull the vin peak back to the target, with vout creeping behind it. vout now starts near its expected level (2 x vdd x 0.9) with su and sub set to the released state, and the integral time of the loop was cut from 1 us to 0.33 us. With 70 cycles of leveling instead of 110, the tt runs of ``make demo`` and ``make settle`` on the cells of commit b8961e2 (schematic) drift by 0.007 to 0.017% across the window, and the runs started 5% low and 5% high agree with the nominal one within 0.0003 in vout_ratio and 0.02 points in PCE.
+
+Layout
+------
+
+Figures in this section are from the extracted core, with bias and startup as schematics, unless an entry says otherwise.
+
+ThickGateOx notches between rows of devices
+   The first drawing had three TGO.e errors. The PCell draws ThickGateOx 0.62 um around each HV PMOS, which stood 0.12 um proud of the row's own ThickGateOx over the tallest devices and left notches under the 0.86 um of the rule. The row's ThickGateOx now extends 1 um past the row.
+
+Well load refused by LVS
+   LVS refuses ideal elements, and cells/core.spice held the cparasitic xwnw (0.6 pF from nw to vss, the estimated junction of P1's well) besides the two gate wire loads. It was removed with them. Magic extracts only about 5 fF from nw to vss, so the well's junction capacitance is no longer simulated.
+
+Extracted core falling back into start-up
+   In the first drawing every net ran to one column of trunks beside the widest row, and the rppd stood upright in rows up to 96 um tall, so the comparators' own nets carried 90 to 160 fF of wire (sense 134 fF and common 138 fF in cmp_n). On the core bench at tt the doubler fell back into start-up and printed no figure, and the doubler bench printed none either. The resistors now lie along their rows, each comparator's trunks run among its own devices, its rows are grouped by function, and the tracks of each channel are ordered by the side their stubs come from. Those nets now carry 2 to 29 fF, and the core bench at tt gives vout_ratio 0.8867, pce_pct 72.736 and reverse_pct 24.613, against 0.90139, 74.13 and 14.682 for the schematic, without its wire loads, on the same bench.
