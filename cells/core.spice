@@ -12,8 +12,6 @@ xp1 vd gp vout nw sg13_hv_pmos w=480u l=0.5u ng=48
 * well switch
 xpwd nw vout vd nw sg13_hv_pmos w=20u l=0.5u ng=2
 xpwo nw vd vout nw sg13_hv_pmos w=20u l=0.5u ng=2
-* p1 well to substrate, about 2500 um2 of nwell
-xwnw nw vss cparasitic c=0.6p
 
 * start-up gate hold
 * the replicas in the startup block reach the gates through rppd, so no switch
@@ -30,9 +28,5 @@ xshp hp sub vout vout sg13_hv_pmos w=8u l=0.5u ng=1
 * comparators
 xcmpn vd vout vss su sub ibn on_n1 on_n0 off_n1 off_n0 gn cmp_n
 xcmpp vd vout vss su sub ibp on_p1 on_p0 off_p1 off_p0 gp cmp_p
-
-* wire loads, dropped once the core is drawn
-xwgn gn vss cparasitic c=150f
-xwgp gp vss cparasitic c=200f
 
 .ends core
