@@ -4,8 +4,8 @@
 .subckt core vd vout vss su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0
 
 * pass devices
-* n1: 24 x 10 um fingers, about 9.5 ohm at 2.5 V of gate drive
-xn1 vd gn vss vss sg13_hv_nmos w=240u l=0.6u ng=24
+* n1: 32 x 7.5 um fingers, about 9.5 ohm at 2.5 V of gate drive
+xn1 vd gn vss vss sg13_hv_nmos w=240u l=0.6u ng=32
 * p1: 48 x 10 um fingers, about 16 ohm; its well follows the higher of vd and vout
 xp1 vd gp vout nw sg13_hv_pmos w=480u l=0.5u ng=48
 

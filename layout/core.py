@@ -73,6 +73,10 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "ps
 LABEL = (30, 25)
 
 
+class LayoutError(Exception):
+    pass
+
+
 def micron(text):
     scale = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
     match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", text.strip().lower())
@@ -120,7 +124,7 @@ def flatten(subckts, name, prefix="", nets=None):
             yield from flatten(subckts, model, prefix + instance + ".", dict(zip(subckts[model][0], mapped)))
         elif model != "cparasitic":
             if model not in PCELLS:
-                raise SystemExit(f"{prefix}{instance}: no PCell is known for {model}")
+                raise LayoutError(f"{prefix}{instance}: no PCell is known for {model}")
             yield {"name": prefix + instance, "model": model, "kind": PCELLS[model][0], "nodes": mapped, "params": params}
 
 
@@ -151,7 +155,7 @@ class Canvas:
         if key not in self.pcells:
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None:
-                raise SystemExit(f"the PCell {name} did not build; is KLAYOUT_PATH set to the kit's klayout folder?")
+                raise LayoutError(f"the PCell {name} did not build; is KLAYOUT_PATH set to the kit's klayout folder?")
             self.pcells[key] = cell
         return self.pcells[key]
 
@@ -228,7 +232,7 @@ class Resistor:
         self.cell = canvas.pcell("rppd", {"w": um(self.width_um), "l": um(self.length), "b": 0})
         first, second, body = device["nodes"]
         if body != SUBSTRATE:
-            raise SystemExit(f"{device['name']}: its body must be on {SUBSTRATE}")
+            raise LayoutError(f"{device['name']}: its body must be on {SUBSTRATE}")
         self.width, self.bottom, self.top = self.length + 1.22, -0.3, self.width_um + 0.3
         middle = self.width_um / 2
         self.stubs = [(0.33, middle, first, "up"), (self.length + 0.89, middle, second, "up")]
@@ -281,7 +285,7 @@ class Comb:
         self.bus_height = math.ceil(PEAK_MA / (3 * METAL_MA_PER_UM) / 0.5) * 0.5
         vias = int((self.height - 0.4 - VIA) // 0.41) + 1
         if self.stripe_width > pitch - 0.25 or vias * VIA_MA < stripe_ma or self.height / 0.34 * CONTACT_MA < stripe_ma:
-            raise SystemExit(f"{device['name']}: a stripe of {pitch:.2f} um pitch cannot carry {stripe_ma:.2f} mA")
+            raise LayoutError(f"{device['name']}: a stripe of {pitch:.2f} um pitch cannot carry {stripe_ma:.2f} mA")
         self.vias = vias
 
         drain, gate, source, well = device["nodes"]
@@ -512,12 +516,12 @@ def with_taps(kind, row):
     if kind == "pmos":
         bodies = {part.device["nodes"][3] for part in row}
         if len(bodies) != 1:
-            raise SystemExit(f"a pmos row holds devices on the wells {sorted(bodies)}")
+            raise LayoutError(f"a pmos row holds devices on the wells {sorted(bodies)}")
         well = bodies.pop()
     else:
         bodies = {part.device["nodes"][3] for part in row}
         if bodies != {SUBSTRATE}:
-            raise SystemExit(f"an nmos row holds devices with bodies on {sorted(bodies)}")
+            raise LayoutError(f"an nmos row holds devices with bodies on {sorted(bodies)}")
     net = well or SUBSTRATE
     tapped, since = [Tap(net, well)], 0.0
     for part in row:
@@ -566,7 +570,7 @@ def build():
             uses.setdefault(net, set()).add(index)
     missing = [port for port in ports if port not in uses]
     if missing:
-        raise SystemExit(f"ports on no device: {missing}")
+        raise LayoutError(f"ports on no device: {missing}")
 
     # trunks. a comparator's own nets get theirs among its devices, at the
     # free x nearest the middle of their stubs. metal3 there lies only in the
