@@ -47,8 +47,13 @@ xcsub sub vss cap_cmim w=10u l=10u
 * same l as n1. the width sets its current density a little below threshold,
 * where n1 leaks little in reverse and still conducts with a small forward drop.
 * the switches are wide enough to pass the replica current from vout of 1 V.
+* 3840 squares keep the reverse leakage of n1 and p1 low once vout is up. until
+* the bias is present a parallel feed of a quarter of that length charges the
+* gates and their hold capacitors, which gave t90 0.3 to 0.5 us shorter.
 xheadn hn sub vout vout sg13_hv_pmos w=4u l=0.5u ng=1
 xfeedn hn vgnr vss rppd w=0.5u l=3840u
+xfastn hn bok fastn vout sg13_hv_pmos w=2u l=0.5u ng=1
+xfeedn_fast fastn vgnr vss rppd w=0.5u l=960u
 xreplican vgnr vgnr fn vss sg13_hv_nmos w=20u l=0.6u ng=2
 xfootn fn su vss vss sg13_hv_nmos w=4u l=0.6u ng=1
 
@@ -58,6 +63,10 @@ xfootn fn su vss vss sg13_hv_nmos w=4u l=0.6u ng=1
 xheadp hp sub vout vout sg13_hv_pmos w=4u l=0.5u ng=1
 xreplicap vgpr vgpr hp hp sg13_hv_pmos w=40u l=0.5u ng=4
 xfeedp vgpr fp vss rppd w=0.5u l=3840u
+xfeedp_fast vgpr fastp vss rppd w=0.5u l=960u
+xfastp fastp bokb fp vss sg13_hv_nmos w=2u l=0.6u ng=1
+xbokb_p bokb bok vout vout sg13_hv_pmos w=1u l=0.5u ng=1
+xbokb_n bokb bok vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xfootp fp su vss vss sg13_hv_nmos w=4u l=0.6u ng=1
 
 .ends startup
