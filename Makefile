@@ -8,7 +8,8 @@ CORNER ?= tt
 VDD ?= 1.4
 ILOAD ?= 0.001
 
-.PHONY: demo test pytest signoff layout picture doubler startup iq bias settle long startup_long codes
+.PHONY: demo test pytest signoff layout picture doubler startup iq bias settle long startup_long codes \
+	consumption range crossings
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0
@@ -75,3 +76,18 @@ codes:
 	      --out build/codes/$${corner}_$${group}_$$code || exit 1; \
 	  done; \
 	done
+
+# the ip's own current from vout, by part, on the schematic, since the
+# extracted netlist renumbers the devices. the deck is the doubler deck with
+# the channel currents of the devices that draw on vout saved, and the
+# configuration is the doubler's with that deck as one more bench.
+consumption: build/consumption.toml build/consumption/doubler.sp
+	$(SIGNOFF) sim build/consumption.toml consumption --schematic --corner tt --at vdd=1.4 --at iload=0.001 --samples 0 --out build/consumption/run
+
+build/consumption/doubler.sp: benches/doubler.sp $(wildcard cells/*.spice) kobnfc/consumption.py
+	@mkdir -p build/consumption
+	$(PYTHON) -m kobnfc.consumption deck benches/doubler.sp $@
+
+build/consumption.toml: $(CONFIG)
+	@mkdir -p build
+	(cat $(CONFIG); printf '\n[[bench]]\nname = "consumption"\ndeck = "build/consumption/doubler.sp"\npost = "$(PYTHON) -m kobnfc.consumption post benches/doubler.sp"\nminutes = 30\n') > $@
