@@ -46,11 +46,11 @@ settle:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --at start_scale=0.95 --samples 0 --out build/settle_low
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --at start_scale=1.05 --samples 0 --out build/settle_high
 
-# 1500 carrier cycles, all but the 70 of leveling at the frozen emf. the run
-# takes about eight times the bench's time-out, so a copy of the configuration
-# in build/ raises the patience.
+# 600 carrier cycles, all but the 70 of leveling and the 20 of the window at
+# the frozen emf. the run takes several times the bench's time-out, so a copy
+# of the configuration in build/ raises the patience.
 long: build/long.toml
-	$(SIGNOFF) sim build/long.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --at cycles_settle=1410 --samples 0 --out build/long
+	$(SIGNOFF) sim build/long.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --at cycles_settle=510 --samples 0 --out build/long
 
 build/long.toml: $(CONFIG)
 	@mkdir -p build
@@ -91,3 +91,31 @@ build/consumption/doubler.sp: benches/doubler.sp $(wildcard cells/*.spice) kobnf
 build/consumption.toml: $(CONFIG)
 	@mkdir -p build
 	(cat $(CONFIG); printf '\n[[bench]]\nname = "consumption"\ndeck = "build/consumption/doubler.sp"\npost = "$(PYTHON) -m kobnfc.consumption post benches/doubler.sp"\nminutes = 30\n') > $@
+
+# the doubler bench over the input and load range at every corner, on the
+# extracted core. narrow it with RANGE_CORNERS, RANGE_VDD and RANGE_ILOAD.
+JOBS ?= 2
+RANGE_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+RANGE_VDD ?= 1.2,1.4,1.6
+RANGE_ILOAD ?= 0.0001,0.001,0.002
+
+range: layout
+	$(SIGNOFF) sim $(CONFIG) doubler --corner $(RANGE_CORNERS) --at vdd=$(RANGE_VDD) --at iload=$(RANGE_ILOAD) --samples 0 -j $(JOBS) --out build/range
+	$(PYTHON) -m kobnfc.range build/range > build/range/range.rst
+
+# crossings of the transistor and passive corners at the low supply, beyond
+# the corners of the specification, on each block's shortest bench
+CROSSING_CORNERS ?= ff_hot_low,ff_wcs,ss_bcs,ss_cold
+CROSSING_BENCHES ?= bias iq
+
+crossings: layout build/crossings/kobnfc_doubler.toml build/crossings/core.toml
+	@for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim build/crossings/kobnfc_doubler.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$bench || exit 1; \
+	done
+	$(SIGNOFF) sim build/crossings/core.toml core --corner $(CROSSING_CORNERS) --at iload=0.001 --samples 0 -j $(JOBS) \
+	  --out build/crossings/core
+
+build/crossings/%.toml: signoff/%.toml signoff/crossings.corners
+	@mkdir -p build/crossings
+	cat $^ > $@

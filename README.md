@@ -63,7 +63,19 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of a `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items, signoff/pending. `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest from PyPI) and the Debian packages it uses, then calls `make test`.
 
-For design work, `make doubler`, `make startup`, `make iq` and `make bias` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`). Runs too long for CI are make targets: `make settle` (the doubler bench at tt started 5% low and 5% high), `make long` (1500 carrier cycles at a fixed EMF), `make startup_long` (the startup bench with a 40 us cold run) and `make codes` (each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V). Their results are recorded in doc/design_review.rst.
+For design work, `make doubler`, `make startup`, `make iq` and `make bias` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`). Runs too long for CI are make targets, and each writes into its own folder under build/:
+
+| Target | Runs | Results |
+|---|---|---|
+| `make settle` | the doubler bench at tt started 5% low and 5% high | doc/design_review.rst |
+| `make long` | the doubler bench at tt, 1.4 V peak and 1 mA over 600 carrier cycles, 510 of them at the frozen EMF before the window, with eight times the patience | doc/design_review.rst |
+| `make startup_long` | the startup bench with a 40 us cold run, with eight times the patience | doc/design_review.rst |
+| `make codes` | each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V (build/codes/) | doc/design_review.rst |
+| `make consumption` | the current that the IP draws from VOUT, split by part, at tt, 1.4 V peak and 1 mA, on the schematic | doc/consumption.rst |
+| `make range` | the doubler bench at 1.2, 1.4 and 1.6 V peak and 0.1, 1 and 2 mA at every corner, 36 runs on the extracted core, `JOBS` at a time (2 by default); kobnfc/range.py writes the table build/range/range.rst | doc/range.rst |
+| `make crossings` | the bias and iq benches (`CROSSING_BENCHES`) and the core bench at ss_cold and at three corners that the specification does not name, all at 1.2 V peak: ff_hot_low (ff, 85 C, passives bcs), ff_wcs (ff, 85 C, passives wcs) and ss_bcs (ss, -20 C, passives bcs), from signoff/crossings.corners | not yet recorded |
+
+`RANGE_CORNERS`, `RANGE_VDD` and `RANGE_ILOAD` narrow `make range`, and `CROSSING_CORNERS` narrows `make crossings`.
 
 ## Layout of the repository
 
@@ -71,7 +83,7 @@ For design work, `make doubler`, `make startup`, `make iq` and `make bias` run o
 |---|---|
 | cells/ | one SPICE subcircuit a block: kobnfc_doubler (top), core, cmp_n, cmp_p, bias, startup |
 | benches/ | ngspice testbenches: doubler, startup, iq, bias |
-| kobnfc/ | measurement code (PCE, charges, windows, settle test, t90) and the post-processing of the benches |
+| kobnfc/ | measurement code (PCE, charges, windows, settle test, t90), the post-processing of the benches, the consumption split and the range table |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked copy of the specification's limits, and the open items |
-| doc/ | design review, design failures |
+| signoff/ | the sign-off configuration, the locked copy of the specification's limits, the open items, and the corners of `make crossings` |
+| doc/ | design review, design failures, core layout, internal consumption, doubler over its range |
