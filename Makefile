@@ -99,8 +99,11 @@ RANGE_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 RANGE_VDD ?= 1.2,1.4,1.6
 RANGE_ILOAD ?= 0.0001,0.001,0.002
 
+# signoff sim exits non-zero where a point misses or lacks a row's figure,
+# which a sweep beyond the rows' conditions expects, so the table is written
+# anyway. the table fails on a point whose run left no output.
 range: layout
-	$(SIGNOFF) sim $(CONFIG) doubler --corner $(RANGE_CORNERS) --at vdd=$(RANGE_VDD) --at iload=$(RANGE_ILOAD) --samples 0 -j $(JOBS) --out build/range
+	-$(SIGNOFF) sim $(CONFIG) doubler --corner $(RANGE_CORNERS) --at vdd=$(RANGE_VDD) --at iload=$(RANGE_ILOAD) --samples 0 -j $(JOBS) --out build/range
 	$(PYTHON) -m kobnfc.range build/range > build/range/range.rst
 
 # crossings of the transistor and passive corners at the low supply, beyond

@@ -98,12 +98,18 @@ def read_post(path):
     return figures, remarks
 
 
+STEADY_FAULTS = "no figures, the window is not a steady state: "
+
+
 def su_state(printed, remarks):
+    """su over the window, and the reasons for a window that gave no figures."""
     if printed:
-        return "low"
-    if any("su is not low" in remark for remark in remarks):
-        return "high"
-    return "no steady state"
+        return "low", ""
+    for remark in remarks:
+        if remark.startswith(STEADY_FAULTS):
+            faults = remark[len(STEADY_FAULTS):]
+            return ("high" if "su is not low" in faults else "low"), faults
+    return "unknown", "; ".join(remarks) or "no output"
 
 
 def collect(folder, limits_path=LIMITS):
@@ -127,7 +133,7 @@ def collect(folder, limits_path=LIMITS):
         if "valley_v" in printed:
             values["valley_v"] = printed["valley_v"]
         conditions = {"vdd": setup["vdd"], "iload": setup["iload"]}
-        rows.append((corner_of(name, corners), conditions, values, su_state(printed, remarks)))
+        rows.append((corner_of(name, corners), conditions, values) + su_state(printed, remarks))
     return corners, rows
 
 
@@ -141,13 +147,13 @@ def table(corners, rows):
     rows = sorted(rows, key=lambda row: (corners.index(row[0]), row[1]["vdd"], row[1]["iload"]))
     columns = list(COLUMNS) + ([VALLEY] if any("valley_v" in row[2] for row in rows) else [])
     netlists = sorted({row[2]["netlist"] for row in rows if "netlist" in row[2]})
-    headers = ["Corner", "vdd (V)", "iload (mA)"] + [title for _, title, _ in columns] + ["su", "Netlist"]
+    headers = ["Corner", "vdd (V)", "iload (mA)"] + [title for _, title, _ in columns] + ["su", "Netlist", "Remark"]
     lines = [".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - " + "\n     - ".join(headers))
-    for corner, conditions, values, su in rows:
+    for corner, conditions, values, su, remark in rows:
         cells = [corner, f"{conditions['vdd']:g}", f"{1e3 * conditions['iload']:g}"]
         cells += [_cell(values, name, decimals) for name, _, decimals in columns]
-        cells += [su, values.get("netlist", netlists[0] if len(netlists) == 1 else "none")]
+        cells += [su, values.get("netlist", netlists[0] if len(netlists) == 1 else "none"), remark]
         lines.append("   * - " + "\n     - ".join(cells))
     return "\n".join(lines) + "\n"
 

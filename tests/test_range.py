@@ -37,6 +37,7 @@ def sweep_folder(folder, valley=True):
           "no figures, the window is not a steady state: su is not low over the whole window\n")
     point(folder, "ss_hot_iload_0.002_vdd_1.2", 1.2, 0.002,
           "no figures, the window is not a steady state: vout drifts +0.891% across the window\n")
+    point(folder, "ff_hot_iload_0.001_vdd_1.6", 1.6, 0.001, "error: doubler.txt is missing\n")
     return folder
 
 
@@ -55,11 +56,13 @@ def test_table_of_a_sweep(tmp_path):
     text = sweep.table(*sweep.collect(str(sweep_folder(tmp_path)), LIMITS))
     rows = rows_of(text)
     assert rows[0] == ["Corner", "vdd (V)", "iload (mA)", "vout_ratio", "pce_pct (%)", "reverse_pct (%)",
-                       "missed_cycles", "valley_v (V)", "su", "Netlist"]
-    assert rows[1] == ["tt", "1.2", "2", "none", "none", "none", "none", "none", "high", "extracted"]
-    assert rows[2] == ["tt", "1.6", "0.1", "0.95000", "60.500", "none", "none", "none", "low", "extracted"]
-    assert rows[3] == ["ss_cold", "1.4", "1", "0.89110", "71.250", "2.500", "1", "1.9148", "low", "extracted"]
-    assert rows[4][0] == "ss_hot" and rows[4][-2] == "no steady state"
+                       "missed_cycles", "valley_v (V)", "su", "Netlist", "Remark"]
+    assert rows[1] == ["tt", "1.2", "2", "none", "none", "none", "none", "none", "high", "extracted",
+                       "su is not low over the whole window"]
+    assert rows[2] == ["tt", "1.6", "0.1", "0.95000", "60.500", "none", "none", "none", "low", "extracted", ""]
+    assert rows[3] == ["ss_cold", "1.4", "1", "0.89110", "71.250", "2.500", "1", "1.9148", "low", "extracted", ""]
+    assert rows[4][0] == "ss_hot" and rows[4][-3:] == ["low", "extracted", "vout drifts +0.891% across the window"]
+    assert rows[5][0] == "ff_hot" and rows[5][-3:] == ["unknown", "extracted", "error: doubler.txt is missing"]
 
 
 def test_valley_column_only_when_printed(tmp_path):
@@ -84,8 +87,8 @@ def test_garbled_values_fail(tmp_path):
 def test_a_point_without_its_run_fails(tmp_path):
     sweep_folder(tmp_path)
     path = tmp_path / "spec" / "values.csv"
-    path.write_text(path.read_text() + "pce,ff_hot iload=0.001 vdd=1.6,70.0,%,extracted\n")
-    with pytest.raises(sweep.RangeError, match="ff_hot"):
+    path.write_text(path.read_text() + "pce,ss_hot iload=0.001 vdd=1.6,70.0,%,extracted\n")
+    with pytest.raises(sweep.RangeError, match="ss_hot_iload_0.001"):
         sweep.collect(str(tmp_path), LIMITS)
 
 
