@@ -17,10 +17,8 @@ PULL_DOWN = "@n.xdut.xcore.xcmpp.xout_n.nsg13_hv_nmos[ids]"
 MIRROR = "@n.xdut.xbias.xmirror1.nsg13_hv_pmos[ids]"
 
 
-def case_cells(text=None):
-    if text is None:
-        return consumption.read_cells([os.path.join(CASE, "cells.spice")])
-    return text
+def case_cells():
+    return consumption.read_cells([os.path.join(CASE, "cells.spice")])
 
 
 def deck_text():
