@@ -53,9 +53,10 @@ xoff1_n off1_bar off1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xhold common hold vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * decision chain
-* the small first stage keeps the load on sense low and trips high, for the turn-on edge
+* the first stage is small to keep the load on sense low. its nmos is as wide
+* as its pmos, since sense rising sets the turn-off edge
 xfirst_p first sense vout vout sg13_hv_pmos w=2u l=0.5u ng=1
-xfirst_n first sense vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xfirst_n first sense vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 xsecond_p second first vout vout sg13_hv_pmos w=3u l=0.5u ng=1
 xsecond_n second first vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 * trip drives both predrivers and the delays
@@ -68,7 +69,9 @@ xramp_p ramp trip vout vout sg13_hv_pmos w=1u l=0.5u ng=1
 xramp_n ramp_foot trip vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xramp_r ramp ramp_foot vss rppd w=0.5u l=48u
 xramp_c vss ramp vss vss sg13_hv_nmos w=4u l=4u ng=1
-xblank_p blank ramp vout vout sg13_hv_pmos w=0.5u l=2u ng=1
+* blank, arm_off and their wire set the arming time, so their pull-ups are
+* 1 um long. the pull-downs stay long to limit the crowbar on the slow ramps
+xblank_p blank ramp vout vout sg13_hv_pmos w=1u l=1u ng=1
 xblank_n blank ramp vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 
 * hold-off delay
@@ -82,7 +85,7 @@ xrelease_n release blank vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xrelease_c vss release vss vss sg13_hv_nmos w=2u l=2.4u ng=1
 * release is held low in start-up, so the comparator waits one hold-off time before it may fire
 xrelease_off release su vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xarm_off_p arm_off release vout vout sg13_hv_pmos w=0.5u l=3u ng=1
+xarm_off_p arm_off release vout vout sg13_hv_pmos w=1u l=1u ng=1
 xarm_off_n arm_off release vss vss sg13_hv_nmos w=0.5u l=3u ng=1
 xarm_on_p arm_on arm_off vout vout sg13_hv_pmos w=1u l=0.5u ng=1
 xarm_on_n arm_on arm_off vss vss sg13_hv_nmos w=1u l=0.6u ng=1

@@ -49,7 +49,8 @@ xcut_arm sense short cut vss sg13_hv_nmos w=2u l=0.6u ng=1
 xhold common hold_bar vout vout sg13_hv_pmos w=1u l=0.5u ng=1
 
 * decision chain
-xfirst_p first sense vout vout sg13_hv_pmos w=1u l=0.5u ng=1
+* sense falling sets the turn-off edge, so the first stage's pmos is the wider
+xfirst_p first sense vout vout sg13_hv_pmos w=3u l=0.5u ng=1
 xfirst_n first sense vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xsecond_p second first vout vout sg13_hv_pmos w=3u l=0.5u ng=1
 xsecond_n second first vss vss sg13_hv_nmos w=2u l=0.6u ng=1
@@ -58,9 +59,9 @@ xtrip_p trip second vout vout sg13_hv_pmos w=10u l=0.5u ng=2
 xtrip_n trip second vss vss sg13_hv_nmos w=5u l=0.6u ng=1
 
 * blanking delay
-* 50 kohm into about 40 fF sets the time from the decision to arming
+* 37 kohm into about 40 fF and 20 fF of wire sets the time from the decision to arming
 xblank_p blank_head trip vout vout sg13_hv_pmos w=1u l=0.5u ng=1
-xblank_r blank_head blank vss rppd w=0.5u l=96u
+xblank_r blank_head blank vss rppd w=0.5u l=72u
 xblank_n blank trip vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xblank_c vss blank vss vss sg13_hv_nmos w=2u l=4u ng=1
 
@@ -75,7 +76,9 @@ xrelease_n release blank vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xrelease_c vss release vss vss sg13_hv_nmos w=2u l=3.6u ng=1
 * release is held low in start-up, so the comparator waits one hold-off time before it may fire
 xrelease_off release su vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xarm_off_p arm_off release vout vout sg13_hv_pmos w=0.5u l=3u ng=1
+* arm_off rising arms the comparator, so its pull-up is 1 um long and its
+* pull-down stays long to limit the crowbar on the slow release ramp
+xarm_off_p arm_off release vout vout sg13_hv_pmos w=1u l=1u ng=1
 xarm_off_n arm_off release vss vss sg13_hv_nmos w=0.5u l=3u ng=1
 xarm_on_p arm_on arm_off vout vout sg13_hv_pmos w=2u l=0.5u ng=1
 xarm_on_n arm_on arm_off vss vss sg13_hv_nmos w=1u l=0.6u ng=1

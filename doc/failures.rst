@@ -45,6 +45,15 @@ Doubler lost its starting state
 P1 firing twice a cycle at light load
    On the startup bench at ff_hot (1.2 V peak into 10 kohm) P1 turned off near the peak of vin after a short pulse, and when the hold-off of about 9 ns ended vd was still within the turn-on offset of vout, which at ff_hot is larger than at tt because it scales with the bias current. P1 fired again on the falling side of vin and pulled about 75 mV back out of vout each cycle. The leveled run never settled and no t90 was printed. The hold-off capacitor of both comparators went from 2 to 8 um2 of gate.
 
+Internal current of 257 uA
+   At tt, 1.4 V and 1 mA on the doubler bench the IP drew about 257 uA from vout for itself, 21 % of the input power, which held PCE near 75 %. The consumption bench splits it by part (doc/consumption.rst). N1 and P1 went to 0.6 of their width, every comparator node that ramps slowly (ramp, blank, release, arm_off) got long-gate receivers, the output stages and predrivers were resized against crowbar current, and the offset currents were retuned. The total fell to 172 uA and PCE rose to 78.4 % on the same bench (schematic, cells of commit 05fc425). The aim of 140 uA was not reached, because the mirrors and offset currents (44 uA) set the comparators' trip points and were kept.
+
+Reverse charge above 5 % on a stiff source
+   The core bench drives the core from a stiff sine, where the switch current reverses faster than on the coil, so the turn-off delay of about 2 to 3 ns shows in full. With Offset-2 at 28 uA the schematic gave 5.2 % at tt, 5.9 % at ss_hot and about 8 % at ss_cold. Four attempts were recorded. Shrinking N1 and P1 alone left 11.3 % at the worst corner. Offset-2 at 44 to 48 uA met the row on the schematic (worst 3.65 % at ss_cold), but on the coil at ff_hot and 1.4 V P1 then turned off about 4 ns early and vout_ratio fell to 0.832. On the extracted core, after the fix of the arming delay below, a wider first stage with Offset-2 at 44 uA gave 1.1 % at tt, 5.3 % at ss_hot, 5.9 % at ss_cold and 0.3 % at ff_hot, and 52 uA gave 4.1 % at ss_cold, but the first again cut vout_ratio on the coil at ff_hot and 1.4 V to 0.824. A fixed Offset-2 cannot serve the stiff source at the slow corners and the coil at the fast one, since the delay it must cover changes by about 2 ns over the corners. An offset that follows the comparator delay, or a faster front end, is needed. Offset-2 stays at 28 uA with the wider first stage, and the row stays open.
+
+Arming delayed by wire on the extracted core
+   On the extracted core at ss_cold and 1.2 V the doubler fell into start-up within 0.7 us, on the core bench and on the doubler bench alike, and vout collapsed to 0.5 V under the 1 mA sink. From the turn-on decision to arming took 13 ns against 7 ns on the schematic, so N1 and P1 stayed on after their current had reversed. The 10 to 20 fF of wire on blank and arm_off doubled the load of their 0.5 um wide pull-ups (0.5/2 and 0.5/3 um). Those pull-ups are now 1/1 um, and the blanking resistor of cmp_p went from 96 to 72 um to make up for the wire on blank. The extracted core then ran at ss_cold with 18.7 % reverse charge on the core bench (8.9 % on the schematic). A first stage with its turn-off device as wide as the other (cmp_n nmos 0.5 to 2 um, cmp_p pmos 1 to 3 um) brought that to 12.1 %. On the doubler bench the extracted core with both changes gave vout_ratio 0.901 at ff_hot and 1.4 V, and 0.93 % reverse charge at ss_hot and 1.4 V. These are scratch runs of the cells of commit 05fc425 with the changes applied.
+
 Bias and start-up
 -----------------
 
@@ -65,6 +74,9 @@ su rising again after release
 
 Start-up slower than 10 us
    The startup bench gives t90 of 10.1 to 10.9 us at three corners against a limit of 10 us. Three attempts were recorded: the lowered release levels with the first comparators (10.216 us at tt, 10.661 us at ss_cold), the same with 25 kohm gate links (10.586 us at ss_cold), and the rebuilt comparators (10.657 us at tt, 10.880 us at ss_cold, 10.067 us at ss_hot, scratch runs of commit b8961e2). The CI run of commit 3b9a588, with the longer hold-off, gives 10.215 us at tt and 10.657 us at ss_cold. The passive phase is the faster one (about 54 mV/us just before release, 31 mV/us after it), so moving the release does not help. The coil reflects to vout as about 13.6 kohm, which with about 1.3 nF sets the time constant. The row stays open.
+
+Start-up slower after the consumption cut
+   Cutting the internal current lowered the EMF that the startup bench freezes (186.9 mV at tt against about 191 mV before) and with it the passive target, so t90 grew. The passive losses are mostly the forward drop of N1 and P1 with their gates near threshold (0.34 and 0.42 V at tt). The passive plateau at tt, with su held high for 30 us, was about 2.48 V. Against 10.215 us at tt, 10.657 us at ss_cold, 9.845 us at ss_hot and 9.771 us at ff_hot before the cut, the attempts gave these figures (scratch runs, schematic, 30 us cold runs). The first cut of the comparators gave 11.17 us at tt. Replica feeds of two, four and eight times the current gave 10.73, 10.58 and 10.88 us at tt. Hold capacitors of 30 and 40 um gave no gain. The cells of commit 4756e77 gave 11.54, 12.57, 11.91 and 10.88 us at tt, ss_cold, ss_hot and ff_hot. A fast replica feed of 960 um, on only until the bias is present, gave 11.247, 12.058, 11.469 and 10.73 us (cells of commit 05fc425), with the gates within 39 mV of their replicas. The row stays open. A 20 us cold run no longer reaches the final output within the 2 % that the end check allows, so the cold run is 30 us.
 
 Gates lagging their replicas
    At ss_cold gn and gp trailed vgnr and vgpr by up to 125 mV while vout rose from 1.0 V, which is the lag of the 100 kohm links against about 6 pF on each gate with the replicas rising at about 0.2 V/us. The links are now 25 kohm, which gave 35 mV in a scratch run.
