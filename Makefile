@@ -8,7 +8,7 @@ CORNER ?= tt
 VDD ?= 1.4
 ILOAD ?= 0.001
 
-.PHONY: demo test pytest signoff layout picture doubler startup iq bias settle long startup_long codes
+.PHONY: demo test pytest signoff layout picture doubler startup iq bias power_good settle long startup_long codes
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0
@@ -37,7 +37,7 @@ picture: layout
 doubler:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER) --at vdd=$(VDD) --at iload=$(ILOAD) --samples 0
 
-startup iq bias:
+startup iq bias power_good:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # runs started 5% low and 5% high, against the demo run

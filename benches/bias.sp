@@ -20,28 +20,33 @@ xmirrors 0 ib rail supply sg13_hv_pmos w={mirror_width} l=0.5u ng={mirror_finger
 .ends ib_load
 
 * slow copy
-* the level detector's mirror on isu is a pmos diode of its size
-xslow supply_slow 0 ibn_slow ibp_slow isu_slow bok_slow bias
+* the level detector's mirror on isu and the power-good timer's on ipg are pmos
+* diodes of their size
+xslow supply_slow 0 ibn_slow ibp_slow isu_slow bok_slow ipg_slow bias
 vsense_slow load_slow ibn_slow 0
 xloadn_slow load_slow supply_slow ib_load mirror_width=33.5u mirror_fingers=11
 xloadp_slow ibp_slow supply_slow ib_load mirror_width=2.5u mirror_fingers=3
 xloadsu_slow isu_slow isu_slow supply_slow supply_slow sg13_hv_pmos w=4u l=2u ng=1
+xloadpg_slow ipg_slow ipg_slow supply_slow supply_slow sg13_hv_pmos w=1u l=2u ng=1
 
 * fast copy
-xfast supply_fast 0 ibn_fast ibp_fast isu_fast bok_fast bias
+xfast supply_fast 0 ibn_fast ibp_fast isu_fast bok_fast ipg_fast bias
 vsense_fast load_fast ibn_fast 0
 xloadn_fast load_fast supply_fast ib_load mirror_width=33.5u mirror_fingers=11
 xloadp_fast ibp_fast supply_fast ib_load mirror_width=2.5u mirror_fingers=3
 xloadsu_fast isu_fast isu_fast supply_fast supply_fast sg13_hv_pmos w=4u l=2u ng=1
+xloadpg_fast ipg_fast ipg_fast supply_fast supply_fast sg13_hv_pmos w=1u l=2u ng=1
 
 * wire loads of kobnfc_doubler
 xwibn_slow ibn_slow 0 cparasitic c=50f
 xwibp_slow ibp_slow 0 cparasitic c=50f
 xwisu_slow isu_slow 0 cparasitic c=50f
+xwipg_slow ipg_slow 0 cparasitic c=50f
 xwbok_slow bok_slow 0 cparasitic c=30f
 xwibn_fast ibn_fast 0 cparasitic c=50f
 xwibp_fast ibp_fast 0 cparasitic c=50f
 xwisu_fast isu_fast 0 cparasitic c=50f
+xwipg_fast ipg_fast 0 cparasitic c=50f
 xwbok_fast bok_fast 0 cparasitic c=30f
 
 .save i(vsense_slow) i(vsense_fast) i(vslow) i(vfast) v(bok_slow) v(bok_fast)

@@ -3,6 +3,7 @@ kobnfc_doubler core testbench
 .include ../cells/kobnfc_doubler.spice
 .include ../cells/bias.spice
 .include ../cells/startup.spice
+.include ../cells/power_good.spice
 
 .param iload=0.001
 
@@ -36,7 +37,9 @@ rsource source pad 0.2
 cpad pad 0 1p
 vpin pad vin 0
 
-xdut vin vout 0 on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 kobnfc_doubler
+xdut vin vout 0 pg on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 kobnfc_doubler
+* gate of a 100 um hv nmos load switch and its wire
+cpg pg 0 0.5p
 
 xtie_on_n1 on_n1 vout tie code={on_n1}
 xtie_on_n0 on_n0 vout tie code={on_n0}

@@ -18,8 +18,9 @@ rmiddle middle vd 1k
 
 * blocks, wired as in kobnfc_doubler
 xcore vd vout 0 su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 core
-xbias vout 0 ibn ibp isu bok bias
+xbias vout 0 ibn ibp isu bok ipg bias
 xstartup vout 0 isu bok su sub vgnr vgpr startup
+xpower_good vout 0 su ipg pg power_good
 
 * wire loads of kobnfc_doubler
 xwvd vd 0 cparasitic c=0.5p
@@ -27,11 +28,15 @@ xwvout vout 0 cparasitic c=0.3p
 xwibn ibn 0 cparasitic c=50f
 xwibp ibp 0 cparasitic c=50f
 xwisu isu 0 cparasitic c=50f
+xwipg ipg 0 cparasitic c=50f
 xwbok bok 0 cparasitic c=30f
 xwsu su 0 cparasitic c=80f
 xwsub sub 0 cparasitic c=80f
 xwvgnr vgnr 0 cparasitic c=50f
 xwvgpr vgpr 0 cparasitic c=50f
+
+* power-good load
+cpg pg 0 0.5p
 
 * offset codes
 xtie_on_n1 on_n1 vout tie code={on_n1}

@@ -60,7 +60,9 @@ lcoil coil tank {lcoil}
 ctune tank 0 {ctune}
 vpin tank vin 0
 
-xdut vin vout 0 on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 kobnfc_doubler
+xdut vin vout 0 pg on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 kobnfc_doubler
+* gate of a 100 um hv nmos load switch and its wire
+cpg pg 0 0.5p
 
 xtie_on_n1 on_n1 vout tie code={on_n1}
 xtie_on_n0 on_n0 vout tie code={on_n0}

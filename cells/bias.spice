@@ -1,4 +1,4 @@
-.subckt bias vout vss ibn ibp isu bok
+.subckt bias vout vss ibn ibp isu bok ipg
 
 * beta multiplier
 * l of 2 um throughout for matching and output resistance. the nmos pair runs
@@ -18,6 +18,8 @@ xdegen degen vss vss rppd w=1u l=108u
 xoutn ibn vbn vss vss sg13_hv_nmos w=20u l=2u ng=2
 xoutp ibp vbn vss vss sg13_hv_nmos w=20u l=2u ng=2
 xoutsu isu vbn vss vss sg13_hv_nmos w=10u l=2u ng=1
+* a twentieth of xunit for the power-good timer
+xoutpg ipg vbn vss vss sg13_hv_nmos w=1u l=2u ng=1
 
 * start-up and bias-present flag
 * absent follows vout while the core is off and is pulled low by xsense once

@@ -1,4 +1,4 @@
-.subckt kobnfc_doubler vin vout vss on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0
+.subckt kobnfc_doubler vin vout vss pg on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0
 
 * pump capacitor
 * 119 cap_cmim at the 75 um limit of rule MIM.g give 1.004 nF. The bottom
@@ -125,8 +125,9 @@ xcin119 vd vin cap_cmim w=75u l=75u
 
 * blocks
 xcore vd vout vss su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 core
-xbias vout vss ibn ibp isu bok bias
+xbias vout vss ibn ibp isu bok ipg bias
 xstartup vout vss isu bok su sub vgnr vgpr startup
+xpower_good vout vss su ipg pg power_good
 
 * wire loads
 * metal5 bottom plates, 0.69 mm2 at 7.1 aF/um2
@@ -136,6 +137,7 @@ xwvout vout vss cparasitic c=0.3p
 xwibn ibn vss cparasitic c=50f
 xwibp ibp vss cparasitic c=50f
 xwisu isu vss cparasitic c=50f
+xwipg ipg vss cparasitic c=50f
 xwbok bok vss cparasitic c=30f
 xwsu su vss cparasitic c=80f
 xwsub sub vss cparasitic c=80f

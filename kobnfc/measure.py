@@ -332,3 +332,52 @@ def startup_faults(time, vout, su, gn, gp, final, bounds, end_tolerance=0.02):
     if missed:
         faults.append(f"the gates missed {missed} of the last {len(bounds) - 1} cycles")
     return faults
+
+
+def low_spans(time, signal, vout, hysteresis=0.25):
+    """Spans in which signal lies below vout/2, from each fall through it (after having been above
+    it by hysteresis) to the next rise; a span still open at the end of the data ends in None."""
+    time, signal, vout = _floats(time, signal, vout)
+    difference = signal - 0.5 * vout
+    falls = falling_crossings(time, difference, 0.0, hysteresis)
+    rises = rising_crossings(time, difference, 0.0, hysteresis)
+    spans = []
+    for fall in falls:
+        later = rises[rises > fall]
+        spans.append((float(fall), float(later[0]) if len(later) else None))
+    return spans
+
+
+def first_crossing(time, signal, level, start, stop=None, rising=True):
+    """First time after start, and before stop unless it is None, at which signal crosses level
+    (a number or an array like signal) upwards, or downwards with rising False; None if it doesn't."""
+    time, signal = _floats(time, signal)
+    level = np.broadcast_to(np.asarray(level, dtype=float), signal.shape)
+    x = signal - level if rising else level - signal
+    index = np.nonzero((x[:-1] < 0.0) & (x[1:] >= 0.0))[0]
+    for k in index:
+        moment = _interpolate_crossing(time[k], time[k + 1], x[k], x[k + 1])
+        if moment <= start:
+            continue
+        if stop is not None and moment >= stop:
+            return None
+        return float(moment)
+    return None
+
+
+def transition_time(time, signal, low, high, start, stop=None, rising=True):
+    """Time that the first edge after start takes from low to high (rising) or from high to low
+    (falling), both numbers or arrays like signal; None if the edge is not completed before stop."""
+    first, last = (low, high) if rising else (high, low)
+    begin = first_crossing(time, signal, first, start, stop, rising)
+    if begin is None:
+        return None
+    end = first_crossing(time, signal, last, begin, stop, rising)
+    return None if end is None else end - begin
+
+
+def largest_mean(time, signal, windows):
+    """Largest mean of signal over the windows, each a (start, stop) pair."""
+    if not windows:
+        raise MeasureError("no window given")
+    return max(mean(time, signal, start, stop) for start, stop in windows)

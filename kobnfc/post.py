@@ -16,6 +16,7 @@ CORE_COLUMNS = DOUBLER_COLUMNS[:-1] + ["v(source)"]
 LEVEL_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(amplitude)"]
 STARTUP_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(xdut.xcore.gn)",
                    "v(xdut.xcore.gp)", "v(xdut.vgnr)", "v(xdut.vgpr)"]
+POWER_GOOD_COLUMNS = ["time", "v(vout)", "v(su)", "v(pg)", "i(vsense)"]
 
 
 def read_wrdata(path, columns):
@@ -169,7 +170,79 @@ def startup(folder):
     return 0
 
 
-BENCHES = {"doubler": doubler, "core": core, "startup": startup}
+def su_lows(time, su, vout, short_low, long_low):
+    """The short and the long lows of su, each a list of (start, stop); stop is None at the end of the data."""
+    short, long = [], []
+    for start, stop in measure.low_spans(time, su, vout):
+        length = (time[-1] if stop is None else stop) - start
+        if stop is not None and abs(length / short_low - 1.0) < 0.1:
+            short.append((start, stop))
+        elif length >= 0.99 * long_low:
+            long.append((start, stop))
+        else:
+            raise measure.MeasureError(f"su is low for {1e6 * length:.3f} us from {1e6 * start:.3f} us, "
+                                       "neither the short nor the long low of the bench")
+    if not short or not long:
+        raise measure.MeasureError("su has no short low or no long low")
+    return short, long
+
+
+def power_good(folder):
+    setup = read_setup(os.path.join(folder, "power_good_setup.txt"), ["short_low", "long_low", "quiet"])
+    data = read_wrdata(os.path.join(folder, "power_good.txt"), POWER_GOOD_COLUMNS)
+    time, vout, su, pg, current = (data[name] for name in POWER_GOOD_COLUMNS)
+    short, long = su_lows(time, su, vout, setup["short_low"], setup["long_low"])
+    first = min(start for start, _ in short + long)
+    low, high = 0.1 * vout, 0.9 * vout
+
+    figure("pg_powerup_v", float(measure.cycle_peaks(time, pg, [time[0], first])[0]), 4)
+    figure("pg_short_v", max(float(measure.cycle_peaks(time, pg, [start, stop])[0]) for start, stop in short), 4)
+
+    delays, rises = [], []
+    for start, stop in long:
+        rise = measure.first_crossing(time, pg, 0.5 * vout, start, stop)
+        if rise is None:
+            print(f"no pg_delay figures: pg did not rise in the low of su from {1e6 * start:.3f} us")
+            delays = []
+            break
+        delays.append(rise - start)
+        rises.append(measure.transition_time(time, pg, low, high, start, stop))
+    for delay in delays:
+        figure("pg_delay_us", 1e6 * delay, 3)
+    for rise in rises:
+        if rise is None:
+            print("no pg_rise figure: pg did not reach 90% of vout within the low of su")
+        else:
+            figure("pg_rise_ns", 1e9 * rise, 2)
+
+    starts = sorted(start for start, _ in short + long)
+    ends = [stop for _, stop in long if stop is not None]
+    if not ends:
+        print("no pg_fall figure: su did not rise after a long low")
+    for stop in ends:
+        if np.interp(stop, time, pg) < np.interp(stop, time, high):
+            print(f"no pg_fall figure: pg was not high when su rose at {1e6 * stop:.3f} us")
+            continue
+        following = [start for start in starts if start > stop]
+        fall = measure.first_crossing(time, pg, low, stop, following[0] if following else None, rising=False)
+        if fall is None:
+            print(f"no pg_fall figure: pg did not fall after su rose at {1e6 * stop:.3f} us")
+        else:
+            figure("pg_fall_ns", 1e9 * (fall - stop), 2)
+
+    # static current in start-up and with pg high, each window ending a fifth of
+    # the quiet time before the edge of su, clear of the currents of the edge
+    quiet = setup["quiet"]
+    windows = [(edge - quiet, edge - 0.2 * quiet) for edge in [first] + ends[:1]]
+    inside = (time >= windows[-1][0]) & (time <= windows[-1][1])
+    if len(windows) < 2 or not np.all(pg[inside] >= high[inside]):
+        print("no pg_iq figure: pg is not high over the quiet time before the first rise of su")
+    else:
+        figure("pg_iq_ua", 1e6 * measure.largest_mean(time, current, windows), 3)
+    return 0
+
+
+BENCHES = {"doubler": doubler, "core": core, "startup": startup, "power_good": power_good}
 
 
 def main(arguments):

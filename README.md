@@ -28,6 +28,7 @@ kobnfc-doubler is a 13.56 MHz active voltage doubler for a batteryless NFC senso
 | vin | input | coil input, 13.56 MHz, 1.2 to 1.6 V peak |
 | vout | output | rectified output, up to 3.2 V; supplies the bias, comparators and start-up |
 | vss | ground | N1 source, substrate |
+| pg | output | power good: falls to vss as soon as su rises, rises to vout once su has stayed low for 20 to 100 us, and sits at vss at power-up. The buffer is sized for 0.5 pF (the gate of a 100 um hv nmos load switch and its wire) |
 | on_n1, on_n0, off_n1, off_n0 | static input | turn-on and turn-off offset codes of cmp_n, tied to vout (1) or vss (0) |
 | on_p1, on_p0, off_p1, off_p0 | static input | the same for cmp_p |
 
@@ -63,14 +64,14 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of a `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items, signoff/pending. `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest from PyPI) and the Debian packages it uses, then calls `make test`.
 
-For design work, `make doubler`, `make startup`, `make iq` and `make bias` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`). Runs too long for CI are make targets: `make settle` (the doubler bench at tt started 5% low and 5% high), `make long` (1500 carrier cycles at a fixed EMF), `make startup_long` (the startup bench with a 40 us cold run) and `make codes` (each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V). Their results are recorded in doc/design_review.rst.
+For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `make power_good` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`). Runs too long for CI are make targets: `make settle` (the doubler bench at tt started 5% low and 5% high), `make long` (1500 carrier cycles at a fixed EMF), `make startup_long` (the startup bench with a 40 us cold run) and `make codes` (each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V). Their results are recorded in doc/design_review.rst.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: kobnfc_doubler (top), core, cmp_n, cmp_p, bias, startup |
-| benches/ | ngspice testbenches: doubler, startup, iq, bias |
+| cells/ | one SPICE subcircuit a block: kobnfc_doubler (top), core, cmp_n, cmp_p, bias, startup, power_good |
+| benches/ | ngspice testbenches: doubler, startup, iq, bias, power_good, brownout |
 | kobnfc/ | measurement code (PCE, charges, windows, settle test, t90) and the post-processing of the benches |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked copy of the specification's limits, and the open items |

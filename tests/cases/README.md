@@ -2,4 +2,4 @@
 
 wrdata_sample.txt is generated: it is written by ngspice from wrdata_sample.sp (`ngspice -b wrdata_sample.sp` in this folder). It gives the reader test genuine wrdata output, with `wr_singlescale` and `wr_vecnames` set, a current through a 0 V source and a net inside an instance.
 
-The doubler and start-up waveforms that the post-processing tests read are synthetic and are generated in tests/test_measure.py at run time.
+The doubler and start-up waveforms that the post-processing tests read are synthetic and are generated in tests/test_measure.py at run time, and the power-good waveforms in tests/test_power_good.py.
