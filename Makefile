@@ -8,7 +8,7 @@ CORNER ?= tt
 VDD ?= 1.4
 ILOAD ?= 0.001
 
-.PHONY: demo test pytest signoff layout picture doubler startup iq bias power_good settle long startup_long codes
+.PHONY: demo test pytest signoff layout picture doubler startup iq bias power_good settle long startup_long codes brownout
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0
@@ -75,3 +75,18 @@ codes:
 	      --out build/codes/$${corner}_$${group}_$$code || exit 1; \
 	  done; \
 	done
+
+# the brown-out run at 1.2 V and 1 mA, at both ends of the temperature range.
+# its bench is added to a copy of the configuration in build/, so that
+# signoff run never starts it.
+BROWNOUT_CORNERS := tt ss_cold
+
+brownout: build/brownout.toml
+	@for corner in $(BROWNOUT_CORNERS); do \
+	  $(SIGNOFF) sim build/brownout.toml brownout --corner $$corner --at vdd=1.2 --at iload=0.001 --samples 0 \
+	    --out build/brownout/$$corner || exit 1; \
+	done
+
+build/brownout.toml: $(CONFIG)
+	@mkdir -p build
+	(echo "patience = 4"; cat $(CONFIG); printf '\n[[bench]]\nname = "brownout"\ndeck = "benches/brownout.sp"\npost = "python3 -m kobnfc.post brownout"\nminutes = 60\n') > $@

@@ -381,3 +381,10 @@ def largest_mean(time, signal, windows):
     if not windows:
         raise MeasureError("no window given")
     return max(mean(time, signal, start, stop) for start, stop in windows)
+
+
+def rises_between(time, signal, start, stop, hysteresis):
+    """How often signal rises through zero after start and before stop, each time after having
+    been below -hysteresis."""
+    crossings = rising_crossings(time, signal, 0.0, hysteresis)
+    return int(np.count_nonzero((crossings > start) & (crossings < stop)))

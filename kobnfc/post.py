@@ -17,6 +17,7 @@ LEVEL_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(amplitude)"]
 STARTUP_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(xdut.xcore.gn)",
                    "v(xdut.xcore.gp)", "v(xdut.vgnr)", "v(xdut.vgpr)"]
 POWER_GOOD_COLUMNS = ["time", "v(vout)", "v(su)", "v(pg)", "i(vsense)"]
+BROWNOUT_COLUMNS = ["time", "v(peak_hold)", "v(vout)", "v(pg)", "v(xdut.su)", "v(emf_scale)", "v(amplitude)"]
 
 
 def read_wrdata(path, columns):
@@ -242,7 +243,42 @@ def power_good(folder):
     return 0
 
 
-BENCHES = {"doubler": doubler, "core": core, "startup": startup, "power_good": power_good}
+def brownout(folder):
+    setup = read_setup(os.path.join(folder, "brownout_setup.txt"), ["vdd", "t_dip", "t_restore"])
+    data = read_wrdata(os.path.join(folder, "brownout.txt"), BROWNOUT_COLUMNS)
+    time, vout, pg = data["time"], data["v(vout)"], data["v(pg)"]
+    dip, restore = setup["t_dip"], setup["t_restore"]
+    if not time[0] + 1e-6 <= dip < restore < time[-1]:
+        raise InputError(f"the data from {1e6 * time[0]:.3f} to {1e6 * time[-1]:.3f} us do not hold the dip")
+
+    figure("vin_peak", measure.mean(time, data["v(peak_hold)"], dip - 1e-6, dip), 4)
+    figure("emf_mv", 1e3 * measure.mean(time, data["v(amplitude)"], dip - 1e-6, dip), 3)
+    figure("vout_max_v", float(np.max(vout)), 4)
+    if np.interp(dip, time, pg) < 0.9 * np.interp(dip, time, vout):
+        print("no figures: pg is not high when the emf dips")
+        return 0
+
+    middle = 0.5 * vout
+    drop = measure.first_crossing(time, pg, middle, dip, restore, rising=False)
+    if drop is None:
+        print("pg stays high through the dip")
+    else:
+        figure("pg_drop_us", 1e6 * (drop - dip), 3)
+    figure("pg_edges_dip", measure.rises_between(time, pg - middle, dip, restore, 0.25), 0)
+
+    if np.interp(restore, time, pg) >= np.interp(restore, time, middle):
+        figure("recovery_us", 0.0, 3)
+        return 0
+    back = measure.first_crossing(time, pg, middle, restore)
+    if back is None:
+        print(f"no recovery figure: pg is still low {1e6 * (time[-1] - restore):.3f} us after the emf is restored")
+    else:
+        figure("recovery_us", 1e6 * (back - restore), 3)
+    return 0
+
+
+BENCHES = {"doubler": doubler, "core": core, "startup": startup, "power_good": power_good,
+           "brownout": brownout}
 
 
 def main(arguments):
