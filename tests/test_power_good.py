@@ -193,3 +193,102 @@ def test_power_good_post_fails_on_a_missing_file(tmp_path, capsys):
     write_run(tmp_path, power_good_run())
     (tmp_path / "power_good.txt").unlink()
     assert run_post(tmp_path, capsys)[0] == 1
+
+
+# brown-out
+
+DIP, RESTORE, END = 7e-6, 57e-6, 157e-6
+
+
+def test_rises_between_counts_once_per_swing():
+    time = np.linspace(0.0, 10.0, 10001)
+    swing = np.sin(2 * np.pi * time / 2.0) + 0.1 * np.sin(2 * np.pi * 40 * time)
+    assert measure.rises_between(time, swing, 0.5, 9.5, 0.5) == 4
+    assert measure.rises_between(time, swing, 0.5, 5.5, 0.5) == 2
+    assert measure.rises_between(time, swing, 0.5, 9.5, 0.0) > 4
+
+
+def brownout_run(drop=1e-6, pulses=((30e-6, 31e-6),), recovery=45e-6):
+    """pg high until drop after the dip, high again over each pulse (from, to) after the dip,
+    and back up recovery after the restore; None keeps it low, and drop None keeps it high."""
+    time = 1e-12 * np.round(np.arange(0.0, END, 10e-9) / 1e-12)
+    vout = 2.2 - 0.8 * ((time > DIP) & (time < RESTORE + 20e-6))
+    high = np.ones_like(time, dtype=bool)
+    if drop is not None:
+        high &= ~((time >= DIP + drop) & (time < RESTORE + (recovery if recovery is not None else END)))
+        for start, stop in pulses:
+            high |= (time >= DIP + start) & (time < DIP + stop)
+    pg = np.where(high, vout, 0.0)
+    return {"time": time, "v(peak_hold)": np.full_like(time, 1.2), "v(vout)": vout, "v(pg)": pg,
+            "v(xdut.su)": np.where(high, 0.0, vout), "v(emf_scale)": np.where((time > DIP) & (time < RESTORE), 0.5, 1.0),
+            "v(amplitude)": np.full_like(time, 0.44)}
+
+
+def write_brownout(folder, columns, setup=None):
+    names = list(columns)
+    with open(folder / "brownout.txt", "w") as handle:
+        handle.write(" ".join(f"{name:<15s}" for name in names) + " \n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value: .10e}" for value in row) + " \n")
+    setup = setup if setup is not None else {"vdd": 1.2, "t_dip": DIP, "t_restore": RESTORE}
+    with open(folder / "brownout_setup.txt", "w") as handle:
+        for name, value in setup.items():
+            handle.write(f"{name} {value}\n")
+    return folder
+
+
+def run_brownout(folder, capsys):
+    code = post.main(["brownout", str(folder)])
+    return code, capsys.readouterr().out
+
+
+def test_brownout_post_prints_every_figure(tmp_path, capsys):
+    write_brownout(tmp_path, brownout_run())
+    code, output = run_brownout(tmp_path, capsys)
+    assert code == 0
+    values = printed(output)
+    assert values["recovery_us"] == pytest.approx([45.0], abs=0.02)
+    assert values["pg_edges_dip"] == [1.0]
+    assert values["pg_drop_us"] == pytest.approx([1.0], abs=0.02)
+    assert values["vin_peak"] == pytest.approx([1.2])
+    assert values["emf_mv"] == pytest.approx([440.0])
+    assert values["vout_max_v"] == pytest.approx([2.2])
+
+
+def test_brownout_post_counts_each_edge_in_the_dip(tmp_path, capsys):
+    write_brownout(tmp_path, brownout_run(pulses=((20e-6, 21e-6), (40e-6, 41e-6)), recovery=12e-6))
+    values = printed(run_brownout(tmp_path, capsys)[1])
+    assert values["pg_edges_dip"] == [2.0]
+    assert values["recovery_us"] == pytest.approx([12.0], abs=0.02)
+
+
+def test_brownout_post_when_pg_holds_through_the_dip(tmp_path, capsys):
+    write_brownout(tmp_path, brownout_run(drop=None))
+    code, output = run_brownout(tmp_path, capsys)
+    values = printed(output)
+    assert code == 0 and "stays high" in output
+    assert values["pg_edges_dip"] == [0.0] and values["recovery_us"] == [0.0]
+    assert "pg_drop_us" not in values
+
+
+def test_brownout_post_withholds_recovery_when_pg_stays_low(tmp_path, capsys):
+    write_brownout(tmp_path, brownout_run(recovery=None))
+    code, output = run_brownout(tmp_path, capsys)
+    assert code == 0
+    assert "recovery_us" not in printed(output) and "still low" in output
+
+
+@pytest.mark.parametrize("damage", ["missing column", "missing setup key", "dip outside the data", "nan"])
+def test_brownout_post_fails_on_garbled_input(tmp_path, capsys, damage):
+    columns = brownout_run()
+    setup = {"vdd": 1.2, "t_dip": DIP, "t_restore": RESTORE}
+    if damage == "missing column":
+        del columns["v(xdut.su)"]
+    elif damage == "missing setup key":
+        del setup["t_restore"]
+    elif damage == "dip outside the data":
+        setup["t_restore"] = 2 * END
+    elif damage == "nan":
+        columns["v(pg)"][2000] = np.nan
+    write_brownout(tmp_path, columns, setup)
+    assert run_brownout(tmp_path, capsys)[0] == 1
