@@ -69,6 +69,12 @@ Start-up slower than 10 us
 Gates lagging their replicas
    At ss_cold gn and gp trailed vgnr and vgpr by up to 125 mV while vout rose from 1.0 V, which is the lag of the 100 kohm links against about 6 pF on each gate with the replicas rising at about 0.2 V/us. The links are now 25 kohm, which gave 35 mV in a scratch run.
 
+Power good
+----------
+
+Delay under 20 us at ff_hot
+   With a timer capacitor of 60 x 60 um (5.4 pF) the power_good bench gave a delay of 17.6 us at ff_hot, 30.7 us at tt, 35.3 us at ss_hot and 52.0 us at ss_cold (scratch runs, schematic), so the shortest delay was not tens of microseconds. The bias current rises with temperature while the trip level of the detector falls, and the two shorten the delay together. The capacitor went to 70 x 70 um (7.35 pF), which gives 23.9 to 70.7 us.
+
 Benches
 -------
 

@@ -16,7 +16,12 @@ kobnfc-doubler is a 13.56 MHz active voltage doubler for a batteryless NFC senso
         |   |             | ibn, ibp    | su, sub     | vgnr, vgpr               |        |
         |   |        +----+----+   +----+------------+-+                         |        |
         |   |        |  bias   |-->|     startup       |<------------ vout ------+        |
-        |   |        +---------+   +-------------------+  isu, bok                        |
+        |   |        +----+----+   +---------+---------+  isu, bok                        |
+        |   |             | ipg              | su                                         |
+        |   |        +----+------------------+-+                                          |
+        |   |        |  power_good (timer,     |------------------------------------------+-- pg
+        |   |        |  latch, buffer)         |                                          |
+        |   |        +-------------------------+                                          |
         |   +-----------------------------------------------------------------------------+
        vss                   on_n[1:0] off_n[1:0] on_p[1:0] off_p[1:0] (static)
 ```
@@ -64,7 +69,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of a `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items, signoff/pending. `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest from PyPI) and the Debian packages it uses, then calls `make test`.
 
-For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `make power_good` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`). Runs too long for CI are make targets: `make settle` (the doubler bench at tt started 5% low and 5% high), `make long` (1500 carrier cycles at a fixed EMF), `make startup_long` (the startup bench with a 40 us cold run) and `make codes` (each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V). Their results are recorded in doc/design_review.rst.
+For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `make power_good` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`). Runs too long for CI are make targets: `make brownout` (the brown-out deck at tt and ss_cold, 1.2 V peak and 1 mA, one run folder each in build/brownout/), `make settle` (the doubler bench at tt started 5% low and 5% high), `make long` (1500 carrier cycles at a fixed EMF), `make startup_long` (the startup bench with a 40 us cold run) and `make codes` (each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V). Their results are recorded in doc/design_review.rst, and those of `make brownout` in doc/power_good.rst.
 
 ## Layout of the repository
 
@@ -75,4 +80,4 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 | kobnfc/ | measurement code (PCE, charges, windows, settle test, t90) and the post-processing of the benches |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked copy of the specification's limits, and the open items |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, core layout, power good |
