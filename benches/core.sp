@@ -20,7 +20,7 @@ rlow pin 0 {1+1e12*code}
 * warm start
 * the stiff source settles vout within a few cycles, so the start only has
 * to lie above the release level
-.param vout_start={2*vdd*0.93}
+.param vout_start={held*held_v+(1-held)*2*vdd*0.93}
 
 * the step cap is that of the doubler bench
 .param t_step=0.125n
@@ -35,6 +35,14 @@ vsource source 0 sin(0 {vdd} {fc})
 rsource source pad 0.2
 cpad pad 0 1p
 vpin pad vin 0
+
+* operating point
+* the plain newton iterations from 0 V ran away to nan on every node at some
+* corners, and gmin stepping from there failed as well, so they are skipped.
+* the nodes between stacked off devices in the comparators, and the switched
+* ends of the core's hold capacitors, have no dc path but leakage, so every
+* node gets 10 gohm, which draws 0.3 nA at 3.2 V.
+.option rshunt=1e10 noopiter
 
 xdut vin vout 0 on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 kobnfc_doubler
 
@@ -52,14 +60,28 @@ xtie_off_p0 off_p0 vout tie code={off_p0}
 cout vout 0 1n
 bload vout 0 i=({iload})*tanh(max(v(vout),0)/0.02)
 
+* held vout
+* held=1 feeds vout from a stiff source at held_v through 10 ohm, with su held
+* low and sub at vout once the starting state lets go, so that the comparators
+* switch, or fail to, at a vout below the return level
+.param held=0 held_v=1.5
+vheld held_source 0 {held_v}
+rheld held_source vout {10+1e12*(1-held)}
+bheld_su xdut.su 0 i=({100*held})*(1-v(hold))*v(xdut.su)
+bheld_sub xdut.sub 0 i=({100*held})*(1-v(hold))*(v(xdut.sub)-v(vout))
+
 * starting state
-* sources hold it through the operating point and let go within 0.2 ns.
-* vd starts with c_in charged to the peak, at the rising zero crossing of vin.
+* as on the doubler bench, the operating point is taken in the start-up state
+* with the detector's latch node above held high, and from 0.2 ns to 2 ns su
+* is pulled low and sub to vout. vd starts with c_in charged to the peak, at
+* the rising zero crossing of vin.
 vhold hold 0 pwl(0 1 0.1n 1 0.2n 0)
+vstart start 0 pwl(0 0 0.1n 0 0.2n 1 2n 1 2.1n 0)
 bhold_vd xdut.vd 0 i=100*v(hold)*(v(xdut.vd)-({vdd}))
 bhold_vout vout 0 i=100*v(hold)*(v(vout)-({vout_start}))
-bhold_su xdut.su 0 i=100*v(hold)*v(xdut.su)
-bhold_sub xdut.sub 0 i=100*v(hold)*(v(xdut.sub)-({vout_start}))
+bhold_su xdut.su 0 i=100*(v(hold)*(v(xdut.su)-({vout_start}))+v(start)*v(xdut.su))
+bhold_sub xdut.sub 0 i=100*(v(hold)*v(xdut.sub)+v(start)*(v(xdut.sub)-v(vout)))
+bhold_above xdut.xstartup.above 0 i=100*(v(hold)+v(start))*(v(xdut.xstartup.above)-v(vout))
 
 .save v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(source)
 

@@ -3,7 +3,7 @@ kobnfc_doubler start-up testbench
 .include ../cells/kobnfc_doubler.spice
 
 .param rload=10k
-.param startup_us=20 long_run=0
+.param startup_us=30 long_run=0
 .param start_scale=1
 
 * offset codes, 1 ties a pin to vout and 0 to vss
@@ -15,24 +15,19 @@ rlow pin 0 {1+1e12*code}
 .param on_n1=0 on_n0=1 off_n1=0 off_n0=1
 .param on_p1=0 on_p0=1 off_p1=0 off_p0=1
 
-.param fc=13.56meg period={1/fc} omega={2*3.141592653589793*fc}
-.param lcoil=1u qcoil=20
-.param rcoil={omega*lcoil/qcoil}
-.param rparallel={qcoil*omega*lcoil}
-.param cin_estimate=10p
-.param ctune={1/(omega*omega*lcoil)-cin_estimate}
-
 * warm start
-* vout starts near its expected level with su low, so the comparators run from
-* the first cycle. the estimates fit the settled ss_cold run at 1.2 V, which
-* gave 2.111 V and 185 mV of emf.
-.param ratio_estimate=0.88 pce_estimate=0.5
-.param vout_estimate={2*vdd*ratio_estimate}
+* vout starts at its expected level with su low, so the comparators run from
+* the first cycle. the estimates are those of the doubler bench, with the load
+* current vout/rload.
+.param ratio_estimate=0.955 rout_estimate=150 iown_estimate=180u rloss_estimate=165
+.param emf_trim=0.965
+.param vout_estimate={2*vdd*ratio_estimate/(1+rout_estimate/rload)}
 .param vout_start={start_scale*vout_estimate}
-.param rac_estimate={vdd*vdd*pce_estimate*rload/(2*vout_estimate*vout_estimate)}
-.param emf_start={vdd*(1+rparallel/rac_estimate)/qcoil}
+.param itotal_estimate={vout_estimate/rload+iown_estimate}
+.param power_estimate={vout_estimate*itotal_estimate+rloss_estimate*itotal_estimate*itotal_estimate}
+.param rac_estimate={vdd*vdd/(2*power_estimate)}
+.param emf_start={emf_trim*vdd*(1+rparallel/rac_estimate)/qcoil}
 
-.param loop_gain=30 loop_tau=0.33u emf_limit={3*emf_start}
 * the step cap is 0.25 ns because at 0.5 ns the transient stalled with a time
 * step too small at some switch edges of the comparators
 .param t_step=0.25n
@@ -42,23 +37,19 @@ rlow pin 0 {1+1e12*code}
 .param t_stop={(cycles_level+cycles_settle+cycles_window+1)*period}
 * long_run=1 doubles the cold run, to show that t90 does not move
 .param t_cold={startup_us*(1+long_run)*1u}
+* passive=1 holds su high through the cold run, which then ends on the
+* plateau of the passive doubler
+.param passive=0
 
-* second run, from 0 V at the frozen emf
-.param cold=0 emf_frozen=0
+.include tank.inc
 
-* coil and tuning
-* numparam pastes each {expression} into a b source as text, so every one
-* is bracketed
-* the leveled emf starts at vdd/qcoil so that the operating point puts the
-* tank current of the steady sine in the coil, then follows the loop
-bemf emf 0 v=({1-cold})*(v(amplitude)*cos(({omega})*time)+(({vdd/qcoil})-v(amplitude))*max(0,1-time/0.1n))
-+ +({cold*emf_frozen})*sin(({omega})*time)
-rcoil emf coil {rcoil}
-* coil self-capacitance and pad
-ccoil coil 0 1p
-lcoil coil tank {lcoil}
-ctune tank 0 {ctune}
-vpin tank vin 0
+* operating point
+* the plain newton iterations from 0 V ran away to nan on every node at some
+* corners, and gmin stepping from there failed as well, so they are skipped.
+* the nodes between stacked off devices in the comparators, and the switched
+* ends of the core's hold capacitors, have no dc path but leakage, so every
+* node gets 10 gohm, which draws 0.3 nA at 3.2 V.
+.option rshunt=1e10 noopiter
 
 xdut vin vout 0 on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 kobnfc_doubler
 
@@ -75,48 +66,20 @@ xtie_off_p0 off_p0 vout tie code={off_p0}
 cout vout 0 1n
 rload vout 0 {rload}
 
-* vin peak, once a cycle
-* vin peaks near a quarter period and is lowest near three quarters, so the
-* tracker is read at 0.60 and cleared at 0.70 of each period
-* the tracker charges through a smooth rectifier, because the corner of max()
-* at the peak of vin stalled the transient with a time step too small
-btrack 0 peak_track i=5m*((v(vin)-v(peak_track))+sqrt((v(vin)-v(peak_track))^2+1e-8))
-ctrack peak_track 0 1p
-bclear peak_track 0 i=10m*v(clear)*v(peak_track)
-vclear clear 0 pulse(0 1 {0.70*period} 1n 1n {0.06*period} {period})
-bsample 0 peak_hold i=10m*v(sample)*(v(peak_track)-v(peak_hold))
-chold peak_hold 0 1p
-vsample sample 0 pulse(0 1 {0.60*period} 1n 1n {0.06*period} {period})
-
-* emf leveling
-* proportional and integral, with the gain over qcoil because the peak moves
-* by qcoil times the emf once vout has followed. an integrator alone rings
-* against the slow pole of vout. the freeze keeps only the integral, since
-* the proportional part carries the scatter of the sampled peak. the emf is
-* capped so that a failed operating point cannot wind the loop up to tens of
-* volts at vin. camp is numerically the integral time.
-vrun run 0 pwl(0 1 {t_freeze} 1 {t_freeze+1n} 0)
-bintegrate 0 integral i=({loop_gain/qcoil})*v(run)*(({vdd})-v(peak_hold))
-+ *(v(peak_hold) < ({vdd}) ? v(integral) < ({emf_limit}) : v(integral) > 0)
-camp integral 0 {loop_tau}
-rintegral integral 0 1e15
-bamplitude amplitude 0 v=min(max(v(integral)+({loop_gain/qcoil})*v(run)*(({vdd})-v(peak_hold)),0),({emf_limit}))
-
 * starting state of the leveled run
-* sources hold it through the operating point and let go within 0.2 ns. .ic
-* would do the same, but where the operating point fails ngspice falls back to
-* a transient one that drops every .ic. vd starts with c_in charged to the
-* peak, at the rising zero crossing of vin. the cold run starts every node at
-* 0 V with the holds off.
-vhold hold 0 pwl(0 1 0.1n 1 0.2n 0)
-bhold_vin vin 0 i=({100*(1-cold)})*v(hold)*v(vin)
+* the operating point is taken in the start-up state, su at vout and sub at
+* vss, with the detector's latch node above held high. with su low the
+* comparators' hold-off loops and stacked off devices made the operating point
+* fail at one or two of the 40 corners and conditions tried, each time another
+* one. from 0.2 ns to 2 ns su is pulled low and sub to vout, and from then on
+* the detector keeps them there. vd starts with c_in charged to the peak.
+* the cold run starts every node at 0 V with the holds off.
 bhold_vd xdut.vd 0 i=({100*(1-cold)})*v(hold)*(v(xdut.vd)-({vdd}))
 bhold_vout vout 0 i=({100*(1-cold)})*v(hold)*(v(vout)-({vout_start}))
-bhold_su xdut.su 0 i=({100*(1-cold)})*v(hold)*v(xdut.su)
-bhold_sub xdut.sub 0 i=({100*(1-cold)})*v(hold)*(v(xdut.sub)-({vout_start}))
-bhold_track peak_track 0 i=({100*(1-cold)})*v(hold)*v(peak_track)
-bhold_peak peak_hold 0 i=({100*(1-cold)})*v(hold)*(v(peak_hold)-({vdd}))
-bhold_integral integral 0 i=({100*(1-cold)})*v(hold)*(v(integral)-({emf_start}))
+bhold_su xdut.su 0 i=({100*(1-cold)})*(v(hold)*(v(xdut.su)-({vout_start}))+v(start)*v(xdut.su))
+bhold_sub xdut.sub 0 i=({100*(1-cold)})*(v(hold)*v(xdut.sub)+v(start)*(v(xdut.sub)-v(vout)))
+bhold_above xdut.xstartup.above 0 i=({100*(1-cold)})*(v(hold)+v(start))*(v(xdut.xstartup.above)-v(vout))
+bpassive xdut.su 0 i=({100*cold*passive})*(v(xdut.su)-v(vout))
 
 .save v(vin) v(vout) v(xdut.su) v(amplitude) v(xdut.xcore.gn) v(xdut.xcore.gp)
 + v(xdut.vgnr) v(xdut.vgpr)
@@ -128,20 +91,19 @@ bhold_integral integral 0 i=({100*(1-cold)})*v(hold)*(v(integral)-({emf_start}))
 .csparam t_cold={t_cold}
 .csparam cycles_window={cycles_window}
 .csparam cycles_check={cycles_check}
+.csparam passive={passive}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* where the operating point fails, the transient fallback runs on a finer step
-* and for longer than by default, which failed at tt and 1.2 V
-optran 1 1 1 10p 200n 0
 tran $&t_step $&t_stop $&t_save
 wrdata startup_level.txt v(vin) v(vout) v(xdut.su) v(amplitude)
 echo "vdd $&vdd" > startup_setup.txt
 echo "cycles_window $&cycles_window" >> startup_setup.txt
 echo "cycles_check $&cycles_check" >> startup_setup.txt
+echo "passive $&passive" >> startup_setup.txt
 
 * reset reloads the deck, so the holds above are then off
 let emf_final = v(amplitude)[length(v(amplitude))-1]

@@ -180,6 +180,10 @@ def cycle_peaks(time, signal, bounds):
     return _per_cycle(time, signal, bounds, np.max)
 
 
+def cycle_minima(time, signal, bounds):
+    return _per_cycle(time, signal, bounds, np.min)
+
+
 def cycle_means(time, signal, bounds):
     return np.array([mean(time, signal, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])])
 
@@ -308,15 +312,15 @@ def largest_cycle_gap(time, signal, reference, bounds):
     return float(gaps[np.argmax(np.abs(gaps))])
 
 
-def startup_faults(time, vout, su, gn, gp, final, bounds, end_tolerance=0.02):
+def startup_faults(time, vout, su, gn, gp, final, bounds, released, end_tolerance=0.02):
     """Reasons why a cold run gives no t90; empty when it does.
 
-    The run must release su, reach 90% of final, keep su low from its first release on,
-    end within end_tolerance of final over the cycles in bounds, and switch each gate
-    exactly once in each of those cycles.
+    released is what release() gave for the run, time and level or None. The run must
+    release su, reach 90% of final, keep su low from its first release on, end within
+    end_tolerance of final over the cycles in bounds, and switch each gate exactly once
+    in each of those cycles.
     """
     time, vout, su, gn, gp = _floats(time, vout, su, gn, gp)
-    released = release(time, su, vout)
     if released is None:
         return ["su did not release"]
     faults = []
@@ -332,3 +336,28 @@ def startup_faults(time, vout, su, gn, gp, final, bounds, end_tolerance=0.02):
     if missed:
         faults.append(f"the gates missed {missed} of the last {len(bounds) - 1} cycles")
     return faults
+
+
+def trip_levels(time, vout, su, hysteresis=0.25):
+    """vout at which su fell through vout/2 while vout rose (release), and at which it rose
+    through vout/2 while vout fell (return).
+
+    Each must happen exactly once, in either order. A rise counts only once su has been
+    hysteresis below vout/2, so su following vout up at power-up is not taken for a return.
+    """
+    time, vout, su = _floats(time, vout, su)
+    difference = su - 0.5 * vout
+    falls = falling_crossings(time, difference, 0.0, hysteresis)
+    rises = rising_crossings(time, difference, 0.0, hysteresis)
+    if len(falls) != 1 or len(rises) != 1:
+        raise MeasureError(f"su fell {len(falls)} and rose {len(rises)} times, once each expected")
+
+    def level(moment, rising):
+        k = min(max(int(np.searchsorted(time, moment)), 1), len(time) - 1)
+        slope = vout[k] - vout[k - 1]
+        if (slope > 0.0) != rising or slope == 0.0:
+            raise MeasureError(f"su {'fell' if rising else 'rose'} at {1e6 * moment:.3f} us "
+                               f"while vout {'fell' if rising else 'rose'} or stood still")
+        return float(np.interp(moment, time, vout))
+
+    return level(falls[0], True), level(rises[0], False)

@@ -14,6 +14,7 @@ DOUBLER_COLUMNS = ["time", "v(vin)", "i(vpin)", "v(vout)", "v(xdut.xcore.gn)",
                    "v(xdut.xcore.gp)", "v(xdut.su)", "v(amplitude)"]
 CORE_COLUMNS = DOUBLER_COLUMNS[:-1] + ["v(source)"]
 LEVEL_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(amplitude)"]
+LEVELS_COLUMNS = ["time", "v(vout)", "v(su)"]
 STARTUP_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(xdut.xcore.gn)",
                    "v(xdut.xcore.gp)", "v(xdut.vgnr)", "v(xdut.vgpr)"]
 
@@ -103,6 +104,7 @@ def steady_state(setup, data):
     figure("qn_pc", 1e12 * float(np.mean(forward_n)), 2)
     figure("qp_pc", 1e12 * float(np.mean(forward_p)), 2)
     figure("ripple_mv", 1e3 * measure.ripple(time, vout, bounds), 2)
+    figure("valley_v", float(np.min(measure.cycle_minima(time, vout, bounds))), 4)
     figure("vin_peak", float(np.mean(measure.cycle_peaks(time, vin, bounds))), 5)
     figure("cin_pf", 1e12 * measure.input_capacitance(time, vin, iin, bounds), 2)
     figure("vout_drift_pct", 100.0 * measure.drift(time, vout, bounds), 4)
@@ -124,8 +126,24 @@ def core(folder):
     return 0
 
 
+def passive_plateau(time, vin, vout, su, vdd, cycles):
+    """Figures of a cold run with su held high, which must end on its plateau."""
+    bounds = measure.cycle_bounds(time, vin, cycles, 0.5 * vdd)
+    inside = (time >= bounds[0]) & (time <= bounds[-1])
+    if np.any(su[inside] < 0.5 * vout[inside]):
+        raise measure.MeasureError("su fell in the window of a passive run")
+    change = measure.drift(time, vout, bounds)
+    if abs(change) >= 0.0005:
+        print(f"no passive figures: vout drifts {100 * change:+.3f}% across the window")
+        return 0
+    figure("passive_v", measure.mean(time, vout, bounds[0], bounds[-1]), 4)
+    figure("passive_drift_pct", 100.0 * change, 4)
+    return 0
+
+
 def startup(folder):
-    setup = read_setup(os.path.join(folder, "startup_setup.txt"), ["vdd", "cycles_window", "cycles_check"])
+    setup = read_setup(os.path.join(folder, "startup_setup.txt"),
+                       ["vdd", "cycles_window", "cycles_check", "passive"])
     level = read_wrdata(os.path.join(folder, "startup_level.txt"), LEVEL_COLUMNS)
     run = read_wrdata(os.path.join(folder, "startup_run.txt"), STARTUP_COLUMNS)
     vdd = setup["vdd"]
@@ -145,6 +163,8 @@ def startup(folder):
     gn, gp = run["v(xdut.xcore.gn)"], run["v(xdut.xcore.gp)"]
     end = measure.cycle_bounds(time, run["v(vin)"], int(setup["cycles_check"]), 0.5 * vdd)
     figure("end_v", measure.mean(time, vout, end[0], end[-1]), 4)
+    if setup["passive"]:
+        return passive_plateau(time, run["v(vin)"], vout, su, vdd, int(setup["cycles_window"]))
     released = measure.release(time, su, vout)
     if released is None:
         print("no start-up figures: su did not release")
@@ -161,7 +181,7 @@ def startup(folder):
     else:
         print("no tracking figures: su left vout before vout reached 1.0 V")
 
-    faults = measure.startup_faults(time, vout, su, gn, gp, final, end)
+    faults = measure.startup_faults(time, vout, su, gn, gp, final, end, released)
     if faults:
         print("no t90 figure: " + "; ".join(faults))
         return 0
@@ -169,7 +189,16 @@ def startup(folder):
     return 0
 
 
-BENCHES = {"doubler": doubler, "core": core, "startup": startup}
+def levels(folder):
+    data = read_wrdata(os.path.join(folder, "levels.txt"), LEVELS_COLUMNS)
+    release, back = measure.trip_levels(data["time"], data["v(vout)"], data["v(su)"])
+    figure("release_v", release, 4)
+    figure("return_v", back, 4)
+    figure("hysteresis_mv", 1e3 * (release - back), 1)
+    return 0
+
+
+BENCHES = {"doubler": doubler, "core": core, "startup": startup, "levels": levels}
 
 
 def main(arguments):

@@ -440,10 +440,12 @@ def end_bounds(columns, cycles=5):
     return measure.cycle_bounds(columns["time"], columns["v(vin)"], cycles, 0.6)
 
 
-def fault_list(columns, final=2.2):
+def fault_list(columns, final=2.2, released=None):
+    if released is None:
+        released = measure.release(columns["time"], columns["v(xdut.su)"], columns["v(vout)"])
     return measure.startup_faults(columns["time"], columns["v(vout)"], columns["v(xdut.su)"],
                                   columns["v(xdut.xcore.gn)"], columns["v(xdut.xcore.gp)"], final,
-                                  end_bounds(columns))
+                                  end_bounds(columns), released)
 
 
 def test_startup_faults_pass_a_clean_start():
@@ -461,6 +463,112 @@ def test_startup_faults_pass_a_clean_start():
 def test_startup_faults_name_the_reason(columns, final, reason):
     faults = fault_list(columns, final)
     assert any(reason in fault for fault in faults), faults
+
+
+def test_startup_faults_take_the_release_they_are_given(monkeypatch):
+    columns = cold_run(chatter=True)
+    found = measure.release(columns["time"], columns["v(xdut.su)"], columns["v(vout)"])
+
+    def refused(*arguments):
+        raise AssertionError("release() called inside startup_faults")
+
+    monkeypatch.setattr(measure, "release", refused)
+    assert any("rose again at 14.00" in fault for fault in fault_list(columns, released=found))
+    assert fault_list(columns, released=(15.5e-6, 2.0)) == []
+
+
+def test_startup_post_finds_the_release_once(tmp_path, monkeypatch):
+    startup_folder(tmp_path)
+    calls = []
+    original = measure.release
+
+    def counted(*arguments, **keywords):
+        calls.append(1)
+        return original(*arguments, **keywords)
+
+    monkeypatch.setattr(measure, "release", counted)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    assert len(calls) == 1
+
+
+# start-up levels
+
+def level_ramps(release=1.9, back=1.7, down_first=False, chatter=False):
+    """vout ramped from 0 to 2.6 V and down to 1.2 V, or from 2.6 V down to 1.2 V and back,
+    with su at vout while start-up holds."""
+    time = np.linspace(0.0, 820e-6, 82001)
+    if down_first:
+        vout = np.interp(time, [0.0, 280e-6, 300e-6, 580e-6], [2.6, 1.2, 1.2, 2.6])
+        up = time > 290e-6
+    else:
+        vout = np.interp(time, [0.0, 520e-6, 540e-6, 820e-6], [0.0, 2.6, 2.6, 1.2])
+        up = time < 530e-6
+    held = np.where(up, vout < release, vout < back)
+    if chatter:
+        held |= (vout > 2.2) & (vout < 2.25) & up
+    return time, vout, np.where(held, vout, 0.0)
+
+
+@pytest.mark.parametrize("down_first", [False, True], ids=["up first", "down first"])
+def test_trip_levels_of_a_slow_ramp(down_first):
+    time, vout, su = level_ramps(down_first=down_first)
+    release, back = measure.trip_levels(time, vout, su)
+    assert release == pytest.approx(1.9, abs=1e-3)
+    assert back == pytest.approx(1.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("release, back", [(1.95, 1.65), (1.65, 1.62)])
+def test_trip_levels_keep_release_and_return_apart(release, back):
+    time, vout, su = level_ramps(release=release, back=back)
+    assert measure.trip_levels(time, vout, su) == pytest.approx((release, back), abs=1e-3)
+
+
+def test_trip_levels_fail_on_chatter_or_no_release():
+    time, vout, su = level_ramps(chatter=True)
+    with pytest.raises(measure.MeasureError):
+        measure.trip_levels(time, vout, su)
+    with pytest.raises(measure.MeasureError):
+        measure.trip_levels(time, vout, vout.copy())
+
+
+def test_trip_levels_fail_when_su_falls_on_the_way_down():
+    time, vout, su = level_ramps()
+    late = np.where(time > 600e-6, 0.0, vout)
+    with pytest.raises(measure.MeasureError):
+        measure.trip_levels(time, vout, np.where(time < 530e-6, vout, late))
+
+
+def levels_folder(folder, **ramps):
+    time, vout, su = level_ramps(**ramps)
+    write_wrdata(folder / "levels.txt", {"time": time, "v(vout)": vout, "v(su)": su})
+    return folder
+
+
+def test_levels_post_prints_both_levels(tmp_path, capsys):
+    levels_folder(tmp_path)
+    assert post.main(["levels", str(tmp_path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["release_v"] == pytest.approx(1.9, abs=1e-3)
+    assert printed["return_v"] == pytest.approx(1.7, abs=1e-3)
+    assert printed["hysteresis_mv"] == pytest.approx(200.0, abs=1.0)
+
+
+@pytest.mark.parametrize("transform", [
+    lambda lines: lines[:1],
+    lambda lines: [lines[0].replace("v(su)", "v(sub)")] + lines[1:],
+    lambda lines: lines[:900] + [lines[900].replace("e", "x", 1)] + lines[901:],
+    lambda lines: lines[:1] + lines[1:40000],
+], ids=["no rows", "missing column", "not numeric", "cut before the return"])
+def test_levels_post_fails_on_garbled_data(tmp_path, transform):
+    levels_folder(tmp_path)
+    path = tmp_path / "levels.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(transform(lines)))
+    assert post.main(["levels", str(tmp_path)]) == 1
+
+
+def test_levels_post_fails_without_data(tmp_path):
+    assert post.main(["levels", str(tmp_path)]) == 1
 
 
 def test_nan_input_fails():
@@ -538,6 +646,7 @@ def test_doubler_post_prints_every_figure(tmp_path, capsys):
     assert printed["qn_pc"] == pytest.approx(1e12 * pulse_charge(0.68, 0.80, 6e-3), rel=1e-4)
     assert printed["qp_pc"] == pytest.approx(1e12 * pulse_charge(0.18, 0.30, 4e-3), rel=1e-4)
     assert printed["ripple_mv"] == pytest.approx(60.0, rel=1e-3)
+    assert printed["valley_v"] == pytest.approx(2.47, rel=1e-5)
     assert printed["vin_peak"] == pytest.approx(1.4, rel=1e-4)
     assert printed["emf_mv"] == pytest.approx(420.0, rel=1e-6)
     assert printed["vout_drift_pct"] == pytest.approx(0.0, abs=1e-4)
@@ -629,14 +738,15 @@ def test_post_fails_without_a_folder(monkeypatch):
     assert post.main(["unknown", "."]) != 0
 
 
-def startup_folder(folder, peak=1.2, **run):
+def startup_folder(folder, peak=1.2, passive=0, **run):
     time = grid(-0.5, 22.25)
     write_wrdata(folder / "startup_level.txt", {
         "time": time, "v(vin)": peak * np.sin(OMEGA * time),
         "v(vout)": 2.2 + 0.005 * np.cos(OMEGA * time), "v(xdut.su)": np.zeros_like(time),
         "v(amplitude)": np.full_like(time, 0.16)})
     write_wrdata(folder / "startup_run.txt", cold_run(**run))
-    write_setup(folder / "startup_setup.txt", {"vdd": 1.2, "cycles_window": 20, "cycles_check": 5})
+    write_setup(folder / "startup_setup.txt",
+                {"vdd": 1.2, "cycles_window": 20, "cycles_check": 5, "passive": passive})
     return folder
 
 
@@ -694,5 +804,28 @@ def test_startup_post_fails_without_the_replica_columns(tmp_path):
 
 def test_startup_post_fails_on_a_setup_without_cycles_check(tmp_path):
     startup_folder(tmp_path)
-    write_setup(tmp_path / "startup_setup.txt", {"vdd": 1.2, "cycles_window": 20})
+    write_setup(tmp_path / "startup_setup.txt", {"vdd": 1.2, "cycles_window": 20, "passive": 0})
+    assert post.main(["startup", str(tmp_path)]) == 1
+    write_setup(tmp_path / "startup_setup.txt", {"vdd": 1.2, "cycles_window": 20, "cycles_check": 5})
+    assert post.main(["startup", str(tmp_path)]) == 1
+
+
+def test_startup_post_prints_the_passive_plateau(tmp_path, capsys):
+    startup_folder(tmp_path, passive=1, release_at=None, stop=60e-6)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["passive_v"] == pytest.approx(2.2 * (1 - math.exp(-58.9 / 3.5)), rel=1e-4)
+    assert abs(printed["passive_drift_pct"]) < 0.001
+    assert "t90_us" not in printed and "release_us" not in printed
+
+
+def test_startup_post_withholds_a_passive_figure_off_the_plateau(tmp_path, capsys):
+    startup_folder(tmp_path, passive=1, release_at=None, stop=20e-6)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "passive_v" not in figures(output) and "drifts" in output
+
+
+def test_startup_post_fails_when_su_falls_in_a_passive_run(tmp_path):
+    startup_folder(tmp_path, passive=1, stop=60e-6)
     assert post.main(["startup", str(tmp_path)]) == 1
