@@ -8,8 +8,8 @@ CORNER ?= tt
 VDD ?= 1.4
 ILOAD ?= 0.001
 
-.PHONY: demo test pytest signoff layout picture doubler startup iq bias settle long startup_long codes \
-	consumption range crossings
+.PHONY: demo test pytest signoff layout picture doubler startup iq bias power_good settle long startup_long codes \
+	brownout consumption range crossings
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0
@@ -38,7 +38,7 @@ picture: layout
 doubler:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER) --at vdd=$(VDD) --at iload=$(ILOAD) --samples 0
 
-startup iq bias:
+startup iq bias power_good:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # runs started 5% low and 5% high, against the demo run
@@ -122,3 +122,18 @@ crossings: layout build/crossings/kobnfc_doubler.toml build/crossings/core.toml
 build/crossings/%.toml: signoff/%.toml signoff/crossings.corners
 	@mkdir -p build/crossings
 	cat $^ > $@
+
+# the brown-out run at 1.2 V and 1 mA, at both ends of the temperature range.
+# its bench is added to a copy of the configuration in build/, so that
+# signoff run never starts it.
+BROWNOUT_CORNERS := tt ss_cold
+
+brownout: build/brownout.toml
+	@for corner in $(BROWNOUT_CORNERS); do \
+	  $(SIGNOFF) sim build/brownout.toml brownout --corner $$corner --at vdd=1.2 --at iload=0.001 --samples 0 \
+	    --out build/brownout/$$corner || exit 1; \
+	done
+
+build/brownout.toml: $(CONFIG)
+	@mkdir -p build
+	(echo "patience = 4"; cat $(CONFIG); printf '\n[[bench]]\nname = "brownout"\ndeck = "benches/brownout.sp"\npost = "python3 -m kobnfc.post brownout"\nminutes = 60\n') > $@

@@ -43,6 +43,7 @@ PARTS = (
                "xcommon_off", "xhold", "xon*_p", "xoff*_p"), "mirrors"),
     ("bias", ("x*",), "bias"),
     ("startup", ("x*",), "startup"),
+    ("power_good", ("x*",), "power_good"),
 )
 
 # output stages
@@ -52,7 +53,7 @@ PULL_DOWNS = {"xout_p": "xout_n"}
 CROWBAR = "drivers"
 
 FIGURES = ("gate_n1", "gate_p1", CROWBAR, "predrivers", "decision", "blanking", "mirrors",
-           "bias", "startup", "well")
+           "bias", "startup", "power_good", "well")
 
 MOS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p", "sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 CAPACITORS = {"cap_cmim", "cparasitic"}

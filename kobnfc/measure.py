@@ -180,6 +180,10 @@ def cycle_peaks(time, signal, bounds):
     return _per_cycle(time, signal, bounds, np.max)
 
 
+def cycle_minima(time, signal, bounds):
+    return _per_cycle(time, signal, bounds, np.min)
+
+
 def cycle_means(time, signal, bounds):
     return np.array([mean(time, signal, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])])
 
@@ -308,15 +312,15 @@ def largest_cycle_gap(time, signal, reference, bounds):
     return float(gaps[np.argmax(np.abs(gaps))])
 
 
-def startup_faults(time, vout, su, gn, gp, final, bounds, end_tolerance=0.02):
+def startup_faults(time, vout, su, gn, gp, final, bounds, released, end_tolerance=0.02):
     """Reasons why a cold run gives no t90; empty when it does.
 
-    The run must release su, reach 90% of final, keep su low from its first release on,
-    end within end_tolerance of final over the cycles in bounds, and switch each gate
-    exactly once in each of those cycles.
+    released is what release() gave for the run, time and level or None. The run must
+    release su, reach 90% of final, keep su low from its first release on, end within
+    end_tolerance of final over the cycles in bounds, and switch each gate exactly once
+    in each of those cycles.
     """
     time, vout, su, gn, gp = _floats(time, vout, su, gn, gp)
-    released = release(time, su, vout)
     if released is None:
         return ["su did not release"]
     faults = []
@@ -332,3 +336,84 @@ def startup_faults(time, vout, su, gn, gp, final, bounds, end_tolerance=0.02):
     if missed:
         faults.append(f"the gates missed {missed} of the last {len(bounds) - 1} cycles")
     return faults
+
+
+def low_spans(time, signal, vout, hysteresis=0.25):
+    """Spans in which signal lies below vout/2, from each fall through it (after having been above
+    it by hysteresis) to the next rise; a span still open at the end of the data ends in None."""
+    time, signal, vout = _floats(time, signal, vout)
+    difference = signal - 0.5 * vout
+    falls = falling_crossings(time, difference, 0.0, hysteresis)
+    rises = rising_crossings(time, difference, 0.0, hysteresis)
+    spans = []
+    for fall in falls:
+        later = rises[rises > fall]
+        spans.append((float(fall), float(later[0]) if len(later) else None))
+    return spans
+
+
+def first_crossing(time, signal, level, start, stop=None, rising=True):
+    """First time after start, and before stop unless it is None, at which signal crosses level
+    (a number or an array like signal) upwards, or downwards with rising False; None if it doesn't."""
+    time, signal = _floats(time, signal)
+    level = np.broadcast_to(np.asarray(level, dtype=float), signal.shape)
+    x = signal - level if rising else level - signal
+    index = np.nonzero((x[:-1] < 0.0) & (x[1:] >= 0.0))[0]
+    for k in index:
+        moment = _interpolate_crossing(time[k], time[k + 1], x[k], x[k + 1])
+        if moment <= start:
+            continue
+        if stop is not None and moment >= stop:
+            return None
+        return float(moment)
+    return None
+
+
+def transition_time(time, signal, low, high, start, stop=None, rising=True):
+    """Time that the first edge after start takes from low to high (rising) or from high to low
+    (falling), both numbers or arrays like signal; None if the edge is not completed before stop."""
+    first, last = (low, high) if rising else (high, low)
+    begin = first_crossing(time, signal, first, start, stop, rising)
+    if begin is None:
+        return None
+    end = first_crossing(time, signal, last, begin, stop, rising)
+    return None if end is None else end - begin
+
+
+def largest_mean(time, signal, windows):
+    """Largest mean of signal over the windows, each a (start, stop) pair."""
+    if not windows:
+        raise MeasureError("no window given")
+    return max(mean(time, signal, start, stop) for start, stop in windows)
+
+
+def rises_between(time, signal, start, stop, hysteresis):
+    """How often signal rises through zero after start and before stop, each time after having
+    been below -hysteresis."""
+    crossings = rising_crossings(time, signal, 0.0, hysteresis)
+    return int(np.count_nonzero((crossings > start) & (crossings < stop)))
+
+
+def trip_levels(time, vout, su, hysteresis=0.25):
+    """vout at which su fell through vout/2 while vout rose (release), and at which it rose
+    through vout/2 while vout fell (return).
+
+    Each must happen exactly once, in either order. A rise counts only once su has been
+    hysteresis below vout/2, so su following vout up at power-up is not taken for a return.
+    """
+    time, vout, su = _floats(time, vout, su)
+    difference = su - 0.5 * vout
+    falls = falling_crossings(time, difference, 0.0, hysteresis)
+    rises = rising_crossings(time, difference, 0.0, hysteresis)
+    if len(falls) != 1 or len(rises) != 1:
+        raise MeasureError(f"su fell {len(falls)} and rose {len(rises)} times, once each expected")
+
+    def level(moment, rising):
+        k = min(max(int(np.searchsorted(time, moment)), 1), len(time) - 1)
+        slope = vout[k] - vout[k - 1]
+        if (slope > 0.0) != rising or slope == 0.0:
+            raise MeasureError(f"su {'fell' if rising else 'rose'} at {1e6 * moment:.3f} us "
+                               f"while vout {'fell' if rising else 'rose'} or stood still")
+        return float(np.interp(moment, time, vout))
+
+    return level(falls[0], True), level(rises[0], False)

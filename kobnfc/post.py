@@ -14,8 +14,11 @@ DOUBLER_COLUMNS = ["time", "v(vin)", "i(vpin)", "v(vout)", "v(xdut.xcore.gn)",
                    "v(xdut.xcore.gp)", "v(xdut.su)", "v(amplitude)"]
 CORE_COLUMNS = DOUBLER_COLUMNS[:-1] + ["v(source)"]
 LEVEL_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(amplitude)"]
+LEVELS_COLUMNS = ["time", "v(vout)", "v(su)"]
 STARTUP_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(xdut.xcore.gn)",
                    "v(xdut.xcore.gp)", "v(xdut.vgnr)", "v(xdut.vgpr)"]
+POWER_GOOD_COLUMNS = ["time", "v(vout)", "v(su)", "v(pg)", "i(vsense)"]
+BROWNOUT_COLUMNS = ["time", "v(peak_hold)", "v(vout)", "v(pg)", "v(xdut.su)", "v(emf_scale)", "v(amplitude)"]
 
 
 def read_wrdata(path, columns):
@@ -103,6 +106,7 @@ def steady_state(setup, data):
     figure("qn_pc", 1e12 * float(np.mean(forward_n)), 2)
     figure("qp_pc", 1e12 * float(np.mean(forward_p)), 2)
     figure("ripple_mv", 1e3 * measure.ripple(time, vout, bounds), 2)
+    figure("valley_v", float(np.min(measure.cycle_minima(time, vout, bounds))), 4)
     figure("vin_peak", float(np.mean(measure.cycle_peaks(time, vin, bounds))), 5)
     figure("cin_pf", 1e12 * measure.input_capacitance(time, vin, iin, bounds), 2)
     figure("vout_drift_pct", 100.0 * measure.drift(time, vout, bounds), 4)
@@ -124,8 +128,24 @@ def core(folder):
     return 0
 
 
+def passive_plateau(time, vin, vout, su, vdd, cycles):
+    """Figures of a cold run with su held high, which must end on its plateau."""
+    bounds = measure.cycle_bounds(time, vin, cycles, 0.5 * vdd)
+    inside = (time >= bounds[0]) & (time <= bounds[-1])
+    if np.any(su[inside] < 0.5 * vout[inside]):
+        raise measure.MeasureError("su fell in the window of a passive run")
+    change = measure.drift(time, vout, bounds)
+    if abs(change) >= 0.0005:
+        print(f"no passive figures: vout drifts {100 * change:+.3f}% across the window")
+        return 0
+    figure("passive_v", measure.mean(time, vout, bounds[0], bounds[-1]), 4)
+    figure("passive_drift_pct", 100.0 * change, 4)
+    return 0
+
+
 def startup(folder):
-    setup = read_setup(os.path.join(folder, "startup_setup.txt"), ["vdd", "cycles_window", "cycles_check"])
+    setup = read_setup(os.path.join(folder, "startup_setup.txt"),
+                       ["vdd", "cycles_window", "cycles_check", "passive"])
     level = read_wrdata(os.path.join(folder, "startup_level.txt"), LEVEL_COLUMNS)
     run = read_wrdata(os.path.join(folder, "startup_run.txt"), STARTUP_COLUMNS)
     vdd = setup["vdd"]
@@ -145,6 +165,8 @@ def startup(folder):
     gn, gp = run["v(xdut.xcore.gn)"], run["v(xdut.xcore.gp)"]
     end = measure.cycle_bounds(time, run["v(vin)"], int(setup["cycles_check"]), 0.5 * vdd)
     figure("end_v", measure.mean(time, vout, end[0], end[-1]), 4)
+    if setup["passive"]:
+        return passive_plateau(time, run["v(vin)"], vout, su, vdd, int(setup["cycles_window"]))
     released = measure.release(time, su, vout)
     if released is None:
         print("no start-up figures: su did not release")
@@ -161,7 +183,7 @@ def startup(folder):
     else:
         print("no tracking figures: su left vout before vout reached 1.0 V")
 
-    faults = measure.startup_faults(time, vout, su, gn, gp, final, end)
+    faults = measure.startup_faults(time, vout, su, gn, gp, final, end, released)
     if faults:
         print("no t90 figure: " + "; ".join(faults))
         return 0
@@ -169,7 +191,123 @@ def startup(folder):
     return 0
 
 
-BENCHES = {"doubler": doubler, "core": core, "startup": startup}
+def su_lows(time, su, vout, short_low, long_low):
+    """The short and the long lows of su, each a list of (start, stop); stop is None at the end of the data."""
+    short, long = [], []
+    for start, stop in measure.low_spans(time, su, vout):
+        length = (time[-1] if stop is None else stop) - start
+        if stop is not None and abs(length / short_low - 1.0) < 0.1:
+            short.append((start, stop))
+        elif length >= 0.99 * long_low:
+            long.append((start, stop))
+        else:
+            raise measure.MeasureError(f"su is low for {1e6 * length:.3f} us from {1e6 * start:.3f} us, "
+                                       "neither the short nor the long low of the bench")
+    if not short or not long:
+        raise measure.MeasureError("su has no short low or no long low")
+    return short, long
+
+
+def power_good(folder):
+    setup = read_setup(os.path.join(folder, "power_good_setup.txt"), ["short_low", "long_low", "quiet"])
+    data = read_wrdata(os.path.join(folder, "power_good.txt"), POWER_GOOD_COLUMNS)
+    time, vout, su, pg, current = (data[name] for name in POWER_GOOD_COLUMNS)
+    short, long = su_lows(time, su, vout, setup["short_low"], setup["long_low"])
+    first = min(start for start, _ in short + long)
+    low, high = 0.1 * vout, 0.9 * vout
+
+    figure("pg_powerup_v", float(measure.cycle_peaks(time, pg, [time[0], first])[0]), 4)
+    figure("pg_short_v", max(float(measure.cycle_peaks(time, pg, [start, stop])[0]) for start, stop in short), 4)
+
+    delays, rises = [], []
+    for start, stop in long:
+        rise = measure.first_crossing(time, pg, 0.5 * vout, start, stop)
+        if rise is None:
+            print(f"no pg_delay figures: pg did not rise in the low of su from {1e6 * start:.3f} us")
+            delays = []
+            break
+        delays.append(rise - start)
+        rises.append(measure.transition_time(time, pg, low, high, start, stop))
+    for delay in delays:
+        figure("pg_delay_us", 1e6 * delay, 3)
+    for rise in rises:
+        if rise is None:
+            print("no pg_rise figure: pg did not reach 90% of vout within the low of su")
+        else:
+            figure("pg_rise_ns", 1e9 * rise, 2)
+
+    starts = sorted(start for start, _ in short + long)
+    ends = [stop for _, stop in long if stop is not None]
+    if not ends:
+        print("no pg_fall figure: su did not rise after a long low")
+    for stop in ends:
+        if np.interp(stop, time, pg) < np.interp(stop, time, high):
+            print(f"no pg_fall figure: pg was not high when su rose at {1e6 * stop:.3f} us")
+            continue
+        following = [start for start in starts if start > stop]
+        fall = measure.first_crossing(time, pg, low, stop, following[0] if following else None, rising=False)
+        if fall is None:
+            print(f"no pg_fall figure: pg did not fall after su rose at {1e6 * stop:.3f} us")
+        else:
+            figure("pg_fall_ns", 1e9 * (fall - stop), 2)
+
+    # static current in start-up and with pg high, each window ending a fifth of
+    # the quiet time before the edge of su, clear of the currents of the edge
+    quiet = setup["quiet"]
+    windows = [(edge - quiet, edge - 0.2 * quiet) for edge in [first] + ends[:1]]
+    inside = (time >= windows[-1][0]) & (time <= windows[-1][1])
+    if len(windows) < 2 or not np.all(pg[inside] >= high[inside]):
+        print("no pg_iq figure: pg is not high over the quiet time before the first rise of su")
+    else:
+        figure("pg_iq_ua", 1e6 * measure.largest_mean(time, current, windows), 3)
+    return 0
+
+
+def brownout(folder):
+    setup = read_setup(os.path.join(folder, "brownout_setup.txt"), ["vdd", "t_dip", "t_restore"])
+    data = read_wrdata(os.path.join(folder, "brownout.txt"), BROWNOUT_COLUMNS)
+    time, vout, pg = data["time"], data["v(vout)"], data["v(pg)"]
+    dip, restore = setup["t_dip"], setup["t_restore"]
+    if not time[0] + 1e-6 <= dip < restore < time[-1]:
+        raise InputError(f"the data from {1e6 * time[0]:.3f} to {1e6 * time[-1]:.3f} us do not hold the dip")
+
+    figure("vin_peak", measure.mean(time, data["v(peak_hold)"], dip - 1e-6, dip), 4)
+    figure("emf_mv", 1e3 * measure.mean(time, data["v(amplitude)"], dip - 1e-6, dip), 3)
+    figure("vout_max_v", float(np.max(vout)), 4)
+    if np.interp(dip, time, pg) < 0.9 * np.interp(dip, time, vout):
+        print("no figures: pg is not high when the emf dips")
+        return 0
+
+    middle = 0.5 * vout
+    drop = measure.first_crossing(time, pg, middle, dip, restore, rising=False)
+    if drop is None:
+        print("pg stays high through the dip")
+    else:
+        figure("pg_drop_us", 1e6 * (drop - dip), 3)
+    figure("pg_edges_dip", measure.rises_between(time, pg - middle, dip, restore, 0.25), 0)
+
+    if np.interp(restore, time, pg) >= np.interp(restore, time, middle):
+        figure("recovery_us", 0.0, 3)
+        return 0
+    back = measure.first_crossing(time, pg, middle, restore)
+    if back is None:
+        print(f"no recovery figure: pg is still low {1e6 * (time[-1] - restore):.3f} us after the emf is restored")
+    else:
+        figure("recovery_us", 1e6 * (back - restore), 3)
+    return 0
+
+
+def levels(folder):
+    data = read_wrdata(os.path.join(folder, "levels.txt"), LEVELS_COLUMNS)
+    release, back = measure.trip_levels(data["time"], data["v(vout)"], data["v(su)"])
+    figure("release_v", release, 4)
+    figure("return_v", back, 4)
+    figure("hysteresis_mv", 1e3 * (release - back), 1)
+    return 0
+
+
+BENCHES = {"doubler": doubler, "core": core, "startup": startup, "levels": levels,
+           "power_good": power_good, "brownout": brownout}
 
 
 def main(arguments):

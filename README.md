@@ -16,7 +16,12 @@ kobnfc-doubler is a 13.56 MHz active voltage doubler for a batteryless NFC senso
         |   |             | ibn, ibp    | su, sub     | vgnr, vgpr               |        |
         |   |        +----+----+   +----+------------+-+                         |        |
         |   |        |  bias   |-->|     startup       |<------------ vout ------+        |
-        |   |        +---------+   +-------------------+  isu, bok                        |
+        |   |        +----+----+   +---------+---------+  isu, bok                        |
+        |   |             | ipg              | su                                         |
+        |   |        +----+------------------+-+                                          |
+        |   |        |  power_good (timer,     |------------------------------------------+-- pg
+        |   |        |  latch, buffer)         |                                          |
+        |   |        +-------------------------+                                          |
         |   +-----------------------------------------------------------------------------+
        vss                   on_n[1:0] off_n[1:0] on_p[1:0] off_p[1:0] (static)
 ```
@@ -28,6 +33,7 @@ kobnfc-doubler is a 13.56 MHz active voltage doubler for a batteryless NFC senso
 | vin | input | coil input, 13.56 MHz, 1.2 to 1.6 V peak |
 | vout | output | rectified output, up to 3.2 V; supplies the bias, comparators and start-up |
 | vss | ground | N1 source, substrate |
+| pg | output | power good: falls to vss as soon as su rises, rises to vout once su has stayed low for 20 to 100 us, and sits at vss at power-up. The buffer is sized for 0.5 pF (the gate of a 100 um hv nmos load switch and its wire) |
 | on_n1, on_n0, off_n1, off_n0 | static input | turn-on and turn-off offset codes of cmp_n, tied to vout (1) or vss (0) |
 | on_p1, on_p0, off_p1, off_p0 | static input | the same for cmp_p |
 
@@ -63,10 +69,11 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of a `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items, signoff/pending. `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest from PyPI) and the Debian packages it uses, then calls `make test`.
 
-For design work, `make doubler`, `make startup`, `make iq` and `make bias` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`). Runs too long for CI are make targets, and each writes into its own folder under build/:
+For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `make power_good` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`). Runs too long for CI are make targets, and each writes into its own folder under build/:
 
 | Target | Runs | Results |
 |---|---|---|
+| `make brownout` | the brown-out deck at tt and ss_cold, 1.2 V peak and 1 mA, with the EMF halved for 50 us (build/brownout/) | doc/power_good.rst |
 | `make settle` | the doubler bench at tt started 5% low and 5% high | doc/design_review.rst |
 | `make long` | the doubler bench at tt, 1.4 V peak and 1 mA over 600 carrier cycles, 510 of them at the frozen EMF before the window, with eight times the patience | doc/design_review.rst |
 | `make startup_long` | the startup bench with a 40 us cold run, with eight times the patience | doc/design_review.rst |
@@ -81,9 +88,10 @@ For design work, `make doubler`, `make startup`, `make iq` and `make bias` run o
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: kobnfc_doubler (top), core, cmp_n, cmp_p, bias, startup |
-| benches/ | ngspice testbenches: doubler, startup, iq, bias |
-| kobnfc/ | measurement code (PCE, charges, windows, settle test, t90), the post-processing of the benches, the consumption split and the range table |
+| cells/ | one SPICE subcircuit a block: kobnfc_doubler (top), core, cmp_n, cmp_p, bias, startup, power_good |
+| benches/ | ngspice testbenches: doubler, startup, core, iq, bias, power_good, brownout |
+| kobnfc/ | measurement code (PCE, charges, windows, settle test, t90, power-good delay), the post-processing of the benches, the consumption split and the range table |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked copy of the specification's limits, the open items, and the corners of `make crossings` |
-| doc/ | design review, design failures, core layout, internal consumption, doubler over its range |
+| signoff/ | the sign-off configurations, the locked copies of the specification's limits, the open items, and the corners of `make crossings` |
+| layout/ | the KLayout script that draws the core, and the one that draws its picture |
+| doc/ | design review, design failures, core layout, internal consumption, doubler over its range, power good |
