@@ -40,6 +40,11 @@ doubler:
 startup iq bias:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
+.PHONY: levels
+
+levels:
+	$(SIGNOFF) sim $(CONFIG) levels --corner $(CORNER)
+
 # runs started 5% low and 5% high, against the demo run
 settle:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --at start_scale=0.95 --samples 0 --out build/settle_low
@@ -55,7 +60,7 @@ build/long.toml: $(CONFIG)
 	@mkdir -p build
 	(echo "patience = 8"; cat $(CONFIG)) > $@
 
-# the startup bench with a cold run of 40 us instead of 20 us
+# the startup bench with its cold run doubled, 60 us instead of 30 us
 startup_long: build/long.toml
 	$(SIGNOFF) sim build/long.toml startup --corner $(CORNER) --at long_run=1 --samples 0 --out build/startup_long
 
@@ -75,3 +80,18 @@ codes:
 	      --out build/codes/$${corner}_$${group}_$$code || exit 1; \
 	  done; \
 	done
+
+# the passive plateau at 1.2 V peak into 10 kohm: the startup bench with su
+# held high through a 60 us cold run, at the four corners
+.PHONY: passive held
+
+passive: build/long.toml
+	$(SIGNOFF) sim build/long.toml startup --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.2 --at passive=1 --at startup_us=60 --samples 0 -j 2 --out build/passive
+
+# the core with vout held from a stiff source at each level, su held low, at
+# 1.2 V peak and the four corners; the lowest level with no missed cycle is
+# the lowest vout at which both comparators still switch
+HELD_LEVELS ?= 1.8,1.7,1.6,1.5,1.4,1.3,1.2
+
+held:
+	$(SIGNOFF) sim signoff/core.toml core --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.2 --at held=1 --at held_v=$(HELD_LEVELS) --at cycles_settle=10 --at cycles_window=10 --samples 0 -j 2 --out build/held

@@ -71,17 +71,19 @@ bheld_su xdut.su 0 i=({100*held})*(1-v(hold))*v(xdut.su)
 bheld_sub xdut.sub 0 i=({100*held})*(1-v(hold))*(v(xdut.sub)-v(vout))
 
 * starting state
-* as on the doubler bench, the operating point is taken in the start-up state
-* with the detector's latch node above held high, and from 0.2 ns to 2 ns su
-* is pulled low and sub to vout. vd starts with c_in charged to the peak, at
+* as on the doubler bench, with su low. with vout held far below the return
+* level that operating point failed, so held runs take it in the start-up
+* state, su at vout and sub at vss. vd starts with c_in charged to the peak, at
 * the rising zero crossing of vin.
 vhold hold 0 pwl(0 1 0.1n 1 0.2n 0)
 vstart start 0 pwl(0 0 0.1n 0 0.2n 1 2n 1 2.1n 0)
 bhold_vd xdut.vd 0 i=100*v(hold)*(v(xdut.vd)-({vdd}))
 bhold_vout vout 0 i=100*v(hold)*(v(vout)-({vout_start}))
-bhold_su xdut.su 0 i=100*(v(hold)*(v(xdut.su)-({vout_start}))+v(start)*v(xdut.su))
-bhold_sub xdut.sub 0 i=100*(v(hold)*v(xdut.sub)+v(start)*(v(xdut.sub)-v(vout)))
+bhold_su xdut.su 0 i=100*(v(hold)*(v(xdut.su)-({held*vout_start}))+v(start)*v(xdut.su))
+bhold_sub xdut.sub 0 i=100*(v(hold)*(v(xdut.sub)-({(1-held)*vout_start}))+v(start)*(v(xdut.sub)-v(vout)))
 bhold_above xdut.xstartup.above 0 i=100*(v(hold)+v(start))*(v(xdut.xstartup.above)-v(vout))
+bhold_gn xdut.xcore.gn 0 i=100*(v(hold)+v(start))*v(xdut.xcore.gn)
+bhold_gp xdut.xcore.gp 0 i=100*(v(hold)+v(start))*(v(xdut.xcore.gp)-v(vout))
 
 .save v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(source)
 

@@ -20,8 +20,12 @@ rlow pin 0 {1+1e12*code}
 * is the output and the ip's own current times vout plus a conduction loss, and
 * the emf follows from it, trimmed to the tank's detuning. the figures fit the
 * extracted runs at tt 1.4 V 1 mA and tt 1.2 V 2 mA.
-.param ratio_estimate=0.955 rout_estimate=150 iown_estimate=180u rloss_estimate=165
-.param emf_trim=0.965
+.param ratio_estimate=0.968 rout_estimate=169 iown_estimate=220u rloss_estimate=132
+.param emf_trim=0.969
+* the doubler's current steepens vin at its zero crossings, and the settled
+* runs at tt 1.4 V 1 mA and tt 1.2 V 2 mA both carried 19.5 mA in the coil
+* there, against 14 to 16 mA for a sine of the same peak
+.param coil_start=19.5m
 .param vout_estimate={2*vdd*ratio_estimate-rout_estimate*iload}
 .param vout_start={start_scale*vout_estimate}
 .param itotal_estimate={iload+iown_estimate}
@@ -64,17 +68,18 @@ cout vout 0 1n
 bload vout 0 i=({iload})*tanh(max(v(vout),0)/0.02)
 
 * starting state
-* the operating point is taken in the start-up state, su at vout and sub at
-* vss, with the detector's latch node above held high. with su low the
-* comparators' hold-off loops and stacked off devices made the operating point
-* fail at one or two of the 40 corners and conditions tried, each time another
-* one. from 0.2 ns to 2 ns su is pulled low and sub to vout, and from then on
-* the detector keeps them there. vd starts with c_in charged to the peak.
+* sources hold it through the operating point and let go at 0.2 ns, those on
+* su, sub, the detector's latch node above and the gates at 2 ns. holding
+* above and the gates besides su and sub lets the operating point converge
+* without the transient fallback in most cases (Design failures, Benches).
+* vd starts with c_in charged to the peak.
 bhold_vd xdut.vd 0 i=100*v(hold)*(v(xdut.vd)-({vdd}))
 bhold_vout vout 0 i=100*v(hold)*(v(vout)-({vout_start}))
-bhold_su xdut.su 0 i=100*(v(hold)*(v(xdut.su)-({vout_start}))+v(start)*v(xdut.su))
-bhold_sub xdut.sub 0 i=100*(v(hold)*v(xdut.sub)+v(start)*(v(xdut.sub)-v(vout)))
+bhold_su xdut.su 0 i=100*(v(hold)+v(start))*v(xdut.su)
+bhold_sub xdut.sub 0 i=100*(v(hold)+v(start))*(v(xdut.sub)-v(vout))
 bhold_above xdut.xstartup.above 0 i=100*(v(hold)+v(start))*(v(xdut.xstartup.above)-v(vout))
+bhold_gn xdut.xcore.gn 0 i=100*(v(hold)+v(start))*v(xdut.xcore.gn)
+bhold_gp xdut.xcore.gp 0 i=100*(v(hold)+v(start))*(v(xdut.xcore.gp)-v(vout))
 
 .save v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(amplitude)
 
@@ -89,6 +94,10 @@ bhold_above xdut.xstartup.above 0 i=100*(v(hold)+v(start))*(v(xdut.xstartup.abov
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* where the operating point still fails, the transient fallback runs on a
+* finer step and for longer than by default, which the default failed at
+* tt and 1.2 V
+optran 1 1 1 10p 200n 0
 tran $&t_step $&t_stop $&t_save
 wrdata doubler.txt v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(amplitude)
 echo "vdd $&vdd" > doubler_setup.txt

@@ -19,8 +19,12 @@ rlow pin 0 {1+1e12*code}
 * vout starts at its expected level with su low, so the comparators run from
 * the first cycle. the estimates are those of the doubler bench, with the load
 * current vout/rload.
-.param ratio_estimate=0.955 rout_estimate=150 iown_estimate=180u rloss_estimate=165
-.param emf_trim=0.965
+.param ratio_estimate=0.968 rout_estimate=169 iown_estimate=220u rloss_estimate=132
+.param emf_trim=0.969
+* the doubler's current steepens vin at its zero crossings, and the settled
+* runs at tt 1.4 V 1 mA and tt 1.2 V 2 mA both carried 19.5 mA in the coil
+* there, against 14 to 16 mA for a sine of the same peak
+.param coil_start=19.5m
 .param vout_estimate={2*vdd*ratio_estimate/(1+rout_estimate/rload)}
 .param vout_start={start_scale*vout_estimate}
 .param itotal_estimate={vout_estimate/rload+iown_estimate}
@@ -67,18 +71,19 @@ cout vout 0 1n
 rload vout 0 {rload}
 
 * starting state of the leveled run
-* the operating point is taken in the start-up state, su at vout and sub at
-* vss, with the detector's latch node above held high. with su low the
-* comparators' hold-off loops and stacked off devices made the operating point
-* fail at one or two of the 40 corners and conditions tried, each time another
-* one. from 0.2 ns to 2 ns su is pulled low and sub to vout, and from then on
-* the detector keeps them there. vd starts with c_in charged to the peak.
+* sources hold it through the operating point and let go at 0.2 ns, those on
+* su, sub, the detector's latch node above and the gates at 2 ns. holding
+* above and the gates besides su and sub lets the operating point converge
+* without the transient fallback in most cases (Design failures, Benches).
+* vd starts with c_in charged to the peak.
 * the cold run starts every node at 0 V with the holds off.
 bhold_vd xdut.vd 0 i=({100*(1-cold)})*v(hold)*(v(xdut.vd)-({vdd}))
 bhold_vout vout 0 i=({100*(1-cold)})*v(hold)*(v(vout)-({vout_start}))
-bhold_su xdut.su 0 i=({100*(1-cold)})*(v(hold)*(v(xdut.su)-({vout_start}))+v(start)*v(xdut.su))
-bhold_sub xdut.sub 0 i=({100*(1-cold)})*(v(hold)*v(xdut.sub)+v(start)*(v(xdut.sub)-v(vout)))
+bhold_su xdut.su 0 i=({100*(1-cold)})*(v(hold)+v(start))*v(xdut.su)
+bhold_sub xdut.sub 0 i=({100*(1-cold)})*(v(hold)+v(start))*(v(xdut.sub)-v(vout))
 bhold_above xdut.xstartup.above 0 i=({100*(1-cold)})*(v(hold)+v(start))*(v(xdut.xstartup.above)-v(vout))
+bhold_gn xdut.xcore.gn 0 i=({100*(1-cold)})*(v(hold)+v(start))*v(xdut.xcore.gn)
+bhold_gp xdut.xcore.gp 0 i=({100*(1-cold)})*(v(hold)+v(start))*(v(xdut.xcore.gp)-v(vout))
 bpassive xdut.su 0 i=({100*cold*passive})*(v(xdut.su)-v(vout))
 
 .save v(vin) v(vout) v(xdut.su) v(amplitude) v(xdut.xcore.gn) v(xdut.xcore.gp)
@@ -97,6 +102,10 @@ bpassive xdut.su 0 i=({100*cold*passive})*(v(xdut.su)-v(vout))
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* where the operating point still fails, the transient fallback runs on a
+* finer step and for longer than by default, which the default failed at
+* tt and 1.2 V
+optran 1 1 1 10p 200n 0
 
 tran $&t_step $&t_stop $&t_save
 wrdata startup_level.txt v(vin) v(vout) v(xdut.su) v(amplitude)

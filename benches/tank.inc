@@ -1,5 +1,6 @@
 * parameters from the deck
 * emf_start: first emf amplitude of the leveling loop, V
+* coil_start: coil current at the start, at the rising zero crossing of vin, A
 * t_freeze: end of leveling, s
 * cold, emf_frozen: cold=1 runs at the fixed emf emf_frozen with every hold off
 
@@ -7,7 +8,7 @@
 * vin: the ip's input, fed through the ammeter vpin
 * emf_scale: scales the emf, 1 V unless a deck drives it
 * hold: 1 V through the operating point, 0 from 0.2 ns on
-* start: 1 V from 0.2 ns to 2 ns, for the deck's forced switch to the active state
+* start: 1 V from 0.2 ns to 2 ns, for holds that let go later
 * amplitude: emf amplitude of the leveling loop
 
 .param fc=13.56meg period={1/fc} omega={2*3.141592653589793*fc}
@@ -27,10 +28,10 @@ rscale_default scale_default emf_scale 1k
 * coil and tuning
 * numparam pastes each {expression} into a b source as text, so every one
 * is bracketed
-* the leveled emf starts at vdd/qcoil so that the operating point puts the
-* tank current of the steady sine in the coil, then follows the loop
+* the leveled emf starts at coil_start*rcoil so that the operating point puts
+* the tank current of the steady state in the coil, then follows the loop
 bemf emf 0 v=v(emf_scale)*(({1-cold})*(v(amplitude)*cos(({omega})*time)
-+ +(({vdd/qcoil})-v(amplitude))*max(0,1-time/0.1n))+({cold*emf_frozen})*sin(({omega})*time))
++ +(({coil_start*rcoil})-v(amplitude))*max(0,1-time/0.1n))+({cold*emf_frozen})*sin(({omega})*time))
 rcoil emf coil {rcoil}
 * coil self-capacitance and pad
 ccoil coil 0 1p

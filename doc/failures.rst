@@ -91,7 +91,12 @@ Transient stalled at switch edges
    On the real cells several doubler runs stopped with "Timestep too small" (trouble reported at node coil), always during a switch edge and before the freeze. The corner of ``max()`` in the peak tracker at the top of vin was one cause, and the tracker now charges through a smooth rectifier. The rest went away with the step capped at 0.25 ns instead of 0.5 ns (four tt runs at 0.25 ns completed where all four had failed at 0.5 ns with other options).
 
 Operating point lost at tt and 1.2 V
-   With the starting state held by sources, the operating point of the doubler bench at tt and 1.2 V still failed, in gmin stepping, source stepping and ngspice's transient fallback alike, so the CI run of commit d4c1c92 had no figure there at 1 and 2 mA. The benches now set the transient fallback to a 10 ps step for 200 ns (``optran``), with which that operating point is found and the held starting state kept. Runs whose operating point converges directly are not affected.
+   With the starting state held by sources, the operating point of the doubler bench at tt and 1.2 V still failed, in gmin stepping, source stepping and ngspice's transient fallback alike, so the CI run of commit d4c1c92 had no figure there at 1 and 2 mA. The benches then set the transient fallback to a 10 ps step for 200 ns (``optran``), with which that operating point was found.
+
+Operating point only found by the transient fallback
+   The tank nodes peak_track, peak_hold and integral had no dc path but a capacitor and a behavioural current, and the operating point reported a singular matrix at peak_hold. They now have 10 Gohm to vss. With that alone, operating-point-only runs of the doubler deck (its starting state, no transient) at the four corners, 1.2, 1.4 and 1.6 V at 1 mA, 1.2 V at 2 mA and 1.6 V at 0.1 mA still failed at one to three of the 20 cases on each of the schematic and the extracted core, and a different one after each small change. Three causes were found. The plain Newton iterations that ngspice tries first, from every node at 0 V, ran away to NaN on every node, and the gmin stepping that followed failed from there. Nodes between stacked off devices in the comparators (hold_stack, nor_stack) and the switched ends of the core's hold capacitors have no dc path but leakage. With su held low the comparators are active, their hold-off loops close through the decision chain and the start-up detector's latch is free, and with the 10 Gohm paths a scan of the starting vout at tt, 1.2 V and 2 mA (extracted) failed for every start from 1.91 to 2.03 V and passed below and above that band. The plain iterations are now skipped (``noopiter``), every node has 10 Gohm to vss (``rshunt``), and the detector's node above and the gates gn and gp are held with su and sub, above at vout, gn at vss and gp at vout, until 2 ns. With all of these the 40 cases (both views, also with the coil's starting current of the present deck), the startup deck and the core deck at the four corners, and the doubler deck at tt started 5% low and 5% high converge by dynamic gmin stepping, without the fallback. The operating point stays fragile, though: starting c_in 80 mV below the peak lost it again at tt, 1.2 V and 2 mA, where even the default transient fallback failed. ``optran`` therefore stays in the doubler and startup decks as a net, and their run logs show whether it was used. Two cases outside CI still fail: the doubler deck at ss_cold and 1.4 V started 5% low, and the core deck with vout held at 1.2 V (every corner) or at 1.8 V at ss_hot. Held runs therefore take the operating point in the start-up state (su at vout, sub at vss), which converged in every case tried.
+
+   Taking every bench's operating point in the start-up state converged in all 40 cases as well, but it was dropped for the doubler and startup decks. The comparators then wait one hold-off time after su falls, so P1 fired about 6 ns late in the first cycle at tt and 1.4 V, VIN overshot to 1.59 V, and the leveling loop rang from cycle to cycle for more than 30 cycles (extracted, scratch runs).
 
 iq bench stopped during the supply ramp
    After the hold-off change the iq bench stopped at tt with a time step too small at node vd, 2.5 us into the 3 us ramp of vout, at a 5 ns step cap. At 1 ns it completes.
@@ -101,6 +106,9 @@ Figures that depended on the step cap
 
 Windows refused for drift
    Most doubler runs of the first CI run printed no figures, because vout still drifted by more than 0.05% across the window. The warm start had put vout 12% above its level, at least 2.35 V so that su would fall, and the leveling loop then took more than 100 cycles to pull the vin peak back to the target, with vout creeping behind it. vout now starts near its expected level (2 x vdd x 0.9) with su and sub set to the released state, and the integral time of the loop was cut from 1 us to 0.33 us. With 70 cycles of leveling instead of 110, the tt runs of ``make demo`` and ``make settle`` on the cells of commit b8961e2 (schematic) drift by 0.007 to 0.017% across the window, and the runs started 5% low and 5% high agree with the nominal one within 0.0003 in vout_ratio and 0.02 points in PCE.
+
+Leveling not shortened
+   The warm start was recalibrated on extracted runs at tt: the expected vout is 2 x vdd x 0.968 less 169 ohm times iload, and the input power is vout times the load and the IP's own 220 uA plus 132 ohm times the square of that current, which gives the emf trimmed by 0.969 for the detuned tank. At tt, 1.4 V and 1 mA it starts vout within 0.7 % and the emf within 3 % of the settled run (2.5408 V and 457.9 mV), at tt, 1.2 V and 2 mA within 0.4 % and 1 % (1.985 V, 752 mV). The coil also starts with 19.5 mA, the current that both settled runs carried at the rising zero crossing of vin, in place of the 14 to 16 mA of a sine of the same peak, which removed a cycle-to-cycle ringing of the vin peak over the first 30 cycles. Even so, the first cycle lifts vout by 72 mV at 1 mA and 80 mV at 2 mA, and after the freeze vout settles with the pole of the coil against cout, about 25 cycles at 2 mA. With 50 cycles of leveling the window at tt, 1.4 V and 1 mA drifted by -0.034 % and passed, but at tt, 1.2 V and 2 mA it drifted by +0.118 % and was refused (extracted, scratch runs). Starting c_in below the peak by half the charge of a cycle cost the operating point at tt, 1.2 V and 2 mA and did not bring the tt, 1.4 V run under the limit at 60 cycles (-0.051 %). cycles_level stays at 70, the startup bench keeps 80, 12 and 20 cycles, and ``make settle`` has not been rerun. At the extracted core's cost (a 100-cycle doubler run takes about 8 minutes at tt), 22 doubler runs alone come to about 180 CPU-minutes, so the CI budget is not met.
 
 Layout
 ------

@@ -65,12 +65,14 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 For design work, `make doubler`, `make startup`, `make iq` and `make bias` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`). Runs too long for CI are make targets: `make settle` (the doubler bench at tt started 5% low and 5% high), `make long` (1500 carrier cycles at a fixed EMF), `make startup_long` (the startup bench with a 40 us cold run) and `make codes` (each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V). Their results are recorded in doc/design_review.rst.
 
+`make levels` runs the levels bench at one corner: the bias and start-up blocks alone, with VOUT ramped slowly up and down, printing the release and return levels. Two targets outside CI give the figures that the level windows in doc/levels.rst are derived from, each at the four corners: `make passive` (the startup bench with `passive=1`, which holds su high through a 60 us cold run and prints the plateau passive_v) and `make held` (the core bench with `held=1`, which feeds VOUT from a stiff source at `held_v` through 10 ohm with su held low, at each level of `HELD_LEVELS`). The doubler and startup benches share the coil, its tuning, the VIN ammeter, the peak tracker and the leveling loop in benches/tank.inc.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: kobnfc_doubler (top), core, cmp_n, cmp_p, bias, startup |
-| benches/ | ngspice testbenches: doubler, startup, iq, bias |
+| benches/ | ngspice testbenches: doubler, startup, core, iq, bias, levels, and the tank that doubler and startup share (tank.inc) |
 | kobnfc/ | measurement code (PCE, charges, windows, settle test, t90) and the post-processing of the benches |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked copy of the specification's limits, and the open items |
