@@ -19,7 +19,7 @@ rlow pin 0 {1+1e12*code}
 * power-good latch set, so the load is on from the first cycle. the estimates
 * are those of the doubler bench.
 .param ratio_estimate=0.955 rout_estimate=150 iown_estimate=180u rloss_estimate=165
-.param emf_trim=0.965
+.param emf_trim=0.965 coil_start=19.5m
 .param vout_start={2*vdd*ratio_estimate-rout_estimate*iload}
 .param itotal_estimate={iload+iown_estimate}
 .param power_estimate={vout_start*itotal_estimate+rloss_estimate*itotal_estimate*itotal_estimate}

@@ -84,13 +84,15 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 
 `RANGE_CORNERS`, `RANGE_VDD` and `RANGE_ILOAD` narrow `make range`, and `CROSSING_CORNERS` narrows `make crossings`.
 
+`make levels` runs the levels bench at one corner: the bias and start-up blocks alone, with VOUT ramped slowly up and down, printing the release and return levels. Two targets outside CI give the figures that the level windows in doc/levels.rst are derived from, each at the four corners: `make passive` (the startup bench with `passive=1`, which holds su high through a 60 us cold run and prints the plateau passive_v) and `make held` (the core bench with `held=1`, which feeds VOUT from a stiff source at `held_v` through 10 ohm with su held low, at each level of `HELD_LEVELS`). The doubler and startup benches share the coil, its tuning, the VIN ammeter, the peak tracker and the leveling loop in benches/tank.inc.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: kobnfc_doubler (top), core, cmp_n, cmp_p, bias, startup, power_good |
-| benches/ | ngspice testbenches: doubler, startup, core, iq, bias, power_good, brownout |
-| kobnfc/ | measurement code (PCE, charges, windows, settle test, t90, power-good delay), the post-processing of the benches, the consumption split and the range table |
+| benches/ | ngspice testbenches: doubler, startup, core, iq, bias, levels, power_good, brownout, and the tank that doubler, startup and brownout share (tank.inc) |
+| kobnfc/ | measurement code (PCE, charges, windows, settle test, t90, power-good delay, release and return levels), the post-processing of the benches, the consumption split and the range table |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked copies of the specification's limits, the open items, and the corners of `make crossings` |
 | layout/ | the KLayout script that draws the core, and the one that draws its picture |
