@@ -75,6 +75,9 @@ Power good
 Delay under 20 us at ff_hot
    With a timer capacitor of 60 x 60 um (5.4 pF) the power_good bench gave a delay of 17.6 us at ff_hot, 30.7 us at tt, 35.3 us at ss_hot and 52.0 us at ss_cold (scratch runs, schematic), so the shortest delay was not tens of microseconds. The bias current rises with temperature while the trip level of the detector falls, and the two shorten the delay together. The capacitor went to 70 x 70 um (7.35 pF), which gives 23.9 to 70.7 us.
 
+Brown-out deck falling into start-up at ss_cold
+   At ss_cold, 1.2 V and 1 mA the brownout deck never reached the dip with pg high. The vin peak stood 26 to 90 mV above the target in the first microsecond, and the leveling loop cut the EMF from 436 to about 100 mV within 1.2 us. vout then fell at the 1 V/us that the load draws from 1 nF, passed the return level, which is highest at ss_cold, and su rose, which shed the load. The loop then leveled the unloaded doubler in start-up, and the EMF froze near 99 mV. This happened with the tank written in the deck (full run on commit 5d5956a), with the shared tank and the doubler bench's starting estimates (smoke run of 10 us on commit 080b1f8), and with the starting vout raised to 2.218 V, the ss_cold level (smoke run with ratio_estimate 0.987). The post-processing withholds every brown-out figure in that case. No fix has been found: the starting EMF and the gain of the shared leveling loop against the small margin between vout and the return level at ss_cold are the suspects.
+
 Benches
 -------
 

@@ -107,3 +107,30 @@ Brown-out
 The brownout deck (``make brownout``, outside CI) runs the doubler on the coil at 1.2 V peak and 1 mA. The EMF is leveled for 70 cycles with the load connected, frozen, halved for 50 us with edges of 100 ns, and restored, and the run goes on for 100 us after the restore. The 1 mA sink reaches vss through a 100 um wide HV NMOS (L of 0.6 um, 10 fingers) whose gate is pg, with 0.35 pF of wire beside it, so pg drives the load it is sized for. The run starts warm with su low and the power-good latch set, so the load is on from the first cycle. With the load shed, only the IP's own current loads the coil at the frozen EMF, which would drive vout far above its 3.2 V rating. The deck therefore holds vout with a shunt that stands for the limiter of the tag and starts to conduct at 3.2 V.
 
 The deck prints the recovery time from the restore of the EMF to pg rising through half of vout (recovery_us), the number of rising edges of pg during the dip (pg_edges_dip), the time from the start of the dip to pg falling (pg_drop_us), the vin peak and EMF before the dip and the highest vout of the run.
+
+.. list-table:: Brown-out at tt, 1.2 V peak, 1 mA
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Meaning
+   * - vin_peak, emf_mv
+     - 1.1972 V, 438.51 mV
+     - before the dip
+   * - pg_drop_us
+     - 1.053
+     - su rose at the return level (vout 1.454 V) and pg fell with it
+   * - pg_edges_dip
+     - 1
+     - su fell again 2.2 us later, pg rose 38.8 us after that and fell 2.9 us later under the load
+   * - recovery_us
+     - 35.593
+     - su had fallen 3.1 us before the restore, so the delay had partly run
+   * - vout_max_v
+     - 3.234
+     - held by the limiter shunt while the load was shed
+
+These figures come from the run of ``make brownout``'s bench at tt on commit 5d5956a, in which the deck still held the tank written in place and took its operating point with su low (extracted core, schematic bias, startup and power_good). At half EMF the unloaded doubler climbed from the return level past the release level in 2.2 us and the load pulled it back in 2.9 us, so su alone would have cycled within a few microseconds. pg, held off by the delay, rose once during the 50 us dip. A run without the delay was not made.
+
+At ss_cold the deck gives no figure. The leveling loop drops the doubler into start-up before the dip, as recorded in doc/failures.rst, and the post-processing withholds the brown-out figures. The deck on the shared tank (commit 080b1f8) was run only as a smoke run of 10 us at ss_cold, which failed in the same way, and has not been run at tt.
