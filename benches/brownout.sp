@@ -36,6 +36,7 @@ rlow pin 0 {1+1e12*code}
 * the step cap of the startup bench
 .param t_step=0.25n t_sample=10n
 
+.param loop_gain=30 loop_tau=0.33u
 .include tank.inc
 
 * operating point

@@ -41,6 +41,10 @@ rlow pin 0 {1+1e12*code}
 .param t_save={(cycles_level+cycles_settle-1)*period}
 .param t_stop={(cycles_level+cycles_settle+cycles_window+1)*period}
 
+* with the loop of the startup bench (gain 30, 0.33 us) vout still drifted
+* by 0.07 to 0.1 % across the window at ss_cold and ss_hot after 70 cycles,
+* and a gain of 45 left ff_hot at 2 mA unsettled
+.param loop_gain=36 loop_tau=0.25u
 .include tank.inc
 
 * operating point

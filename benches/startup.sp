@@ -45,6 +45,7 @@ rlow pin 0 {1+1e12*code}
 * plateau of the passive doubler
 .param passive=0
 
+.param loop_gain=30 loop_tau=0.33u
 .include tank.inc
 
 * operating point

@@ -2,6 +2,7 @@
 * emf_start: first emf amplitude of the leveling loop, V
 * coil_start: coil current at the start, at the rising zero crossing of vin, A
 * t_freeze: end of leveling, s
+* loop_gain, loop_tau: gain and integral time of the leveling loop
 * cold, emf_frozen: cold=1 runs at the fixed emf emf_frozen with every hold off
 
 * nodes
@@ -17,7 +18,7 @@
 .param rparallel={qcoil*omega*lcoil}
 .param cin_estimate=10p
 .param ctune={1/(omega*omega*lcoil)-cin_estimate}
-.param loop_gain=30 loop_tau=0.33u emf_limit={3*emf_start}
+.param emf_limit={3*emf_start}
 .param cold=0 emf_frozen=0
 
 * emf scale

@@ -8,12 +8,11 @@
 xsensep ps ps vout vout sg13_hv_pmos w=4u l=2u ng=1
 xsensen nd nd vss vss sg13_hv_nmos w=4u l=2u ng=1
 xmirror isu ps vout vout sg13_hv_pmos w=4u l=2u ng=1
-* 335 kohm and 135 kohm at about 1 uA put the release level under the passive
-* output of the coil start-up and the return level above the comparators' minimum
-* supply. a slow vout ramp gave release at 1.82 to 1.98 V and return at 1.65 to
-* 1.83 V over the four corners, ff_hot lowest and ss_cold highest.
-xrelease ps hm vss rppd w=0.5u l=644u
-xreturn hm nd vss rppd w=0.5u l=260u
+* 99 kohm and 371 kohm at about 0.9 uA put the release level under the
+* passive output of the coil start-up, and the return level under the ripple
+* valley at 1.2 V peak and 2 mA but above the comparators' minimum supply.
+xrelease ps hm vss rppd w=0.5u l=190u
+xreturn hm nd vss rppd w=0.5u l=714u
 * hysteresis
 * xreturn is shorted as soon as the detector trips, not when su has fallen.
 * the comparators kick the bias sink up as they start, and with the switch on

@@ -78,6 +78,9 @@ Start-up slower than 10 us
 Start-up slower after the consumption cut
    Cutting the internal current lowered the EMF that the startup bench freezes (186.9 mV at tt against about 191 mV before) and with it the passive target, so t90 grew. The passive losses are mostly the forward drop of N1 and P1 with their gates near threshold (0.34 and 0.42 V at tt). The passive plateau at tt, with su held high for 30 us, was about 2.48 V. Against 10.215 us at tt, 10.657 us at ss_cold, 9.845 us at ss_hot and 9.771 us at ff_hot before the cut, the attempts gave these figures (scratch runs, schematic, 30 us cold runs). The first cut of the comparators gave 11.17 us at tt. Replica feeds of two, four and eight times the current gave 10.73, 10.58 and 10.88 us at tt. Hold capacitors of 30 and 40 um gave no gain. The cells of commit 4756e77 gave 11.54, 12.57, 11.91 and 10.88 us at tt, ss_cold, ss_hot and ff_hot. A fast replica feed of 960 um, on only until the bias is present, gave 11.247, 12.058, 11.469 and 10.73 us (cells of commit 05fc425), with the gates within 39 mV of their replicas. The row stays open. A 20 us cold run no longer reaches the final output within the 2 % that the end check allows, so the cold run is 30 us.
 
+Return level above the ripple valley at 2 mA
+   With 335 and 135 kohm in the detector the return level was 1.67 to 1.85 V, and at ss_cold, 1.2 V and 2 mA the doubler bench fell into start-up within the first cycles and vout collapsed, since the passive doubler cannot carry 2 mA. The ripple valley at 1.2 V and 2 mA on the extracted core is 1.767 V at ss_hot, the lowest corner. xrelease went to 99 kohm and xreturn to 371 kohm, which keeps the release level and lowers the return level to 1.45 to 1.70 V (levels bench, doc/levels.rst).
+
 Gates lagging their replicas
    At ss_cold gn and gp trailed vgnr and vgpr by up to 125 mV while vout rose from 1.0 V, which is the lag of the 100 kohm links against about 6 pF on each gate with the replicas rising at about 0.2 V/us. The links are now 25 kohm, which gave 35 mV in a scratch run.
 
@@ -129,7 +132,7 @@ Windows refused for drift
    Most doubler runs of the first CI run printed no figures, because vout still drifted by more than 0.05% across the window. The warm start had put vout 12% above its level, at least 2.35 V so that su would fall, and the leveling loop then took more than 100 cycles to pull the vin peak back to the target, with vout creeping behind it. vout now starts near its expected level (2 x vdd x 0.9) with su and sub set to the released state, and the integral time of the loop was cut from 1 us to 0.33 us. With 70 cycles of leveling instead of 110, the tt runs of ``make demo`` and ``make settle`` on the cells of commit b8961e2 (schematic) drift by 0.007 to 0.017% across the window, and the runs started 5% low and 5% high agree with the nominal one within 0.0003 in vout_ratio and 0.02 points in PCE.
 
 Leveling not shortened
-   The warm start was recalibrated on extracted runs at tt: the expected vout is 2 x vdd x 0.968 less 169 ohm times iload, and the input power is vout times the load and the IP's own 220 uA plus 132 ohm times the square of that current, which gives the emf trimmed by 0.969 for the detuned tank. At tt, 1.4 V and 1 mA it starts vout within 0.7 % and the emf within 3 % of the settled run (2.5408 V and 457.9 mV), at tt, 1.2 V and 2 mA within 0.4 % and 1 % (1.985 V, 752 mV). The coil also starts with 19.5 mA, the current that both settled runs carried at the rising zero crossing of vin, in place of the 14 to 16 mA of a sine of the same peak, which removed a cycle-to-cycle ringing of the vin peak over the first 30 cycles. Even so, the first cycle lifts vout by 72 mV at 1 mA and 80 mV at 2 mA, and after the freeze vout settles with the pole of the coil against cout, about 25 cycles at 2 mA. With 50 cycles of leveling the window at tt, 1.4 V and 1 mA drifted by -0.034 % and passed, but at tt, 1.2 V and 2 mA it drifted by +0.118 % and was refused (extracted, scratch runs). Starting c_in below the peak by half the charge of a cycle cost the operating point at tt, 1.2 V and 2 mA and did not bring the tt, 1.4 V run under the limit at 60 cycles (-0.051 %). cycles_level stays at 70, the startup bench keeps 80, 12 and 20 cycles, and ``make settle`` has not been rerun. At the extracted core's cost (a 100-cycle doubler run takes about 8 minutes at tt), 22 doubler runs alone come to about 180 CPU-minutes, so the CI budget is not met.
+   The warm start was recalibrated on extracted runs at tt: the expected vout is 2 x vdd x 0.968 less 169 ohm times iload, and the input power is vout times the load and the IP's own 220 uA plus 132 ohm times the square of that current, which gives the emf trimmed by 0.969 for the detuned tank. At tt, 1.4 V and 1 mA it starts vout within 0.7 % and the emf within 3 % of the settled run (2.5408 V and 457.9 mV), at tt, 1.2 V and 2 mA within 0.4 % and 1 % (1.985 V, 752 mV). The coil also starts with 19.5 mA, the current that both settled runs carried at the rising zero crossing of vin, in place of the 14 to 16 mA of a sine of the same peak, which removed a cycle-to-cycle ringing of the vin peak over the first 30 cycles. Even so, the first cycle lifts vout by 72 mV at 1 mA and 80 mV at 2 mA, and after the freeze vout settles with the pole of the coil against cout, about 25 cycles at 2 mA. With 50 cycles of leveling the window at tt, 1.4 V and 1 mA drifted by -0.034 % and passed, but at tt, 1.2 V and 2 mA it drifted by +0.118 % and was refused (extracted, scratch runs). Starting c_in below the peak by half the charge of a cycle cost the operating point at tt, 1.2 V and 2 mA and did not bring the tt, 1.4 V run under the limit at 60 cycles (-0.051 %). cycles_level stays at 70, the startup bench keeps 80, 12 and 20 cycles, and ``make settle`` has not been rerun. At the extracted core's cost (a 100-cycle doubler run takes about 8 minutes at tt), 22 doubler runs alone come to about 180 CPU-minutes, so the CI budget is not met. The drift that remained after 70 cycles at the slow corners (-0.098 % at ss_cold and -0.067 % at ss_hot, 1.2 V and 1 mA) came from a leveling loop that was still converging at the freeze, with the EMF starting 6 to 10 % off at those corners because the tank's detuning follows the IP's input capacitance (about 20 pF at ss_cold against 10 pF assumed). A probe run of 25 cycles whose final vout and integral started a second run did not help (+0.096 % and +0.284 %), and a gain of 60 made the loop unstable. The doubler bench now runs its loop at a gain of 36 and an integral time of 0.25 us, which gave drifts of +0.0043 % at ss_cold and -0.0019 % at ss_hot (1.2 V, 1 mA) and +0.0052 % at ff_hot (1.2 V, 2 mA) after 70 cycles, extracted. At ss_cold, 1.2 V and 2 mA no setting tried settled the window (-0.29 to -0.51 %).
 
 Layout
 ------
