@@ -51,11 +51,11 @@ settle:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --at start_scale=0.95 --samples 0 --out build/settle_low
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --at start_scale=1.05 --samples 0 --out build/settle_high
 
-# 600 carrier cycles, all but the 25 of the probe, the 30 of leveling and the
-# 20 of the window at the frozen emf. the run takes several times the bench's time-out, so a copy
+# 600 carrier cycles, all but the 70 of leveling and the 20 of the window at
+# the frozen emf. the run takes several times the bench's time-out, so a copy
 # of the configuration in build/ raises the patience.
 long: build/long.toml
-	$(SIGNOFF) sim build/long.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --at cycles_settle=525 --samples 0 --out build/long
+	$(SIGNOFF) sim build/long.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --at cycles_settle=510 --samples 0 --out build/long
 
 build/long.toml: $(CONFIG)
 	@mkdir -p build
@@ -114,7 +114,7 @@ range: layout
 # crossings of the transistor and passive corners at the low supply, beyond
 # the corners of the specification, on each block's shortest bench
 CROSSING_CORNERS ?= ff_hot_low,ff_wcs,ss_bcs,ss_cold
-CROSSING_BENCHES ?= bias iq
+CROSSING_BENCHES ?= bias iq levels power_good
 
 crossings: layout build/crossings/kobnfc_doubler.toml build/crossings/core.toml
 	@for bench in $(CROSSING_BENCHES); do \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the doubler was reviewed before any circuit was drawn. The table below restates each finding of that review for the circuits and benches as built, with the fix that was taken and the run that covers it. Findings F1 to F3 came from a second reading of the plan against the first transistor-level runs, and C1 to C5 from a third reading of the plan alone. Figures are from schematic simulation. The covering run is named by its bench and corner; runs marked CI are part of ``signoff run`` on signoff/kobnfc_doubler.toml.
+The plan of the doubler was reviewed before any circuit was drawn. The table below restates each finding of that review for the circuits and benches as built, with the fix that was taken and the run that covers it. Findings F1 to F3 came from a second reading of the plan against the first transistor-level runs, C1 to C5 from a third reading of the plan alone, and A1 to A5 from a reading of the revised plan after the first working schematic. Figures of R and F rows are from schematic simulation, and the others say where they come from. The covering run is named by its bench and corner; runs marked CI are part of ``signoff run`` on signoff/kobnfc_doubler.toml.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
    * - C1
      - The tag cannot see the end of start-up, so a 1 mA load connected early, or kept through a brown-out, can hold the doubler in the passive phase.
      - risks function in the tag
-     - Not built. A buffered power-good output (sub) and a brown-out run with load control are listed as open items.
-     - signoff/pending
+     - The output pg rises to vout only after su has stayed low for 24 to 71 us over the corners and falls at once when su rises. It drives a 100 um HV NMOS load switch (doc/power_good.rst).
+     - power_good bench at every corner (CI rows pg_delay, pg_fall, pg_rise, pg_powerup, pg_short, pg_iq) and the planted fault pg_timer_missing; ``make brownout`` (open item at ss_cold)
    * - C2
      - The start-up row could pass a doubler that collapses when the comparators take over.
      - measures startup wrongly
@@ -90,15 +90,40 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
    * - C3
      - No block has a reference accurate enough to hold the release and return levels over corners.
      - risks startup and function
-     - The detector balances a falling diode stack against a rising bias current times rppd. The levels at every corner are measured, and a bandgap reference is listed as an open item.
-     - startup bench at every corner (CI)
+     - The detector balances a falling diode stack against a rising bias current times rppd. The levels bench measures both levels, and three project rows hold them inside the windows of the plan (doc/levels.rst). No reference was added, because the windows hold at every corner of the specification.
+     - levels bench at every corner (CI rows release_window, return_floor, return_ceiling); the crossings are an open item
    * - C4
      - Reverse charge is counted only while a gate is beyond mid-rail, though the switch conducts down to about its threshold.
      - measures reverse_charge wrongly
      - A switch now counts as conducting once its gate is 0.4 V from its off rail, every such interval is integrated, and missed_cycles counts window edges at the same level, so a re-trigger under mid-rail is seen.
      - tests in tests/test_measure.py, and reverse_charge and function in CI
    * - C5
-     - A return level above the ripple valley at 1.2 V and 2 mA sends the doubler back into start-up.
+     - A return level above the ripple valley at 1.2 V and 2 mA sends the doubler back into start-up, and under 2 mA the passive doubler never comes back.
      - risks vout_2ma
-     - The return level was lowered to 1.65 to 1.83 V. At ss_cold, ss_hot and ff_hot the 2 mA runs keep su low, but at tt su rose during the window, which stays an open item.
-     - doubler bench at 1.2 V and 2 mA at every corner (CI), signoff/pending
+     - The return level was lowered to 1.45 to 1.70 V, under the lowest valley of 1.767 V (ss_hot, extracted). The doubler bench no longer falls back at tt and keeps su low at every corner at 1.2 V and 2 mA, but at ss_cold its window is refused for drift.
+     - doubler bench at 1.2 V and 2 mA at every corner (CI rows vout_2ma and function_2ma), return_ceiling, signoff/pending
+   * - A1
+     - The t90 of a lossless rectifier is no bound on the circuit's. The passive phase heads for a target above the active final, because the EMF is frozen with the active internal current as part of the load, so cutting that current lengthens t90.
+     - blocks startup
+     - The start-up row is not marked out of reach. t90 was rerun at every corner after each consumption change, and the replica feed was made stronger until the bias is present (doc/failures.rst, Start-up slower after the consumption cut).
+     - startup bench at every corner (CI); the model of the start-up envelope is not built
+   * - A2
+     - A field too weak for the load makes pg and the load a relaxation oscillator, with pg toggling about every 0.6 us.
+     - risks brown-out recovery
+     - pg rises only after su has stayed low for tens of microseconds, from a bias current into a 7.35 pF timer, and falls at once.
+     - ``make brownout``: at tt one pg rising edge during the 50 us dip and recovery 35.6 us after the EMF was restored (doc/power_good.rst); ss_cold is an open item
+   * - A3
+     - The internal-current budget was wrong and aimed at the wrong part.
+     - wastes effort, risks 2 mA
+     - The current that the IP draws from vout is split by part on the consumption bench, and the cut was taken mostly in the comparators (doc/consumption.rst). Every shrink of N1 and P1 was checked against the ripple valley at 1.2 V and 2 mA.
+     - ``make consumption`` before and after at tt, 1.4 V, 1 mA; valley_v of the doubler bench at 1.2 V and 2 mA
+   * - A4
+     - Light-load reverse charge grows as a share of the forward charge when the internal current falls.
+     - risks the 0.1 mA range
+     - Light-load reverse charge is budgeted in pC (at most 0.9 pC at 0.1 mA).
+     - ``make range`` at 0.1 mA at every corner (doc/range.rst)
+   * - A5
+     - The CPU budget of CI was far above its aim on 2 cores, and the extracted core and new benches add to it.
+     - wastes CI time
+     - The brown-out run stays a make target, and the cost of the extracted core was measured before it entered CI (about 5 to 8 minutes a doubler run and 18 minutes a startup run).
+     - CPU and wall time of the final CI run in the README

@@ -103,6 +103,7 @@ def steady_state(setup, data):
         figure("reverse_pct", measure.reverse_percent((forward_n, reverse_n), (forward_p, reverse_p)), 3)
     except measure.MeasureError as error:
         print(f"no reverse charge figure: {error}")
+    figure("reverse_pc", 1e12 * max(float(np.mean(reverse_n)), float(np.mean(reverse_p))), 3)
     figure("qn_pc", 1e12 * float(np.mean(forward_n)), 2)
     figure("qp_pc", 1e12 * float(np.mean(forward_p)), 2)
     figure("ripple_mv", 1e3 * measure.ripple(time, vout, bounds), 2)

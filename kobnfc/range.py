@@ -13,7 +13,7 @@ LIMITS = "signoff/kobnfc_doubler.limits.toml"
 BENCH = "doubler"
 COLUMNS = (("vout_ratio", "vout_ratio", 5), ("pce_pct", "pce_pct (%)", 3),
            ("reverse_pct", "reverse_pct (%)", 3), ("missed_cycles", "missed_cycles", 0))
-VALLEY = ("valley_v", "valley_v (V)", 4)
+PRINTED = (("reverse_pc", "reverse_pc (pC)", 3), ("valley_v", "valley_v (V)", 4))
 
 
 def read_limits(limits_path):
@@ -130,8 +130,9 @@ def collect(folder, limits_path=LIMITS):
         setup = read_setup(os.path.join(runs, name, "doubler_setup.txt"))
         printed, remarks = read_post(os.path.join(runs, name, "post.log"))
         values = dict(points.get(by_folder.get(name), {}))
-        if "valley_v" in printed:
-            values["valley_v"] = printed["valley_v"]
+        for figure, _, _ in PRINTED:
+            if figure in printed:
+                values[figure] = printed[figure]
         conditions = {"vdd": setup["vdd"], "iload": setup["iload"]}
         rows.append((corner_of(name, corners), conditions, values) + su_state(printed, remarks))
     return corners, rows
@@ -145,7 +146,7 @@ def _cell(values, name, decimals):
 
 def table(corners, rows):
     rows = sorted(rows, key=lambda row: (corners.index(row[0]), row[1]["vdd"], row[1]["iload"]))
-    columns = list(COLUMNS) + ([VALLEY] if any("valley_v" in row[2] for row in rows) else [])
+    columns = list(COLUMNS) + [column for column in PRINTED if any(column[0] in row[2] for row in rows)]
     netlists = sorted({row[2]["netlist"] for row in rows if "netlist" in row[2]})
     headers = ["Corner", "vdd (V)", "iload (mA)"] + [title for _, title, _ in columns] + ["su", "Netlist", "Remark"]
     lines = [".. list-table::", "   :header-rows: 1", ""]

@@ -643,6 +643,7 @@ def test_doubler_post_prints_every_figure(tmp_path, capsys):
     reverse_p = pulse_charge(0.31, 0.33, 1e-3) / pulse_charge(0.18, 0.30, 4e-3)
     reverse_n = pulse_charge(0.81, 0.83, 0.5e-3) / pulse_charge(0.68, 0.80, 6e-3)
     assert printed["reverse_pct"] == pytest.approx(100 * max(reverse_p, reverse_n), rel=1e-4)
+    assert printed["reverse_pc"] == pytest.approx(1e12 * pulse_charge(0.31, 0.33, 1e-3), abs=1e-3)
     assert printed["qn_pc"] == pytest.approx(1e12 * pulse_charge(0.68, 0.80, 6e-3), rel=1e-4)
     assert printed["qp_pc"] == pytest.approx(1e12 * pulse_charge(0.18, 0.30, 4e-3), rel=1e-4)
     assert printed["ripple_mv"] == pytest.approx(60.0, rel=1e-3)

@@ -30,7 +30,7 @@ def sweep_folder(folder, valley=True):
         + "function_tt,tt iload=0.0001 vdd=1.6,0.95,,extracted\n")
     figures = "vout_ratio = 0.8911\npce_pct = 71.250\nmissed_cycles = 1\nreverse_pct = 2.500\n"
     point(folder, "ss_cold_iload_0.001_vdd_1.4", 1.4, 0.001,
-          figures + ("valley_v = 1.9148\n" if valley else ""))
+          figures + ("reverse_pc = 2.125\nvalley_v = 1.9148\n" if valley else ""))
     point(folder, "tt_iload_0.0001_vdd_1.6", 1.6, 0.0001,
           "vout_ratio = 0.95\npce_pct = 60.5\nmissed_cycles = 0\nno reverse charge figure: no forward charge\n")
     point(folder, "tt_iload_0.002_vdd_1.2", 1.2, 0.002,
@@ -56,18 +56,19 @@ def test_table_of_a_sweep(tmp_path):
     text = sweep.table(*sweep.collect(str(sweep_folder(tmp_path)), LIMITS))
     rows = rows_of(text)
     assert rows[0] == ["Corner", "vdd (V)", "iload (mA)", "vout_ratio", "pce_pct (%)", "reverse_pct (%)",
-                       "missed_cycles", "valley_v (V)", "su", "Netlist", "Remark"]
-    assert rows[1] == ["tt", "1.2", "2", "none", "none", "none", "none", "none", "high", "extracted",
+                       "missed_cycles", "reverse_pc (pC)", "valley_v (V)", "su", "Netlist", "Remark"]
+    assert rows[1] == ["tt", "1.2", "2", "none", "none", "none", "none", "none", "none", "high", "extracted",
                        "su is not low over the whole window"]
-    assert rows[2] == ["tt", "1.6", "0.1", "0.95000", "60.500", "none", "none", "none", "low", "extracted", ""]
-    assert rows[3] == ["ss_cold", "1.4", "1", "0.89110", "71.250", "2.500", "1", "1.9148", "low", "extracted", ""]
+    assert rows[2] == ["tt", "1.6", "0.1", "0.95000", "60.500", "none", "none", "none", "none", "low", "extracted", ""]
+    assert rows[3] == ["ss_cold", "1.4", "1", "0.89110", "71.250", "2.500", "1", "2.125", "1.9148", "low",
+                       "extracted", ""]
     assert rows[4][0] == "ss_hot" and rows[4][-3:] == ["low", "extracted", "vout drifts +0.891% across the window"]
     assert rows[5][0] == "ff_hot" and rows[5][-3:] == ["unknown", "extracted", "error: doubler.txt is missing"]
 
 
-def test_valley_column_only_when_printed(tmp_path):
+def test_printed_columns_only_when_printed(tmp_path):
     text = sweep.table(*sweep.collect(str(sweep_folder(tmp_path, valley=False)), LIMITS))
-    assert "valley_v" not in text
+    assert "valley_v" not in text and "reverse_pc (pC)" not in text
 
 
 def test_missing_values_fail(tmp_path):
