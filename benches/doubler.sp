@@ -33,9 +33,10 @@ rlow pin 0 {1+1e12*code}
 .param rac_estimate={vdd*vdd/(2*power_estimate)}
 .param emf_start={emf_trim*vdd*(1+rparallel/rac_estimate)/qcoil}
 
-* the step cap is 0.125 ns. at 0.5 ns some runs stalled with a time step too
-* small at switch edges, and 0.25 ns read vout_ratio about 0.004 high
-.param t_step=0.125n
+* the step cap is 0.25 ns. at 0.5 ns some runs stalled with a time step too
+* small at switch edges. on the extracted core 0.25 ns read vout_ratio within
+* 0.002, pce within 0.1 point and reverse charge within 0.02 point of 0.125 ns
+.param t_step=0.25n
 .param cycles_level=70 cycles_settle=10 cycles_window=20
 .param t_freeze={cycles_level*period}
 .param t_save={(cycles_level+cycles_settle-1)*period}
