@@ -53,6 +53,9 @@ The table of name patterns is ``PARTS`` in kobnfc/consumption.py. A device that 
    * - startup_ua
      - startup, core
      - every device of startup, and ``xshp`` of the gate hold
+   * - power_good_ua
+     - power_good
+     - every device
    * - well_ua
      - core
      - ``xpwo``
@@ -71,75 +74,96 @@ The deck is the doubler deck, rewritten into build/consumption/doubler.sp by ``p
 Results
 -------
 
-Both runs are ``make consumption`` at tt, 1.4 V peak, 1 mA, on the schematic, with the bench of commit 261045e. The first ran on a scratch copy of that commit with the cells of commit 86443fc, the design before the consumption was cut. The second ran on the cells of commit 05fc425. Figures are in uA.
+Every run is ``make consumption`` at tt, 1.4 V peak, 1 mA, on the schematic. The first two used the bench of commit 261045e, the first on a scratch copy of that commit with the cells of commit 86443fc, the design before the consumption was cut, and the second on the cells of commit 05fc425. The third ran at commit 2748596, on the cells that CI signs off, with the power-good block, the comparators' faster arming path and the shared tank bench. Figures are in uA.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 22 18 18 18 24
 
    * - Figure
      - Cells of 86443fc
      - Cells of 05fc425
-     - Change
+     - Cells of 2748596
+     - Change, 86443fc to 2748596
    * - gate_n1_ua
      - 47.57
      - 30.03
-     - -17.54
+     - 29.30
+     - -18.27
    * - gate_p1_ua
      - 74.59
      - 45.08
-     - -29.51
+     - 44.27
+     - -30.32
    * - drivers_ua
      - 18.15
      - 5.46
-     - -12.69
+     - 5.32
+     - -12.83
    * - predrivers_ua
      - 20.23
      - 12.73
-     - -7.50
+     - 12.54
+     - -7.69
    * - decision_ua
      - 12.74
      - 11.64
-     - -1.10
+     - 12.63
+     - -0.11
    * - blanking_ua
      - 32.79
      - 15.73
-     - -17.06
+     - 15.74
+     - -17.05
    * - mirrors_ua
      - 44.34
      - 43.94
-     - -0.40
+     - 44.42
+     - +0.08
    * - bias_ua
      - 3.88
      - 3.86
-     - -0.02
+     - 3.85
+     - -0.03
    * - startup_ua
      - 3.72
      - 3.58
-     - -0.14
+     - 6.65
+     - +2.93
+   * - power_good_ua
+     - none
+     - none
+     - 0.21
+     -
    * - well_ua
      - 0.00
      - 0.00
-     - 0.00
+     - 0.01
+     - +0.01
    * - total_ua
      - 258.01
      - 172.05
-     - -85.96
+     - 174.94
+     - -83.07
    * - balance_ua
      - -0.24
      - 0.11
-     -
+     - 0.49
+     - 
    * - vout_ratio
      - 0.92764
      - 0.90845
-     - -0.01919
+     - 0.89793
+     - -0.02971
    * - pce_pct
      - 75.146
      - 78.378
-     - +3.232
+     - 77.631
+     - +2.485
    * - reverse_pct
      - 1.311
      - 0.604
-     - -0.707
+     - 0.435
+     - -0.876
 
-The balance closes within 0.3 uA in both runs, so the parts account for the whole current drawn from VOUT. The gates of N1 and P1 take 44% of the total after the cut, against 47% before. The comparators' mirror, reference and offset currents were hardly changed by the cut and are now close to the gate charge of P1. An earlier scratch estimate of the design of commit 86443fc, made without a committed bench, gave 256.6 uA in total. Its parts were grouped differently, so they are not compared here.
+The balance closes within 0.5 uA in every run, so the parts account for the whole current drawn from VOUT. The startup part grew from 3.6 to 6.7 uA with the bok-gated fast replica feed, and vout_ratio and PCE fell by 0.01 and 0.75 point between the second and third runs, over changes to the comparators, the start-up block, the power-good block and the bench whose shares were not separated. The gates of N1 and P1 take 42% of the total at the third run, against 47% before the cut. The comparators' mirror, reference and offset currents were hardly changed by the cut and are now close to the gate charge of P1. An earlier scratch estimate of the design of commit 86443fc, made without a committed bench, gave 256.6 uA in total. Its parts were grouped differently, so they are not compared here.

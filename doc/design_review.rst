@@ -90,8 +90,8 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
    * - C3
      - No block has a reference accurate enough to hold the release and return levels over corners.
      - risks startup and function
-     - The detector balances a falling diode stack against a rising bias current times rppd. The levels bench measures both levels, and three project rows hold them inside the windows of the plan (doc/levels.rst). No reference was added, because the windows hold at every corner of the specification.
-     - levels bench at every corner (CI rows release_window, return_floor, return_ceiling); the crossings are an open item
+     - The detector balances a falling diode stack against a rising bias current times rppd. The levels bench measures both levels, and three project rows hold them inside the windows of the plan (doc/levels.rst). The windows hold at every corner of the specification, but at the crossing ss_bcs the return level is 24 mV over its ceiling, so a temperature-compensated reference is needed. It is not built.
+     - levels bench at every corner (CI rows release_window, return_floor, return_ceiling); ``make crossings`` (doc/crossings.rst); signoff/pending
    * - C4
      - Reverse charge is counted only while a gate is beyond mid-rail, though the switch conducts down to about its threshold.
      - measures reverse_charge wrongly
@@ -121,7 +121,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - Light-load reverse charge grows as a share of the forward charge when the internal current falls.
      - risks the 0.1 mA range
      - Light-load reverse charge is budgeted in pC (at most 0.9 pC at 0.1 mA).
-     - ``make range`` at 0.1 mA at every corner (doc/range.rst)
+     - the doubler bench prints reverse_pc, the worse device's reverse charge in pC a cycle; ``make range`` at 0.1 mA has not been run on the present design (signoff/pending)
    * - A5
      - The CPU budget of CI was far above its aim on 2 cores, and the extracted core and new benches add to it.
      - wastes CI time

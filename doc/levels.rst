@@ -44,4 +44,4 @@ Lowest switching output
 Ripple valley
    The doubler bench prints valley_v, the lowest VOUT over the window. At 1.2 V peak and 2 mA on the extracted core it was 1.9483 V at tt, 1.7672 V at ss_hot and 1.9268 V at ff_hot (scratch runs of the doubler deck with the leveling loop set for the run). At ss_cold the window was refused for drift and no valley was printed. Its mean VOUT of about 1.88 V with 124 mV of ripple puts the valley near 1.82 V, above the ss_hot figure. The lowest, 1.7672 V at ss_hot, gives the bound of 1.717 V.
 
-The diode-stack detector holds all three windows at every corner of the specification, with 21 mV to spare on the return ceiling at ss_cold and 100 mV on the floor at ff_hot. No temperature-compensated reference was added. The crossings of ``make crossings`` were not run on the levels bench.
+The diode-stack detector holds all three windows at every corner of the specification, with 21 mV to spare on the return ceiling at ss_cold and 100 mV on the floor at ff_hot. At the crossings of ``make crossings`` it does not: at ss_bcs (slow transistors, cold, fast passives) the return level is 1.741 V, over the ceiling, and at ff_wcs it is 1.393 V, 43 mV over the floor (doc/crossings.rst). The spread of the return level nearly fills the window, so a temperature-compensated reference is needed. It is not built, and the case stands in signoff/pending.
