@@ -135,7 +135,7 @@ Leveling not shortened
    The warm start was recalibrated on extracted runs at tt: the expected vout is 2 x vdd x 0.968 less 169 ohm times iload, and the input power is vout times the load and the IP's own 220 uA plus 132 ohm times the square of that current, which gives the emf trimmed by 0.969 for the detuned tank. At tt, 1.4 V and 1 mA it starts vout within 0.7 % and the emf within 3 % of the settled run (2.5408 V and 457.9 mV), at tt, 1.2 V and 2 mA within 0.4 % and 1 % (1.985 V, 752 mV). The coil also starts with 19.5 mA, the current that both settled runs carried at the rising zero crossing of vin, in place of the 14 to 16 mA of a sine of the same peak, which removed a cycle-to-cycle ringing of the vin peak over the first 30 cycles. Even so, the first cycle lifts vout by 72 mV at 1 mA and 80 mV at 2 mA, and after the freeze vout settles with the pole of the coil against cout, about 25 cycles at 2 mA. With 50 cycles of leveling the window at tt, 1.4 V and 1 mA drifted by -0.034 % and passed, but at tt, 1.2 V and 2 mA it drifted by +0.118 % and was refused (extracted, scratch runs). Starting c_in below the peak by half the charge of a cycle cost the operating point at tt, 1.2 V and 2 mA and did not bring the tt, 1.4 V run under the limit at 60 cycles (-0.051 %). cycles_level stays at 70, the startup bench keeps 80, 12 and 20 cycles, and ``make settle`` has not been rerun. At the extracted core's cost (a 100-cycle doubler run takes about 8 minutes at tt), 22 doubler runs alone come to about 180 CPU-minutes, so the CI budget is not met. The drift that remained after 70 cycles at the slow corners (-0.098 % at ss_cold and -0.067 % at ss_hot, 1.2 V and 1 mA) came from a leveling loop that was still converging at the freeze, with the EMF starting 6 to 10 % off at those corners because the tank's detuning follows the IP's input capacitance (about 20 pF at ss_cold against 10 pF assumed). A probe run of 25 cycles whose final vout and integral started a second run did not help (+0.096 % and +0.284 %), and a gain of 60 made the loop unstable. The doubler bench now runs its loop at a gain of 36 and an integral time of 0.25 us, which gave drifts of +0.0043 % at ss_cold and -0.0019 % at ss_hot (1.2 V, 1 mA) and +0.0052 % at ff_hot (1.2 V, 2 mA) after 70 cycles, extracted. At ss_cold, 1.2 V and 2 mA no setting tried settled the window (-0.29 to -0.51 %).
 
 CI over its CPU budget
-   The CI run of commit a7053df took 239 CPU-minutes against 180. Its 22 doubler runs on the extracted core took 149 minutes in all (6.8 minutes each), the four startup runs 79 minutes and the core configuration about 14. The extracted core costs about twice the schematic, and neither merging the fingers that Magic extracts into multi-finger devices (a scratch run at ss_cold was slower, 301 against 219 s, with the same figures) nor the shorter leveling above brought the doubler runs down. The step cap of 0.25 ns cut a doubler run by about 20 %. The startup bench, whose 30 us cold run cannot be shortened without failing its end check, is the next place to cut.
+   The CI run of commit a7053df took 239 CPU-minutes against 180. Its 22 doubler runs on the extracted core took 149 minutes in all (6.8 minutes each), the four startup runs 79 minutes and the core configuration about 14. The extracted core costs about twice the schematic, and neither merging the fingers that Magic extracts into multi-finger devices (a scratch run at ss_cold was slower, 301 against 219 s, with the same figures) nor the shorter leveling above brought the doubler runs down. The step cap of 0.25 ns cut a doubler run by about 20 %, and the CI run of commit 601891a took 223 CPU-minutes and 34 minutes of wall time on 8 cores, still over the budget. The startup bench, whose 30 us cold run cannot be shortened without failing its end check, is the next place to cut.
 
 Layout
 ------

@@ -39,24 +39,37 @@ kobnfc-doubler is a 13.56 MHz active voltage doubler for a batteryless NFC senso
 
 ## Results
 
-The table gives the worst figure of each row of the specification over the corners and mismatch samples that the row names, from the schematic (no layout is drawn yet). Every figure comes from the CI run of commit 3b9a588: `.ci/run` on a clean clone, which ran `signoff run signoff/kobnfc_doubler.toml` whole in 2590 s (43 minutes) on 8 cores, over the aim of 30 minutes, and ended in SIGNOFF OPEN. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner.
+The table gives the worst figure of each row over the corners and mismatch samples that the row names, with the range of the figures. Every figure comes from the CI run of commit 601891a: `.ci/run` on a clean clone, which took 34.0 minutes of wall time and 223 CPU-minutes (user time of `time .ci/run`) on 8 cores, and ended in SIGNOFF OPEN for both configurations. That is over the CI budget of 180 CPU-minutes (doc/failures.rst, CI over its CPU budget); at full use of both cores of a 2-core machine it would take about 112 minutes of the 120 that CI has. The core (N1, P1 and both comparators) is simulated from its extracted layout in every doubler, startup and core row, and bias, startup and power_good from their schematics, since they are not drawn. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner. Project rows are the project's own, beside the specification's.
 
-| Row | Condition | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|---|
-| pce | 1.4 V peak, 1 mA, every corner | at least 65 % | 73.692 % | ff_hot | met |
-| vout | 1.4 V peak, 1 mA, every corner | at least 0.85 | 0.90716 | ff_hot | met |
-| reverse_charge | 1.2, 1.4 and 1.6 V peak, 1 mA, every corner | at most 5 % | 3.958 % | ss_cold, 1.6 V | met |
-| startup | 1.2 V peak, 1 nF and 10 kOhm, every corner | at most 10 us | 10.657 us (10.215 at tt, 9.845 at ss_hot, 9.771 at ff_hot) | ss_cold | open |
-| iq | tt | at most 120 uA | 42.968 uA | tt | met |
-| model_pce | tt | within 3 points | no model yet | | open |
-| function_tt | tt, 1.4 V peak, 1 mA | vout_ratio at least 0.85 | 0.92764 | tt | met |
-| function | 1.2 and 1.6 V peak, 1 mA, every corner | 0 missed cycles | 0 | all | met |
-| bias_start | every corner | 0.95 to 1.05 | 1.00 | all | met |
-| pce_mismatch | tt, 1.4 V, 6 samples | at least 65 % | 74.853 % | sample 1 | met |
-| vout_mismatch | tt, 1.4 V, 6 samples | at least 0.85 | 0.91992 | sample 6 | met |
-| reverse_mismatch | tt, 1.4 V, 6 samples | at most 5 % | 1.875 % | sample 5 | met |
-| pce_stretch (stretch) | tt, 1.4 V, 1 mA | at least 78 % | 75.146 % | tt | missed |
-| vout_2ma (stretch) | 1.2 V peak, 2 mA, every corner | at least 0.80 | 0.86287 at ss_hot; no figure at tt | tt | not measured at tt |
+| Row | Condition | Limit | Worst figure, where, and range | Status |
+|---|---|---|---|---|
+| pce | 1.4 V peak, 1 mA, every corner | at least 65 % | 74.805 % at ff_hot iload=0.001 vdd=1.4; 4 values from 74.805 to 77.501 | met |
+| vout | 1.4 V peak, 1 mA, every corner | at least 0.85 | 0.88652 at ss_hot iload=0.001 vdd=1.4; 4 values from 0.88652 to 0.9116 | met |
+| reverse_charge | 1.2, 1.4 and 1.6 V peak, 1 mA, every corner | at most 5 % | 2.83 % at ss_cold iload=0.001 vdd=1.6; 12 values from 0.095 to 2.83 | met |
+| startup | 1.2 V peak, 1 nF and 10 kOhm, every corner | at most 10 us | 11.101 us at ss_cold vdd=1.2; 4 values from 10.066 to 11.101, 4 outside | open |
+| iq | tt | at most 120 uA | 46.91572 uA at tt | met |
+| model_pce | tt | within 3 points | there is no [[bench]] named model yet | open |
+| function_tt | tt, 1.4 V peak, 1 mA | vout_ratio at least 0.85 | 0.9116 at tt iload=0.001 vdd=1.4 | met |
+| function | 1.2 and 1.6 V peak, 1 mA, every corner | 0 missed cycles | 0 at tt iload=0.001 vdd=1.2; 8 values from 0 to 0 | met |
+| bias_start | every corner | 0.95 to 1.05 | 1 at tt; 4 values from 1 to 1 | met |
+| pce_mismatch | tt, 1.4 V, 6 samples | at least 65 % | 76.27 % at tt iload=0.001 vdd=1.4 sample 1; 6 values from 76.27 to 76.63 | met |
+| vout_mismatch | tt, 1.4 V, 6 samples | at least 0.85 | 0.90808 at tt iload=0.001 vdd=1.4 sample 3; 6 values from 0.90808 to 0.9157 | met |
+| reverse_mismatch | tt, 1.4 V, 6 samples | at most 5 % | 1.032 % at tt iload=0.001 vdd=1.4 sample 3; 6 values from 0.219 to 1.032 | met |
+| pg_delay | power_good bench, every corner (project row) | 20 to 100 us | 23.859 us at ff_hot; 6 values from 23.859 to 70.659 | met |
+| pg_fall | power_good bench, every corner (project row) | at most 20 ns | 5.05 ns at ss_hot; 4 values from 1.36 to 5.05 | met |
+| pg_rise | power_good bench, every corner (project row) | at most 20 ns | 3.24 ns at ss_hot; 8 values from 1.43 to 3.24 | met |
+| pg_powerup | power_good bench, every corner (project row) | -0.1 to 0.2 V | 0.0031 V at ff_hot; 4 values from 0.0031 to 0.0048 | met |
+| pg_short | power_good bench, every corner (project row) | -0.1 to 0.2 V | 0 V at tt; 4 values from 0 to 0 | met |
+| pg_iq | power_good bench, every corner (project row) | at most 2 uA | 0.325 uA at tt; 4 values from 0.235 to 0.325 | met |
+| function_2ma | 1.2 V peak, 2 mA, every corner (project row) | 0 missed cycles | no figure at ss_cold, where the window is refused for vout drift; 0 at tt, ss_hot and ff_hot | open |
+| release_window | levels bench, every corner (project row) | at most 2.366 V | 1.956 V at ss_cold; 4 values from 1.8038 to 1.956 | met |
+| return_floor | levels bench, every corner (project row) | at least 1.35 V | 1.4499 V at ff_hot; 4 values from 1.4499 to 1.6961 | met |
+| return_ceiling | levels bench, every corner (project row) | at most 1.717 V | 1.6961 V at ss_cold; 4 values from 1.4499 to 1.6961 | met |
+| core_reverse (core configuration) | core bench (stiff sine), 1 mA, every corner | at most 5 % | 12.07 % at ss_cold iload=0.001; 4 values from 2.475 to 12.07, 3 outside | open |
+| pce_stretch (stretch) | tt, 1.4 V peak, 1 mA | at least 78 % | 76.655 % at tt | missed |
+| vout_2ma (stretch) | 1.2 V peak, 2 mA, every corner | at least 0.80 | 0.76026 at ss_hot (0.83892 at tt, 0.83023 at ff_hot, no figure at ss_cold) | missed |
+
+The core configuration (signoff/core.toml) also passed DRC, LVS and capacitance extraction of the drawn core (area 63249 um2), and its planted layout fault (foot_via_missing) was caught by LVS. The planted circuit faults bias_no_start and pg_timer_missing were caught by their rows.
 
 Rows not met, and the parts of the specification not built yet, are listed with their reasons in signoff/pending. The default offset code is 01 on every pin (on_n, off_n, on_p, off_p).
 
@@ -68,6 +81,8 @@ Two commands do all the set-up on a fresh machine and run the work:
     make test    # what CI runs: the measurement tests, then signoff run on every configuration in signoff/
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of a `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items, signoff/pending. `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest from PyPI) and the Debian packages it uses, then calls `make test`.
+
+`make layout` draws the core (N1, P1 and both comparators) with KLayout and the kit's PCells from the sizes in the cells, into build/gds/core.gds. `make test` runs it before sign-off, and `make picture` redraws doc/core_layout.png from it (doc/layout.rst). The doubler and startup benches simulate the core from Magic's extraction of that layout, and bias, startup and power_good from their schematics, since they are not drawn.
 
 For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `make power_good` run one bench at one corner (`CORNER=ss_hot`, and for the doubler `VDD=1.2 ILOAD=0.002`). Runs too long for CI are make targets, and each writes into its own folder under build/:
 
