@@ -51,7 +51,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - A comparator delay of about 3 ns leaves no single turn-off code that holds at every corner.
      - risks reverse_charge, function
      - Offset-2 is armed after blanking, and the default code is an interior one. The delay target of 1.5 ns at 20 mV was not met (see doc/failures.rst).
-     - code sweep at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V, not yet run (signoff/pending)
+     - code sweep at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V (Code sweep, below): every neighbour switches once a cycle with at most 1.72 % reverse charge
    * - R9
      - The switch-charge budget left out the IP's own supply current and gate charge.
      - wastes sizing effort
@@ -127,3 +127,129 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - wastes CI time
      - The brown-out run stays a make target, and the cost of the extracted core was measured before it entered CI (about 5 to 8 minutes a doubler run and 18 minutes a startup run).
      - CPU and wall time of the final CI run in the README
+
+Code sweep
+----------
+
+Each neighbour of the default offset code 01 was run on the doubler bench at 1 mA, one pin group at a time on both comparators (``make codes``, extracted core, commit 3e92649, each point run as its own ``signoff sim``). The default code gives the CI figures in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd (V)
+     - Pins
+     - Code
+     - vout_ratio
+     - pce_pct (%)
+     - reverse_pct (%)
+     - missed_cycles
+     - Remark
+   * - tt
+     - 1.4
+     - on_n, on_p
+     - 00
+     - 0.91214
+     - 76.404
+     - 0.480
+     - 0
+     - 
+   * - tt
+     - 1.4
+     - on_n, on_p
+     - 10
+     - 0.91089
+     - 76.936
+     - 0.524
+     - 0
+     - 
+   * - tt
+     - 1.4
+     - off_n, off_p
+     - 00
+     - 0.91367
+     - 76.672
+     - 1.074
+     - 0
+     - 
+   * - tt
+     - 1.4
+     - off_n, off_p
+     - 10
+     - 0.91296
+     - 76.547
+     - 0.182
+     - 0
+     - 
+   * - ss_hot
+     - 1.2
+     - on_n, on_p
+     - 00
+     - 0.84969
+     - 74.383
+     - 0.976
+     - 0
+     - 
+   * - ss_hot
+     - 1.2
+     - on_n, on_p
+     - 10
+     - 0.86313
+     - 75.372
+     - 0.893
+     - 0
+     - 
+   * - ss_hot
+     - 1.2
+     - off_n, off_p
+     - 00
+     - 0.85775
+     - 74.731
+     - 1.716
+     - 0
+     - 
+   * - ss_hot
+     - 1.2
+     - off_n, off_p
+     - 10
+     - 0.85955
+     - 74.941
+     - 0.586
+     - 0
+     - 
+   * - ff_hot
+     - 1.6
+     - on_n, on_p
+     - 00
+     - 0.90226
+     - 73.490
+     - 0.122
+     - 0
+     - 
+   * - ff_hot
+     - 1.6
+     - on_n, on_p
+     - 10
+     - 0.90125
+     - 73.885
+     - 0.100
+     - 0
+     - 
+   * - ff_hot
+     - 1.6
+     - off_n, off_p
+     - 00
+     - 0.92339
+     - 73.658
+     - 0.306
+     - 0
+     - 
+   * - ff_hot
+     - 1.6
+     - off_n, off_p
+     - 10
+     - 0.87184
+     - 73.818
+     - 0.076
+     - 0
+     - 
