@@ -55,17 +55,21 @@ def power_good_run(delays=(30e-6, 35e-6), rise=10e-9, fall=6e-9, powerup=0.05, s
             "i(vsense)": np.interp(time, *zip(*spikes))}
 
 
-def write_run(folder, columns, setup=None):
+def write_bench(folder, stem, columns, setup):
     names = list(columns)
-    with open(folder / "power_good.txt", "w") as handle:
+    with open(folder / f"{stem}.txt", "w") as handle:
         handle.write(" ".join(f"{name:<15s}" for name in names) + " \n")
         for row in zip(*(columns[name] for name in names)):
             handle.write(" ".join(f"{value: .10e}" for value in row) + " \n")
-    setup = setup if setup is not None else {"short_low": SHORT, "long_low": LONG, "quiet": QUIET}
-    with open(folder / "power_good_setup.txt", "w") as handle:
+    with open(folder / f"{stem}_setup.txt", "w") as handle:
         for name, value in setup.items():
             handle.write(f"{name} {value}\n")
     return folder
+
+
+def write_run(folder, columns, setup=None):
+    setup = setup if setup is not None else {"short_low": SHORT, "long_low": LONG, "quiet": QUIET}
+    return write_bench(folder, "power_good", columns, setup)
 
 
 def printed(text):
@@ -225,16 +229,8 @@ def brownout_run(drop=1e-6, pulses=((30e-6, 31e-6),), recovery=45e-6):
 
 
 def write_brownout(folder, columns, setup=None):
-    names = list(columns)
-    with open(folder / "brownout.txt", "w") as handle:
-        handle.write(" ".join(f"{name:<15s}" for name in names) + " \n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value: .10e}" for value in row) + " \n")
     setup = setup if setup is not None else {"vdd": 1.2, "t_dip": DIP, "t_restore": RESTORE}
-    with open(folder / "brownout_setup.txt", "w") as handle:
-        for name, value in setup.items():
-            handle.write(f"{name} {value}\n")
-    return folder
+    return write_bench(folder, "brownout", columns, setup)
 
 
 def run_brownout(folder, capsys):
