@@ -18,8 +18,8 @@ rlow pin 0 {1+1e12*code}
 * vout starts near its expected level, and from 2 ns on su is low and the
 * power-good latch set, so the load is on from the first cycle. the estimates
 * are those of the doubler bench.
-.param ratio_estimate=0.955 rout_estimate=150 iown_estimate=180u rloss_estimate=165
-.param emf_trim=0.965 coil_start=19.5m
+.param ratio_estimate=0.968 rout_estimate=169 iown_estimate=220u rloss_estimate=132
+.param emf_trim=0.969 coil_start=19.5m
 .param vout_start={2*vdd*ratio_estimate-rout_estimate*iload}
 .param itotal_estimate={iload+iown_estimate}
 .param power_estimate={vout_start*itotal_estimate+rloss_estimate*itotal_estimate*itotal_estimate}
@@ -36,7 +36,10 @@ rlow pin 0 {1+1e12*code}
 * the step cap of the startup bench
 .param t_step=0.25n t_sample=10n
 
-.param loop_gain=30 loop_tau=0.33u
+* the loop of the doubler bench. with the startup bench's loop (gain 30,
+* 0.33 us) and the estimates of an earlier doubler bench, su rose during the
+* leveling at ss_cold, before the dip
+.param loop_gain=36 loop_tau=0.25u
 .include tank.inc
 
 * operating point

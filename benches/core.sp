@@ -23,8 +23,10 @@ rlow pin 0 {1+1e12*code}
 * to lie above the release level
 .param vout_start={held*held_v+(1-held)*2*vdd*0.93}
 
-* the step cap is that of the doubler bench
-.param t_step=0.125n
+* the step cap is that of the doubler bench. at ss_cold and 1 mA, 0.25 ns
+* read vout_ratio within 0.0004 and reverse charge within 0.24 point of
+* 0.125 ns (11.835 against 12.07 %)
+.param t_step=0.25n
 .param cycles_settle=30 cycles_window=20
 .param t_save={(cycles_settle-1)*period}
 .param t_stop={(cycles_settle+cycles_window+1)*period}

@@ -37,10 +37,18 @@ rlow pin 0 {1+1e12*code}
 * small at switch edges. on the extracted core 0.25 ns read vout_ratio within
 * 0.002, pce within 0.1 point and reverse charge within 0.02 point of 0.125 ns
 .param t_step=0.25n
-.param cycles_level=70 cycles_settle=10 cycles_window=20
-.param t_freeze={cycles_level*period}
+* the leveling loop holds the vin peak through the window as well, and the
+* emf is not frozen. with the emf frozen after 70 cycles, the window at
+* ss_cold, 1.2 V and 2 mA drifted by -0.49 %, and after 130 cycles by -0.2 %,
+* since the loop's last correction and the slow pole of vout against a frozen
+* coil then decay over more than 100 cycles. with the loop held on, that
+* window still drifted by +0.16 % after 80 cycles, as the loop rings longer
+* at 2 mA, and by -0.03 % after 110 (Design failures, Windows refused for
+* drift).
+.param cycles_level={iload > 1.5m ? 100 : 70} cycles_settle=10 cycles_window=20
 .param t_save={(cycles_level+cycles_settle-1)*period}
 .param t_stop={(cycles_level+cycles_settle+cycles_window+1)*period}
+.param t_freeze={2*t_stop}
 
 * with the loop of the startup bench (gain 30, 0.33 us) vout still drifted
 * by 0.07 to 0.1 % across the window at ss_cold and ss_hot after 70 cycles,

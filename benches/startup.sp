@@ -3,7 +3,11 @@ kobnfc_doubler start-up testbench
 .include ../cells/kobnfc_doubler.spice
 
 .param rload=10k
-.param startup_us=30 long_run=0
+* the cold run lasts 24 us. t90 is at most 11.3 us, and in 30 us runs on the
+* extracted core with an earlier start-up detector vout was within 0.9 % of
+* its final level from 24 us on at tt and ss_cold, against the 2 % that the
+* post step allows at the end
+.param startup_us=24 long_run=0
 .param start_scale=1
 
 * offset codes, 1 ties a pin to vout and 0 to vss

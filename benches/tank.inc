@@ -1,7 +1,7 @@
 * parameters from the deck
 * emf_start: first emf amplitude of the leveling loop, V
 * coil_start: coil current at the start, at the rising zero crossing of vin, A
-* t_freeze: end of leveling, s
+* t_freeze: end of leveling, s; a deck that keeps the loop on sets it past the run
 * loop_gain, loop_tau: gain and integral time of the leveling loop
 * cold, emf_frozen: cold=1 runs at the fixed emf emf_frozen with every hold off
 

@@ -15,7 +15,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
    * - R1
      - With the coil as the source and a current sink as the load, the output settles with a time constant of about 10 us, so a short run from 0 V ends far from its steady state and a one-cycle drift test passes a wrong figure.
      - blocks pce, vout, reverse_charge, function
-     - The doubler bench starts warm, with vout near its expected level and su low, and a leveling loop outside the IP holds the vin peak at the target until the EMF is frozen. No figure is printed unless su is low, the vin peak is within 0.5% and vout drifts less than 0.05% across the 20-cycle window.
+     - The doubler bench starts warm, with vout near its expected level and su low, and a leveling loop outside the IP holds the vin peak at the target through the window (70 cycles before it at 1 mA and less, 100 at 2 mA, and 10 more before the window). No figure is printed unless su is low, the vin peak is within 0.5% and vout drifts less than 0.05% across the 20-cycle window.
      - ``make demo`` and ``make settle`` on the cells of commit b8961e2 (schematic, tt, 1.4 V, 1 mA): vout_ratio 0.92784, 0.92796 started 5% low and 0.92770 started 5% high, PCE 75.813, 75.804 and 75.823%. ``make long`` on the same cells reached its 160-minute time-out with no figure, after it had been paused for about 40 minutes while a CI run used the cores (open item)
    * - R2
      - From 0 V a 1 mA sink holds the passive output under the release level at 1.2 V peak, so every cycle would count as missed.

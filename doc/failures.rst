@@ -81,6 +81,9 @@ Start-up slower after the consumption cut
 Return level above the ripple valley at 2 mA
    With 335 and 135 kohm in the detector the return level was 1.67 to 1.85 V, and at ss_cold, 1.2 V and 2 mA the doubler bench fell into start-up within the first cycles and vout collapsed, since the passive doubler cannot carry 2 mA. The ripple valley at 1.2 V and 2 mA on the extracted core is 1.767 V at ss_hot, the lowest corner. xrelease went to 99 kohm and xreturn to 371 kohm, which keeps the release level and lowers the return level to 1.45 to 1.70 V (levels bench, doc/levels.rst).
 
+Return level over its ceiling at ss_bcs
+   At the crossing ss_bcs (slow transistors, -20 C, fast passives) the return level is 1.741 V, over the return_ceiling bound of 1.717 V, and at ff_wcs it is 1.393 V, 43 mV over the floor (doc/crossings.rst). Moving 63 kohm from xrelease to xreturn (127 and 777 um) kept the release levels within 0.1 mV and lowered the return level by 18 to 24 mV: 1.723 V at ss_bcs, still over the ceiling, and 1.370 V at ff_wcs, 20 mV over the floor (levels bench at six corners, scratch run, schematic). The return level spreads by 353 mV over the corners and crossings, against a window of 367 mV, since it is mostly the gate-source voltages of the two stacked diodes. The resistors were left as they were, and the case stays open: the fix is a temperature-compensated reference, which is not built.
+
 Gates lagging their replicas
    At ss_cold gn and gp trailed vgnr and vgpr by up to 125 mV while vout rose from 1.0 V, which is the lag of the 100 kohm links against about 6 pF on each gate with the replicas rising at about 0.2 V/us. The links are now 25 kohm, which gave 35 mV in a scratch run.
 
@@ -133,6 +136,12 @@ Windows refused for drift
 
 Leveling not shortened
    The warm start was recalibrated on extracted runs at tt: the expected vout is 2 x vdd x 0.968 less 169 ohm times iload, and the input power is vout times the load and the IP's own 220 uA plus 132 ohm times the square of that current, which gives the emf trimmed by 0.969 for the detuned tank. At tt, 1.4 V and 1 mA it starts vout within 0.7 % and the emf within 3 % of the settled run (2.5408 V and 457.9 mV), at tt, 1.2 V and 2 mA within 0.4 % and 1 % (1.985 V, 752 mV). The coil also starts with 19.5 mA, the current that both settled runs carried at the rising zero crossing of vin, in place of the 14 to 16 mA of a sine of the same peak, which removed a cycle-to-cycle ringing of the vin peak over the first 30 cycles. Even so, the first cycle lifts vout by 72 mV at 1 mA and 80 mV at 2 mA, and after the freeze vout settles with the pole of the coil against cout, about 25 cycles at 2 mA. With 50 cycles of leveling the window at tt, 1.4 V and 1 mA drifted by -0.034 % and passed, but at tt, 1.2 V and 2 mA it drifted by +0.118 % and was refused (extracted, scratch runs). Starting c_in below the peak by half the charge of a cycle cost the operating point at tt, 1.2 V and 2 mA and did not bring the tt, 1.4 V run under the limit at 60 cycles (-0.051 %). cycles_level stays at 70, the startup bench keeps 80, 12 and 20 cycles, and ``make settle`` has not been rerun. At the extracted core's cost (a 100-cycle doubler run takes about 8 minutes at tt), 22 doubler runs alone come to about 180 CPU-minutes, so the CI budget is not met. The drift that remained after 70 cycles at the slow corners (-0.098 % at ss_cold and -0.067 % at ss_hot, 1.2 V and 1 mA) came from a leveling loop that was still converging at the freeze, with the EMF starting 6 to 10 % off at those corners because the tank's detuning follows the IP's input capacitance (about 20 pF at ss_cold against 10 pF assumed). A probe run of 25 cycles whose final vout and integral started a second run did not help (+0.096 % and +0.284 %), and a gain of 60 made the loop unstable. The doubler bench now runs its loop at a gain of 36 and an integral time of 0.25 us, which gave drifts of +0.0043 % at ss_cold and -0.0019 % at ss_hot (1.2 V, 1 mA) and +0.0052 % at ff_hot (1.2 V, 2 mA) after 70 cycles, extracted. At ss_cold, 1.2 V and 2 mA no setting tried settled the window (-0.29 to -0.51 %).
+
+Window at ss_cold, 1.2 V and 2 mA refused for drift
+   At ss_cold, 1.2 V and 2 mA the doubler bench printed no figures in the CI runs of commits a7053df and 601891a: vout drifted by -0.48 to -0.49 % across the window, so the function_2ma and vout_2ma rows had no figure there. A run with the whole transient saved (extracted, scratch) shows the cause. The warm start puts the mean vout near 2.06 V against 1.887 V settled, since the estimates fit tt and the slow corners have a higher output resistance, and the leveling loop then rings with a period of about 50 cycles. At the freeze after 70 cycles the loop was still moving, with the vin peak 0.3 % under its target, and at the frozen emf vout relaxes with a pole of more than 100 cycles, so the window drifts. With 130 cycles of leveling the loop had settled within 0.01 % in vout, but the freeze still shifted the emf by -0.12 % and the window after it drifted by -0.2 %. A warm start with 230 ohm in place of 169 ohm as the output resistance, frozen after 70 cycles, drifted by -0.43 %. With the loop left on through the window the drift was +0.16 % after 80 cycles and -0.028 % after 110 (vout_ratio 0.78624, 0 missed cycles). The doubler bench now keeps the loop on to the end of the run, with 100 cycles of leveling at 2 mA and 70 at lower loads, both followed by 10 before the window. With the loop on, the drift was +0.0006 % at ss_cold, 1.2 V and 1 mA, +0.004 % at ss_hot and -0.0005 % at tt, both at 1.2 V and 2 mA, all after 80 cycles. The brown-out deck keeps its freeze, since its dip scales the frozen emf.
+
+Step cap of 0.4 ns
+   A cap of 0.4 ns in place of 0.25 ns cut a doubler run by 22 % (206 against 265 s at tt, 1.4 V, 1 mA) and read the same figures there within 0.0003 in vout_ratio. At ss_cold it did not: 1.2 V and 1 mA read vout_ratio 0.87712 against 0.87315 at 0.25 ns, and the windows at 1.6 V and 1 mA and at 1.2 V and 2 mA were refused for drift (+0.105 and +0.311 %), so the cap stays at 0.25 ns (extracted, scratch runs with the loop on).
 
 CI over its CPU budget
    The CI run of commit a7053df took 239 CPU-minutes against 180. Its 22 doubler runs on the extracted core took 149 minutes in all (6.8 minutes each), the four startup runs 79 minutes and the core configuration about 14. The extracted core costs about twice the schematic, and neither merging the fingers that Magic extracts into multi-finger devices (a scratch run at ss_cold was slower, 301 against 219 s, with the same figures) nor the shorter leveling above brought the doubler runs down. The step cap of 0.25 ns cut a doubler run by about 20 %, and the CI run of commit 601891a took 223 CPU-minutes and 34 minutes of wall time on 8 cores, still over the budget. The startup bench, whose 30 us cold run cannot be shortened without failing its end check, is the next place to cut.

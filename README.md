@@ -90,8 +90,8 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 |---|---|---|
 | `make brownout` | the brown-out deck at tt and ss_cold, 1.2 V peak and 1 mA, with the EMF halved for 50 us (build/brownout/) | doc/power_good.rst |
 | `make settle` | the doubler bench at tt started 5% low and 5% high | doc/design_review.rst |
-| `make long` | the doubler bench at tt, 1.4 V peak and 1 mA over 600 carrier cycles, 510 of them at the frozen EMF before the window, with eight times the patience | doc/design_review.rst |
-| `make startup_long` | the startup bench with a 60 us cold run, twice that of CI, with eight times the patience | doc/design_review.rst |
+| `make long` | the doubler bench at tt, 1.4 V peak and 1 mA over 600 carrier cycles, 580 of them before the window, with eight times the patience | doc/design_review.rst |
+| `make startup_long` | the startup bench with a 48 us cold run, twice that of CI, with eight times the patience | doc/design_review.rst |
 | `make codes` | each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V (build/codes/) | doc/design_review.rst |
 | `make consumption` | the current that the IP draws from VOUT, split by part, at tt, 1.4 V peak and 1 mA, on the schematic | doc/consumption.rst |
 | `make range` | the doubler bench at 1.2, 1.4 and 1.6 V peak and 0.1, 1 and 2 mA at every corner, 36 runs on the extracted core, `JOBS` at a time (2 by default); kobnfc/range.py writes the table build/range/range.rst | doc/range.rst |
