@@ -16,7 +16,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - With the coil as the source and a current sink as the load, the output settles with a time constant of about 10 us, so a short run from 0 V ends far from its steady state and a one-cycle drift test passes a wrong figure.
      - blocks pce, vout, reverse_charge, function
      - The doubler bench starts warm, with vout near its expected level and su low, and a leveling loop outside the IP holds the vin peak at the target through the window (70 cycles before it at 1 mA and less, 100 at 2 mA, and 10 more before the window). No figure is printed unless su is low, the vin peak is within 0.5% and vout drifts less than 0.05% across the 20-cycle window.
-     - ``make demo`` and ``make settle`` on the cells of commit b8961e2 (schematic, tt, 1.4 V, 1 mA): vout_ratio 0.92784, 0.92796 started 5% low and 0.92770 started 5% high, PCE 75.813, 75.804 and 75.823%. ``make long`` on the same cells reached its 160-minute time-out with no figure, after it had been paused for about 40 minutes while a CI run used the cores (open item)
+     - On commit dcbf417 (extracted core, tt, 1.4 V, 1 mA) the 100-cycle run of CI gave vout_ratio 0.91162 and PCE 76.653 %. ``make settle`` gave 0.91162 and 76.648 % started 5 % low and 0.91162 and 76.654 % started 5 % high, and ``make long`` (600 cycles, 580 before the window) gave 0.91162 and 76.653 %. The window drifted by 0.0001 % in the long run. At the slow corner the bench is less robust: ``make range`` refused several ss_cold windows for drift (doc/range.rst).
    * - R2
      - From 0 V a 1 mA sink holds the passive output under the release level at 1.2 V peak, so every cycle would count as missed.
      - blocks function and reverse_charge at 1.2 V
@@ -41,7 +41,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - A start-up run cut short, or run at the EMF of another load, reports a wrong t90.
      - measures startup wrongly
      - The EMF is found and frozen for 1.2 V at vin with 10 kOhm in steady state, and the final output is taken from that steady state. t90 is printed only if su released and vout crossed 90% of the final.
-     - on the design before the comparators were rebuilt, the startup bench at tt gave t90 of 10.216 us with both a 20 us and a 40 us cold run (signoff sim, schematic). ``make startup_long`` on the present design was started and not completed, and stays an open item.
+     - on the design before the comparators were rebuilt, the startup bench at tt gave t90 of 10.216 us with both a 20 us and a 40 us cold run (signoff sim, schematic). ``make startup_long`` on commit dcbf417 (tt, extracted core, 48 us cold run) gave t90 of 10.361 us, the same as the 24 us run of CI, with vout 0.03 % under its final level at the end.
    * - R7
      - A dead bias could pass the start check, since both copies then carry the same leakage, and su could hand the gates to unbiased comparators.
      - measures bias_start wrongly, risks startup
@@ -100,7 +100,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
    * - C5
      - A return level above the ripple valley at 1.2 V and 2 mA sends the doubler back into start-up, and under 2 mA the passive doubler never comes back.
      - risks vout_2ma
-     - The return level was lowered to 1.45 to 1.70 V, under the lowest valley of 1.767 V (ss_hot, extracted). The doubler bench no longer falls back at tt and keeps su low at every corner at 1.2 V and 2 mA, but at ss_cold its window is refused for drift.
+     - The return level was lowered to 1.45 to 1.70 V, under the lowest valley of 1.760 V (ss_hot, extracted). The doubler bench keeps su low at every corner at 1.2 V and 2 mA, and with its leveling loop on through the window it gives a figure at ss_cold as well (valley 1.8207 V, 0 missed cycles, scratch run of commit dcbf417).
      - doubler bench at 1.2 V and 2 mA at every corner (CI rows vout_2ma and function_2ma), return_ceiling, signoff/pending
    * - A1
      - The t90 of a lossless rectifier is no bound on the circuit's. The passive phase heads for a target above the active final, because the EMF is frozen with the active internal current as part of the load, so cutting that current lengthens t90.

@@ -82,7 +82,7 @@ Return level above the ripple valley at 2 mA
    With 335 and 135 kohm in the detector the return level was 1.67 to 1.85 V, and at ss_cold, 1.2 V and 2 mA the doubler bench fell into start-up within the first cycles and vout collapsed, since the passive doubler cannot carry 2 mA. The ripple valley at 1.2 V and 2 mA on the extracted core is 1.767 V at ss_hot, the lowest corner. xrelease went to 99 kohm and xreturn to 371 kohm, which keeps the release level and lowers the return level to 1.45 to 1.70 V (levels bench, doc/levels.rst).
 
 Return level over its ceiling at ss_bcs
-   At the crossing ss_bcs (slow transistors, -20 C, fast passives) the return level is 1.741 V, over the return_ceiling bound of 1.717 V, and at ff_wcs it is 1.393 V, 43 mV over the floor (doc/crossings.rst). Moving 63 kohm from xrelease to xreturn (127 and 777 um) kept the release levels within 0.1 mV and lowered the return level by 18 to 24 mV: 1.723 V at ss_bcs, still over the ceiling, and 1.370 V at ff_wcs, 20 mV over the floor (levels bench at six corners, scratch run, schematic). The return level spreads by 353 mV over the corners and crossings, against a window of 367 mV, since it is mostly the gate-source voltages of the two stacked diodes. The resistors were left as they were, and the case stays open: the fix is a temperature-compensated reference, which is not built.
+   At the crossing ss_bcs (slow transistors, -20 C, fast passives) the return level is 1.741 V, over the return_ceiling bound (1.717 V then, 1.710 V now), and at ff_wcs it is 1.393 V, 43 mV over the floor (doc/crossings.rst). Moving 63 kohm from xrelease to xreturn (127 and 777 um) kept the release levels within 0.1 mV and lowered the return level by 18 to 24 mV: 1.723 V at ss_bcs, still over the ceiling, and 1.370 V at ff_wcs, 20 mV over the floor (levels bench at six corners, scratch run, schematic). The return level spreads by 353 mV over the corners and crossings, against a window of 367 mV, since it is mostly the gate-source voltages of the two stacked diodes. The resistors were left as they were, and the case stays open: the fix is a temperature-compensated reference, which is not built.
 
 Gates lagging their replicas
    At ss_cold gn and gp trailed vgnr and vgpr by up to 125 mV while vout rose from 1.0 V, which is the lag of the 100 kohm links against about 6 pF on each gate with the replicas rising at about 0.2 V/us. The links are now 25 kohm, which gave 35 mV in a scratch run.
@@ -144,7 +144,7 @@ Step cap of 0.4 ns
    A cap of 0.4 ns in place of 0.25 ns cut a doubler run by 22 % (206 against 265 s at tt, 1.4 V, 1 mA) and read the same figures there within 0.0003 in vout_ratio. At ss_cold it did not: 1.2 V and 1 mA read vout_ratio 0.87712 against 0.87315 at 0.25 ns, and the windows at 1.6 V and 1 mA and at 1.2 V and 2 mA were refused for drift (+0.105 and +0.311 %), so the cap stays at 0.25 ns (extracted, scratch runs with the loop on).
 
 CI over its CPU budget
-   The CI run of commit a7053df took 239 CPU-minutes against 180. Its 22 doubler runs on the extracted core took 149 minutes in all (6.8 minutes each), the four startup runs 79 minutes and the core configuration about 14. The extracted core costs about twice the schematic, and neither merging the fingers that Magic extracts into multi-finger devices (a scratch run at ss_cold was slower, 301 against 219 s, with the same figures) nor the shorter leveling above brought the doubler runs down. The step cap of 0.25 ns cut a doubler run by about 20 %, and the CI run of commit 601891a took 223 CPU-minutes and 34 minutes of wall time on 8 cores, still over the budget. The startup bench, whose 30 us cold run cannot be shortened without failing its end check, is the next place to cut.
+   The CI run of commit a7053df took 239 CPU-minutes against 180. Its 22 doubler runs on the extracted core took 149 minutes in all (6.8 minutes each), the four startup runs 79 minutes and the core configuration about 14. The extracted core costs about twice the schematic, and neither merging the fingers that Magic extracts into multi-finger devices (a scratch run at ss_cold was slower, 301 against 219 s, with the same figures) nor the shorter leveling above brought the doubler runs down. The step cap of 0.25 ns cut a doubler run by about 20 %, and the CI run of commit 601891a took 223 CPU-minutes and 34 minutes of wall time on 8 cores, still over the budget. Three cuts followed. ngspice's KLU solver in place of its default sparse solver took a doubler run at tt, 1.4 V and 1 mA from 332 to 268 s of CPU with the same figures. The startup bench's cold run went from 30 to 24 us, where vout ends within 0.65 to 0.83 % of its final level at every corner, against the 2 % that its end check allows, with the same t90. The core bench's step cap went from 0.125 to 0.25 ns, that of the doubler bench. Together they more than pay for the 30 cycles of leveling that the 2 mA runs gained (Window at ss_cold, 1.2 V and 2 mA refused for drift). The CI run of commit dcbf417 took 175 CPU-minutes and 42 minutes of wall time on 8 cores, which it shared with two brown-out runs, the range sweep, the 600-cycle run and the long startup run.
 
 Layout
 ------

@@ -31,7 +31,7 @@ release_window  levels.release_v      at least 0.05 V below the passive output a
                                       into 10 kOhm
 return_floor    levels.return_v       at least 0.05 V above the lowest VOUT at which both     at least 1.35 V
                                       comparators still switch once a cycle
-return_ceiling  levels.return_v       at least 0.05 V below the ripple valley at 1.2 V peak   at most 1.717 V
+return_ceiling  levels.return_v       at least 0.05 V below the ripple valley at 1.2 V peak   at most 1.710 V
                                       and 2 mA
 ==============  ====================  ======================================================  ==========
 
@@ -42,6 +42,6 @@ Lowest switching output
    The core bench with ``held=1`` holds VOUT from a stiff source with su low at 1.2 V peak and 1 mA (``make held``, extracted core). Both comparators switched once a cycle at every level that ran, down to 1.3 V, at all four corners. The runs at 1.7 and 1.6 V at tt and ss_cold and at 1.6 V at ff_hot stopped with "Timestep too small" 2 ns into the run and gave no figure, and 1.2 V was not run. The lowest VOUT at which both switch is therefore at most 1.3 V, which gives the bound of 1.35 V.
 
 Ripple valley
-   The doubler bench prints valley_v, the lowest VOUT over the window. At 1.2 V peak and 2 mA on the extracted core it was 1.9483 V at tt, 1.7672 V at ss_hot and 1.9268 V at ff_hot (scratch runs of the doubler deck with the leveling loop set for the run). At ss_cold the window was refused for drift and no valley was printed. Its mean VOUT of about 1.88 V with 124 mV of ripple puts the valley near 1.82 V, above the ss_hot figure. The lowest, 1.7672 V at ss_hot, gives the bound of 1.717 V.
+   The doubler bench prints valley_v, the lowest VOUT over the window. At 1.2 V peak and 2 mA on the extracted core it was 1.9480 V at tt, 1.8207 V at ss_cold, 1.7603 V at ss_hot and 1.9271 V at ff_hot (scratch runs of the doubler bench of commit dcbf417, whose leveling loop stays on through the window). The lowest, 1.7603 V at ss_hot, gives the bound of 1.710 V. With the loop frozen before the window the ss_hot figure had been 1.7672 V, which gave a bound of 1.717 V until then.
 
-The diode-stack detector holds all three windows at every corner of the specification, with 21 mV to spare on the return ceiling at ss_cold and 100 mV on the floor at ff_hot. At the crossings of ``make crossings`` it does not: at ss_bcs (slow transistors, cold, fast passives) the return level is 1.741 V, over the ceiling, and at ff_wcs it is 1.393 V, 43 mV over the floor (doc/crossings.rst). The spread of the return level nearly fills the window, so a temperature-compensated reference is needed. It is not built, and the case stands in signoff/pending.
+The diode-stack detector holds all three windows at every corner of the specification, with 14 mV to spare on the return ceiling at ss_cold, where the valley of that corner itself lies 125 mV above the return level, and 100 mV on the floor at ff_hot. At the crossings of ``make crossings`` it does not: at ss_bcs (slow transistors, cold, fast passives) the return level is 1.741 V, over the ceiling, and at ff_wcs it is 1.393 V, 43 mV over the floor (doc/crossings.rst). The spread of the return level nearly fills the window, so a temperature-compensated reference is needed. It is not built, and the case stands in signoff/pending.

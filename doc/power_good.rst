@@ -116,21 +116,21 @@ The deck prints the recovery time from the restore of the EMF to pg rising throu
      - Value
      - Meaning
    * - vin_peak, emf_mv
-     - 1.1972 V, 438.51 mV
+     - 1.2001 V, 438.756 mV
      - before the dip
    * - pg_drop_us
-     - 1.053
-     - su rose at the return level (vout 1.454 V) and pg fell with it
+     - 1.563
+     - su rose at the return level (vout 1.418 V) and pg fell with it
    * - pg_edges_dip
      - 1
-     - su fell again 2.2 us later, pg rose 38.8 us after that and fell 2.9 us later under the load
+     - su fell again 2.0 us later, pg rose 38.5 us after that and fell 3.3 us later under the load
    * - recovery_us
-     - 35.593
-     - su had fallen 3.1 us before the restore, so the delay had partly run
+     - 35.753
+     - su had fallen 2.6 us before the restore, so the delay had partly run
    * - vout_max_v
-     - 3.234
+     - 3.2346
      - held by the limiter shunt while the load was shed
 
-These figures come from the run of ``make brownout``'s bench at tt on commit 5d5956a, in which the deck still held the tank written in place and took its operating point with su low (extracted core, schematic bias, startup and power_good). At half EMF the unloaded doubler climbed from the return level past the release level in 2.2 us and the load pulled it back in 2.9 us, so su alone would have cycled within a few microseconds. pg, held off by the delay, rose once during the 50 us dip. A run without the delay was not made.
+These figures come from ``make brownout`` at tt on commit dcbf417 (extracted core, schematic bias, startup and power_good). At half EMF the unloaded doubler climbed from the return level past the release level in 2.0 us and the load pulled it back in 3.3 us, so su alone would have cycled within a few microseconds. pg, held off by the delay, rose once during the 50 us dip. A run without the delay was not made.
 
 At ss_cold the deck gives no figure. The leveling loop drops the doubler into start-up before the dip, as recorded in doc/failures.rst, and the post-processing withholds the brown-out figures. The deck on the shared tank (commit 080b1f8) was run only as a smoke run of 10 us at ss_cold, which failed in the same way, and has not been run at tt.

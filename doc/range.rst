@@ -6,7 +6,7 @@ Doubler over its range
 Table
 -----
 
-The script takes each point from its run folder under build/range/spec/doubler/, with vdd and iload from the bench's doubler_setup.txt, and the figures of the specification's doubler rows (vout, pce, reverse_charge, function) from values.csv. valley_v is read from the point's post.log and gets a column only where the bench prints it. A point that printed no figures is still listed, with the reason its post step gave.
+The script takes each point from its run folder under build/range/spec/doubler/, with vdd and iload from the bench's doubler_setup.txt, and the figures of the specification's doubler rows (vout, pce, reverse_charge, function) from values.csv where a row judged the point. Elsewhere, for example at 0.1 mA, they are read from the point's post.log, as are reverse_pc and valley_v, which get a column only where the bench prints them. A point that printed no figures is still listed, with the reason its post step gave.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ A missing values.csv, a line in it that cannot be read, a point in it with no ru
 Results
 -------
 
-The sweep has not been run on the present design, so the points at 0.1 mA and at 1.4 and 1.6 V with 2 mA have no figures yet, and the light-load reverse charge in pC (reverse_pc) is not yet checked against its budget of 0.9 pC. A sweep started at commit 2748596 beside the CI run was stopped unfinished. The points at 1 mA and at 1.2 V with 2 mA are rows of the specification, so CI runs them at every corner, and the table below is ``python3 -m kobnfc.range`` on the folder of the CI run of commit 601891a (build/signoff/kobnfc_doubler). The core in these runs is extracted, although the Netlist column, which repeats the label that values.csv gives each figure, reads schematic. missed_cycles is given only where a row judges it (1.2 and 1.6 V at 1 mA, 1.2 V at 2 mA), and reverse_pc is read from each run's post.log.
+The table is ``make range`` on commit dcbf417 (extracted core, 36 runs, three at a time beside the CI run of that commit), written by ``python3 -m kobnfc.range build/range`` with its script as changed in the next commit, which fills the columns of a point outside the rows from its post.log. signoff labels every point's netlist schematic because bias, startup and power_good are, although the core is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -55,138 +55,174 @@ The sweep has not been run on the present design, so the points at 0.1 mA and at
      - Remark
    * - tt
      - 1.2
+     - 0.1
+     - 0.95413
+     - 35.829
+     - 14.970
+     - 0
+     - 2.016
+     - 2.2803
+     - low
+     - none
+     - 
+   * - tt
+     - 1.2
      - 1
-     - none
-     - none
+     - 0.89490
+     - 77.199
      - 0.440
      - 0
-     - 0.379
-     - 2.1117
+     - 0.378
+     - 2.1118
      - low
-     - schematic
+     - none
      - 
    * - tt
      - 1.2
      - 2
-     - none
-     - none
-     - none
-     - none
-     - 0.887
-     - 1.9481
+     - 0.83888
+     - 78.474
+     - 0.558
+     - 0
+     - 0.892
+     - 1.9480
      - low
-     - schematic
+     - none
+     - 
+   * - tt
+     - 1.4
+     - 0.1
+     - 0.96338
+     - 32.063
+     - 5.397
+     - 0
+     - 1.252
+     - 2.6887
+     - low
+     - none
      - 
    * - tt
      - 1.4
      - 1
-     - 0.91160
-     - 76.655
-     - 0.499
-     - none
-     - 0.439
-     - 2.5155
+     - 0.91162
+     - 76.653
+     - 0.500
+     - 0
+     - 0.440
+     - 2.5156
      - low
-     - schematic
+     - none
      - 
    * - tt
      - 1.4
-     - 1
-     - 0.91309
-     - 76.270
-     - 0.266
-     - none
-     - 0.238
-     - 2.5195
+     - 2
+     - 0.86703
+     - 80.323
+     - 0.531
+     - 0
+     - 0.862
+     - 2.3610
      - low
-     - schematic
+     - none
      - 
    * - tt
-     - 1.4
-     - 1
-     - 0.91510
-     - 76.390
-     - 0.219
-     - none
-     - 0.196
-     - 2.5253
+     - 1.6
+     - 0.1
+     - 0.96910
+     - 28.668
+     - 4.007
+     - 0
+     - 1.036
+     - 3.0912
      - low
-     - schematic
-     - 
-   * - tt
-     - 1.4
-     - 1
-     - 0.90808
-     - 76.433
-     - 1.032
      - none
-     - 0.927
-     - 2.5056
-     - low
-     - schematic
-     - 
-   * - tt
-     - 1.4
-     - 1
-     - 0.91011
-     - 76.630
-     - 0.576
-     - none
-     - 0.511
-     - 2.5113
-     - low
-     - schematic
-     - 
-   * - tt
-     - 1.4
-     - 1
-     - 0.91570
-     - 76.343
-     - 0.335
-     - none
-     - 0.298
-     - 2.5267
-     - low
-     - schematic
-     - 
-   * - tt
-     - 1.4
-     - 1
-     - 0.91345
-     - 76.447
-     - 0.380
-     - none
-     - 0.340
-     - 2.5207
-     - low
-     - schematic
      - 
    * - tt
      - 1.6
      - 1
-     - none
-     - none
-     - 0.590
+     - 0.92248
+     - 75.350
+     - 0.589
      - 0
-     - 0.535
+     - 0.534
      - 2.9139
      - low
-     - schematic
+     - none
      - 
+   * - tt
+     - 1.6
+     - 2
+     - 0.88478
+     - 80.756
+     - 0.583
+     - 0
+     - 0.967
+     - 2.7632
+     - low
+     - none
+     - 
+   * - ss_cold
+     - 1.2
+     - 0.1
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - low
+     - none
+     - vout drifts -0.129% across the window
    * - ss_cold
      - 1.2
      - 1
-     - none
-     - none
-     - 2.034
+     - 0.87315
+     - 77.942
+     - 2.013
      - 0
-     - 1.717
-     - 2.0605
+     - 1.715
+     - 2.0598
      - low
-     - schematic
+     - none
      - 
    * - ss_cold
      - 1.2
+     - 2
+     - 0.78624
+     - 76.978
+     - 2.275
+     - 0
+     - 3.614
+     - 1.8207
+     - low
+     - none
+     - 
+   * - ss_cold
+     - 1.4
+     - 0.1
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - low
+     - none
+     - vout drifts +0.132% across the window
+   * - ss_cold
+     - 1.4
+     - 1
+     - 0.90822
+     - 77.512
+     - 2.308
+     - 0
+     - 2.035
+     - 2.5061
+     - low
+     - none
+     - 
+   * - ss_cold
+     - 1.4
      - 2
      - none
      - none
@@ -194,126 +230,268 @@ The sweep has not been run on the present design, so the points at 0.1 mA and at
      - none
      - none
      - none
-     - low
-     - schematic
-     - vout drifts -0.493% across the window
-   * - ss_cold
-     - 1.4
-     - 1
-     - 0.90825
-     - 77.501
-     - 2.312
+     - high
      - none
-     - 2.037
-     - 2.5063
+     - su is not low over the whole window; vout drifts +0.435% across the window
+   * - ss_cold
+     - 1.6
+     - 0.1
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
      - low
-     - schematic
-     - 
+     - none
+     - vout drifts +0.137% across the window
    * - ss_cold
      - 1.6
      - 1
-     - none
-     - none
-     - 2.830
+     - 0.91448
+     - 74.802
+     - 2.826
      - 0
-     - 2.574
-     - 2.8881
+     - 2.573
+     - 2.8882
      - low
-     - schematic
-     - 
-   * - ss_hot
-     - 1.2
-     - 1
      - none
-     - none
-     - 0.872
-     - 0
-     - 0.747
-     - 2.0245
-     - low
-     - schematic
      - 
-   * - ss_hot
-     - 1.2
+   * - ss_cold
+     - 1.6
      - 2
      - none
      - none
      - none
      - none
-     - 2.251
-     - 1.7598
+     - none
+     - none
      - low
-     - schematic
+     - none
+     - vout drifts +0.663% across the window
+   * - ss_hot
+     - 1.2
+     - 0.1
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - low
+     - none
+     - vout drifts -0.147% across the window
+   * - ss_hot
+     - 1.2
+     - 1
+     - 0.85836
+     - 74.869
+     - 0.873
+     - 0
+     - 0.747
+     - 2.0246
+     - low
+     - none
+     - 
+   * - ss_hot
+     - 1.2
+     - 2
+     - 0.76038
+     - 72.596
+     - 1.415
+     - 0
+     - 2.244
+     - 1.7603
+     - low
+     - none
      - 
    * - ss_hot
      - 1.4
-     - 1
-     - 0.88652
-     - 75.200
-     - 0.919
+     - 0.1
      - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - low
+     - none
+     - vout drifts -0.116% across the window
+   * - ss_hot
+     - 1.4
+     - 1
+     - 0.88654
+     - 75.198
+     - 0.915
+     - 0
      - 0.807
      - 2.4459
      - low
-     - schematic
+     - none
+     - 
+   * - ss_hot
+     - 1.4
+     - 2
+     - 0.83301
+     - 77.047
+     - 0.968
+     - 0
+     - 1.568
+     - 2.2665
+     - low
+     - none
+     - 
+   * - ss_hot
+     - 1.6
+     - 0.1
+     - 0.95404
+     - 29.238
+     - 10.947
+     - 0
+     - 2.474
+     - 3.0429
+     - low
+     - none
      - 
    * - ss_hot
      - 1.6
      - 1
-     - none
-     - none
-     - 1.113
+     - 0.90139
+     - 74.393
+     - 1.115
      - 0
      - 1.015
-     - 2.8469
+     - 2.8471
      - low
-     - schematic
+     - none
+     - 
+   * - ss_hot
+     - 1.6
+     - 2
+     - 0.85788
+     - 78.217
+     - 1.030
+     - 0
+     - 1.700
+     - 2.6779
+     - low
+     - none
+     - 
+   * - ff_hot
+     - 1.2
+     - 0.1
+     - 0.95782
+     - 32.851
+     - 4.337
+     - 0
+     - 0.972
+     - 2.2901
+     - low
+     - none
      - 
    * - ff_hot
      - 1.2
      - 1
-     - none
-     - none
+     - 0.89514
+     - 75.343
      - 0.095
      - 0
      - 0.083
      - 2.1119
      - low
-     - schematic
+     - none
      - 
    * - ff_hot
      - 1.2
      - 2
-     - none
-     - none
-     - none
-     - none
+     - 0.83018
+     - 77.268
+     - 0.138
+     - 0
      - 0.222
-     - 1.9272
+     - 1.9271
      - low
-     - schematic
+     - none
      - 
    * - ff_hot
      - 1.4
-     - 1
-     - 0.90073
-     - 74.805
-     - 0.100
+     - 0.1
      - none
-     - 0.090
-     - 2.4845
+     - none
+     - none
+     - none
+     - none
+     - none
      - low
-     - schematic
+     - none
+     - vout drifts -0.088% across the window
+   * - ff_hot
+     - 1.4
+     - 1
+     - 0.90071
+     - 74.809
+     - 0.100
+     - 0
+     - 0.090
+     - 2.4844
+     - low
+     - none
+     - 
+   * - ff_hot
+     - 1.4
+     - 2
+     - 0.85934
+     - 79.062
+     - 0.129
+     - 0
+     - 0.213
+     - 2.3392
+     - low
+     - none
      - 
    * - ff_hot
      - 1.6
+     - 0.1
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - low
+     - none
+     - vout drifts +0.082% across the window
+   * - ff_hot
+     - 1.6
      - 1
-     - none
-     - none
+     - 0.90151
+     - 73.705
      - 0.107
      - 0
-     - 0.097
-     - 2.8457
+     - 0.099
+     - 2.8461
      - low
-     - schematic
+     - none
      - 
+   * - ff_hot
+     - 1.6
+     - 2
+     - 0.87811
+     - 79.570
+     - 0.142
+     - 0
+     - 0.236
+     - 2.7415
+     - low
+     - none
+     - 
+
+At 1 mA every point switches once a cycle with reverse charge of at most 2.83 %, and at 2 mA every point but two does, with at most 2.28 % (ss_cold, 1.2 V).
+
+Three kinds of point fail:
+
+- **Reverse charge at 0.1 mA.** It is 14.97 % at tt and 1.2 V, 5.40 % at tt and 1.4 V and 10.95 % at ss_hot and 1.6 V, against 5 %. In charge it is 1.0 to 2.5 pC a cycle against a budget of about 0.9 pC, while at 1 mA it is 0.08 to 2.6 pC. The window at tt, 1.2 V and 0.1 mA shows the cause. The current in N1 falls toward zero at about 0.8 mA/ns, and N1 turns off about 2 ns after its current has reversed, with up to 2.3 mA flowing back. The drain of N1 then crosses the off comparator's trip level slowly, and the comparator's delay at that small overdrive is the likely cause. Its delay against overdrive has not been simulated yet. This is not mended. It needs an off offset that grows as the load falls, or a faster off comparator at small overdrive.
+- **Windows refused for drift at 0.1 mA.** At ss_cold (all three inputs), ss_hot (1.2 and 1.4 V) and ff_hot (1.4 and 1.6 V) vout still drifted by 0.08 to 0.15 % across the window, so no figures were printed. At light load vout settles more slowly against the coil, and 70 cycles of leveling are not enough there. The bench was not changed for these points, which no row of the specification judges.
+- **ss_cold at 2 mA and 1.4 or 1.6 V.** At 1.6 V the window drifted by +0.66 %. At 1.4 V su was high in the window, with vout at 0.63 V and the vin peak alternating between 1.92 and 0.88 V from cycle to cycle, so the doubler had fallen back into start-up, in which it cannot carry 2 mA. Only the window was saved, so whether the leveling loop's first swings or the doubler itself pulled vout under the return level is not known.
+
+The points that fail are listed in signoff/pending (range).

@@ -130,6 +130,9 @@ def collect(folder, limits_path=LIMITS):
         setup = read_setup(os.path.join(runs, name, "doubler_setup.txt"))
         printed, remarks = read_post(os.path.join(runs, name, "post.log"))
         values = dict(points.get(by_folder.get(name), {}))
+        for figure, _, _ in COLUMNS:
+            if figure not in values and figure in printed:
+                values[figure] = printed[figure]
         for figure, _, _ in PRINTED:
             if figure in printed:
                 values[figure] = printed[figure]

@@ -59,11 +59,22 @@ def test_table_of_a_sweep(tmp_path):
                        "missed_cycles", "reverse_pc (pC)", "valley_v (V)", "su", "Netlist", "Remark"]
     assert rows[1] == ["tt", "1.2", "2", "none", "none", "none", "none", "none", "none", "high", "extracted",
                        "su is not low over the whole window"]
-    assert rows[2] == ["tt", "1.6", "0.1", "0.95000", "60.500", "none", "none", "none", "none", "low", "extracted", ""]
+    assert rows[2] == ["tt", "1.6", "0.1", "0.95000", "60.500", "none", "0", "none", "none", "low", "extracted", ""]
     assert rows[3] == ["ss_cold", "1.4", "1", "0.89110", "71.250", "2.500", "1", "2.125", "1.9148", "low",
                        "extracted", ""]
     assert rows[4][0] == "ss_hot" and rows[4][-3:] == ["low", "extracted", "vout drifts +0.891% across the window"]
     assert rows[5][0] == "ff_hot" and rows[5][-3:] == ["unknown", "extracted", "error: doubler.txt is missing"]
+
+
+def test_rows_figures_before_printed_ones(tmp_path):
+    folder = sweep_folder(tmp_path)
+    point(folder, "tt_iload_0.0001_vdd_1.2", 1.2, 0.0001,
+          "vout_ratio = 0.95413\npce_pct = 35.829\nmissed_cycles = 0\nreverse_pct = 14.970\n")
+    post = folder / "spec" / "doubler" / "ss_cold_iload_0.001_vdd_1.4" / "post.log"
+    post.write_text(post.read_text().replace("pce_pct = 71.250", "pce_pct = 17.125"))
+    rows = rows_of(sweep.table(*sweep.collect(str(folder), LIMITS)))
+    assert rows[1][:7] == ["tt", "1.2", "0.1", "0.95413", "35.829", "14.970", "0"]
+    assert rows[4][:5] == ["ss_cold", "1.4", "1", "0.89110", "71.250"]
 
 
 def test_printed_columns_only_when_printed(tmp_path):

@@ -39,35 +39,45 @@ kobnfc-doubler is a 13.56 MHz active voltage doubler for a batteryless NFC senso
 
 ## Results
 
-The table gives the worst figure of each row over the corners and mismatch samples that the row names, with the range of the figures. Every figure comes from the CI run of commit 601891a: `.ci/run` on a clean clone, which took 34.0 minutes of wall time and 223 CPU-minutes (user time of `time .ci/run`) on 8 cores, and ended in SIGNOFF OPEN for both configurations. That is over the CI budget of 180 CPU-minutes (doc/failures.rst, CI over its CPU budget); at full use of both cores of a 2-core machine it would take about 112 minutes of the 120 that CI has. The core (N1, P1 and both comparators) is simulated from its extracted layout in every doubler, startup and core row, and bias, startup and power_good from their schematics, since they are not drawn. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner. Project rows are the project's own, beside the specification's.
+The table gives the worst figure of each row over the corners and mismatch samples that the row names, with the range of the figures. Every figure comes from the CI run of commit dcbf417: `.ci/run` on a clean clone, which ended in SIGNOFF OPEN for both configurations. The core (N1, P1 and both comparators) is simulated from its extracted layout in every doubler, startup and core row, and bias, startup and power_good from their schematics, since they are not drawn. signoff labels the doubler configuration's figures "schematic" because three of its four cells are, although the core in them is extracted. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner. Project rows are the project's own, beside the specification's.
 
 | Row | Condition | Limit | Worst figure, where, and range | Status |
 |---|---|---|---|---|
-| pce | 1.4 V peak, 1 mA, every corner | at least 65 % | 74.805 % at ff_hot iload=0.001 vdd=1.4; 4 values from 74.805 to 77.501 | met |
-| vout | 1.4 V peak, 1 mA, every corner | at least 0.85 | 0.88652 at ss_hot iload=0.001 vdd=1.4; 4 values from 0.88652 to 0.9116 | met |
-| reverse_charge | 1.2, 1.4 and 1.6 V peak, 1 mA, every corner | at most 5 % | 2.83 % at ss_cold iload=0.001 vdd=1.6; 12 values from 0.095 to 2.83 | met |
-| startup | 1.2 V peak, 1 nF and 10 kOhm, every corner | at most 10 us | 11.101 us at ss_cold vdd=1.2; 4 values from 10.066 to 11.101, 4 outside | open |
-| iq | tt | at most 120 uA | 46.91572 uA at tt | met |
-| model_pce | tt | within 3 points | there is no [[bench]] named model yet | open |
-| function_tt | tt, 1.4 V peak, 1 mA | vout_ratio at least 0.85 | 0.9116 at tt iload=0.001 vdd=1.4 | met |
-| function | 1.2 and 1.6 V peak, 1 mA, every corner | 0 missed cycles | 0 at tt iload=0.001 vdd=1.2; 8 values from 0 to 0 | met |
-| bias_start | every corner | 0.95 to 1.05 | 1 at tt; 4 values from 1 to 1 | met |
-| pce_mismatch | tt, 1.4 V, 6 samples | at least 65 % | 76.27 % at tt iload=0.001 vdd=1.4 sample 1; 6 values from 76.27 to 76.63 | met |
-| vout_mismatch | tt, 1.4 V, 6 samples | at least 0.85 | 0.90808 at tt iload=0.001 vdd=1.4 sample 3; 6 values from 0.90808 to 0.9157 | met |
-| reverse_mismatch | tt, 1.4 V, 6 samples | at most 5 % | 1.032 % at tt iload=0.001 vdd=1.4 sample 3; 6 values from 0.219 to 1.032 | met |
-| pg_delay | power_good bench, every corner (project row) | 20 to 100 us | 23.859 us at ff_hot; 6 values from 23.859 to 70.659 | met |
-| pg_fall | power_good bench, every corner (project row) | at most 20 ns | 5.05 ns at ss_hot; 4 values from 1.36 to 5.05 | met |
-| pg_rise | power_good bench, every corner (project row) | at most 20 ns | 3.24 ns at ss_hot; 8 values from 1.43 to 3.24 | met |
+| pce | 1.4 V peak, 1 mA, every corner | at least 65 % | 74.809 % at ff_hot; 4 values from 74.809 to 77.512 | met |
+| vout | 1.4 V peak, 1 mA, every corner | at least 0.85 | 0.88654 at ss_hot; 4 values from 0.88654 to 0.91162 | met |
+| reverse_charge | 1.2, 1.4 and 1.6 V peak, 1 mA, every corner | at most 5 % | 2.826 % at ss_cold, 1.6 V; 12 values from 0.095 to 2.826 | met |
+| startup | 1.2 V peak, 1 nF and 10 kOhm, every corner | at most 10 us | 11.102 us at ss_cold; 4 values from 10.066 to 11.102, 4 outside | open |
+| iq | tt | at most 120 uA | 46.916 uA at tt | met |
+| model_pce | tt | within 3 points | there is no model bench yet | open |
+| function_tt | tt, 1.4 V peak, 1 mA | vout_ratio at least 0.85 | 0.91162 at tt | met |
+| function | 1.2 and 1.6 V peak, 1 mA, every corner | 0 missed cycles | 0 at all 8 points | met |
+| bias_start | every corner | 0.95 to 1.05 | 1 at all 4 corners | met |
+| pce_mismatch | tt, 1.4 V, 6 samples | at least 65 % | 76.266 % at sample 1; 6 values from 76.266 to 76.628 | met |
+| vout_mismatch | tt, 1.4 V, 6 samples | at least 0.85 | 0.90808 at sample 3; 6 values from 0.90808 to 0.91562 | met |
+| reverse_mismatch | tt, 1.4 V, 6 samples | at most 5 % | 1.032 % at sample 3; 6 values from 0.221 to 1.032 | met |
+| pg_delay | power_good bench, every corner (project row) | 20 to 100 us | 23.858 us at ff_hot; 8 values from 23.858 to 70.659 | met |
+| pg_fall | power_good bench, every corner (project row) | at most 20 ns | 4.97 ns at ss_hot; 4 values from 1.36 to 4.97 | met |
+| pg_rise | power_good bench, every corner (project row) | at most 20 ns | 3.25 ns at ss_hot; 6 values from 1.44 to 3.25 | met |
 | pg_powerup | power_good bench, every corner (project row) | -0.1 to 0.2 V | 0.0031 V at ff_hot; 4 values from 0.0031 to 0.0048 | met |
-| pg_short | power_good bench, every corner (project row) | -0.1 to 0.2 V | 0 V at tt; 4 values from 0 to 0 | met |
+| pg_short | power_good bench, every corner (project row) | -0.1 to 0.2 V | 0 V at all 4 corners | met |
 | pg_iq | power_good bench, every corner (project row) | at most 2 uA | 0.325 uA at tt; 4 values from 0.235 to 0.325 | met |
-| function_2ma | 1.2 V peak, 2 mA, every corner (project row) | 0 missed cycles | no figure at ss_cold, where the window is refused for vout drift; 0 at tt, ss_hot and ff_hot | open |
+| function_2ma | 1.2 V peak, 2 mA, every corner (project row) | 0 missed cycles | 0 at all 4 corners | met |
 | release_window | levels bench, every corner (project row) | at most 2.366 V | 1.956 V at ss_cold; 4 values from 1.8038 to 1.956 | met |
 | return_floor | levels bench, every corner (project row) | at least 1.35 V | 1.4499 V at ff_hot; 4 values from 1.4499 to 1.6961 | met |
-| return_ceiling | levels bench, every corner (project row) | at most 1.717 V | 1.6961 V at ss_cold; 4 values from 1.4499 to 1.6961 | met |
-| core_reverse (core configuration) | core bench (stiff sine), 1 mA, every corner | at most 5 % | 12.07 % at ss_cold iload=0.001; 4 values from 2.475 to 12.07, 3 outside | open |
-| pce_stretch (stretch) | tt, 1.4 V peak, 1 mA | at least 78 % | 76.655 % at tt | missed |
-| vout_2ma (stretch) | 1.2 V peak, 2 mA, every corner | at least 0.80 | 0.76026 at ss_hot (0.83892 at tt, 0.83023 at ff_hot, no figure at ss_cold) | missed |
+| return_ceiling | levels bench, every corner (project row) | at most 1.710 V | 1.6961 V at ss_cold; 4 values from 1.4499 to 1.6961 | met |
+| core_reverse (core configuration) | core bench (stiff sine), 1 mA, every corner | at most 5 % | 11.835 % at ss_cold; 4 values from 2.42 to 11.835, 3 outside | open |
+| pce_stretch (stretch) | tt, 1.4 V peak, 1 mA | at least 78 % | 76.653 % at tt | missed |
+| vout_2ma (stretch) | 1.2 V peak, 2 mA, every corner | at least 0.80 | 0.76038 at ss_hot, 0.78624 at ss_cold, 0.83018 at ff_hot, 0.83888 at tt | missed at ss_hot and ss_cold |
+
+The return_ceiling bound was 1.717 V in that run and is 1.710 V since, after the ripple valley at ss_hot was measured again with the doubler bench's loop on through the window (doc/levels.rst). The figure of that run, 1.6961 V, lies under both.
+
+### CI time
+
+| Run | Wall time | CPU time (user time of `time .ci/run`) | Machine |
+|---|---|---|---|
+| commit dcbf417 | 42.2 minutes | 175.0 minutes | 8 cores, shared with the runs of `make brownout`, `make range`, `make long` and `make startup_long` |
+
+The budget is 180 CPU-minutes. On a 2-core machine CI would take about half its CPU time in wall time, under the 120 minutes that CI has.
 
 The core configuration (signoff/core.toml) also passed DRC, LVS and capacitance extraction of the drawn core (area 63249 um2), and its planted layout fault (foot_via_missing) was caught by LVS. The planted circuit faults bias_no_start and pg_timer_missing were caught by their rows.
 
