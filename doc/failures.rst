@@ -94,7 +94,7 @@ Delay under 20 us at ff_hot
    With a timer capacitor of 60 x 60 um (5.4 pF) the power_good bench gave a delay of 17.6 us at ff_hot, 30.7 us at tt, 35.3 us at ss_hot and 52.0 us at ss_cold (scratch runs, schematic), so the shortest delay was not tens of microseconds. The bias current rises with temperature while the trip level of the detector falls, and the two shorten the delay together. The capacitor went to 70 x 70 um (7.35 pF), which gives 23.9 to 70.7 us.
 
 Brown-out deck falling into start-up at ss_cold
-   At ss_cold, 1.2 V and 1 mA the brownout deck never reached the dip with pg high. The vin peak stood 26 to 90 mV above the target in the first microsecond, and the leveling loop cut the EMF from 436 to about 100 mV within 1.2 us. vout then fell at the 1 V/us that the load draws from 1 nF, passed the return level, which is highest at ss_cold, and su rose, which shed the load. The loop then leveled the unloaded doubler in start-up, and the EMF froze near 99 mV. This happened with the tank written in the deck (full run on commit 5d5956a), with the shared tank and the doubler bench's starting estimates (smoke run of 10 us on commit 080b1f8), and with the starting vout raised to 2.218 V, the ss_cold level (smoke run with ratio_estimate 0.987). The post-processing withholds every brown-out figure in that case. No fix has been found: the starting EMF and the gain of the shared leveling loop against the small margin between vout and the return level at ss_cold are the suspects.
+   At ss_cold, 1.2 V and 1 mA the brownout deck never reached the dip with pg high. The vin peak stood 26 to 90 mV above the target in the first microsecond, and the leveling loop cut the EMF from 436 to about 100 mV within 1.2 us. vout then fell at the 1 V/us that the load draws from 1 nF, passed the return level, which is highest at ss_cold, and su rose, which shed the load. The loop then leveled the unloaded doubler in start-up, and the EMF froze near 99 mV. This happened with the tank written in the deck (full run on commit 5d5956a), with the shared tank and the doubler bench's starting estimates (smoke run of 10 us on commit 080b1f8), and with the starting vout raised to 2.218 V, the ss_cold level (smoke run with ratio_estimate 0.987). The post-processing withholds every brown-out figure in that case. With the doubler bench's loop (gain 36, 0.25 us) and its recalibrated estimates, and the return level lowered since, the doubler stays active through the leveling at ss_cold (make brownout on commit dcbf417). The loop has still not settled at the freeze after 70 cycles there, with the vin peak at 1.055 V and the EMF 17 % under the doubler bench's figure for that corner, so the run shows a field too weak for 1 mA rather than a brown-out (doc/power_good.rst). A longer leveling is the next step.
 
 Benches
 -------
@@ -144,7 +144,7 @@ Step cap of 0.4 ns
    A cap of 0.4 ns in place of 0.25 ns cut a doubler run by 22 % (206 against 265 s at tt, 1.4 V, 1 mA) and read the same figures there within 0.0003 in vout_ratio. At ss_cold it did not: 1.2 V and 1 mA read vout_ratio 0.87712 against 0.87315 at 0.25 ns, and the windows at 1.6 V and 1 mA and at 1.2 V and 2 mA were refused for drift (+0.105 and +0.311 %), so the cap stays at 0.25 ns (extracted, scratch runs with the loop on).
 
 CI over its CPU budget
-   The CI run of commit a7053df took 239 CPU-minutes against 180. Its 22 doubler runs on the extracted core took 149 minutes in all (6.8 minutes each), the four startup runs 79 minutes and the core configuration about 14. The extracted core costs about twice the schematic, and neither merging the fingers that Magic extracts into multi-finger devices (a scratch run at ss_cold was slower, 301 against 219 s, with the same figures) nor the shorter leveling above brought the doubler runs down. The step cap of 0.25 ns cut a doubler run by about 20 %, and the CI run of commit 601891a took 223 CPU-minutes and 34 minutes of wall time on 8 cores, still over the budget. Three cuts followed. ngspice's KLU solver in place of its default sparse solver took a doubler run at tt, 1.4 V and 1 mA from 332 to 268 s of CPU with the same figures. The startup bench's cold run went from 30 to 24 us, where vout ends within 0.65 to 0.83 % of its final level at every corner, against the 2 % that its end check allows, with the same t90. The core bench's step cap went from 0.125 to 0.25 ns, that of the doubler bench. Together they more than pay for the 30 cycles of leveling that the 2 mA runs gained (Window at ss_cold, 1.2 V and 2 mA refused for drift). The CI run of commit dcbf417 took 175 CPU-minutes and 42 minutes of wall time on 8 cores, which it shared with two brown-out runs, the range sweep, the 600-cycle run and the long startup run.
+   The CI run of commit a7053df took 239 CPU-minutes against 180. Its 22 doubler runs on the extracted core took 149 minutes in all (6.8 minutes each), the four startup runs 79 minutes and the core configuration about 14. The extracted core costs about twice the schematic, and neither merging the fingers that Magic extracts into multi-finger devices (a scratch run at ss_cold was slower, 301 against 219 s, with the same figures) nor the shorter leveling above brought the doubler runs down. The step cap of 0.25 ns cut a doubler run by about 20 %, and the CI run of commit 601891a took 223 CPU-minutes and 34 minutes of wall time on 8 cores, still over the budget. Three cuts followed. ngspice's KLU solver in place of its default sparse solver took a doubler run at tt, 1.4 V and 1 mA from 332 to 268 s of CPU with the same figures. The startup bench's cold run went from 30 to 24 us, where vout ends within 0.65 to 0.83 % of its final level at every corner, against the 2 % that its end check allows, with the same t90. The core bench's step cap went from 0.125 to 0.25 ns, that of the doubler bench. Together they more than pay for the 30 cycles of leveling that the 2 mA runs gained (Window at ss_cold, 1.2 V and 2 mA refused for drift). The CI run of commit dcbf417 took 175 CPU-minutes and 42 minutes of wall time on 8 cores, which it shared with two brown-out runs, the range sweep, the 600-cycle run and the long startup run. The CI run of commit 2f79de4, with the same benches, took 164 CPU-minutes and 24.2 minutes, sharing the cores with one brown-out run for its first 19 minutes, so CI is now within its budget.
 
 Layout
 ------

@@ -133,4 +133,4 @@ The deck prints the recovery time from the restore of the EMF to pg rising throu
 
 These figures come from ``make brownout`` at tt on commit dcbf417 (extracted core, schematic bias, startup and power_good). At half EMF the unloaded doubler climbed from the return level past the release level in 2.0 us and the load pulled it back in 3.3 us, so su alone would have cycled within a few microseconds. pg, held off by the delay, rose once during the 50 us dip. A run without the delay was not made.
 
-At ss_cold the deck gives no figure. The leveling loop drops the doubler into start-up before the dip, as recorded in doc/failures.rst, and the post-processing withholds the brown-out figures. The deck on the shared tank (commit 080b1f8) was run only as a smoke run of 10 us at ss_cold, which failed in the same way, and has not been run at tt.
+At ss_cold the run of commit dcbf417 printed figures, but they do not describe a brown-out from 1.2 V peak. With the doubler bench's loop and estimates the doubler stayed active through the leveling, unlike the earlier decks (doc/failures.rst), but the loop had not settled at the freeze after 70 cycles: the EMF froze at 357.8 mV, the vin peak stood at 1.055 V instead of 1.2 V, and vout had sagged to 1.64 V. su rose 0.09 us into the dip. After the restore pg rose in 11.6 us (recovery_us 11.583), but the frozen EMF could not carry 1 mA, so vout fell to the return level 7.7 us later, pg fell, and the cycle repeated every 67 us to the end of the run. pg rose no time during the dip (pg_edges_dip 0). The cycling shows the delay at work against a field too weak for the load: pg was high for 7.7 us of every 67 us, where su alone would have cycled within a few microseconds. The post step does not check the vin peak before the dip, so it printed these figures. A brown-out figure at ss_cold needs a longer leveling in the deck, and stays an open item.
