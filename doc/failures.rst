@@ -94,7 +94,7 @@ Delay under 20 us at ff_hot
    With a timer capacitor of 60 x 60 um (5.4 pF) the power_good bench gave a delay of 17.6 us at ff_hot, 30.7 us at tt, 35.3 us at ss_hot and 52.0 us at ss_cold (scratch runs, schematic), so the shortest delay was not tens of microseconds. The bias current rises with temperature while the trip level of the detector falls, and the two shorten the delay together. The capacitor went to 70 x 70 um (7.35 pF), which gives 23.9 to 70.7 us.
 
 Brown-out deck falling into start-up at ss_cold
-   At ss_cold, 1.2 V and 1 mA the brownout deck never reached the dip with pg high. The vin peak stood 26 to 90 mV above the target in the first microsecond, and the leveling loop cut the EMF from 436 to about 100 mV within 1.2 us. vout then fell at the 1 V/us that the load draws from 1 nF, passed the return level, which is highest at ss_cold, and su rose, which shed the load. The loop then leveled the unloaded doubler in start-up, and the EMF froze near 99 mV. This happened with the tank written in the deck (full run on commit 5d5956a), with the shared tank and the doubler bench's starting estimates (smoke run of 10 us on commit 080b1f8), and with the starting vout raised to 2.218 V, the ss_cold level (smoke run with ratio_estimate 0.987). The post-processing withholds every brown-out figure in that case. With the doubler bench's loop (gain 36, 0.25 us) and its recalibrated estimates, and the return level lowered since, the doubler stays active through the leveling at ss_cold (make brownout on commit dcbf417). The loop has still not settled at the freeze after 70 cycles there, with the vin peak at 1.055 V and the EMF 17 % under the doubler bench's figure for that corner, so the run shows a field too weak for 1 mA rather than a brown-out (doc/power_good.rst). A longer leveling is the next step.
+   At ss_cold, 1.2 V and 1 mA the brownout deck never reached the dip with pg high. The vin peak stood 26 to 90 mV above the target in the first microsecond, and the leveling loop cut the EMF from 436 to about 100 mV within 1.2 us. vout then fell at the 1 V/us that the load draws from 1 nF, passed the return level, which is highest at ss_cold, and su rose, which shed the load. The loop then leveled the unloaded doubler in start-up, and the EMF froze near 99 mV. This happened with the tank written in the deck (full run on commit 5d5956a), with the shared tank and the doubler bench's starting estimates (smoke run of 10 us on commit 080b1f8), and with the starting vout raised to 2.218 V, the ss_cold level (smoke run with ratio_estimate 0.987). The post-processing withholds every brown-out figure in that case. With the doubler bench's loop (gain 36, 0.25 us) and its recalibrated estimates, and the return level lowered since, the doubler stays active through the leveling at ss_cold (make brownout on commit dcbf417). The loop has still not settled at the freeze after 70 cycles there, with the vin peak at 1.055 V and the EMF 17 % under the doubler bench's figure for that corner, so the run shows a field too weak for 1 mA rather than a brown-out (doc/power_good.rst). In a scratch run of the leveling alone the loop alternated between about 490 and 537 mV from cycle to cycle while its integral stood near 358 mV, so the freeze, which keeps only the integral, dropped a quarter of the EMF (doc/power_good.rst). The cause is not found.
 
 Benches
 -------

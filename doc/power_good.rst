@@ -133,4 +133,4 @@ The deck prints the recovery time from the restore of the EMF to pg rising throu
 
 These figures come from ``make brownout`` at tt on commit dcbf417 (extracted core, schematic bias, startup and power_good). At half EMF the unloaded doubler climbed from the return level past the release level in 2.0 us and the load pulled it back in 3.3 us, so su alone would have cycled within a few microseconds. pg, held off by the delay, rose once during the 50 us dip. A run without the delay was not made.
 
-At ss_cold the run of commit dcbf417 printed figures, but they do not describe a brown-out from 1.2 V peak. With the doubler bench's loop and estimates the doubler stayed active through the leveling, unlike the earlier decks (doc/failures.rst), but the loop had not settled at the freeze after 70 cycles: the EMF froze at 357.8 mV, the vin peak stood at 1.055 V instead of 1.2 V, and vout had sagged to 1.64 V. su rose 0.09 us into the dip. After the restore pg rose in 11.6 us (recovery_us 11.583), but the frozen EMF could not carry 1 mA, so vout fell to the return level 7.7 us later, pg fell, and the cycle repeated every 67 us to the end of the run. pg rose no time during the dip (pg_edges_dip 0). The cycling shows the delay at work against a field too weak for the load: pg was high for 7.7 us of every 67 us, where su alone would have cycled within a few microseconds. The post step does not check the vin peak before the dip, so it printed these figures. A brown-out figure at ss_cold needs a longer leveling in the deck, and stays an open item.
+At ss_cold the run of commit dcbf417 printed figures, but they do not describe a brown-out from 1.2 V peak. With the doubler bench's loop and estimates the doubler stayed active through the leveling, unlike the earlier decks (doc/failures.rst), but the loop had not settled at the freeze after 70 cycles: the EMF froze at 357.8 mV, the vin peak stood at 1.055 V instead of 1.2 V, and vout had sagged to 1.64 V. su rose 0.09 us into the dip. After the restore pg rose in 11.6 us (recovery_us 11.583), but the frozen EMF could not carry 1 mA, so vout fell to the return level 7.7 us later, pg fell, and the cycle repeated every 67 us to the end of the run. pg rose no time during the dip (pg_edges_dip 0). The cycling shows the delay at work against a field too weak for the load: pg was high for 7.7 us of every 67 us, where su alone would have cycled within a few microseconds. The post step does not check the vin peak before the dip, so it printed these figures. A scratch run of the deck's leveling alone at ss_cold (commit 3b37260, extracted core) shows why. From cycle 16 to the freeze the loop's output alternated between about 490 and 537 mV from one cycle to the next, while its integral, which the freeze keeps, stood near 358 mV. The proportional part thus carried about a quarter of the EMF, and dropping it at the freeze left the field too weak. The doubler bench's loop runs at the same gain without this at ss_cold, so the cause lies in what the deck adds (the switched load and the limiter shunt) and has not been found. A brown-out figure at ss_cold stays an open item.
