@@ -9,7 +9,7 @@ VDD ?= 1.4
 ILOAD ?= 0.001
 
 .PHONY: demo test pytest signoff layout picture doubler startup iq bias power_good settle long startup_long codes \
-	brownout consumption range crossings
+	brownout consumption range crossings plots
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0
@@ -157,3 +157,13 @@ HELD_LEVELS ?= 1.8,1.7,1.6,1.5,1.4,1.3,1.2
 
 held:
 	$(SIGNOFF) sim signoff/core.toml core --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.2 --at held=1 --at held_v=$(HELD_LEVELS) --at cycles_settle=10 --at cycles_window=10 --samples 0 -j 2 --out build/held
+
+# the plots of doc/ from a range sweep and the tt runs of signoff run. the
+# committed ones come from other folders, named in doc/datasheet.rst
+PLOT_RANGE ?= build/range
+PLOT_STARTUP ?= build/signoff/kobnfc_doubler/spec/startup/tt_vdd_1.2
+PLOT_DOUBLER ?= build/signoff/kobnfc_doubler/spec/doubler/tt_iload_0.001_vdd_1.4
+PLOT_DIR ?= doc
+
+plots:
+	$(PYTHON) -m kobnfc.plots $(PLOT_RANGE) $(PLOT_STARTUP) $(PLOT_DOUBLER) $(PLOT_DIR)
