@@ -1,0 +1,186 @@
+import json
+import math
+import os
+from dataclasses import replace
+
+import pytest
+
+from kobnfc import model
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PROVISIONAL = os.path.join(CASES, "model_tt.json")
+GARBLED = os.path.join(CASES, "model_garbled.json")
+
+
+@pytest.fixture(scope="module")
+def parameters():
+    return model.load_parameters(PROVISIONAL)
+
+
+@pytest.fixture(scope="module")
+def running(parameters):
+    doubler = model.active_doubler(parameters, iload=1e-3)
+    return model.steady_state(doubler, vdd=1.4, iload=1e-3)[0]
+
+
+@pytest.fixture(scope="module")
+def ideal():
+    doubler = replace(model.ideal_doubler(g_load=0.0), i_dc=1e-3)
+    return model.steady_state(doubler, vdd=1.4, iload=1e-3)[0]
+
+
+# lossless start-up on the bench coil
+
+def test_lossless_t90_detuned():
+    assert model.lossless_t90(model.C_TUNED - model.DETUNING) == pytest.approx(12.2e-6, rel=0.03)
+
+
+def test_lossless_t90_tuned():
+    assert model.lossless_t90(model.C_TUNED) == pytest.approx(16.4e-6, rel=0.03)
+
+
+# ideal diodes, no loss, 1 mA sink
+
+def test_ideal_doubler_levels_vin(ideal):
+    assert ideal.vin_peak == pytest.approx(1.4, rel=1e-4)
+
+
+def test_ideal_doubler_is_lossless(ideal):
+    assert ideal.pce_pct == pytest.approx(100.0, abs=0.1)
+
+
+def test_ideal_doubler_carries_the_load_charge(ideal):
+    charge = 1e-3 / model.FREQUENCY
+    assert ideal.charge_p == pytest.approx(charge, rel=0.005)
+    assert ideal.charge_n == pytest.approx(charge, rel=0.005)
+    assert ideal.reverse_pct == 0.0
+
+
+def test_ideal_doubler_droop_and_ripple(ideal):
+    # c_in gives up the load charge once a cycle and cout carries the load between pulses
+    charge = 1e-3 / model.FREQUENCY
+    droop = charge / model.C_PUMP + charge / (2.0 * model.C_OUT)
+    assert 2.0 * 1.4 - ideal.vout == pytest.approx(droop, rel=0.1)
+    assert 0.75 * charge / model.C_OUT < ideal.ripple < charge / model.C_OUT
+
+
+# running doubler on the provisional parameters
+
+def test_loss_breakdown_closes(running):
+    losses = sum(running.losses.values())
+    assert losses == pytest.approx(running.power_in - running.power_load, rel=1e-3)
+    assert abs(running.balance) < 5e-4 * running.power_in
+
+
+def test_quiescent_and_gate_losses(parameters, running):
+    assert running.losses["quiescent"] == pytest.approx(parameters.iq * running.vout, rel=1e-3)
+    gate = (parameters.qgate_n + parameters.qgate_p) * model.FREQUENCY * running.vout
+    assert running.losses["gate"] == pytest.approx(gate, rel=0.01)
+
+
+def test_output_charge_balance(parameters, running):
+    # p1 carries the load, the static current and both gate charges from vout
+    charge = (1e-3 + parameters.iq) / model.FREQUENCY + parameters.qgate_n + parameters.qgate_p
+    assert running.charge_p - running.reverse_p == pytest.approx(charge, rel=1e-3)
+    assert running.reverse_pct == pytest.approx(
+        100.0 * max(running.reverse_n / running.charge_n, running.reverse_p / running.charge_p))
+    assert 0.0 <= running.losses["conduction"] and 0.0 <= running.losses["reverse"]
+
+
+def test_input_capacitance_takes_no_real_power(running):
+    assert abs(running.losses["input_capacitance"]) < 1e-4 * running.power_in
+
+
+# start-up on the provisional parameters
+
+def test_passive_plateau(parameters):
+    doubler = model.passive_doubler(parameters, model.Passive())
+    plateau = model.steady_state(doubler, emf=0.1911, steps=256)[0]
+    assert plateau.vout == pytest.approx(2.49, rel=0.01)
+
+
+def test_startup_releases_before_t90(parameters):
+    run = model.startup(parameters)
+    assert 0.0 < run.release_time < run.t90 < 30e-6
+    assert run.internal == pytest.approx(parameters.iq + (parameters.qgate_n + parameters.qgate_p) * model.FREQUENCY)
+
+
+# comparator delay against overdrive
+
+def test_delay_at_the_table_points():
+    delay = model.Delay(delays=(4e-9, 3e-9, 2e-9))
+    assert delay.at(0.020) == pytest.approx(3e-9)
+    assert delay.at(0.001) == pytest.approx(4e-9)
+    assert delay.at(0.5) == pytest.approx(2e-9)
+
+
+def test_delay_overdrive_from_slope():
+    # at 20 mV / 3 ns, vd has moved on by exactly 20 mV when the gate switches
+    delay = model.Delay(delays=(4e-9, 3e-9, 2e-9))
+    assert delay.after_trip(0.020 / 3e-9) == pytest.approx(3e-9, rel=1e-4)
+    assert delay.after_trip(-0.020 / 3e-9) == pytest.approx(3e-9, rel=1e-4)
+    assert delay.after_trip(0.0, excess=0.100) == pytest.approx(2e-9)
+
+
+# worse switch
+
+def test_worst_reverse_in_both_orders():
+    assert model.worst_reverse([10.0, 20.0], [1.0, 1.0]) == pytest.approx(10.0)
+    assert model.worst_reverse([20.0, 10.0], [1.0, 1.0]) == pytest.approx(10.0)
+    assert math.isnan(model.worst_reverse([10.0, 0.0], [1.0, 0.0]))
+
+
+# offset codes and their signs
+
+def test_offset_levels_by_code(parameters):
+    doubler = model.active_doubler(parameters)
+    assert doubler.switch_n.on_level == pytest.approx(-0.208)
+    assert doubler.switch_n.off_level == pytest.approx(0.040)
+    assert doubler.switch_p.on_level == pytest.approx(-0.208)
+    assert doubler.switch_p.off_level == pytest.approx(0.040)
+    coded = model.active_doubler(parameters, codes={"on_n": "11", "off_p": "00"})
+    assert coded.switch_n.on_level == pytest.approx(-0.312)
+    assert coded.switch_p.off_level == pytest.approx(0.036)
+
+
+# parameter file
+
+def test_missing_file_fails():
+    with pytest.raises(model.ParameterError):
+        model.load_parameters(os.path.join(CASES, "no_such_file.json"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(model.ParameterError):
+        model.load_parameters(GARBLED)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("ron_n_ohm"),
+    lambda data: data.update(ron_p_ohm="16"),
+    lambda data: data.update(holdoff_n_ns=float("nan")),
+    lambda data: data["delay_on_p_ns"].pop("20"),
+    lambda data: data["offset_off_n_mv"].pop("01"),
+    lambda data: data.update(delay_off_n_ns=[4.0, 3.0, 2.0]),
+    lambda data: data.pop("corner"),
+])
+def test_incomplete_parameters_fail(change):
+    with open(PROVISIONAL) as handle:
+        data = json.load(handle)
+    change(data)
+    with pytest.raises(model.ParameterError):
+        model.parse_parameters(data)
+
+
+def test_command_line_fails_on_bad_files(capsys):
+    assert model.main([os.path.join(CASES, "no_such_file.json")]) != 0
+    assert model.main([GARBLED]) != 0
+    assert "error" in capsys.readouterr().err
+
+
+def test_command_line_prints_figures(capsys):
+    assert model.main([PROVISIONAL, "--vdd", "1.4", "--iload", "0.001"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in ("pce_pct", "vout_ratio", "ripple_mv", "reverse_pct", "loss_conduction_uw", "loss_gate_uw",
+                 "loss_quiescent_uw", "loss_reverse_uw", "loss_input_capacitance_uw"):
+        assert math.isfinite(float(printed[name]))
