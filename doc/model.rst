@@ -1,7 +1,7 @@
 Model
 =====
 
-The model (kobnfc/model.py, numpy and scipy) solves the doubler on the circuit of the doubler and start-up benches. The coil, the tuning capacitor, VIN's own capacitance, C_IN, cout and the load are linear. N1 and P1 are resistances that the comparators switch, so the circuit is linear between switching events. Between events the state is propagated exactly by the matrix exponential of the state matrix over a fixed step of 1/512 of the carrier period, and each event is placed within its step and stepped to. The EMF is held in two oscillator states, so the propagation is exact for the sine as well.
+The model (kobnfc/model.py, numpy and scipy) solves the doubler on the circuit of the doubler and start-up benches. The coil, the tuning capacitor, VIN's own capacitance, C_IN, cout and the load are linear. N1 and P1 are resistances that the comparators switch, so the circuit is linear between switching events. Between events the state is propagated exactly by the matrix exponential of the state matrix over a fixed step of 1/512 of the carrier period (1/256 in the start-up runs), and each event is placed within its step and stepped to. The EMF is held in two oscillator states, so the propagation is exact for the sine as well.
 
 Circuit
 -------
