@@ -157,3 +157,21 @@ HELD_LEVELS ?= 1.8,1.7,1.6,1.5,1.4,1.3,1.2
 
 held:
 	$(SIGNOFF) sim signoff/core.toml core --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.2 --at held=1 --at held_v=$(HELD_LEVELS) --at cycles_settle=10 --at cycles_window=10 --samples 0 -j 2 --out build/held
+
+# the block simulations for the model at CORNER, run by hand. signoff's iq run
+# leaves the header and the netlist, with the core extracted, that a command
+# bench would be given.
+.PHONY: blocks
+
+BLOCKS := build/blocks/$(CORNER)
+
+blocks: layout
+	rm -rf $(BLOCKS)
+	$(SIGNOFF) sim $(CONFIG) iq --corner $(CORNER) --out $(BLOCKS)/iq
+	sed -n '1,/^\.include cells\.spice/p' $(BLOCKS)/iq/spec/iq/$(CORNER)/run.sp | sed '$$d' > $(BLOCKS)/header.spice
+	cp $(BLOCKS)/iq/spec/iq/$(CORNER)/cells.spice $(BLOCKS)/cells.spice
+	value() { sed -n "s/^\.$$1[ =]*\([-0-9.eE+]*\)$$/\1/p" $(BLOCKS)/header.spice | tail -n 1; }; \
+	SPICE_USERINIT_DIR=$(BLOCKS)/iq/spice SIGNOFF_DIR=$(BLOCKS) SIGNOFF_CORNER=$(CORNER) \
+	SIGNOFF_HEADER=$(BLOCKS)/header.spice SIGNOFF_NETLIST=$(BLOCKS)/cells.spice \
+	SIGNOFF_VDD=$$(value 'param vdd') SIGNOFF_TEMP=$$(value temp) SIGNOFF_VRAIL=$$(value 'param vrail') \
+	$(PYTHON) -m kobnfc.blocks
