@@ -171,7 +171,7 @@ blocks: layout
 	sed -n '1,/^\.include cells\.spice/p' $(BLOCKS)/iq/spec/iq/$(CORNER)/run.sp | sed '$$d' > $(BLOCKS)/header.spice
 	cp $(BLOCKS)/iq/spec/iq/$(CORNER)/cells.spice $(BLOCKS)/cells.spice
 	value() { sed -n "s/^\.$$1[ =]*\([-0-9.eE+]*\)$$/\1/p" $(BLOCKS)/header.spice | tail -n 1; }; \
-	SPICE_USERINIT_DIR=$(BLOCKS)/iq/spice SIGNOFF_DIR=$(BLOCKS) SIGNOFF_CORNER=$(CORNER) \
+	SPICE_USERINIT_DIR=$(abspath $(BLOCKS))/iq/spice SIGNOFF_DIR=$(BLOCKS) SIGNOFF_CORNER=$(CORNER) \
 	SIGNOFF_HEADER=$(BLOCKS)/header.spice SIGNOFF_NETLIST=$(BLOCKS)/cells.spice \
 	SIGNOFF_VDD=$$(value 'param vdd') SIGNOFF_TEMP=$$(value temp) SIGNOFF_VRAIL=$$(value 'param vrail') \
 	$(PYTHON) -m kobnfc.blocks
