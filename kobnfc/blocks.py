@@ -34,8 +34,8 @@ OFFSET_SLOPE = 0.5e6
 FINE_SLOPE = 0.1e6
 FINE_SPAN = 0.025
 
-# ramps for the delays, from 0.5 to 100 mV/ns
-DELAY_SLOPES = (0.5e6, 1e6, 2e6, 5e6, 1e7, 2e7, 5e7, 1e8)
+# ramps for the delays, from 0.25 to 100 mV/ns
+DELAY_SLOPES = (0.25e6, 0.5e6, 0.7e6, 1e6, 2e6, 5e6, 1e7, 2e7, 5e7, 1e8)
 LONGEST_DELAY = 40e-9
 RAMP_REACH = 0.6
 
@@ -356,13 +356,23 @@ def run_delays(folder, header, netlist, vrail, trips):
         if kind == "fine":
             fine[edge] = trip_level(time, vd, gates[edge[-1]], half, span, gate_rises(edge))
 
+    # the p turn-on level moved by a few mV from ramp to ramp at tt, so a ramp
+    # on which the gate switched before vd reached the fine level is left out
+    # and named, and the others must still bracket every overdrive
     points = {edge: [] for edge in EDGES}
-    for kind, edge, _, span in events:
+    for kind, edge, slope, span in events:
         if kind == "delay":
-            points[edge].append(ramp_delay(time, vd, gates[edge[-1]], half, span, fine[edge],
-                                           edge_direction(edge), gate_rises(edge)))
+            try:
+                points[edge].append(ramp_delay(time, vd, gates[edge[-1]], half, span, fine[edge],
+                                               edge_direction(edge), gate_rises(edge)))
+            except measure.MeasureError as error:
+                if "before vd reached" not in str(error):
+                    raise
+                print(f"note: {edge} at {1e-6 * slope:g} mV/ns left out: {error}")
     delays = {}
     for edge in EDGES:
+        if len(points[edge]) < 4:
+            raise measure.MeasureError(f"{edge}: {len(points[edge])} ramps gave a delay, 4 needed")
         found, overdrives = zip(*points[edge])
         delays[edge] = {str(target): 1e9 * delay_at(overdrives, found, 1e-3 * target)
                         for target in OVERDRIVES_MV}
