@@ -22,6 +22,9 @@ OVERDRIVES_MV = (5, 20, 100)
 EDGES = ("on_n", "off_n", "on_p", "off_p")
 COMPARATOR_COLUMNS = ["time", "v(vd)", "v(xcore.gn)", "v(xcore.gp)", "i(vsupply)", "i(vvd)"]
 RON_COLUMNS = ["time", "v(vd)", "i(vvd)"]
+# a command bench with cell core is given the core alone, so the decks take
+# these from their schematics where the netlist lacks them
+SURROUNDING_CELLS = ("bias", "startup", "power_good")
 
 # switching node levels, beyond every trip level of every code
 N_HIGH = 0.5
@@ -294,11 +297,20 @@ def log_fault(text):
     return found.group(0).strip() if found else None
 
 
+def missing_cells(netlist_text):
+    """Schematic files of the blocks around the core that the netlist does not define."""
+    return [os.path.join(ROOT, "cells", f"{cell}.spice") for cell in SURROUNDING_CELLS
+            if not re.search(rf"(?im)^\.subckt\s+{cell}\s", netlist_text)]
+
+
 def write_deck(name, folder, header, netlist, stimulus=None):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(DECKS, name)) as handle:
         text = handle.read()
-    text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
+    with open(netlist) as handle:
+        cells = [netlist] + missing_cells(handle.read())
+    text = text.replace("$SIGNOFF_HEADER", header)
+    text = text.replace(".include $SIGNOFF_NETLIST", "\n".join(f".include {path}" for path in cells))
     with open(os.path.join(folder, name), "w") as handle:
         handle.write(text)
     if stimulus is not None:

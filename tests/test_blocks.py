@@ -150,3 +150,9 @@ def test_environment_missing_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VRAIL", raising=False)
     with pytest.raises(post.InputError):
         blocks.environment()
+
+
+def test_missing_cells():
+    text = ".subckt core vd vout vss\n.ends core\n.SUBCKT bias vout vss ibn ibp isu bok ipg\n.ends bias\n"
+    names = [os.path.basename(path) for path in blocks.missing_cells(text)]
+    assert names == ["startup.spice", "power_good.spice"]
