@@ -393,7 +393,7 @@ def run_delays(folder, header, netlist, vrail, trips):
     lockout = {}
     charge = {}
     for kind, side, _, span in events:
-        gate = gates[side]
+        gate = gates.get(side)
         if kind == "holdoff":
             on, off = switch_times(time, gate, half, span, side == "n")
             again, _ = switch_times(time, gate, half, (off, span[1]), side == "n")
