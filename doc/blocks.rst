@@ -57,7 +57,7 @@ The operating point with vd at the trip level failed while the arming loop was f
 Accuracy
 --------
 
-A trip level from a 0.5 mV/ns ramp lies beyond the static level by the slope times the delay, about 4 to 5 mV at tt. The fine levels of the delay run, at 0.1 mV/ns, differ from those of the code 01 run by under 5 mV. The turn-on level of cmp_p was not the same from one ramp to the next: at tt the gate switched up to 8.5 ns before vd reached the fine level at 0.5 mV/ns, which is about 4 mV. The delays at 5 mV of overdrive carry that uncertainty.
+A trip level from a 0.5 mV/ns ramp lies beyond the static level by the slope times the delay, about 4 to 5 mV at tt. The fine levels of the delay run, at 0.1 mV/ns, differ from those of the code 01 run by at most 5.1 mV (off_p). The turn-on level of cmp_p was not the same from one ramp to the next: at tt the gate switched up to 8.5 ns before vd reached the fine level at 0.5 mV/ns, which is about 4 mV. The delays at 5 mV of overdrive carry that uncertainty.
 
 Results
 -------
