@@ -167,3 +167,21 @@ PLOT_DIR ?= doc
 
 plots:
 	$(PYTHON) -m kobnfc.plots $(PLOT_RANGE) $(PLOT_STARTUP) $(PLOT_DOUBLER) $(PLOT_DIR)
+
+# the block simulations for the model at CORNER, run by hand. signoff's iq run
+# leaves the header and the netlist, with the core extracted, that a command
+# bench would be given.
+.PHONY: blocks
+
+BLOCKS := build/blocks/$(CORNER)
+
+blocks: layout
+	rm -rf $(BLOCKS)
+	$(SIGNOFF) sim $(CONFIG) iq --corner $(CORNER) --out $(BLOCKS)/iq
+	sed -n '1,/^\.include cells\.spice/p' $(BLOCKS)/iq/spec/iq/$(CORNER)/run.sp | sed '$$d' > $(BLOCKS)/header.spice
+	cp $(BLOCKS)/iq/spec/iq/$(CORNER)/cells.spice $(BLOCKS)/cells.spice
+	value() { sed -n "s/^\.$$1[ =]*\([-0-9.eE+]*\)$$/\1/p" $(BLOCKS)/header.spice | tail -n 1; }; \
+	SPICE_USERINIT_DIR=$(abspath $(BLOCKS))/iq/spice SIGNOFF_DIR=$(BLOCKS) SIGNOFF_CORNER=$(CORNER) \
+	SIGNOFF_HEADER=$(BLOCKS)/header.spice SIGNOFF_NETLIST=$(BLOCKS)/cells.spice \
+	SIGNOFF_VDD=$$(value 'param vdd') SIGNOFF_TEMP=$$(value temp) SIGNOFF_VRAIL=$$(value 'param vrail') \
+	$(PYTHON) -m kobnfc.blocks
