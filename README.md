@@ -107,6 +107,7 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 | `make consumption` | the current that the IP draws from VOUT, split by part, at tt, 1.4 V peak and 1 mA, on the schematic | doc/consumption.rst |
 | `make range` | the doubler bench at 1.2, 1.4 and 1.6 V peak and 0.1, 1 and 2 mA at every corner, 36 runs on the extracted core, `JOBS` at a time (2 by default); kobnfc/range.py writes the table build/range/range.rst | doc/range.rst |
 | `make plots` | doc/doubler_range.png, doc/startup.png and doc/switching.png from a range folder, a startup run folder and a doubler run folder (`PLOT_RANGE`, `PLOT_STARTUP`, `PLOT_DOUBLER`) | doc/datasheet.rst |
+| `make blocks` | the block simulations that give the model its parameters (on-resistance, gate charge, trip levels per code, delay against overdrive, blanking, quiescent current, jitter estimated from .noise) at `CORNER`, with the header and netlist of an iq run (build/blocks/) | doc/blocks.rst |
 | `make crossings` | the bias, iq, levels and power_good benches (`CROSSING_BENCHES`) and the core bench at ss_cold and at three corners that the specification does not name, all at 1.2 V peak: ff_hot_low (ff, 85 C, passives bcs), ff_wcs (ff, 85 C, passives wcs) and ss_bcs (ss, -20 C, passives bcs), from signoff/crossings.corners | doc/crossings.rst |
 
 `RANGE_CORNERS`, `RANGE_VDD` and `RANGE_ILOAD` narrow `make range`, and `CROSSING_CORNERS` narrows `make crossings`.
@@ -123,4 +124,4 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked copies of the specification's limits, the open items, and the corners of `make crossings` |
 | layout/ | the KLayout script that draws the core, and the one that draws its picture |
-| doc/ | datasheet (a draft, doc/datasheet.rst), design review, design failures, core layout, internal consumption, doubler over its range, power good |
+| doc/ | datasheet (a draft, doc/datasheet.rst), the model (doc/model.rst) and its block simulations (doc/blocks.rst), design review, design failures, core layout, internal consumption, doubler over its range, power good |
