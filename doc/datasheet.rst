@@ -270,7 +270,7 @@ The drawn core (N1, P1, both comparators and the gate hold) measures 63249 um2 a
 Design review
 -------------
 
-The plan was reviewed before any circuit was drawn and read again three times as the design grew, and every finding is kept with its fix and the run that covers it in Design review. Findings A1, A4, C1 and C3 remain open and appear below as known limitations.
+Every finding of the reviews of the plan is kept with its fix and the run that covers it in Design review. Findings A1, A4, C1 and C3 remain open and appear below as known limitations.
 
 Known limitations
 -----------------
