@@ -7,6 +7,8 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 from scipy.optimize import brentq
 
+from kobnfc.post import figure
+
 # tank and doubler
 FREQUENCY = 13.56e6
 OMEGA = 2.0 * math.pi * FREQUENCY
@@ -751,10 +753,6 @@ def startup_sweep(parameters, scales=(0.5, 1.0, 1.5), drop_scales=(0.5, 1.0, 1.5
         changed = replace(passive, drop_n=scale * passive.drop_n, drop_p=scale * passive.drop_p)
         rows.append(("drop", scale, startup(parameters, changed, emf=nominal.emf)))
     return rows
-
-
-def figure(name, value, digits):
-    print(f"{name} = {value:.{digits}f}")
 
 
 def main(arguments):
