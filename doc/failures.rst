@@ -51,6 +51,9 @@ Internal current of 257 uA
 Reverse charge above 5 % on a stiff source
    The core bench drives the core from a stiff sine, where the switch current reverses faster than on the coil, so the turn-off delay of about 2 to 3 ns shows in full. With Offset-2 at 28 uA the schematic gave 5.2 % at tt, 5.9 % at ss_hot and about 8 % at ss_cold. Four attempts were recorded. Shrinking N1 and P1 alone left 11.3 % at the worst corner. Offset-2 at 44 to 48 uA met the row on the schematic (worst 3.65 % at ss_cold), but on the coil at ff_hot and 1.4 V P1 then turned off about 4 ns early and vout_ratio fell to 0.832. On the extracted core, after the fix of the arming delay below, a wider first stage with Offset-2 at 44 uA gave 1.1 % at tt, 5.3 % at ss_hot, 5.9 % at ss_cold and 0.3 % at ff_hot, and 52 uA gave 4.1 % at ss_cold, but the first again cut vout_ratio on the coil at ff_hot and 1.4 V to 0.824. A fixed Offset-2 cannot serve the stiff source at the slow corners and the coil at the fast one, since the delay it must cover changes by about 2 ns over the corners. An offset that follows the comparator delay, or a faster front end, is needed. Offset-2 stays at 28 uA with the wider first stage, and the row stays open.
 
+Reverse charge above 5 % at 0.1 mA
+   ``make range`` on commit dcbf417 (extracted core) gave 14.97 % at tt and 1.2 V, 5.40 % at tt and 1.4 V and 10.95 % at ss_hot and 1.6 V, which is 1.0 to 2.5 pC a cycle against a budget of about 0.9 pC. At tt, 1.2 V and 0.1 mA the current in N1 falls toward zero at about 0.8 mA/ns and N1 turns off about 2 ns after it reverses, so the off comparator's delay at small overdrive is the likely cause (doc/range.rst). No fix is made yet. An off offset that grows as the load falls, or a faster off comparator at small overdrive, are the candidates.
+
 Arming delayed by wire on the extracted core
    On the extracted core at ss_cold and 1.2 V the doubler fell into start-up within 0.7 us, on the core bench and on the doubler bench alike, and vout collapsed to 0.5 V under the 1 mA sink. From the turn-on decision to arming took 13 ns against 7 ns on the schematic, so N1 and P1 stayed on after their current had reversed. The 10 to 20 fF of wire on blank and arm_off doubled the load of their 0.5 um wide pull-ups (0.5/2 and 0.5/3 um). Those pull-ups are now 1/1 um, and the blanking resistor of cmp_p went from 96 to 72 um to make up for the wire on blank. The extracted core then ran at ss_cold with 18.7 % reverse charge on the core bench (8.9 % on the schematic). A first stage with its turn-off device as wide as the other (cmp_n nmos 0.5 to 2 um, cmp_p pmos 1 to 3 um) brought that to 12.1 %. On the doubler bench the extracted core with both changes gave vout_ratio 0.901 at ff_hot and 1.4 V, and 0.93 % reverse charge at ss_hot and 1.4 V. These are scratch runs of the cells of commit 05fc425 with the changes applied.
 
