@@ -463,6 +463,23 @@ def run_noise(folder, header, netlist, trips):
                       ["n_total", "n_gain", "p_total", "p_gain", "r_test", "r_noise"])
 
 
+def vin_capacitance(path=os.path.join(ROOT, "cells", "kobnfc_doubler.spice")):
+    """VIN's own capacitance to vss in farad: the wire loads that the top cell puts on vin."""
+    total, found = 0.0, False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 5 and words[3] == "cparasitic" and sorted(words[1:3]) == ["vin", "vss"]:
+                match = re.fullmatch(r"c=([-+0-9.e]+)([fpn]?)", words[4].lower())
+                if not match:
+                    raise InputError(f"{path}: cannot read {words[4]!r}")
+                total += float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}[match[2]]
+                found = True
+    if not found:
+        raise InputError(f"{path}: no cparasitic from vin to vss")
+    return total
+
+
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
              "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VRAIL"]
@@ -472,8 +489,8 @@ def environment():
     return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
 
 
-def main(arguments):
-    setting = environment()
+def measure_blocks(setting, out):
+    """Run every block simulation at the corner of `setting`, write the parameter file `out` and return it."""
     header = os.path.abspath(setting["header"])
     netlist = os.path.abspath(setting["netlist"])
     folder = os.path.join(os.path.abspath(setting["dir"]), "blocks")
@@ -521,11 +538,18 @@ def main(arguments):
         input_noise = noise[f"{side}_total"] / abs(noise[f"{side}_gain"])
         jitter.append(input_noise / vd_slope(fine[f"on_{side}"], vrail, vdd))
     parameters["jitter_ps"] = 1e12 * max(jitter)
+    parameters["cin_pf"] = 1e12 * vin_capacitance()
 
-    out = arguments[0] if arguments else os.path.join(os.path.abspath(setting["dir"]), "blocks.json")
     with open(out, "w") as handle:
         json.dump(parameters, handle, indent=2)
         handle.write("\n")
+    return parameters
+
+
+def main(arguments):
+    setting = environment()
+    out = arguments[0] if arguments else os.path.join(os.path.abspath(setting["dir"]), "blocks.json")
+    parameters = measure_blocks(setting, out)
     for key, value in parameters.items():
         if isinstance(value, float):
             print(f"{key} = {value:.6g}")

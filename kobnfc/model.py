@@ -25,6 +25,8 @@ C_OUT = 1e-9
 OVERDRIVES = ("5", "20", "100")
 CODES = ("00", "01", "10", "11")
 DEFAULT_CODE = "01"
+# vd beyond the turn-off level in the hold-off and lockout runs of the block simulations
+HOLDOFF_OVERDRIVE = 0.1
 GROUPS = ("on_n", "off_n", "on_p", "off_p")
 
 # start-up bench
@@ -89,6 +91,7 @@ class Switch:
     on_delay: Delay = Delay()
     off_delay: Delay = Delay()
     holdoff: float = 0.0
+    lockout: float = 0.0
     charge_on: float = 0.0
     charge_off: float = 0.0
 
@@ -165,6 +168,7 @@ class Comparator:
     turned_on: float = -1.0
     expiry_checked: bool = True
     blocked_until: float = -1.0
+    block_checked: bool = True
 
 
 @dataclass
@@ -181,8 +185,10 @@ class Cycle:
 class Transient:
     """Exact propagation of the piecewise-linear circuit with located switching events."""
 
-    def __init__(self, doubler, emf, state, time=0.0, steps=512):
+    def __init__(self, doubler, emf, state, time=0.0, steps=512, jitter=0.0, seed=1):
         self.doubler = doubler
+        self.jitter = jitter
+        self.random = np.random.default_rng(seed)
         self.step = PERIOD / steps
         self.time = time
         self.z = np.array(state, dtype=float)
@@ -205,8 +211,8 @@ class Transient:
         """Swap the circuit, with both switches off and their on comparators blocked for `block`."""
         self.doubler = doubler
         self._matrices, self._steps = {}, {}
-        self.comparators = [Comparator(doubler.switch_n, blocked_until=self.time + block),
-                            Comparator(doubler.switch_p, blocked_until=self.time + block)]
+        self.comparators = [Comparator(doubler.switch_n, blocked_until=self.time + block, block_checked=False),
+                            Comparator(doubler.switch_p, blocked_until=self.time + block, block_checked=False)]
 
     def flags(self):
         return (self.comparators[0].on, self.comparators[1].on)
@@ -228,6 +234,11 @@ class Transient:
         vd = z[VIN] - z[PUMP]
         return -vd, vd - z[VOUT]
 
+    def _switching(self, trip, delay):
+        if self.jitter <= 0.0:
+            return trip + delay
+        return trip + max(delay + self.random.normal(0.0, self.jitter), 0.0)
+
     def _trips(self, t0, t1, f0, f1):
         """Trip times and switching times found over one step, per comparator."""
         found = []
@@ -240,10 +251,20 @@ class Transient:
             slope = (b - a) / length
             if not comparator.on:
                 level = switch.on_level
+                if t1 < comparator.blocked_until:
+                    continue
+                start = max(t0, comparator.blocked_until)
+                if not comparator.block_checked:
+                    comparator.block_checked = True
+                    drive = a + slope * (start - t0)
+                    if drive >= level:
+                        found.append((index, start,
+                                      self._switching(start, switch.on_delay.after_trip(slope, drive - level))))
+                        continue
                 if a < level <= b:
                     trip = t0 + length * (level - a) / (b - a)
-                    if trip >= comparator.blocked_until:
-                        found.append((index, trip, trip + switch.on_delay.after_trip(slope)))
+                    if trip >= start:
+                        found.append((index, trip, self._switching(trip, switch.on_delay.after_trip(slope))))
                 continue
             level = switch.off_level
             expiry = comparator.turned_on + switch.holdoff
@@ -254,12 +275,12 @@ class Transient:
                 comparator.expiry_checked = True
                 drive = a + slope * (start - t0)
                 if drive <= level:
-                    found.append((index, start, start + switch.off_delay.after_trip(slope, level - drive)))
+                    found.append((index, start, self._switching(start, switch.off_delay.after_trip(slope, level - drive))))
                     continue
             if a > level >= b:
                 trip = t0 + length * (a - level) / (a - b)
                 if trip >= start:
-                    found.append((index, trip, trip + switch.off_delay.after_trip(slope)))
+                    found.append((index, trip, self._switching(trip, switch.off_delay.after_trip(slope))))
         return found
 
     def run(self, stop, samples=None, vout_limit=None):
@@ -288,6 +309,8 @@ class Transient:
                         self.comparators[index].pending = moment
                     elif self.comparators[index].on:
                         self.comparators[index].expiry_checked = False
+                    else:
+                        self.comparators[index].block_checked = False
 
             before = self.z[VOUT]
             self.time, self.z = t1, z1
@@ -304,6 +327,8 @@ class Transient:
                         comparator.expiry_checked = False
                         charge = comparator.switch.charge_on
                     else:
+                        comparator.blocked_until = self.time + comparator.switch.lockout
+                        comparator.block_checked = comparator.switch.lockout <= 0.0
                         charge = comparator.switch.charge_off
                     if charge:
                         level = self.z[VOUT]
@@ -454,6 +479,8 @@ class Parameters:
     offsets: dict
     holdoff_n: float
     holdoff_p: float
+    lockout_n: float
+    lockout_p: float
     iq: float
     jitter: float
     cin: float
@@ -497,8 +524,9 @@ def parse_parameters(data):
         delay_off_p=_delay(data, "delay_off_p_ns"), delay_on_p=_delay(data, "delay_on_p_ns"),
         offsets=offsets,
         holdoff_n=1e-9 * _number(data, "holdoff_n_ns"), holdoff_p=1e-9 * _number(data, "holdoff_p_ns"),
+        lockout_n=1e-9 * _number(data, "lockout_n_ns"), lockout_p=1e-9 * _number(data, "lockout_p_ns"),
         iq=1e-6 * _number(data, "iq_ua"), jitter=1e-12 * _number(data, "jitter_ps"),
-        cin=1e-12 * _number(data, "cin_pf") if "cin_pf" in data else 0.0)
+        cin=1e-12 * _number(data, "cin_pf"))
 
 
 def load_parameters(path):
@@ -512,18 +540,37 @@ def load_parameters(path):
     return parse_parameters(data)
 
 
+def blind_times(parameters):
+    """Hold-off and lockout of each switch as the times during which its comparator is blind.
+
+    The block simulations measure both with vd held HOLDOFF_OVERDRIVE past the turn-off
+    level at the default code, so the hold-off contains the off delay at that overdrive, and
+    the lockout the on delay at the distance from there to the turn-on level.
+    """
+    times = {}
+    for side in ("n", "p"):
+        on_level = parameters.offsets[f"on_{side}"][DEFAULT_CODE]
+        off_level = parameters.offsets[f"off_{side}"][DEFAULT_CODE]
+        off_delay = getattr(parameters, f"delay_off_{side}").at(HOLDOFF_OVERDRIVE)
+        on_delay = getattr(parameters, f"delay_on_{side}").at(abs(on_level - off_level) - HOLDOFF_OVERDRIVE)
+        times[side] = (max(getattr(parameters, f"holdoff_{side}") - off_delay, 0.0),
+                       max(getattr(parameters, f"lockout_{side}") - on_delay, 0.0))
+    return times
+
+
 def active_doubler(parameters, iload=0.0, g_load=0.0, codes=None):
     """The doubler with its comparators running, codes by pin group (default 01 everywhere)."""
     codes = {group: DEFAULT_CODE for group in GROUPS} | (codes or {})
     level = {group: parameters.offsets[group][codes[group]] for group in GROUPS}
+    blind = blind_times(parameters)
     # n levels are vd with respect to vss, so the forward drive -vd takes them negated
     switch_n = Switch(on_level=-level["on_n"], off_level=-level["off_n"], resistance=parameters.ron_n,
                       on_delay=parameters.delay_on_n, off_delay=parameters.delay_off_n,
-                      holdoff=parameters.holdoff_n, charge_on=parameters.qgate_n)
+                      holdoff=blind["n"][0], lockout=blind["n"][1], charge_on=parameters.qgate_n)
     # the gate of p1 is charged from vout when p1 turns off
     switch_p = Switch(on_level=level["on_p"], off_level=level["off_p"], resistance=parameters.ron_p,
                       on_delay=parameters.delay_on_p, off_delay=parameters.delay_off_p,
-                      holdoff=parameters.holdoff_p, charge_off=parameters.qgate_p)
+                      holdoff=blind["p"][0], lockout=blind["p"][1], charge_off=parameters.qgate_p)
     return Doubler(switch_n, switch_p, c_vin=parameters.cin, i_dc=iload + parameters.iq,
                    g_load=g_load, i_internal=parameters.iq)
 
@@ -641,6 +688,23 @@ def steady_state(doubler, vdd=None, emf=None, iload=0.0, tolerance=1e-6, peak_to
     raise ModelError(f"the leveled doubler found no periodic state in {max_cycles} cycles")
 
 
+def jittered(doubler, transient, vdd, iload, jitter, cycles=100, seed=1):
+    """Figures over `cycles` cycles from a periodic state, each switching instant moved by a normal draw.
+
+    The EMF stays where the leveling left it and the draws come from a fixed seed. PCE is
+    the load power over the input power of all the cycles together.
+    """
+    run = Transient(doubler, transient.emf, transient.z, transient.time, steps=round(PERIOD / transient.step),
+                    jitter=jitter, seed=seed)
+    run.comparators = [replace(comparator) for comparator in transient.comparators]
+    results = [evaluate(doubler, run.cycle(), vdd, run.emf, count, iload) for count in range(1, cycles + 1)]
+    power_in = sum(result.power_in for result in results)
+    power_load = sum(result.power_load for result in results)
+    return {"pce_pct": 100.0 * power_load / power_in,
+            "vout_ratio": float(np.mean([result.vout_ratio for result in results])),
+            "reverse_pct": max(result.reverse_pct for result in results)}
+
+
 @dataclass(frozen=True)
 class Passive:
     """N1 and P1 as replica-biased diodes while su is high, and the start-up block's own current."""
@@ -729,7 +793,8 @@ def startup(parameters, passive=Passive(), scale=1.0, emf=None, steps=256):
         final = steady_state(active, vdd=STARTUP_VDD, steps=steps)[0]
     else:
         final = steady_state(active, emf=emf, steps=steps)[0]
-    block = max(parameters.holdoff_n, parameters.holdoff_p)
+    # release is held low in start-up, so after su falls each comparator waits as after a turn-off
+    block = max(lockout for _, lockout in blind_times(parameters).values())
     t90, release = cold_t90(passive_doubler(parameters, passive), final.emf, final.vout, steps,
                             after=(passive.release, active, block))
     return Startup(emf=final.emf, final=final.vout, release_time=float(release), t90=float(t90),
@@ -778,7 +843,8 @@ def main(arguments):
             codes[group] = code
         vdd = options.vdd if options.vdd is not None else parameters.vdd
         doubler = active_doubler(parameters, iload=options.iload, codes=codes)
-        result = steady_state(doubler, vdd=vdd, iload=options.iload)[0]
+        result, transient = steady_state(doubler, vdd=vdd, iload=options.iload)
+        spread = jittered(doubler, transient, vdd, options.iload, parameters.jitter)
 
         print(f"corner = {parameters.corner}")
         figure("vdd", vdd, 3)
@@ -798,6 +864,9 @@ def main(arguments):
         for name in ("conduction", "gate", "quiescent", "reverse", "input_capacitance"):
             figure(f"loss_{name}_uw", 1e6 * result.losses[name], 2)
         figure("balance_uw", 1e6 * result.balance, 3)
+        figure("jitter_ps", 1e12 * parameters.jitter, 2)
+        figure("jitter_pce_pct", spread["pce_pct"], 3)
+        figure("jitter_vout_ratio", spread["vout_ratio"], 5)
 
         if options.startup:
             run = startup(parameters)

@@ -156,3 +156,26 @@ def test_missing_cells():
     text = ".subckt core vd vout vss\n.ends core\n.SUBCKT bias vout vss ibn ibp isu bok ipg\n.ends bias\n"
     names = [os.path.basename(path) for path in blocks.missing_cells(text)]
     assert names == ["startup.spice", "power_good.spice"]
+
+
+# vin's own capacitance
+
+def test_vin_capacitance_adds_both_node_orders():
+    path = os.path.join(os.path.dirname(__file__), "cases", "blocks", "top_cell.spice")
+    assert blocks.vin_capacitance(path) == pytest.approx(5.0e-12)
+
+
+def test_vin_capacitance_needs_a_wire_load():
+    path = os.path.join(os.path.dirname(__file__), "cases", "blocks", "top_cell_bare.spice")
+    with pytest.raises(post.InputError):
+        blocks.vin_capacitance(path)
+
+
+def test_vin_capacitance_of_the_product():
+    assert blocks.vin_capacitance() == pytest.approx(4.9e-12)
+
+
+def test_vin_capacitance_refuses_a_garbled_value():
+    path = os.path.join(os.path.dirname(__file__), "cases", "blocks", "top_cell_garbled.spice")
+    with pytest.raises(post.InputError):
+        blocks.vin_capacitance(path)

@@ -163,6 +163,8 @@ def test_garbled_file_fails():
     lambda data: data["offset_off_n_mv"].pop("01"),
     lambda data: data.update(delay_off_n_ns=[4.0, 3.0, 2.0]),
     lambda data: data.pop("corner"),
+    lambda data: data.pop("lockout_p_ns"),
+    lambda data: data.pop("cin_pf"),
 ])
 def test_incomplete_parameters_fail(change):
     with open(PROVISIONAL) as handle:
@@ -184,3 +186,52 @@ def test_command_line_prints_figures(capsys):
     for name in ("pce_pct", "vout_ratio", "ripple_mv", "reverse_pct", "loss_conduction_uw", "loss_gate_uw",
                  "loss_quiescent_uw", "loss_reverse_uw", "loss_input_capacitance_uw"):
         assert math.isfinite(float(printed[name]))
+
+
+# hold-off and lockout as blind times
+
+def test_blind_times_take_off_the_measured_delays(parameters):
+    blind = model.blind_times(parameters)
+    # hold-off less the off delay at 100 mV
+    assert blind["n"][0] == pytest.approx(12e-9 - 2.0e-9)
+    assert blind["p"][0] == pytest.approx(12e-9 - 2.2e-9)
+    # lockout less the on delay at 208 + 40 - 100 mV, flat beyond 100 mV
+    assert blind["n"][1] == pytest.approx(45e-9 - 2.2e-9)
+    assert blind["p"][1] == pytest.approx(45e-9 - 2.4e-9)
+
+
+def _turn_ons(doubler, cycles=20):
+    state, emf = model.warm_state(doubler, 1.4)
+    transient = model.Transient(doubler, emf, state)
+    count = 0
+    for _ in range(cycles):
+        flags = transient.cycle().flags[:, 0]
+        count += int(((flags[1:]) & ~flags[:-1]).sum())
+    return count
+
+
+def test_lockout_skips_turn_ons(parameters):
+    free = model.active_doubler(parameters, iload=1e-3)
+    locked = replace(free, switch_n=replace(free.switch_n, lockout=1.5 * model.PERIOD))
+    assert _turn_ons(free) >= 19
+    assert 8 <= _turn_ons(locked) <= 12
+
+
+# switching-instant jitter
+
+def test_jitter_draws_have_the_given_spread(parameters):
+    doubler = model.active_doubler(parameters, iload=1e-3)
+    state, emf = model.warm_state(doubler, 1.4)
+    transient = model.Transient(doubler, emf, state, jitter=20e-12, seed=3)
+    moments = [transient._switching(0.0, 3e-9) for _ in range(4000)]
+    assert sum(moments) / len(moments) == pytest.approx(3e-9, rel=1e-3)
+    spread = (sum((m - 3e-9) ** 2 for m in moments) / len(moments)) ** 0.5
+    assert spread == pytest.approx(20e-12, rel=0.1)
+
+
+def test_no_jitter_repeats_the_periodic_state(parameters):
+    doubler = model.active_doubler(parameters, iload=1e-3)
+    result, transient = model.steady_state(doubler, vdd=1.4, iload=1e-3)
+    spread = model.jittered(doubler, transient, 1.4, 1e-3, 0.0, cycles=10)
+    assert spread["pce_pct"] == pytest.approx(result.pce_pct, abs=0.01)
+    assert spread["vout_ratio"] == pytest.approx(result.vout_ratio, rel=1e-4)
