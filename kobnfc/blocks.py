@@ -25,6 +25,7 @@ RON_COLUMNS = ["time", "v(vd)", "i(vvd)"]
 # a command bench with cell core is given the core alone, so the decks take
 # these from their schematics where the netlist lacks them
 SURROUNDING_CELLS = ("bias", "startup", "power_good")
+TOP_CELL = os.path.join(ROOT, "cells", "kobnfc_doubler.spice")
 
 # switching node levels, beyond every trip level of every code
 N_HIGH = 0.5
@@ -307,8 +308,10 @@ def write_deck(name, folder, header, netlist, stimulus=None):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(DECKS, name)) as handle:
         text = handle.read()
-    with open(netlist) as handle:
-        cells = [netlist] + missing_cells(handle.read())
+    cells = []
+    if netlist is not None:
+        with open(netlist) as handle:
+            cells = [netlist] + missing_cells(handle.read())
     text = text.replace("$SIGNOFF_HEADER", header)
     text = text.replace(".include $SIGNOFF_NETLIST", "\n".join(f".include {path}" for path in cells))
     with open(os.path.join(folder, name), "w") as handle:
@@ -463,21 +466,46 @@ def run_noise(folder, header, netlist, trips):
                       ["n_total", "n_gain", "p_total", "p_gain", "r_test", "r_noise"])
 
 
-def vin_capacitance(path=os.path.join(ROOT, "cells", "kobnfc_doubler.spice")):
-    """VIN's own capacitance to vss in farad: the wire loads that the top cell puts on vin."""
-    total, found = 0.0, False
+def _farad(text, path):
+    match = re.fullmatch(r"([-+0-9.e]+)([fpnu]?)", text.lower())
+    if not match:
+        raise InputError(f"{path}: cannot read {text!r}")
+    return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}[match[2]]
+
+
+def top_capacitors(path=TOP_CELL):
+    """The top cell's wire load on vin in farad, and its pump capacitors as (count, width, length) in metre."""
+    wire, pump = 0.0, []
     with open(path) as handle:
         for line in handle:
             words = line.split()
-            if len(words) >= 5 and words[3] == "cparasitic" and sorted(words[1:3]) == ["vin", "vss"]:
-                match = re.fullmatch(r"c=([-+0-9.e]+)([fpn]?)", words[4].lower())
-                if not match:
-                    raise InputError(f"{path}: cannot read {words[4]!r}")
-                total += float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}[match[2]]
-                found = True
-    if not found:
+            if len(words) < 4 or words[0].startswith("*"):
+                continue
+            nodes, model, settings = sorted(words[1:3]), words[3], dict(
+                word.lower().split("=", 1) for word in words[4:] if "=" in word)
+            if model == "cparasitic" and nodes == ["vin", "vss"]:
+                wire += _farad(settings.get("c", ""), path)
+            elif model == "cap_cmim" and nodes == ["vd", "vin"]:
+                pump.append((_farad(settings.get("w", ""), path) * 1e6, _farad(settings.get("l", ""), path) * 1e6))
+    if wire <= 0.0:
         raise InputError(f"{path}: no cparasitic from vin to vss")
-    return total
+    if not pump or len(set(pump)) != 1:
+        raise InputError(f"{path}: the pump capacitors from vd to vin are missing or not all of one size")
+    return wire, (len(pump), *pump[0])
+
+
+def vin_capacitance(path=TOP_CELL):
+    """VIN's own capacitance to vss in farad, as drawn: the wire loads that the top cell puts on vin."""
+    return top_capacitors(path)[0]
+
+
+def run_capacitors(folder, header):
+    """VIN's own capacitance and the pump capacitance at the corner, from the kit's models."""
+    wire, (count, width, length) = top_capacitors()
+    stimulus = f".param pump_w={width:g}u pump_l={length:g}u"
+    deck = write_deck("capacitors.sp", os.path.join(folder, "capacitors"), header, None, stimulus)
+    values = read_setup(os.path.join(simulate(deck), "capacitors_result.txt"), ["c_pump", "c_wire"])
+    return {"cin": wire * values["c_wire"] / 1e-12, "pump": count * values["c_pump"]}
 
 
 def environment():
@@ -509,9 +537,10 @@ def measure_blocks(setting, out):
             offsets[code] = pool.submit(run_offsets, folder, header, netlist, vrail, code)
         ron = pool.submit(run_ron, folder, header, netlist)
         iq = pool.submit(run_iq, folder, header, netlist, vrail)
+        capacitors = pool.submit(run_capacitors, folder, header)
         offsets = {code: offsets[code].result() for code in CODES}
         fine, delay, holdoff, lockout, gate_charge = delays.result()
-        ron, iq, noise = ron.result(), iq.result(), noise.result()
+        ron, iq, noise, capacitors = ron.result(), iq.result(), noise.result(), capacitors.result()
 
     parameters = {"corner": setting["corner"], "vdd": vdd, "temp": temp,
                   "ron_n_ohm": ron["n"], "ron_p_ohm": ron["p"],
@@ -538,7 +567,8 @@ def measure_blocks(setting, out):
         input_noise = noise[f"{side}_total"] / abs(noise[f"{side}_gain"])
         jitter.append(input_noise / vd_slope(fine[f"on_{side}"], vrail, vdd))
     parameters["jitter_ps"] = 1e12 * max(jitter)
-    parameters["cin_pf"] = 1e12 * vin_capacitance()
+    parameters["cin_pf"] = 1e12 * capacitors["cin"]
+    parameters["c_pump_pf"] = 1e12 * capacitors["pump"]
 
     with open(out, "w") as handle:
         json.dump(parameters, handle, indent=2)

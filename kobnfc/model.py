@@ -19,6 +19,7 @@ R_COIL = OMEGA * L_COIL / Q_COIL
 C_COIL = 1e-12
 C_TUNED = 1.0 / (OMEGA * OMEGA * L_COIL)
 DETUNING = 10e-12
+# the pump capacitor of the ideal checks; the running doubler takes c_pump_pf
 C_PUMP = 1.0e-9
 C_OUT = 1e-9
 
@@ -104,6 +105,7 @@ class Doubler:
     switch_p: Switch
     c_tune: float = C_TUNED - DETUNING
     c_vin: float = 0.0
+    c_pump: float = C_PUMP
     i_dc: float = 0.0
     g_load: float = 0.0
     i_internal: float = 0.0
@@ -128,7 +130,7 @@ class Doubler:
         rows[COIL] = (unit[SINE] - unit[COIL]) / (R_COIL * C_COIL) - unit[CURRENT] / C_COIL
         rows[CURRENT] = (unit[COIL] - unit[VIN]) / L_COIL
         rows[VIN] = (unit[CURRENT] - i_pump) / (self.c_tune + self.c_vin)
-        rows[PUMP] = i_pump / C_PUMP
+        rows[PUMP] = i_pump / self.c_pump
         rows[VOUT] = (i_p - self.i_dc * unit[UNIT] - self.g_load * unit[VOUT]) / C_OUT
         rows[SINE, COSINE] = OMEGA
         rows[COSINE, SINE] = -OMEGA
@@ -440,7 +442,7 @@ def evaluate(doubler, cycle, vdd, emf, cycles, iload):
         lambda s, k: s[:, VIN] * derivative(s, k)[:, VIN]) / PERIOD
 
     def stored(state):
-        return 0.5 * (C_PUMP * state[PUMP] ** 2 + C_OUT * state[VOUT] ** 2)
+        return 0.5 * (doubler.c_pump * state[PUMP] ** 2 + C_OUT * state[VOUT] ** 2)
 
     storage = (stored(z[-1]) - stored(z[0])) / PERIOD
     balance = power_in - power_load - sum(losses.values()) - storage
@@ -484,6 +486,7 @@ class Parameters:
     iq: float
     jitter: float
     cin: float
+    c_pump: float
 
 
 def _number(data, key, positive=False):
@@ -526,7 +529,7 @@ def parse_parameters(data):
         holdoff_n=1e-9 * _number(data, "holdoff_n_ns"), holdoff_p=1e-9 * _number(data, "holdoff_p_ns"),
         lockout_n=1e-9 * _number(data, "lockout_n_ns"), lockout_p=1e-9 * _number(data, "lockout_p_ns"),
         iq=1e-6 * _number(data, "iq_ua"), jitter=1e-12 * _number(data, "jitter_ps"),
-        cin=1e-12 * _number(data, "cin_pf"))
+        cin=1e-12 * _number(data, "cin_pf"), c_pump=1e-12 * _number(data, "c_pump_pf", True))
 
 
 def load_parameters(path):
@@ -571,7 +574,7 @@ def active_doubler(parameters, iload=0.0, g_load=0.0, codes=None):
     switch_p = Switch(on_level=level["on_p"], off_level=level["off_p"], resistance=parameters.ron_p,
                       on_delay=parameters.delay_on_p, off_delay=parameters.delay_off_p,
                       holdoff=blind["p"][0], lockout=blind["p"][1], charge_off=parameters.qgate_p)
-    return Doubler(switch_n, switch_p, c_vin=parameters.cin, i_dc=iload + parameters.iq,
+    return Doubler(switch_n, switch_p, c_vin=parameters.cin, c_pump=parameters.c_pump, i_dc=iload + parameters.iq,
                    g_load=g_load, i_internal=parameters.iq)
 
 
@@ -736,8 +739,8 @@ class Startup:
 def passive_doubler(parameters, passive, g_load=1.0 / STARTUP_LOAD):
     def diode(drop):
         return Switch(on_level=drop, off_level=drop, resistance=passive.resistance, drop=drop, leak=passive.leak)
-    return Doubler(diode(passive.drop_n), diode(passive.drop_p), c_vin=parameters.cin, i_dc=passive.current,
-                   g_load=g_load, i_internal=passive.current)
+    return Doubler(diode(passive.drop_n), diode(passive.drop_p), c_vin=parameters.cin, c_pump=parameters.c_pump,
+                   i_dc=passive.current, g_load=g_load, i_internal=passive.current)
 
 
 def internal_current(parameters):

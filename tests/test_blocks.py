@@ -179,3 +179,9 @@ def test_vin_capacitance_refuses_a_garbled_value():
     path = os.path.join(os.path.dirname(__file__), "cases", "blocks", "top_cell_garbled.spice")
     with pytest.raises(post.InputError):
         blocks.vin_capacitance(path)
+
+
+def test_pump_capacitors_of_the_top_cell():
+    path = os.path.join(os.path.dirname(__file__), "cases", "blocks", "top_cell.spice")
+    assert blocks.top_capacitors(path)[1] == (1, pytest.approx(75.0), pytest.approx(75.0))
+    assert blocks.top_capacitors()[1] == (119, pytest.approx(75.0), pytest.approx(75.0))

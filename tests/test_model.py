@@ -165,6 +165,7 @@ def test_garbled_file_fails():
     lambda data: data.pop("corner"),
     lambda data: data.pop("lockout_p_ns"),
     lambda data: data.pop("cin_pf"),
+    lambda data: data.update(c_pump_pf=0.0),
 ])
 def test_incomplete_parameters_fail(change):
     with open(PROVISIONAL) as handle:
