@@ -18,7 +18,9 @@ DECKS = os.path.join(ROOT, "benches", "model")
 FREQUENCY = 13.56e6
 CODES = ("00", "01", "10", "11")
 DEFAULT_CODE = "01"
-OVERDRIVES_MV = (5, 20, 100)
+# the doubler drives vd past the turn-on levels at up to about 100 mV/ns, so
+# its overdrives reach 250 mV and more within the delay
+OVERDRIVES_MV = (5, 20, 100, 250)
 EDGES = ("on_n", "off_n", "on_p", "off_p")
 COMPARATOR_COLUMNS = ["time", "v(vd)", "v(xcore.gn)", "v(xcore.gp)", "i(vsupply)", "i(vvd)"]
 RON_COLUMNS = ["time", "v(vd)", "i(vvd)"]
@@ -38,8 +40,8 @@ OFFSET_SLOPE = 0.5e6
 FINE_SLOPE = 0.1e6
 FINE_SPAN = 0.025
 
-# ramps for the delays, from 0.25 to 100 mV/ns
-DELAY_SLOPES = (0.25e6, 0.5e6, 0.7e6, 1e6, 2e6, 5e6, 1e7, 2e7, 5e7, 1e8)
+# ramps for the delays, from 0.25 to 200 mV/ns
+DELAY_SLOPES = (0.25e6, 0.5e6, 0.7e6, 1e6, 2e6, 5e6, 1e7, 2e7, 5e7, 1e8, 2e8)
 LONGEST_DELAY = 40e-9
 RAMP_REACH = 0.6
 

@@ -23,7 +23,7 @@ DETUNING = 10e-12
 C_PUMP = 1.0e-9
 C_OUT = 1e-9
 
-OVERDRIVES = ("5", "20", "100")
+OVERDRIVES = ("5", "20", "100", "250")
 CODES = ("00", "01", "10", "11")
 DEFAULT_CODE = "01"
 # vd beyond the turn-off level in the hold-off and lockout runs of the block simulations
@@ -51,8 +51,8 @@ class ModelError(RuntimeError):
 class Delay:
     """Comparator delay against overdrive, interpolated in log overdrive and flat outside the table."""
 
-    overdrives: tuple = (0.005, 0.020, 0.100)
-    delays: tuple = (0.0, 0.0, 0.0)
+    overdrives: tuple = (0.005, 0.020, 0.100, 0.250)
+    delays: tuple = (0.0, 0.0, 0.0, 0.0)
 
     def at(self, overdrive):
         overdrive = max(overdrive, self.overdrives[0])

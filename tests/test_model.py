@@ -108,7 +108,7 @@ def test_startup_releases_before_t90(parameters):
 # comparator delay against overdrive
 
 def test_delay_at_the_table_points():
-    delay = model.Delay(delays=(4e-9, 3e-9, 2e-9))
+    delay = model.Delay((0.005, 0.020, 0.100), (4e-9, 3e-9, 2e-9))
     assert delay.at(0.020) == pytest.approx(3e-9)
     assert delay.at(0.001) == pytest.approx(4e-9)
     assert delay.at(0.5) == pytest.approx(2e-9)
@@ -116,7 +116,7 @@ def test_delay_at_the_table_points():
 
 def test_delay_overdrive_from_slope():
     # at 20 mV / 3 ns, vd has moved on by exactly 20 mV when the gate switches
-    delay = model.Delay(delays=(4e-9, 3e-9, 2e-9))
+    delay = model.Delay((0.005, 0.020, 0.100), (4e-9, 3e-9, 2e-9))
     assert delay.after_trip(0.020 / 3e-9) == pytest.approx(3e-9, rel=1e-4)
     assert delay.after_trip(-0.020 / 3e-9) == pytest.approx(3e-9, rel=1e-4)
     assert delay.after_trip(0.0, excess=0.100) == pytest.approx(2e-9)
@@ -196,7 +196,7 @@ def test_blind_times_take_off_the_measured_delays(parameters):
     # hold-off less the off delay at 100 mV
     assert blind["n"][0] == pytest.approx(12e-9 - 2.0e-9)
     assert blind["p"][0] == pytest.approx(12e-9 - 2.2e-9)
-    # lockout less the on delay at 208 + 40 - 100 mV, flat beyond 100 mV
+    # lockout less the on delay at 208 + 40 - 100 mV, which the file holds flat from 100 to 250 mV
     assert blind["n"][1] == pytest.approx(45e-9 - 2.2e-9)
     assert blind["p"][1] == pytest.approx(45e-9 - 2.4e-9)
 
