@@ -80,7 +80,8 @@ class Wave:
         return self.points[-1][1]
 
     def hold(self, duration):
-        self.points.append((self.now + duration, self.level))
+        if duration > 0.0:
+            self.points.append((self.now + duration, self.level))
         return self.now
 
     def move(self, level, duration):
@@ -139,19 +140,26 @@ def offset_wave(vrail):
 
 
 def _edge_pair(wave, rest, trips, side, slope, before, after):
-    """One turn-on ramp and one turn-off ramp of a switch; their spans."""
+    """One turn-on ramp and one turn-off ramp of a switch; their spans.
+
+    A ramp that reaches its end sooner than LONGEST_DELAY after the trip level holds there
+    until then, so a fast ramp's gate still switches within its span.
+    """
     on, off = f"on_{side}", f"off_{side}"
     idle, conducting = rest[side]
+    dwell = max(LONGEST_DELAY - after / slope, 0.0)
     spans = {}
     wave.hold(RESET)
     wave.move(trips[on] - edge_direction(on) * before, JUMP)
     start = wave.now
-    spans[on] = (start, wave.ramp(trips[on] + edge_direction(on) * after, slope))
+    wave.ramp(trips[on] + edge_direction(on) * after, slope)
+    spans[on] = (start, wave.hold(dwell))
     wave.move(conducting, JUMP)
     wave.hold(ARMED)
     wave.move(trips[off] - edge_direction(off) * before, JUMP)
     start = wave.now
-    spans[off] = (start, wave.ramp(trips[off] + edge_direction(off) * after, slope))
+    wave.ramp(trips[off] + edge_direction(off) * after, slope)
+    spans[off] = (start, wave.hold(dwell))
     wave.move(idle, JUMP)
     return spans
 
