@@ -809,17 +809,26 @@ def startup_sweep(parameters, scales=(0.5, 1.0, 1.5), drop_scales=(0.5, 1.0, 1.5
 
     The internal current is swept twice, once with the EMF leveled again for each point as
     the start-up bench does, and once at the EMF of the unscaled circuit. The drops are
-    swept at the leveled EMF, which they do not change.
+    swept at the leveled EMF, which they do not change. Each row is (kind, scale, internal
+    current, Startup or the reason that the point has none).
     """
     nominal = startup(parameters, passive)
-    rows = []
-    for scale in scales:
-        rows.append(("leveled", scale, startup(parameters, passive, scale=scale)))
-    for scale in scales:
-        rows.append(("fixed_emf", scale, startup(parameters, passive, scale=scale, emf=nominal.emf)))
+
+    def attempt(kind, scale, changed=passive, emf=None):
+        scaled = scale if kind != "drop" else 1.0
+        internal = internal_current(replace(parameters, iq=scaled * parameters.iq,
+                                            qgate_n=scaled * parameters.qgate_n,
+                                            qgate_p=scaled * parameters.qgate_p))
+        try:
+            return kind, scale, internal, startup(parameters, changed, scale=scaled, emf=emf)
+        except ModelError as error:
+            return kind, scale, internal, str(error)
+
+    rows = [attempt("leveled", scale) for scale in scales]
+    rows += [attempt("fixed_emf", scale, emf=nominal.emf) for scale in scales]
     for scale in drop_scales:
         changed = replace(passive, drop_n=scale * passive.drop_n, drop_p=scale * passive.drop_p)
-        rows.append(("drop", scale, startup(parameters, changed, emf=nominal.emf)))
+        rows.append(attempt("drop", scale, changed, nominal.emf))
     return rows
 
 
@@ -878,12 +887,15 @@ def main(arguments):
             figure("release_us", 1e6 * run.release_time, 3)
             figure("t90_us", 1e6 * run.t90, 3)
         if options.sweep:
-            for kind, scale, run in startup_sweep(parameters):
+            for kind, scale, internal, run in startup_sweep(parameters):
                 if kind == "drop":
                     label = f"drop_x{scale:g}"
                 else:
-                    label = f"{kind}_internal_{1e6 * run.internal:.1f}ua"
-                figure(f"t90_us_{label}", 1e6 * run.t90, 3)
+                    label = f"{kind}_internal_{1e6 * internal:.1f}ua"
+                if isinstance(run, Startup):
+                    figure(f"t90_us_{label}", 1e6 * run.t90, 3)
+                else:
+                    print(f"note: t90_us_{label}: {run}")
     except (ParameterError, ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -236,3 +236,19 @@ def test_no_jitter_repeats_the_periodic_state(parameters):
     spread = model.jittered(doubler, transient, 1.4, 1e-3, 0.0, cycles=10)
     assert spread["pce_pct"] == pytest.approx(result.pce_pct, abs=0.01)
     assert spread["vout_ratio"] == pytest.approx(result.vout_ratio, rel=1e-4)
+
+
+def test_startup_sweep_keeps_the_reason_of_a_failed_point(parameters, monkeypatch):
+    real = model.startup
+
+    def startup(parameters, passive=model.Passive(), scale=1.0, emf=None, steps=256):
+        if scale > 1.2:
+            raise model.ModelError("no periodic state")
+        return real(parameters, passive, scale=scale, emf=emf, steps=steps)
+
+    monkeypatch.setattr(model, "startup", startup)
+    rows = model.startup_sweep(parameters, scales=(1.0, 1.5), drop_scales=())
+    assert [(kind, scale) for kind, scale, _, _ in rows] == [
+        ("leveled", 1.0), ("leveled", 1.5), ("fixed_emf", 1.0), ("fixed_emf", 1.5)]
+    assert rows[1][3] == "no periodic state" and isinstance(rows[0][3], model.Startup)
+    assert rows[1][2] == pytest.approx(1.5 * rows[0][2])
