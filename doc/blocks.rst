@@ -1,7 +1,7 @@
 Block parameters of the model
 =============================
 
-The Python model of the doubler describes N1, P1 and the two comparators by a few figures per corner, and takes them from simulations of the core on its own. ``python3 -m kobnfc.blocks`` runs the decks in benches/model/ at one corner and writes them to ``blocks.json`` in ``$SIGNOFF_DIR``. It is written to run as a signoff command bench with cell ``core``: every deck includes the header (``$SIGNOFF_HEADER``, with the models, the temperature and the parameters vdd and vrail) and the netlist (``$SIGNOFF_NETLIST``, the cells with the core extracted) that signoff gives the command. Where the netlist lacks bias, startup or power_good, as it does for a bench with cell core, the decks include their schematics from cells/. The runner exits non-zero when a simulation reports an error or a measurement finds nothing, and it runs at most two ngspice processes at a time.
+The Python model of the doubler describes N1, P1 and the two comparators by a few figures per corner, and takes them from simulations of the core on its own. ``python3 -m kobnfc.blocks`` runs the decks in benches/model/ at one corner and writes them to ``blocks.json`` in ``$SIGNOFF_DIR``. The model bench (Model, Model bench) runs the same measurement through ``measure_blocks``. Both run as signoff command benches with cell ``core``: every deck includes the header (``$SIGNOFF_HEADER``, with the models, the temperature and the parameters vdd and vrail) and the netlist (``$SIGNOFF_NETLIST``, the cells with the core extracted) that signoff gives the command. Where the netlist lacks bias, startup or power_good, as it does for a bench with cell core, the decks include their schematics from cells/. The runner exits non-zero when a simulation reports an error or a measurement finds nothing, and it runs at most two ngspice processes at a time.
 
 ``make blocks CORNER=tt`` runs it by hand. The rule takes the header and the netlist from an iq run of signoff, which has the same content, and leaves everything in build/blocks/CORNER/.
 
@@ -30,7 +30,7 @@ Measurements
      - One run per code, the same code on every pin group. vd ramps at 0.5 mV/ns through each trip level in turn, and the level is vd at the first gate crossing of vout/2. N levels are relative to vss and P levels to vout. The turn-off levels are taken after the switch has been on for 150 ns, so the comparator is armed.
    * - ``delay_*_ns``
      - comparator.sp
-     - vd ramps through the trip level at 0.25 to 100 mV/ns, starting at least 30 mV before it. The trip level is that of a 0.1 mV/ns ramp in the same run. Each ramp gives a delay from vd crossing the trip level to the gate crossing vout/2, and an overdrive (vd beyond the trip level at that moment). The delays at 5, 20 and 100 mV are interpolated in log-log between the ramps, never extrapolated. A ramp on which the gate switched before vd reached the fine trip level is left out and named in the output, and at least four ramps must remain.
+     - vd ramps through the trip level at 0.25 to 200 mV/ns, starting at least 30 mV before it. The trip level is that of a 0.1 mV/ns ramp in the same run. Each ramp gives a delay from vd crossing the trip level to the gate crossing vout/2, and an overdrive (vd beyond the trip level at that moment). The delays at 5, 20, 100 and 250 mV are interpolated in log-log between the ramps, never extrapolated. The 250 mV point is there because the doubler drives vd past the turn-on levels at up to about 100 mV/ns, so the overdrive reaches some hundred millivolts within the delay, where the delay is about 3 ns against 5.4 ns at 100 mV (on_n at tt). A ramp on which the gate switched before vd reached the fine trip level is left out and named in the output, and at least four ramps must remain.
    * - ``holdoff_n_ns``, ``holdoff_p_ns``
      - comparator.sp
      - vd steps to 100 mV past the turn-off level (on the conducting side of the turn-on level). The switch turns on, and off as soon as the blanking allows. The figure is the on time, gate crossing to gate crossing, so it contains the off decision at 100 mV.
@@ -46,6 +46,9 @@ Measurements
    * - ``jitter_ps``
      - noise.sp
      - An estimate from .noise. See below.
+   * - ``cin_pf``, ``c_pump_pf``
+     - capacitors.sp
+     - The wire loads from vin to vss and the pump capacitors from vd to vin are read from the top cell (cells/kobnfc_doubler.spice). The deck drives one pump capacitor of their size and a 1 pF cparasitic with 1 V of ac at 13.56 MHz at the corner, and the runner scales the two capacitances to the top cell's count and value. The kit's cap_cmim has a 55 mOhm series resistance and no substrate part, and cparasitic scales with the cap corner.
 
 Jitter estimate
 ---------------
@@ -62,7 +65,7 @@ A trip level from a 0.5 mV/ns ramp lies beyond the static level by the slope tim
 Results
 -------
 
-The figures below come from one run of kobnfc.blocks at commit 74f33fb as a command bench (cell core, the core extracted) at tt: 1.4 V peak, 27 C, vout held at vrail = 2.6 V. ngspice took 411 s of CPU for the whole runner. Two cmp_p turn-on ramps (0.5 and 2 mV/ns) were left out as described above. No other corner has been run.
+The figures below come from the model bench at tt (signoff sim of the tree of commit 458b31f, cell core, the core extracted): 1.4 V peak, 27 C, vout held at vrail = 2.6 V. ngspice took 623 s of CPU for the block simulations and the bench's doubler run together (411 s for the block simulations alone at commit 74f33fb, before the 200 mV/ns ramp and the capacitance deck). Two cmp_p turn-on ramps (0.5 and 2 mV/ns) were left out as described above. The other corners are in Model over the range.
 
 .. list-table::
    :header-rows: 1
@@ -78,11 +81,14 @@ The figures below come from one run of kobnfc.blocks at commit 74f33fb as a comm
      - 4.77, 4.77
      - pC
    * - ``holdoff_n_ns``, ``holdoff_p_ns``
-     - 7.85, 5.79
+     - 7.86, 5.78
      - ns
    * - ``lockout_n_ns``, ``lockout_p_ns``
-     - 49.3, 47.1
+     - 49.4, 47.1
      - ns
+   * - ``cin_pf``, ``c_pump_pf``
+     - 4.90, 1005.5
+     - pF
    * - ``iq_ua``
      - 46.9
      - uA
@@ -148,5 +154,10 @@ Delays in ns from vd crossing the trip level to the gate crossing vout/2, at cod
      - 4.22
      - 3.83
      - 5.68
+   * - 250 mV
+     - 3.40
+     - 3.11
+     - 3.15
+     - 4.06
 
 The delays at 5 mV are not larger than those at 20 mV for on_n and on_p. That is the trip level scatter described under Accuracy, and those two figures should be read as about 6 to 9 ns.

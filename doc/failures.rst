@@ -162,3 +162,9 @@ Well load refused by LVS
 
 Extracted core falling back into start-up
    In the first drawing every net ran to one column of trunks beside the widest row, and the rppd stood upright in rows up to 96 um tall, so the comparators' own nets carried 90 to 160 fF of wire (sense 134 fF and common 138 fF in cmp_n). On the core bench at tt the doubler fell back into start-up and printed no figure, and the doubler bench printed none either. The resistors now lie along their rows, each comparator's trunks run among its own devices, its rows are grouped by function, and the tracks of each channel are ordered by the side their stubs come from. Those nets now carry 2 to 29 fF, and the core bench at tt gives vout_ratio 0.8867, pce_pct 72.736 and reverse_pct 24.613, against 0.90139, 74.13 and 14.682 for the schematic, without its wire loads, on the same bench.
+
+Model
+-----
+
+Model PCE low by 1.8 points
+   The first model bench runs at tt (signoff sim of commits 5508af7 and 32907b3, extracted core) gave 74.898 % against 76.653 % from the transistors, and vout_ratio 0.88136 against 0.91162. A scratch run before them, with the hold-off taken as the measured on time, had given 74.496 % and a reverse charge of 4.3 %, since the off comparator was blind for the whole 7.9 ns and the off delay came on top. The model now takes the measured delays off the hold-off and the lockout. The remaining loss was at the turn-on of N1. The delay table stopped at 100 mV of overdrive and the model held it flat beyond, so N1 turned on 5.4 ns after its trip, by which time VD had fallen to -0.41 V. In the transistor run the gate of N1 rises 3.9 ns before the minimum of VIN and VIN keeps falling, so N1 turns on near VD = 0. The doubler drives VD past the turn-on levels at up to about 100 mV/ns, and the ramps of the block simulations showed the on_n delay falling from 5.3 ns at 106 mV to 3.1 ns at 307 mV. The delay table now has a 250 mV point from ramps up to 200 mV/ns (3.4 ns for on_n at tt), and the model bench of commit 458b31f gives 77.524 % and 0.90784, 0.871 point from the transistors.

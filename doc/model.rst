@@ -23,7 +23,7 @@ Circuit
    * - VIN's own capacitance
      - cin_pf from VIN to vss
    * - C_IN
-     - 1.0 nF from VIN to VD
+     - c_pump_pf from VIN to VD
    * - N1, P1
      - ron_n_ohm from VD to vss and ron_p_ohm from VD to VOUT while on, open while off
    * - output
@@ -36,7 +36,9 @@ Comparators
 
 Each switch has an on and an off comparator. The on comparator of N1 trips when VD falls through offset_on_n for the selected code, and its off comparator trips when VD rises through offset_off_n. For P1 the levels are VOUT plus offset_on_p (VD rising) and VOUT plus offset_off_p (VD falling). Every code defaults to 01.
 
-The switch changes state one delay after the trip. The delay is interpolated in the logarithm of the overdrive between the values at 5, 20 and 100 mV and held flat outside them. The overdrive is the distance VD has gone past the trip level when the gate switches, so it is found from overdrive = slope x delay(overdrive), with the slope of VD at the trip. During the hold-off after a turn-on the off comparator is blind. If VD is already past the off level when the hold-off ends, the comparator trips at that instant with the excess over the level added to the overdrive.
+The switch changes state one delay after the trip, moved by a normal draw of standard deviation jitter_ps in the jitter run (below). The delay is interpolated in the logarithm of the overdrive between the values at 5, 20 and 100 mV and held flat outside them. The overdrive is the distance VD has gone past the trip level when the gate switches, so it is found from overdrive = slope x delay(overdrive), with the slope of VD at the trip. During the hold-off after a turn-on the off comparator is blind, and during the lockout after a turn-off the on comparator is blind. If VD is already past the level when a blind time ends, the comparator trips at that instant with the excess over the level added to the overdrive.
+
+The block simulations measure the hold-off and the lockout with VD held 100 mV past the turn-off level, so the measured hold-off contains the off delay at 100 mV, and the measured lockout the on delay at the distance from there to the turn-on level (both at code 01). The model takes those delays off to get the blind times. At tt that leaves 3.6 ns (N1) and 0.1 ns (P1) of hold-off and 43.9 and 43.2 ns of lockout.
 
 Parameters
 ----------
@@ -60,13 +62,17 @@ The model reads one JSON file per corner, written by the block simulations. Miss
    * - offset_on_n_mv, offset_off_n_mv, offset_on_p_mv, offset_off_p_mv
      - VD trip level keyed by code ("00" to "11"), N levels relative to vss and P levels relative to VOUT
    * - holdoff_n_ns, holdoff_p_ns
-     - time after a turn-on during which the switch cannot be turned off
+     - on time of the switch with VD held 100 mV past the turn-off level
+   * - lockout_n_ns, lockout_p_ns
+     - off time of the switch in the same step, from the turn-off to the next turn-on
    * - iq_ua
      - static supply current from VOUT with su low
    * - jitter_ps
-     - switching-instant jitter, an estimate from the comparator's .noise (read, not yet used)
+     - switching-instant jitter, an estimate from the comparator's .noise
    * - cin_pf
-     - VIN's own capacitance to vss (optional, 0 when absent)
+     - VIN's own capacitance to vss, the top cell's wire load at the corner
+   * - c_pump_pf
+     - the pump capacitance C_IN at the corner
 
 tests/cases/model_tt.json is a provisional tt file whose numbers are estimates, not simulation results. Its sources are given in the test cases' README.
 
@@ -110,7 +116,7 @@ At a fixed EMF (the start-up final and the lossless check) the slowest mode take
    * - balance_uw
      - input power less load power, the losses and the change of energy in C_IN and cout
 
-VIN's own capacitance is ideal in the model, so it takes no real power and loss_input_capacitance_uw is zero within the integration error. Its effect is on the tank's tuning and therefore on the EMF, not on PCE. The balance closes to within about 1e-4 of the input power at 512 steps a cycle.
+VIN's own capacitance is ideal in the model, so it takes no real power and loss_input_capacitance_uw is zero within the integration error. The kit's wire load (cparasitic) is an ideal capacitor as well. Its effect is on the tank's tuning and therefore on the EMF, not on PCE. The balance closes to within about 1e-4 of the input power at 512 steps a cycle.
 
 Start-up
 --------
@@ -152,118 +158,68 @@ An ideal-diode rectifier on the bench coil, tuning and load (1 nF and 10 kOhm) w
 Command line
 ------------
 
-``python3 -m kobnfc.model PARAMS.json --vdd 1.4 --iload 0.001`` prints the figures as ``name = value`` lines. ``--code off_p=10`` selects a code for one pin group, ``--startup`` adds the start-up (startup_emf_mv, final_v, release_us, t90_us) and ``--sweep`` adds t90 over the scaled internal current and forward drops. Without ``--vdd`` the file's vdd is used. The run ends with a non-zero exit on any error.
+``python3 -m kobnfc.model PARAMS.json --vdd 1.4 --iload 0.001`` prints the figures as ``name = value`` lines. ``--code off_p=10`` selects a code for one pin group, ``--startup`` adds the start-up (startup_emf_mv, final_v, release_us, t90_us) and ``--sweep`` adds t90 over the scaled internal current and forward drops. A sweep point that finds no periodic state is printed as a note with the reason. Without ``--vdd`` the file's vdd is used. The run ends with a non-zero exit on any other error.
+
+Jitter
+------
+
+After the periodic state is found, the model runs 100 more cycles at the leveled EMF with every switching instant moved by a normal draw of standard deviation jitter_ps (fixed seed). jitter_pce_pct is the load power over the input power of those cycles together, and jitter_vout_ratio their mean vout_ratio.
+
+Model bench
+-----------
+
+The model bench (bench ``model`` of signoff/kobnfc_doubler.toml, ``python3 -m kobnfc.model_bench``) is a command bench with cell ``core``, so signoff gives it the header of the corner and the netlist with the core extracted. It runs the block simulations (Block parameters of the model), and beside them one run of the doubler bench at 1.4 V peak and 1 mA. The doubler deck is benches/doubler.sp with the netlist and the schematics of the other blocks included in place of its own cell, and the row's vdd and iload set last. The doubler post step gives the transistor figures, and the model runs on the parameters just measured. The bench prints pce_error_pp (the model's PCE less the transistor run's, as a magnitude, for the row model_pce), the PCE, vout_ratio, ripple and reverse charge of both, the model's jitter PCE and loss breakdown, and every block parameter. Any failed simulation, a post step without figures, or a parameter file that the model refuses ends the bench with an error.
 
 Results
 -------
 
-Every figure here is from the model of commit 699bdf9 on the provisional file tests/cases/model_tt.json, so none is a prediction of the circuit yet. One leveled periodic state takes 0.4 to 1.3 s (118 to 413 cycles), 0.6 s at 1.4 V and 1 mA. At 1024 steps a cycle PCE moved by 0.007 point and vout_ratio by under 1e-5 against 512.
-
-The transistor figures are those of the doubler bench at tt on the extracted core (CI run of commit dcbf417, as in Doubler over its range, Results). Since the parameters are estimates, the differences measure the estimates as much as the model, and the specification's row on model PCE is not judged here.
+The figures below are from the model bench at tt (signoff sim of the tree of commit 458b31f, the core extracted). ngspice took 623 s of CPU for the block simulations and the doubler run together, and the model about 5 s. The block parameters are listed in Block parameters of the model.
 
 .. list-table::
    :header-rows: 1
 
-   * - vdd (V)
-     - iload (mA)
-     - vout_ratio, model
-     - vout_ratio, extracted
-     - pce_pct, model
-     - pce_pct, extracted
-     - reverse_pct, model
-     - reverse_pct, extracted
-   * - 1.2
-     - 0.1
-     - 0.93257
-     - 0.95413
-     - 33.516
-     - 35.829
-     - 37.236
-     - 14.970
-   * - 1.2
-     - 1
-     - 0.89391
-     - 0.89490
-     - 77.938
-     - 77.199
-     - 0.724
-     - 0.440
-   * - 1.2
-     - 2
-     - 0.84028
-     - 0.83888
-     - 80.398
-     - 78.474
-     - 0.159
-     - 0.558
-   * - 1.4
-     - 0.1
-     - 0.93271
-     - 0.96338
-     - 33.066
-     - 32.063
-     - 43.531
-     - 5.397
-   * - 1.4
-     - 1
-     - 0.90080
-     - 0.91162
-     - 78.343
+   * - Figure, 1.4 V peak, 1 mA
+     - Model
+     - Transistors (extracted core)
+   * - pce_pct
+     - 77.524
      - 76.653
-     - 2.458
+   * - vout_ratio
+     - 0.90784
+     - 0.91162
+   * - ripple_mv
+     - 75.07
+     - 73.09
+   * - reverse_pct
+     - 1.199
      - 0.500
-   * - 1.4
-     - 2
-     - 0.85788
-     - 0.86703
-     - 81.342
-     - 80.323
-     - 0.261
-     - 0.531
-   * - 1.6
-     - 0.1
-     - 0.93194
-     - 0.96910
-     - 32.515
-     - 28.668
-     - 49.760
-     - 4.007
-   * - 1.6
-     - 1
-     - 0.90539
-     - 0.92248
-     - 78.542
-     - 75.350
-     - 4.785
-     - 0.589
-   * - 1.6
-     - 2
-     - 0.87090
-     - 0.88478
-     - 82.057
-     - 80.756
-     - 0.376
-     - 0.583
+   * - jitter_pce_pct (14.0 ps rms)
+     - 77.525
+     -
 
-At 1.4 V and 1 mA the model gave a ripple of 73.82 mV (extracted 73.09 mV), forward charges of 88.81 pC for N1 and 87.39 pC for P1 (88.69 and 88.95 pC), an EMF of 455.76 mV (459.88 mV) and a VIN capacitance of 20.30 pF (18.66 pF). Its losses were 253.24 uW of conduction, 325.47 uW of gate charge, 118.30 uW quiescent, 0.61 uW of reverse conduction and 0.03 uW at VIN's own capacitance, with 3219.58 uW in and 2522.31 uW out. At 0.1 mA the provisional hold-off of 12 ns outlasts the conduction of each switch, which the large reverse charge shows.
+pce_error_pp is 0.871 against the row's 3. The model's losses were 286.15 uW of conduction, 331.09 uW of gate charge, 119.26 uW quiescent, 0.23 uW of reverse conduction and -0.01 uW at VIN's own capacitance. The switching-instant jitter moves PCE by 0.001 point, which is below what the model resolves.
+
+The first model bench runs gave 1.755 points, with N1 turning on far too late (Design failures, Model, Model PCE low by 1.8 points).
+
+Start-up at tt, on the same parameters, against the start-up bench (CI run of commit eacb119, extracted core):
 
 .. list-table::
    :header-rows: 1
 
-   * - Start-up at tt
+   * - Figure
      - Model
      - Start-up bench
    * - EMF (mV)
-     - 197.625
+     - 187.947
      - 191.135
    * - final_v (V)
-     - 2.2258
+     - 2.1962
      - 2.2708
    * - release_us
-     - 9.254
+     - 10.727
      - 9.262
    * - t90_us
-     - 9.403
+     - 10.798
      - 10.361
 
 .. list-table::
@@ -272,25 +228,27 @@ At 1.4 V and 1 mA the model gave a ripple of 73.82 mV (extracted 73.09 mV), forw
    * - Change
      - t90, EMF leveled again (us)
      - t90, EMF held (us)
-   * - internal current 87.5 uA (x0.5)
-     - 15.156
-     - 14.053
-   * - internal current 174.9 uA
-     - 9.403
-     - 9.403
-   * - internal current 262.4 uA (x1.5)
-     - 7.042
-     - 6.453
+   * - internal current 88.1 uA (x0.5)
+     - 24.518
+     - 16.774
+   * - internal current 176.3 uA
+     - 10.798
+     - 10.798
+   * - internal current 264.4 uA (x1.5)
+     - no periodic state
+     - 6.892
    * - forward drops x0.5
      -
-     - 8.374
+     - 9.029
    * - forward drops x1.5
      -
-     - 10.950
+     - 13.746
 
-With the EMF leveled again, a smaller internal current lowers the EMF and with it the passive output, so t90 grows, as the start-up bench showed after the consumption cut. The lossless check gave 12.125 us with the tuning capacitor less 10 pF and 16.336 us tuned exactly.
+With the EMF leveled again, a smaller internal current lowers the EMF and with it the passive output, so t90 grows, as the start-up bench showed after the consumption cut. At 1.5 times the internal current, 1.2 V peak and 10 kOhm, the leveled doubler did not settle in 4000 cycles. It fell into a pattern of five cycles in which P1 stays on for 5.0 ns in three cycles and 11.4 ns in two, with the turn-off decided at the end of its short hold-off, and the model's cycle-by-cycle leveling then moves the EMF by up to 18 % within the pattern. The model takes only a one-cycle periodic state, so that point has no figure. The lossless check gave 12.125 us with the tuning capacitor less 10 pF and 16.336 us tuned exactly, against 12.2 and 16.4 us from the review.
+
+The comparison over the load and input range at every corner is in Model over the range.
 
 Not modeled
 -----------
 
-The on-resistances do not follow VOUT, so the active phase of the start-up runs at the resistance of the steady state. VD has no capacitance of its own, so switching at a non-zero VD costs nothing. The comparators do not depend on VOUT, and the model does not return to start-up when VOUT falls below the return level. The jitter estimate is read but not applied. The model bench that writes the parameter files through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and any comparison on parameters from block simulations, are not done yet.
+The on-resistances do not follow VOUT, so the active phase of the start-up runs at the resistance of the steady state. VD has no capacitance of its own, so switching at a non-zero VD costs nothing. The comparators do not depend on VOUT, and the model does not return to start-up when VOUT falls below the return level. The periodic state must repeat every cycle.
