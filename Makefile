@@ -158,15 +158,17 @@ HELD_LEVELS ?= 1.8,1.7,1.6,1.5,1.4,1.3,1.2
 held:
 	$(SIGNOFF) sim signoff/core.toml core --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.2 --at held=1 --at held_v=$(HELD_LEVELS) --at cycles_settle=10 --at cycles_window=10 --samples 0 -j 2 --out build/held
 
-# the plots of doc/ from a range sweep and the tt runs of signoff run. the
-# committed ones come from other folders, named in doc/datasheet.rst
+# the plots of doc/ from a range sweep, the tt runs of signoff run and the
+# model on a parameter file of the block simulations. the committed ones come
+# from other folders, named in doc/datasheet.rst
 PLOT_RANGE ?= build/range
 PLOT_STARTUP ?= build/signoff/kobnfc_doubler/spec/startup/tt_vdd_1.2
 PLOT_DOUBLER ?= build/signoff/kobnfc_doubler/spec/doubler/tt_iload_0.001_vdd_1.4
+PLOT_BLOCKS ?= build/blocks/tt/blocks.json
 PLOT_DIR ?= doc
 
 plots:
-	$(PYTHON) -m kobnfc.plots $(PLOT_RANGE) $(PLOT_STARTUP) $(PLOT_DOUBLER) $(PLOT_DIR)
+	$(PYTHON) -m kobnfc.plots $(PLOT_RANGE) $(PLOT_STARTUP) $(PLOT_DOUBLER) $(PLOT_BLOCKS) $(PLOT_DIR)
 
 # the block simulations for the model at CORNER, run by hand. signoff's iq run
 # leaves the header and the netlist, with the core extracted, that a command

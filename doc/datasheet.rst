@@ -97,13 +97,36 @@ The load must be connected through a switch that pg drives, such as a 100 um wid
 Electrical characteristics
 --------------------------
 
-Every figure in the table comes from the CI run of commit dcbf417 (``.ci/run`` on a clean clone), and the CI run of commit 2f79de4 gave the same figures, every one. The typical figures are those of tt in the second run. Min and max are taken over the corners tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C), and over six mismatch samples at tt where the row names them. Rows with an input amplitude of their own run at it in every corner.
-
-In the doubler, startup and iq benches the core is simulated from its extracted layout, with bias, startup and power_good as schematics, since those are not drawn. The levels and power_good benches contain no core and are schematic throughout.
+The Source column of the table names for each figure whether it comes from the extracted layout, the schematic or the model, and the run below that made it. In an extracted run the core (N1, P1 and both comparators) is simulated from its extracted layout, and bias, startup and power_good from their schematics, since those are not drawn. signoff labels every figure of the doubler configuration "schematic" because three of its four cells are, although the core in them is extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 30 9 9 9 7 10
+   :widths: 14 64 22
+
+   * - Run
+     - What was run
+     - Netlist
+   * - CI
+     - ``signoff run`` on both configurations, the CI run of commit eacb119. It gave the same figures, every one, as the CI runs of commits dcbf417, 2f79de4 and aeb8fa1, since no circuit or bench changed between them.
+     - extracted (doubler, startup, iq and core benches), schematic (levels and power_good benches)
+   * - range
+     - ``make range`` on commit dcbf417, the doubler bench at 1.2, 1.4 and 1.6 V peak and 0.1, 1 and 2 mA at every corner (Doubler over its range)
+     - extracted
+   * - consumption
+     - ``make consumption`` at commit 2748596, tt, 1.4 V peak and 1 mA (Internal consumption)
+     - schematic
+   * - blocks
+     - ``python3 -m kobnfc.blocks`` at commit 74f33fb as a command bench with cell core, at tt (1.4 V peak, 27 C, vout held at vrail = 2.6 V), written to a tt parameter file of the model (Block parameters of the model)
+     - extracted
+   * - model
+     - the model of commit eacb119 on the tt parameter file of run blocks (Model)
+     - model
+
+The typical figures are those of tt. Min and max are taken over the corners tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C), and over six mismatch samples at tt where the row names them. Rows with an input amplitude of their own run at it in every corner, and the typical figure of a row over several inputs is that of tt at 1.4 V. Limits are the specification's, except those marked as the project's, and a stretch limit gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 8 8 8 6 12 12
 
    * - Parameter
      - Conditions
@@ -112,13 +135,31 @@ In the doubler, startup and iq benches the core is simulated from its extracted 
      - Max
      - Unit
      - Limit
+     - Source
    * - Power conversion efficiency
      - 1.4 V peak, 1 mA, corners and mismatch
      - 74.809
      - 76.653
      - 77.512
      - %
-     - at least 65
+     - at least 65, and 78 at tt (stretch)
+     - extracted, CI
+   * - Power conversion efficiency
+     - 1.2 to 1.6 V peak, 2 mA
+     - 72.596
+     - 80.323
+     - 80.756
+     - %
+     -
+     - extracted, range
+   * - Power conversion efficiency
+     - 1.2 to 1.6 V peak, 0.1 mA
+     - 28.668
+     - 32.063
+     - 35.829
+     - %
+     -
+     - extracted, range
    * - Output over 2 x Vpeak
      - 1.4 V peak, 1 mA, corners and mismatch
      - 0.88654
@@ -126,6 +167,7 @@ In the doubler, startup and iq benches the core is simulated from its extracted 
      - 0.91562
      -
      - at least 0.85
+     - extracted, CI
    * - Output over 2 x Vpeak
      - 1.2 V peak, 2 mA
      - 0.76038
@@ -133,6 +175,7 @@ In the doubler, startup and iq benches the core is simulated from its extracted 
      - 0.83888
      -
      - at least 0.80 (stretch)
+     - extracted, CI
    * - Reverse charge over forward charge, worse switch
      - 1.2, 1.4 and 1.6 V peak, 1 mA, corners and mismatch at 1.4 V
      - 0.095
@@ -140,6 +183,15 @@ In the doubler, startup and iq benches the core is simulated from its extracted 
      - 2.826
      - %
      - at most 5
+     - extracted, CI
+   * - Reverse charge over forward charge, worse switch
+     - 1.2 to 1.6 V peak, 0.1 mA
+     - 4.007
+     - 5.397
+     - 14.970
+     - %
+     -
+     - extracted, range
    * - Missed switching cycles
      - 1.2 and 1.6 V peak at 1 mA, 1.2 V peak at 2 mA
      - 0
@@ -147,20 +199,39 @@ In the doubler, startup and iq benches the core is simulated from its extracted 
      - 0
      -
      - 0
+     - extracted, CI
    * - Output ripple, peak to peak
-     - 1.4 V peak, 1 mA
-     -
+     - 1.4 V peak, 1 mA, corners and mismatch
+     - 71.93
      - 73.09
-     -
+     - 74.95
      - mV
      -
+     - extracted, CI
+   * - Output ripple, peak to peak
+     - 1.2 V peak, 2 mA
+     - 123.42
+     - 123.98
+     - 125.49
+     - mV
+     -
+     - extracted, CI
+   * - Lowest vout in the window
+     - 1.2 V peak, 2 mA
+     - 1.7603
+     - 1.9480
+     - 1.9480
+     - V
+     -
+     - extracted, CI
    * - Input capacitance at the carrier
-     - 1.4 V peak, 1 mA
-     -
+     - 1.4 V peak, 1 mA, corners and mismatch
+     - 17.57
      - 18.66
-     -
+     - 19.73
      - pF
      -
+     - extracted, CI
    * - Start-up time, 0 V to 90% of the final vout
      - 1.2 V peak, 1 nF and 10 kOhm on vout
      - 10.066
@@ -168,6 +239,7 @@ In the doubler, startup and iq benches the core is simulated from its extracted 
      - 11.102
      - us
      - at most 10
+     - extracted, CI
    * - Quiescent current from vout (comparators, bias, start-up and power good)
      - vout held at 2.6 V, su low, tt only
      -
@@ -175,66 +247,289 @@ In the doubler, startup and iq benches the core is simulated from its extracted 
      -
      - uA
      - at most 120
+     - extracted, CI
+   * - Current from vout for the IP itself while switching
+     - 1.4 V peak, 1 mA, tt only
+     -
+     - 174.94
+     -
+     - uA
+     -
+     - schematic, consumption
+   * - Model PCE less extracted PCE
+     - 1.4 V peak, 1 mA, tt only
+     -
+     - not yet run
+     -
+     - points
+     - within 3
+     - model, CI
    * - Release level of su (vout rising)
      - levels bench
      - 1.8038
      - 1.8775
      - 1.956
      - V
-     - at most 2.366
+     - at most 2.366 (project)
+     - schematic, CI
    * - Return level of su (vout falling)
      - levels bench
      - 1.4499
      - 1.5776
      - 1.6961
      - V
-     - 1.35 to 1.710
+     - 1.35 to 1.710 (project)
+     - schematic, CI
    * - pg delay, su falling to pg rising
      - power_good bench
      - 23.858
      - 41.713
      - 70.659
      - us
-     - 20 to 100
+     - 20 to 100 (project)
+     - schematic, CI
    * - pg fall, su rising to pg under 10% of vout
      - 0.5 pF on pg
      - 1.36
      - 2.19
      - 4.97
      - ns
-     - at most 20
+     - at most 20 (project)
+     - schematic, CI
    * - pg rise, 10 to 90% of vout
      - 0.5 pF on pg
      - 1.44
      - 1.80
      - 3.25
      - ns
-     - at most 20
+     - at most 20 (project)
+     - schematic, CI
    * - Highest pg at power-up
      - vout ramped from 0 V in 10 us with su high
      - 0.0031
      - 0.0039
      - 0.0048
      - V
-     - -0.1 to 0.2
+     - -0.1 to 0.2 (project)
+     - schematic, CI
    * - Highest pg during a short low of su
      - su low for 8 us
      - 0
      - 0
      - 0
      - V
-     - -0.1 to 0.2
+     - -0.1 to 0.2 (project)
+     - schematic, CI
    * - Static current of the power-good block
      - in start-up and with pg high
      - 0.235
      - 0.325
      - 0.325
      - uA
-     - at most 2
+     - at most 2 (project)
+     - schematic, CI
 
-Efficiency is the output power (load current times mean vout) over the mean power into vin, and the output ratio is the mean vout over twice the vin peak, both over a window of 20 carrier cycles in steady state. Over the six mismatch samples at tt the efficiency spans 76.266 to 76.628 %, the output ratio 0.90808 to 0.91562 and the reverse charge 0.221 to 1.032 %. The stretch row on efficiency at tt (at least 78 %) is missed with 76.653 %, and the stretch row on the output at 1.2 V peak and 2 mA is missed at ss_hot (0.76038) and ss_cold (0.78624). The ripple and the input capacitance are printed by the doubler bench of that run and judged by no row.
+Efficiency is the output power (load current times mean vout) over the mean power into vin, and the output ratio is the mean vout over twice the vin peak, both over a window of 20 carrier cycles in steady state. Over the six mismatch samples at tt the efficiency spans 76.266 to 76.628 %, the output ratio 0.90808 to 0.91562 and the reverse charge 0.221 to 1.032 %. The stretch limit on efficiency at tt is missed with 76.653 %, and the stretch limit on the output at 1.2 V peak and 2 mA is missed at ss_hot (0.76038) and ss_cold (0.78624). The ripple, the lowest vout and the input capacitance are printed by the doubler bench and judged by no row. In run range ss_cold gave no figure at 2 mA with 1.4 or 1.6 V peak, and only 5 of the 12 points at 0.1 mA gave figures, so the rows at 2 mA and 0.1 mA are taken over the points that did (Efficiency and output over the range, below).
 
-While the doubler switches, the IP draws 174.94 uA from vout for itself at tt, 1.4 V peak and 1 mA (``make consumption`` at commit 2748596, schematic). The gates of N1 and P1 take 42% of it, and the split by part is given in Internal consumption, section Results.
+The model_pce row requires the model's PCE to lie within 3 points of the extracted PCE at tt, 1.4 V peak and 1 mA, with the model's parameters taken from block simulations in the same CI run. The model bench that prints that figure (pce_error_pp) is not yet part of the CI run, so the row has no figure. In run model the model gives 74.496 % at that point against 76.653 % extracted in CI, 2.157 points apart. That is not the row's figure, since the row takes its parameters from the CI run itself.
+
+The current for the IP itself is split by part in Internal consumption, section Results, where the gates of N1 and P1 take 42% of it. The model draws 176.3 uA at the same point, its quiescent current of 46.9 uA and the gate charges of run blocks at the carrier.
+
+Comparators and pass devices
+----------------------------
+
+Every figure in this section comes from run blocks, whose methods are given in Block parameters of the model. Only tt has been run, with no mismatch, so each figure is a typical one and no minimum or maximum is given. The offsets are those of the circuit before any per-part trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Parameter
+     - N1
+     - P1
+     - Unit
+   * - On-resistance, gate fully driven, 10 to 30 mV across the switch
+     - 8.93
+     - 15.03
+     - ohm
+   * - Gate charge drawn from vout per cycle, with the drivers' crowbar current
+     - 4.77
+     - 4.77
+     - pC
+
+Trip levels
+~~~~~~~~~~~
+
+A trip level is VD at the trip, relative to vss for cmp_n and to vout for cmp_p. The turn-on levels are also given as the time by which the trip comes before VD crosses vss (N1) or vout (P1), which is the level over the slope of VD at the trip. That slope is taken from a sine of the input peak (1.4 V) at 13.56 MHz centred on half of vrail (1.3 V), which VD follows while both switches are off, as the jitter estimate takes it (``kobnfc.blocks.vd_slope``). At code 01 it is 73.0 mV/ns at the turn-on level of cmp_n and 74.2 mV/ns at that of cmp_p. A turn-off level trips while its switch conducts, when VD is the switch current times the on-resistance rather than that sine, so it is given as the forward current at the trip, the level over the on-resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - on_n (mV)
+     - on_n advance (ns)
+     - on_p (mV)
+     - on_p advance (ns)
+     - off_n (mV)
+     - off_n current (mA)
+     - off_p (mV)
+     - off_p current (mA)
+   * - 00
+     - 149.8
+     - 2.20
+     - -169.6
+     - 2.41
+     - -63.1
+     - 7.07
+     - 64.7
+     - 4.31
+   * - 01
+     - 192.5
+     - 2.64
+     - -203.9
+     - 2.75
+     - -72.7
+     - 8.14
+     - 77.5
+     - 5.15
+   * - 10
+     - 238.7
+     - 3.07
+     - -247.2
+     - 3.14
+     - -81.2
+     - 9.09
+     - 90.8
+     - 6.04
+   * - 11
+     - 280.9
+     - 3.43
+     - -279.3
+     - 3.42
+     - -90.1
+     - 10.09
+     - 102.3
+     - 6.81
+
+Delay against overdrive
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay runs from VD crossing the trip level to the gate crossing half of vout, at code 01, for both edges of each comparator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Overdrive
+     - on_n (ns)
+     - off_n (ns)
+     - on_p (ns)
+     - off_p (ns)
+   * - 5 mV
+     - 6.86
+     - 8.69
+     - 5.62
+     - 10.17
+   * - 20 mV
+     - 8.54
+     - 7.28
+     - 3.83
+     - 9.62
+   * - 100 mV
+     - 5.44
+     - 4.22
+     - 3.83
+     - 5.68
+
+The figures at 5 mV are unreliable. The overdrive is counted from the trip level of a slow ramp in the same run, and the turn-on level of cmp_p moved by up to about 4 mV from one ramp to the next, which is nearly the overdrive itself (Block parameters of the model, section Accuracy). That is why the 5 mV delays of on_n and on_p are not longer than those at 20 mV, and both should be read as about 6 to 9 ns. At code 01 the turn-on advance (2.64 ns for cmp_n and 2.75 ns for cmp_p) is shorter than the turn-on delay at 100 mV (5.44 and 3.83 ns).
+
+Blanking and jitter
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Parameter
+     - cmp_n
+     - cmp_p
+     - Unit
+   * - Hold-off, the on time with VD held 100 mV past the turn-off level
+     - 7.85
+     - 5.79
+     - ns
+   * - Hold-off less the turn-off delay at 100 mV
+     - 3.63
+     - 0.11
+     - ns
+   * - Lockout, from the turn-off to the next turn-on with VD held as above
+     - 49.3
+     - 47.1
+     - ns
+   * - Switching-instant jitter, estimate from .noise
+     -
+     - 14.0
+     - ps rms
+
+The measured hold-off contains the turn-off decision at 100 mV of overdrive, and the second row takes that delay out. The lockout likewise contains a turn-on decision, and it is two thirds of the 73.7 ns carrier period. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter is an estimate. The input-referred noise of each comparator's input stage from .noise is divided by the slope of VD at its turn-on level, and the larger of the two figures, that of cmp_p, is given (Block parameters of the model, section Jitter estimate).
+
+Loss breakdown
+--------------
+
+.. image:: losses.png
+   :width: 640
+
+The model splits the power into vin into the load power and the losses of the IP, here at tt and 1.4 V peak (run model, ``python3 -m kobnfc.model`` at each load, and ``make plots`` for the figure). The parts are defined in Model, section Periodic state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (mA)
+     - 0.1
+     - 0.5
+     - 1
+     - 2
+   * - Power into vin (uW)
+     - 809.10
+     - 1884.74
+     - 3261.20
+     - 6044.14
+   * - Load power (uW)
+     - 254.86
+     - 1245.55
+     - 2429.45
+     - 4632.13
+   * - PCE (%)
+     - 31.500
+     - 66.086
+     - 74.496
+     - 76.638
+   * - Conduction (uW)
+     - 89.07
+     - 193.33
+     - 399.19
+     - 997.97
+   * - Gate charge (uW)
+     - 330.07
+     - 323.51
+     - 316.45
+     - 303.33
+   * - Quiescent (uW)
+     - 119.57
+     - 116.87
+     - 113.98
+     - 108.66
+   * - Reverse conduction (uW)
+     - 15.03
+     - 4.73
+     - 1.13
+     - 0.61
+   * - Input capacitance (uW)
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+
+The gate charge and the quiescent current cost about the same power at every load, so they dominate at light load and take 56 % of the input power at 0.1 mA. Conduction grows with the load and is the largest loss at 2 mA (16.5 %). What the parts leave of the input power, at most 1.41 uW, is the change of the energy in the pump and output capacitors over the cycle and the integration error. The parameter file of run blocks holds no VIN capacitance (cin_pf), so the model runs with none. That leaves the periodic state at a given input peak as it is, since an ideal capacitance takes no power, but it moves the tank's tuning, and with it the EMF and the start-up.
 
 Efficiency and output over the range
 ------------------------------------
@@ -242,7 +537,9 @@ Efficiency and output over the range
 .. image:: doubler_range.png
    :width: 640
 
-The plot shows efficiency and output ratio against load at every corner, from ``make range`` on commit dcbf417 (36 runs, extracted core), whose figures are tabulated in Doubler over its range, section Results. Nine points gave no figures and are not drawn: seven windows at 0.1 mA that still drifted (ss_cold at every input, ss_hot at 1.2 and 1.4 V, ff_hot at 1.4 and 1.6 V), and ss_cold at 2 mA with 1.4 or 1.6 V peak. At 0.1 mA the efficiency falls to between 28.668 and 35.829 %.
+The points are the extracted doubler bench at every corner from run range, whose figures are tabulated in Doubler over its range, section Results. The lines are the model at tt over 18 loads from 0.1 to 2 mA at each input peak (run model, drawn by ``make plots``). Nine points gave no figures and are not drawn: seven windows at 0.1 mA that still drifted (ss_cold at every input, ss_hot at 1.2 and 1.4 V, ff_hot at 1.4 and 1.6 V), and ss_cold at 2 mA with 1.4 or 1.6 V peak. At 0.1 mA the efficiency falls to between 28.668 and 35.829 %.
+
+At tt, 1.4 V peak and 1 mA the model gives an output ratio of 0.86766 against 0.91162 extracted, and its output ratio lies under the tt points at every load and input. A comparison of the model with ``make range`` at every corner is not available yet.
 
 Switching waveforms
 -------------------
@@ -250,7 +547,7 @@ Switching waveforms
 .. image:: switching.png
    :width: 640
 
-The last two carrier cycles of the 20-cycle window of the doubler bench at tt, 1.4 V peak and 1 mA, from the CI run of commit 2f79de4 (extracted core). gn rises while vin is near its negative peak and N1 pulls vd to vss, and gp falls near the positive peak while P1 passes charge into vout. The current into vin flows mostly while a switch is on. In that run each switch passed 88.70 pC (N1) and 88.95 pC (P1) of forward charge a cycle.
+The last two carrier cycles of the 20-cycle window of the doubler bench at tt, 1.4 V peak and 1 mA, from the CI run of commit eacb119 (extracted core). gn rises while vin is near its negative peak and N1 pulls vd to vss, and gp falls near the positive peak while P1 passes charge into vout. The current into vin flows mostly while a switch is on. In that run each switch passed 88.70 pC (N1) and 88.95 pC (P1) of forward charge a cycle.
 
 Start-up
 --------
@@ -258,14 +555,74 @@ Start-up
 .. image:: startup.png
    :width: 640
 
-vout and su of the startup bench at tt, 1.2 V peak, with 1 nF and 10 kOhm on vout, from the CI run of commit 2f79de4 (extracted core). Every node starts at 0 V, and the EMF is the one that gives 1.2 V peak at vin in steady state with 10 kOhm and the active IP as the load. su released at 9.262 us with vout at 1.9567 V, and vout reached 90% of its final 2.2708 V at 10.361 us.
+vout and su of the startup bench at tt, 1.2 V peak, with 1 nF and 10 kOhm on vout, from the CI run of commit eacb119 (extracted core). Every node starts at 0 V, and the EMF is the one that gives 1.2 V peak at vin in steady state with 10 kOhm and the active IP as the load. su released at 9.262 us with vout at 1.9567 V, and vout reached 90% of its final 2.2708 V at 10.361 us.
 
-The start-up time is over its limit of 10 us at every corner, and it trades against the IP's own current. The startup bench freezes the EMF that gives 1.2 V peak into 10 kOhm with the active IP as part of the load, so a lower internal current lowers that EMF and with it the passive output that the first phase heads for. Before the internal current was cut from 258.01 to 172.05 uA (Internal consumption, section Results, schematic), the startup bench gave 10.215 us at tt, 10.657 us at ss_cold, 9.845 us at ss_hot and 9.771 us at ff_hot. After the cut, with a fast replica feed that is on only until the bias is present, it gave 11.247, 12.058, 11.469 and 10.73 us (schematic, scratch runs of the cells of commit 05fc425). The attempts are recorded in Design failures, sections Start-up slower than 10 us and Start-up slower after the consumption cut, and the trade is finding A1 of Design review.
+The start-up time is over its limit of 10 us at every corner, and it trades against the IP's own current. The startup bench freezes the EMF that gives 1.2 V peak into 10 kOhm with the active IP as part of the load, so a lower internal current lowers that EMF and with it the passive output that the first phase heads for. The model shows the trade at tt with the quiescent current and both gate charges scaled together, the EMF leveled again at each point as the bench does (run model, each step of ``startup_sweep`` run on its own).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Internal current (uA)
+     - EMF (mV)
+     - Final vout (V)
+     - su release (us)
+     - t90 (us)
+   * - 88.1 (x0.5)
+     - 168.35
+     - 2.1926
+     - none in 60 us
+     - none in 60 us
+   * - 132.2 (x0.75)
+     - 181.80
+     - 2.1882
+     - 19.206
+     - 19.277
+   * - 176.3
+     - 195.28
+     - 2.1839
+     - 11.315
+     - 11.386
+   * - 220.3 (x1.25)
+     - 208.79
+     - 2.1798
+     - 8.808
+     - 8.879
+   * - 264.4 (x1.5)
+     - 222.33
+     - 2.1760
+     - 7.406
+     - 7.477
+
+At half the internal current the model's passive output levels off at 1.803 V, under the release level of 1.957 V, so su would never fall, and ``startup_sweep`` stops with an error at that point. With the EMF held at 195.28 mV instead, t90 runs from 15.964 us at 88.1 uA to 6.741 us at 264.4 uA, since a larger current then lowers the final output and the 90 % target with it. At that EMF, halving both forward drops of the passive phase gives 8.660 us, and at 1.5 times the drops the passive output does not reach the release level. The model's passive settings are estimates (Model, section Start-up) and its file has no VIN capacitance, and its t90 at the nominal current, 11.386 us, is longer than the bench's 10.361 us, so the table gives the direction and size of the trade rather than the circuit's t90. A comparison of the model's t90 with the startup bench at every corner is not available yet.
+
+The transistors showed the same trade when the internal current was cut from 258.01 to 172.05 uA (Internal consumption, section Results, schematic). Before the cut the startup bench gave 10.215 us at tt, 10.657 us at ss_cold, 9.845 us at ss_hot and 9.771 us at ff_hot. After it, with a fast replica feed that is on only until the bias is present, it gave 11.247, 12.058, 11.469 and 10.73 us (schematic, scratch runs of the cells of commit 05fc425). The attempts are recorded in Design failures, sections Start-up slower than 10 us and Start-up slower after the consumption cut, and the trade is finding A1 of Design review.
 
 Area
 ----
 
-The drawn core (N1, P1, both comparators and the gate hold) measures 63249 um2 as its bounding box, from the layout checks of the core configuration in the CI run of commit dcbf417, which found no DRC error and an LVS match. The pump capacitor, bias, startup and power_good are not drawn, so no area is given for the whole IP. Area is reported only and has no limit.
+.. image:: core_layout.png
+   :width: 30%
+
+Area is reported only and has no limit. Only the core is drawn, so no area is given for the whole IP. The picture shows the core as ``make layout`` draws it from the cells of commit eacb119 (``make picture``, Core layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 34
+
+   * - Part
+     - Area (um2)
+     - Source
+   * - Core (N1, P1, both comparators and the gate hold), bounding box
+     - 63249
+     - layout checks of the core configuration in the CI run of commit eacb119, no DRC error and an LVS match
+   * - Pump capacitor, 119 cap_cmim of 75 x 75 um
+     - 669375
+     - MIM plate area from the cell, not drawn
+   * - Other MIM: the gate hold (two of 51.6 x 51.6 um, inside the core), the power-good timer (70 x 70 um) and the bias (8 x 8 um)
+     - 10289
+     - MIM plate area from the cells
+
+The pump capacitor is 91 % of the core and the pump capacitor together (732624 um2). Its MIM alone is 3.83 times the recommended total MIM area per chip of 174800 um2 (rule MIM.gR of the SG13G2 layout rules), and the MIM of the whole IP, 679664 um2, is 3.89 times. The 1 nF is the specification's value, so the capacitor is kept at it and the excess is stated here.
 
 Design review
 -------------
@@ -276,10 +633,10 @@ Known limitations
 -----------------
 
 Start-up over 10 us
-   t90 is 11.102 us at ss_cold, 10.361 us at tt and ss_hot and 10.066 us at ff_hot against 10 us (extracted core, CI run of commit dcbf417). Cutting the internal current lowered the passive target, and the recorded attempts did not close it.
+   t90 is 11.102 us at ss_cold, 10.361 us at tt and ss_hot and 10.066 us at ff_hot against 10 us (extracted core, CI run of commit eacb119). Cutting the internal current lowered the passive target, and the recorded attempts did not close it.
 
 Reverse charge on a stiff source
-   Driven from a stiff sine instead of the coil (core bench, 1 mA), the extracted core gives 11.835 % at ss_cold, 10.108 % at ss_hot and 6.032 % at tt against 5 % (CI run of commit dcbf417). A fixed Offset-2 cannot cover the spread of the comparators' turn-off delay over the corners, and the four recorded attempts either missed at the slow corners or cut vout on the coil at ff_hot. On the coil the reverse charge stays under 2.83 % at 1 mA.
+   Driven from a stiff sine instead of the coil (core bench, 1 mA), the extracted core gives 11.835 % at ss_cold, 10.108 % at ss_hot and 6.032 % at tt against 5 % (CI run of commit eacb119). A fixed Offset-2 cannot cover the spread of the comparators' turn-off delay over the corners, and the four recorded attempts either missed at the slow corners or cut vout on the coil at ff_hot. On the coil the reverse charge stays under 2.83 % at 1 mA.
 
 Reverse charge at 0.1 mA
    At 0.1 mA the reverse charge is 14.97 % at tt and 1.2 V, 5.40 % at tt and 1.4 V and 10.95 % at ss_hot and 1.6 V (1.0 to 2.5 pC a cycle against a budget of about 0.9 pC), since N1 turns off about 2 ns after its current reverses on the slow ramp of a light load (``make range`` on commit dcbf417, extracted core). At 0.1 mA seven windows were refused for drift, and at ss_cold and 2 mA the 1.6 V window drifted and at 1.4 V the doubler fell back into start-up.

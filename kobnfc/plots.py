@@ -1,5 +1,5 @@
-# generates the png files that it writes (doubler_range.png, startup.png and
-# switching.png); those in doc/ are its output from the runs that doc/datasheet.rst names
+# generates the png files that it writes (doubler_range.png, losses.png, startup.png
+# and switching.png); those in doc/ are its output from the runs that doc/datasheet.rst names
 import os
 import sys
 import tomllib
@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from kobnfc import measure, post
+from kobnfc import measure, model, post
 from kobnfc import range as sweep
 
 
@@ -28,7 +28,15 @@ TICKS = (0.1, 0.2, 0.5, 1, 2)
 CYCLES = 2
 SIZE = (6.4, 4.0)
 DPI = 100
-FILES = ("doubler_range.png", "startup.png", "switching.png")
+FILES = ("doubler_range.png", "losses.png", "startup.png", "switching.png")
+
+# model grid in mA, logarithmic, with the loads of the loss breakdown among its points
+MODEL_LOADS = tuple(float(load) for load in np.geomspace(0.1, 2.0, 16))
+LOSS_VDD = 1.4
+LOSS_LOADS = (0.1, 0.5, 1.0, 2.0)
+PARTS = (("load", "load", "tab:green"), ("conduction", "conduction", "tab:blue"),
+         ("gate", "gate charge", "tab:orange"), ("quiescent", "quiescent", "tab:purple"),
+         ("reverse", "reverse conduction", "tab:red"), ("input_capacitance", "input capacitance", "tab:gray"))
 
 
 # inputs
@@ -66,6 +74,42 @@ def read_switching(folder, cycles=CYCLES):
     return waveforms
 
 
+def model_points(parameters, inputs=INPUTS):
+    """Periodic states of the model, keyed by (input peak, load in mA), over the model grid and the loss loads."""
+    loads = sorted({round(load, 6) for load in MODEL_LOADS + LOSS_LOADS})
+    results = {}
+    for vdd in inputs:
+        for load in loads:
+            doubler = model.active_doubler(parameters, iload=1e-3 * load)
+            results[(vdd, load)] = model.steady_state(doubler, vdd=vdd, iload=1e-3 * load)[0]
+    return results
+
+
+def model_lines(results):
+    """Per input peak, arrays of load (mA), PCE and vout_ratio, in load order."""
+    lines = {}
+    for vdd in sorted({vdd for vdd, _ in results}):
+        loads = sorted(load for peak, load in results if peak == vdd)
+        lines[vdd] = (np.array(loads), np.array([results[(vdd, load)].pce_pct for load in loads]),
+                      np.array([results[(vdd, load)].vout_ratio for load in loads]))
+    return lines
+
+
+def loss_shares(results, vdd=LOSS_VDD):
+    """Per load of LOSS_LOADS (mA), the input power (W) and each part of PARTS as a percentage of it."""
+    rows = []
+    for load in LOSS_LOADS:
+        key = (vdd, round(load, 6))
+        if key not in results:
+            raise PlotError(f"the model has no point at {vdd:g} V and {load:g} mA")
+        result = results[key]
+        if not result.power_in > 0.0:
+            raise PlotError(f"the model takes no input power at {vdd:g} V and {load:g} mA")
+        powers = [result.power_load] + [result.losses[name] for name, _, _ in PARTS[1:]]
+        rows.append((load, result.power_in, [100.0 * power / result.power_in for power in powers]))
+    return rows
+
+
 # plots
 
 def save(figure, path):
@@ -73,15 +117,15 @@ def save(figure, path):
     plt.close(figure)
 
 
-def plot_range(corners, points, path, model=None):
-    """PCE and vout_ratio against load. model maps an input peak to arrays of iload (mA), pce and vout_ratio."""
+def plot_range(corners, points, path, lines=None, model_corner="tt"):
+    """PCE and vout_ratio against load. lines maps an input peak to the model's iload (mA), pce and vout_ratio."""
     figure, (pce_axis, ratio_axis) = plt.subplots(1, 2, figsize=SIZE, sharex=True)
     for vdd, found in points.items():
         for corner, iload, pce, ratio in found:
             marker = MARKERS[corners.index(corner) % len(MARKERS)]
             pce_axis.plot(iload, pce, marker, color=COLORS[vdd], markersize=5, fillstyle="none")
             ratio_axis.plot(iload, ratio, marker, color=COLORS[vdd], markersize=5, fillstyle="none")
-    for vdd, (iload, pce, ratio) in (model or {}).items():
+    for vdd, (iload, pce, ratio) in (lines or {}).items():
         pce_axis.plot(iload, pce, "-", color=COLORS[vdd], linewidth=1)
         ratio_axis.plot(iload, ratio, "-", color=COLORS[vdd], linewidth=1)
 
@@ -93,13 +137,35 @@ def plot_range(corners, points, path, model=None):
         axis.set_ylabel(label)
         axis.grid(True, linewidth=0.3)
     inputs = [plt.Line2D([], [], color=COLORS[vdd], linewidth=2, label=f"{vdd:g} V peak") for vdd in points]
-    if model:
-        inputs.append(plt.Line2D([], [], color="black", linewidth=1, label="model"))
+    if lines:
+        inputs.append(plt.Line2D([], [], color="black", linewidth=1, label=f"model, {model_corner}"))
     used = sorted({point[0] for found in points.values() for point in found}, key=corners.index)
     shapes = [plt.Line2D([], [], linestyle="none", marker=MARKERS[corners.index(corner) % len(MARKERS)],
                          color="black", fillstyle="none", label=corner) for corner in used]
     pce_axis.legend(handles=inputs, fontsize=8, loc="lower right")
     ratio_axis.legend(handles=shapes, fontsize=8, loc="lower left")
+    figure.tight_layout()
+    save(figure, path)
+
+
+def plot_losses(rows, path, corner="tt"):
+    """Stacked shares of the input power at each load, with the input power above each bar."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    positions = np.arange(len(rows))
+    bottom = np.zeros(len(rows))
+    for index, (_, label, color) in enumerate(PARTS):
+        shares = np.array([share[index] for _, _, share in rows])
+        axis.bar(positions, shares, 0.6, bottom=bottom, color=color, label=label)
+        bottom = bottom + shares
+    for position, (_, power_in, _) in zip(positions, rows):
+        axis.text(position, 101.5, f"{1e3 * power_in:.2f} mW in", ha="center", va="bottom", fontsize=8)
+    axis.set_xticks(positions, [f"{load:g}" for load, _, _ in rows])
+    axis.set_ylim(0, 110)
+    axis.set_xlabel(f"load current (mA), model at {corner} and {LOSS_VDD:g} V peak")
+    axis.set_ylabel("share of the input power (%)")
+    axis.grid(True, axis="y", linewidth=0.3)
+    handles, labels = axis.get_legend_handles_labels()
+    axis.legend(handles[::-1], labels[::-1], fontsize=8, loc="center left", bbox_to_anchor=(1.02, 0.5))
     figure.tight_layout()
     save(figure, path)
 
@@ -135,23 +201,29 @@ def plot_switching(waveforms, path):
 
 
 def main(arguments):
-    if len(arguments) != 4:
-        print("usage: python3 -m kobnfc.plots RANGE_FOLDER STARTUP_FOLDER DOUBLER_FOLDER OUTDIR", file=sys.stderr)
+    if len(arguments) != 5:
+        print("usage: python3 -m kobnfc.plots RANGE_FOLDER STARTUP_FOLDER DOUBLER_FOLDER BLOCKS_JSON OUTDIR",
+              file=sys.stderr)
         return 2
-    range_folder, startup_folder, doubler_folder, outdir = arguments
+    range_folder, startup_folder, doubler_folder, blocks, outdir = arguments
 
-    # every input is read before any file is written, so a bad input leaves no partial set
+    # every input is read and the model solved before any file is written, so a
+    # bad input leaves no partial set
     try:
         corners, points = read_range(range_folder)
         startup = read_startup(startup_folder)
         waveforms = read_switching(doubler_folder)
+        parameters = model.load_parameters(blocks)
+        results = model_points(parameters)
+        losses = loss_shares(results)
         os.makedirs(outdir, exist_ok=True)
         paths = [os.path.join(outdir, name) for name in FILES]
-        plot_range(corners, points, paths[0])
-        plot_startup(*startup, paths[1])
-        plot_switching(waveforms, paths[2])
-    except (PlotError, sweep.RangeError, post.InputError, measure.MeasureError, OSError, KeyError,
-            tomllib.TOMLDecodeError) as error:
+        plot_range(corners, points, paths[0], model_lines(results), parameters.corner)
+        plot_losses(losses, paths[1], parameters.corner)
+        plot_startup(*startup, paths[2])
+        plot_switching(waveforms, paths[3])
+    except (PlotError, sweep.RangeError, post.InputError, measure.MeasureError, model.ParameterError,
+            model.ModelError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for path in paths:
