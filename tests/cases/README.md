@@ -6,7 +6,7 @@ The doubler and start-up waveforms that the post-processing tests read are synth
 
 consumption/ holds a small netlist in the form of the cells, with a pass device, a comparator rail, an output stage and a bias branch behind a resistor, and a deck that instantiates it as the doubler deck does. The consumption tests read them with synthetic channel currents.
 
-plots/ holds the inputs of the plot tests: a range folder with five points (one without figures), a start-up run and two whole carrier cycles of a doubler run, all synthetic, and a parameter file of the block simulations (plots/README.md). They are written by plots/generate.py (`python3 generate.py` in that folder).
+plots/ holds the inputs of the plot tests: a range folder with five points (one without figures), a start-up run and two whole carrier cycles of a doubler run, all synthetic, and a parameter file of the block simulations. The synthetic ones are written by plots/generate.py (`python3 generate.py` in that folder), and plots/README.md gives the source of the parameter file.
 
 model_tt.json is a provisional parameter file for the model at tt, 1.4 V. Its numbers are estimates, not simulation results, and are replaced by the files of the block simulations. The on-resistances are those written beside N1 and P1 in the core cell. The gate charges are the consumption bench's whole switching current at tt, 1.4 V and 1 mA (174.9 uA less the 46.9 uA static current), split so that each gate keeps its own share and the rest (drivers, predrivers, decision, blanking, start-up and power good) is halved between the two, then divided by the carrier frequency. iq_ua is the static current of the comparators and bias. The turn-on levels are the Offset-1 foot voltages (16 uA through 37.5, 50, 62.5 and 75 squares of rppd at 260 ohm per square), and the turn-off levels follow the Offset-2 currents of 28, 32, 36 and 40 uA. The delays, hold-off, lockout, jitter and cin_pf are estimates, and c_pump_pf is the nominal pump capacitance. model_garbled.json is the same file cut off mid-way, which the model must refuse.
 
