@@ -387,6 +387,29 @@ class Result:
     power_load: float
     losses: dict = field(default_factory=dict)
     balance: float = 0.0
+    period: int = 1
+
+
+def combine(results, cycles):
+    """Figures of a periodic state that repeats every len(results) cycles, from those of its cycles."""
+    count = len(results)
+
+    def mean(name):
+        return sum(getattr(result, name) for result in results) / count
+
+    power_in, power_load, vout = mean("power_in"), mean("power_load"), mean("vout")
+    levels = np.concatenate([cycle.state[:, VOUT] for cycle in cycles])
+    forward = [sum(result.charge_n for result in results), sum(result.charge_p for result in results)]
+    reverse = [sum(result.reverse_n for result in results), sum(result.reverse_p for result in results)]
+    return Result(vdd=results[0].vdd, emf=results[0].emf, cycles=results[-1].cycles, vout=vout,
+                  vin_peak=mean("vin_peak"), vout_ratio=vout / (2.0 * results[0].vdd),
+                  pce_pct=100.0 * power_load / power_in if power_in > 0 else float("nan"),
+                  ripple=float(levels.max() - levels.min()), reverse_pct=worst_reverse(forward, reverse),
+                  charge_n=mean("charge_n"), charge_p=mean("charge_p"), reverse_n=mean("reverse_n"),
+                  reverse_p=mean("reverse_p"), vin_capacitance=mean("vin_capacitance"), power_in=power_in,
+                  power_load=power_load, losses={name: sum(result.losses[name] for result in results) / count
+                                                 for name in results[0].losses},
+                  balance=mean("balance"), period=count)
 
 
 def evaluate(doubler, cycle, vdd, emf, cycles, iload):
@@ -612,6 +635,19 @@ def warm_state(doubler, vpeak, emf=None):
 
 
 DYNAMIC = slice(COIL, VOUT + 1)
+# longest pattern of cycles that the leveled state may repeat, and the cycles
+# after which the leveling looks for one
+MAX_PERIOD = 8
+PATTERN_CYCLES = 400
+
+
+def pattern_period(values, tolerance=1e-5):
+    """Smallest period of 2 to MAX_PERIOD cycles that the last values repeat, or None."""
+    for period in range(2, MAX_PERIOD + 1):
+        if len(values) >= 3 * period and all(abs(values[-k] / values[-k - period] - 1.0) < tolerance
+                                             for k in range(1, 2 * period + 1)):
+            return period
+    return None
 
 
 def settle(transient, tolerance=1e-6, window=5, max_cycles=4000):
@@ -674,20 +710,34 @@ def steady_state(doubler, vdd=None, emf=None, iload=0.0, tolerance=1e-6, peak_to
     # leveling gains, a third of those at which 1.2 V and 1 mA rang without end
     proportional, integral_gain = 2.0, 0.5
     integral = start
-    means = []
-    for count in range(1, max_cycles + 1):
+    means, peaks = [], []
+    period, since, count = 1, 0, 0
+    while count < max_cycles:
         used = transient.emf
-        cycle = transient.cycle()
-        vout = cycle.state[:, VOUT]
-        means.append(float(_trapezoid(cycle.time, vout[:-1], vout[1:])) / PERIOD)
-        peak = float(cycle.state[:, VIN].max())
+        block = []
+        for _ in range(period):
+            cycle = transient.cycle()
+            vout = cycle.state[:, VOUT]
+            means.append(float(_trapezoid(cycle.time, vout[:-1], vout[1:])) / PERIOD)
+            peaks.append(float(cycle.state[:, VIN].max()))
+            block.append(cycle)
+        count += period
+        since += period
+        peak = sum(peaks[-period:]) / period
         error = vdd / peak - 1.0 if peak > 0.0 else 1.0
-        steady = len(means) > window and all(
-            abs(means[-k] / means[-k - 1] - 1.0) < tolerance for k in range(1, window + 1))
+        span = window * period
+        steady = len(means) >= span + period and all(
+            abs(means[-k] / means[-k - period] - 1.0) < tolerance for k in range(1, span + 1))
         if steady and abs(peak / vdd - 1.0) < peak_tolerance:
-            return evaluate(doubler, cycle, vdd, used, count, iload), transient
+            results = [evaluate(doubler, cycle, vdd, used, count, iload) for cycle in block]
+            return (results[0] if period == 1 else combine(results, block)), transient
         integral *= 1.0 + integral_gain * error
         transient.scale_emf(integral * (1.0 + proportional * error) / transient.emf)
+
+        # a state that repeats only every few cycles is leveled on the mean peak of the
+        # pattern, once a pattern, so that the leveling does not move the emf within it
+        if since >= PATTERN_CYCLES:
+            period, since = pattern_period(means) or period, 0
     raise ModelError(f"the leveled doubler found no periodic state in {max_cycles} cycles")
 
 
@@ -862,6 +912,7 @@ def main(arguments):
         figure("vdd", vdd, 3)
         figure("iload_ma", 1e3 * options.iload, 4)
         figure("cycles", result.cycles, 0)
+        figure("period_cycles", result.period, 0)
         figure("emf_mv", 1e3 * result.emf, 3)
         figure("vout_v", result.vout, 5)
         figure("vout_ratio", result.vout_ratio, 5)

@@ -75,23 +75,31 @@ def read_switching(folder, cycles=CYCLES):
 
 
 def model_points(parameters, inputs=INPUTS):
-    """Periodic states of the model, keyed by (input peak, load in mA), over the model grid and the loss loads."""
+    """Periodic states of the model, keyed by (input peak, load in mA), over the model grid and the loss loads.
+
+    A point at which the model finds no periodic state is None, and is named on stderr.
+    """
     loads = sorted({round(load, 6) for load in MODEL_LOADS + LOSS_LOADS})
     results = {}
     for vdd in inputs:
         for load in loads:
             doubler = model.active_doubler(parameters, iload=1e-3 * load)
-            results[(vdd, load)] = model.steady_state(doubler, vdd=vdd, iload=1e-3 * load)[0]
+            try:
+                results[(vdd, load)] = model.steady_state(doubler, vdd=vdd, iload=1e-3 * load)[0]
+            except model.ModelError as error:
+                print(f"note: no model point at {vdd:g} V and {load:.4g} mA: {error}", file=sys.stderr)
+                results[(vdd, load)] = None
     return results
 
 
 def model_lines(results):
-    """Per input peak, arrays of load (mA), PCE and vout_ratio, in load order."""
+    """Per input peak, arrays of load (mA), PCE and vout_ratio, in load order; NaN where a point is missing."""
     lines = {}
     for vdd in sorted({vdd for vdd, _ in results}):
         loads = sorted(load for peak, load in results if peak == vdd)
-        lines[vdd] = (np.array(loads), np.array([results[(vdd, load)].pce_pct for load in loads]),
-                      np.array([results[(vdd, load)].vout_ratio for load in loads]))
+        found = [results[(vdd, load)] for load in loads]
+        lines[vdd] = (np.array(loads), np.array([r.pce_pct if r else np.nan for r in found]),
+                      np.array([r.vout_ratio if r else np.nan for r in found]))
     return lines
 
 
@@ -100,7 +108,7 @@ def loss_shares(results, vdd=LOSS_VDD):
     rows = []
     for load in LOSS_LOADS:
         key = (vdd, round(load, 6))
-        if key not in results:
+        if results.get(key) is None:
             raise PlotError(f"the model has no point at {vdd:g} V and {load:g} mA")
         result = results[key]
         if not result.power_in > 0.0:

@@ -3,6 +3,7 @@ import math
 import os
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
 from kobnfc import model
@@ -252,3 +253,40 @@ def test_startup_sweep_keeps_the_reason_of_a_failed_point(parameters, monkeypatc
         ("leveled", 1.0), ("leveled", 1.5), ("fixed_emf", 1.0), ("fixed_emf", 1.5)]
     assert rows[1][3] == "no periodic state" and isinstance(rows[0][3], model.Startup)
     assert rows[1][2] == pytest.approx(1.5 * rows[0][2])
+
+
+# states that repeat over a few cycles
+
+def test_pattern_period_takes_the_shortest():
+    assert model.pattern_period([1.0, 2.0, 3.0] * 8) == 3
+    assert model.pattern_period([1.0, 2.0, 3.0, 4.0] * 8) == 4
+    assert model.pattern_period([1.0, 2.0] * 12) == 2
+    assert model.pattern_period([1.0 + 0.01 * k for k in range(30)]) is None
+
+
+def _cycle_with_vout(levels):
+    state = np.zeros((len(levels), model.SIZE))
+    state[:, model.VOUT] = levels
+    return model.Cycle(np.arange(len(levels), dtype=float), state, np.zeros((len(levels), 2), dtype=bool), 0.0, 0.0)
+
+
+def test_combine_adds_powers_and_charges():
+    def result(power_in, power_load, vout, charge_n, reverse_n, charge_p, reverse_p):
+        return model.Result(vdd=1.4, emf=0.4, cycles=10, vout=vout, vin_peak=1.4, vout_ratio=vout / 2.8,
+                            pce_pct=100.0 * power_load / power_in, ripple=0.0, reverse_pct=0.0,
+                            charge_n=charge_n, charge_p=charge_p, reverse_n=reverse_n, reverse_p=reverse_p,
+                            vin_capacitance=1e-11, power_in=power_in, power_load=power_load,
+                            losses={"gate": power_in - power_load}, balance=0.0)
+
+    first = result(4.0, 3.0, 2.5, 10.0, 1.0, 10.0, 0.0)
+    second = result(2.0, 0.0, 2.7, 10.0, 0.0, 30.0, 3.0)
+    cycles = [_cycle_with_vout([2.4, 2.6]), _cycle_with_vout([2.65, 2.75])]
+    for order in ((first, second), (second, first)):
+        combined = model.combine(list(order), cycles)
+        assert combined.pce_pct == pytest.approx(50.0)
+        assert combined.vout == pytest.approx(2.6)
+        assert combined.ripple == pytest.approx(0.35)
+        # n: 1 of 20 pC back, p: 3 of 40 pC back
+        assert combined.reverse_pct == pytest.approx(7.5)
+        assert combined.losses["gate"] == pytest.approx(1.5)
+        assert combined.period == 2

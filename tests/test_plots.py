@@ -1,3 +1,4 @@
+import math
 import json
 import os
 import shutil
@@ -106,6 +107,21 @@ def test_model_lines_follow_the_load():
     assert list(loads) == [0.1, 2.0]
     assert list(pce) == [30.0, 80.0]
     assert list(ratio) == [0.96, 0.86]
+
+
+def test_model_lines_leave_a_gap_at_a_missing_point():
+    results = {(1.4, 0.1): result(1.0, 0.3, pce=30.0, ratio=0.96), (1.4, 0.2): None,
+               (1.4, 1.0): result(1.0, 0.7, pce=77.0, ratio=0.89)}
+    loads, pce, ratio = plots.model_lines(results)[1.4]
+    assert list(loads) == [0.1, 0.2, 1.0]
+    assert pce[0] == 30.0 and math.isnan(pce[1]) and pce[2] == 77.0
+    assert math.isnan(ratio[1])
+
+
+def test_loss_shares_refuse_a_missing_point(monkeypatch):
+    monkeypatch.setattr(plots, "LOSS_LOADS", (0.5,))
+    with pytest.raises(plots.PlotError):
+        plots.loss_shares({(1.4, 0.5): None})
 
 
 def test_loss_shares_of_the_input_power(monkeypatch):
