@@ -28,6 +28,10 @@ CODES = ("00", "01", "10", "11")
 DEFAULT_CODE = "01"
 # vd beyond the turn-off level in the hold-off and lockout runs of the block simulations
 HOLDOFF_OVERDRIVE = 0.1
+# a comparator whose blind time ends with vd past its level trips at once. the
+# margin keeps a switch that turns on or off exactly at a level, such as an
+# ideal diode with no blind time, from tripping back at the same instant
+LEVEL_MARGIN = 1e-6
 GROUPS = ("on_n", "off_n", "on_p", "off_p")
 
 # start-up bench
@@ -259,7 +263,7 @@ class Transient:
                 if not comparator.block_checked:
                     comparator.block_checked = True
                     drive = a + slope * (start - t0)
-                    if drive >= level:
+                    if drive > level + LEVEL_MARGIN:
                         found.append((index, start,
                                       self._switching(start, switch.on_delay.after_trip(slope, drive - level))))
                         continue
@@ -273,10 +277,10 @@ class Transient:
             if t1 < expiry:
                 continue
             start = max(t0, expiry)
-            if switch.holdoff > 0.0 and not comparator.expiry_checked:
+            if not comparator.expiry_checked:
                 comparator.expiry_checked = True
                 drive = a + slope * (start - t0)
-                if drive <= level:
+                if drive < level - LEVEL_MARGIN:
                     found.append((index, start, self._switching(start, switch.off_delay.after_trip(slope, level - drive))))
                     continue
             if a > level >= b:
@@ -330,7 +334,7 @@ class Transient:
                         charge = comparator.switch.charge_on
                     else:
                         comparator.blocked_until = self.time + comparator.switch.lockout
-                        comparator.block_checked = comparator.switch.lockout <= 0.0
+                        comparator.block_checked = False
                         charge = comparator.switch.charge_off
                     if charge:
                         level = self.z[VOUT]

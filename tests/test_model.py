@@ -290,3 +290,17 @@ def test_combine_adds_powers_and_charges():
         assert combined.reverse_pct == pytest.approx(7.5)
         assert combined.losses["gate"] == pytest.approx(1.5)
         assert combined.period == 2
+
+
+def test_switch_with_no_hold_off_turns_off_below_its_level(parameters):
+    # p1 off level far above any drive it reaches, and no blind time after the turn-on
+    doubler = model.active_doubler(parameters, iload=1e-3)
+    switch = replace(doubler.switch_p, off_level=0.5, holdoff=0.0)
+    doubler = replace(doubler, switch_p=switch)
+    state, emf = model.warm_state(doubler, 1.4)
+    transient = model.Transient(doubler, emf, state)
+    offs = 0
+    for _ in range(10):
+        flags = transient.cycle().flags[:, 1]
+        offs += int((flags[:-1] & ~flags[1:]).sum())
+    assert offs >= 9
