@@ -81,6 +81,8 @@ Periodic state
 
 The run starts warm, with C_IN charged to the peak, VOUT at 95 % of twice the peak and the tank in its sinusoidal state for an equivalent resistance at VIN. The EMF is leveled once a cycle by a proportional and integral step on the relative error of the VIN peak (gains 2 and 0.5), which holds VIN as the benches' leveling loop does. The state is taken as periodic when the cycle mean of VOUT has moved by less than 1e-6 relative in each of the last 5 cycles and the VIN peak is within 2e-5 of vdd. The last cycle gives the figures.
 
+At some light loads P1's turn-off is decided at the end of its short hold-off in some cycles and at the crossing of its turn-off level in others, and the state repeats only every few cycles. If no state is found after 400 cycles, the leveling looks for the shortest period of 2 to 8 cycles over which the cycle means of VOUT repeat within 1e-5, and from then on levels on the mean VIN peak of each pattern, once a pattern. It looks again every 400 cycles. Such a state is taken as periodic when each of the last 5 patterns repeats the one before within 1e-6, and its figures combine the cycles of the last pattern: power and charge are added, and the ripple is taken over all of them (period_cycles gives the period). A state that repeats over no such period within 4000 cycles is an error.
+
 At a fixed EMF (the start-up final and the lossless check) the slowest mode takes some hundred cycles, since the coil reflects a high resistance to VOUT. There the state is moved on along that mode once two successive ratios of the changes of mean VOUT agree, by at most a tenth of VOUT at a time, and it is taken as periodic when the last change plus the change that the ratio still predicts is under 1e-6 relative.
 
 .. list-table::
@@ -231,11 +233,17 @@ Start-up at tt, on the same parameters, against the start-up bench (CI run of co
    * - internal current 88.1 uA (x0.5)
      - 24.518
      - 16.774
+   * - internal current 132.2 uA (x0.75)
+     - 13.972
+     - 14.930
    * - internal current 176.3 uA
      - 10.798
      - 10.798
-   * - internal current 264.4 uA (x1.5)
+   * - internal current 220.3 uA (x1.25)
      - no periodic state
+     - 8.588
+   * - internal current 264.4 uA (x1.5)
+     - 7.335
      - 6.892
    * - forward drops x0.5
      -
@@ -244,11 +252,11 @@ Start-up at tt, on the same parameters, against the start-up bench (CI run of co
      -
      - 13.746
 
-With the EMF leveled again, a smaller internal current lowers the EMF and with it the passive output, so t90 grows, as the start-up bench showed after the consumption cut. At 1.5 times the internal current, 1.2 V peak and 10 kOhm, the leveled doubler did not settle in 4000 cycles. It fell into a pattern of five cycles in which P1 stays on for 5.0 ns in three cycles and 11.4 ns in two, with the turn-off decided at the end of its short hold-off, and the model's cycle-by-cycle leveling then moves the EMF by up to 18 % within the pattern. The model takes only a one-cycle periodic state, so that point has no figure. The lossless check gave 12.125 us with the tuning capacitor less 10 pF and 16.336 us tuned exactly, against 12.2 and 16.4 us from the review.
+With the EMF leveled again, a smaller internal current lowers the EMF and with it the passive output, so t90 grows, as the start-up bench showed after the consumption cut. At 1.5 times the internal current, 1.2 V peak and 10 kOhm, the leveled doubler repeats only every five cycles, with P1 on for 5.0 ns in three of them and 11.4 ns in two, since its turn-off is decided either at the end of its short hold-off or at the crossing of its turn-off level. At 1.25 times the model found no state that repeats within 8 cycles, so that point has no figure. The lossless check gave 12.125 us with the tuning capacitor less 10 pF and 16.336 us tuned exactly, against 12.2 and 16.4 us from the review.
 
 The comparison over the load and input range at every corner is in Model over the range.
 
 Not modeled
 -----------
 
-The on-resistances do not follow VOUT, so the active phase of the start-up runs at the resistance of the steady state. VD has no capacitance of its own, so switching at a non-zero VD costs nothing. The comparators do not depend on VOUT, and the model does not return to start-up when VOUT falls below the return level. The periodic state must repeat every cycle.
+The on-resistances do not follow VOUT, so the active phase of the start-up runs at the resistance of the steady state. VD has no capacitance of its own, so switching at a non-zero VD costs nothing. The comparators do not depend on VOUT, and the model does not return to start-up when VOUT falls below the return level. A state that repeats over no period of up to 8 cycles has no figure.
