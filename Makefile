@@ -185,3 +185,21 @@ blocks: layout
 	SIGNOFF_HEADER=$(BLOCKS)/header.spice SIGNOFF_NETLIST=$(BLOCKS)/cells.spice \
 	SIGNOFF_VDD=$$(value 'param vdd') SIGNOFF_TEMP=$$(value temp) SIGNOFF_VRAIL=$$(value 'param vrail') \
 	$(PYTHON) -m kobnfc.blocks
+
+# the model against make range and the start-up bench, on block parameters
+# measured at each corner. the range and signoff runs are read from their
+# folders, never run here.
+.PHONY: model_sweep
+
+comma := ,
+MODEL_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+MODEL_RANGE ?= build/range
+MODEL_STARTUP ?= build/signoff/kobnfc_doubler/spec/startup
+
+model_sweep:
+	@for corner in $(subst $(comma), ,$(MODEL_CORNERS)); do \
+	  $(MAKE) --no-print-directory blocks CORNER=$$corner || exit 1; \
+	done
+	@mkdir -p build/model_sweep
+	$(PYTHON) -m kobnfc.model_sweep build/blocks $(MODEL_RANGE) $(MODEL_STARTUP) --corners $(MODEL_CORNERS) \
+	  > build/model_sweep/model_sweep.rst
