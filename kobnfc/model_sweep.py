@@ -16,8 +16,9 @@ VDDS = (1.2, 1.4, 1.6)
 ILOADS = (0.0001, 0.001, 0.002)
 # compared figure, its title and decimals
 FIGURES = (("vout_ratio", "vout_ratio", 5), ("pce_pct", "pce_pct (%)", 3), ("reverse_pct", "reverse_pct (%)", 3))
-LARGEST = ("pce_pct", "vout_ratio")
+DECIMALS = {figure: decimals for figure, _, decimals in FIGURES}
 UNITS = {"vout_ratio": "", "pce_pct": " pp", "reverse_pct": " pp"}
+LARGEST = ("pce_pct", "vout_ratio")
 STARTUP_FIGURES = (("emf_mv", "EMF (mV)", 3), ("final_v", "final_v (V)", 4), ("release_us", "release_us", 3),
                    ("t90_us", "t90_us", 3))
 SCALARS = ("temp", "ron_n_ohm", "ron_p_ohm", "qgate_n_pc", "qgate_p_pc", "holdoff_n_ns", "holdoff_p_ns",
@@ -82,7 +83,7 @@ def read_blocks(folder, corners, required):
 
 
 def read_range(folder, corners, limits):
-    """The range run's figures, remark and su at every point of the sweep for `corners`."""
+    """The range run's figures and remark by point; every point of the sweep at `corners` must have a run."""
     _, rows = transistor.collect(folder, limits)
     points = {}
     for corner, conditions, values, su, remark in rows:
@@ -128,16 +129,16 @@ def lossless():
     return (1e6 * model.lossless_t90(model.C_TUNED - model.DETUNING), 1e6 * model.lossless_t90(model.C_TUNED))
 
 
+def _join(*remarks):
+    return "; ".join(remark for remark in remarks if remark)
+
+
 def start(corner, parameters, bench, remark):
     try:
         figures = model_startup(parameters)
     except model.ModelError as error:
         figures, remark = {}, _join(remark, f"model: {error}")
     return Startup(corner, figures, bench, remark)
-
-
-def _join(*remarks):
-    return "; ".join(remark for remark in remarks if remark)
 
 
 def compare(blocks, points, run):
@@ -241,14 +242,13 @@ def report(blocks, points, startups, lossless_us):
     lines += range_table(points)
     lines.append("")
     for name in LARGEST:
-        decimals = dict((figure, places) for figure, _, places in FIGURES)[name]
         worst = largest(points, name)
         count = sum(point.difference(name) is not None for point in points)
         if worst is None:
             lines.append(f"Largest {name} difference: none, no point has both figures.")
         else:
-            lines.append(f"Largest {name} difference: {_number(worst.difference(name), decimals, sign=True)}{UNITS[name]} "
-                         f"({_where(worst)}), over {count} points with both figures.")
+            size = _number(worst.difference(name), DECIMALS[name], sign=True) + UNITS[name]
+            lines.append(f"Largest {name} difference: {size} ({_where(worst)}), over {count} points with both figures.")
         lines.append("")
     missing = [point for point in points if not all(name in point.transistor for name in LARGEST)]
     if missing:
