@@ -22,7 +22,7 @@ LARGEST = ("pce_pct", "vout_ratio")
 STARTUP_FIGURES = (("emf_mv", "EMF (mV)", 3), ("final_v", "final_v (V)", 4), ("release_us", "release_us", 3),
                    ("t90_us", "t90_us", 3))
 SCALARS = ("temp", "ron_n_ohm", "ron_p_ohm", "qgate_n_pc", "qgate_p_pc", "holdoff_n_ns", "holdoff_p_ns",
-           "lockout_n_ns", "lockout_p_ns", "iq_ua", "jitter_ps", "cin_pf")
+           "lockout_n_ns", "lockout_p_ns", "iq_ua", "jitter_ps", "cin_pf", "c_pump_pf")
 EDGES = ("on_n", "off_n", "on_p", "off_p")
 
 
