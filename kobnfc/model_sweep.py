@@ -112,7 +112,8 @@ def read_startup(folder, corner):
 def model_figures(parameters, vdd, iload):
     doubler = model.active_doubler(parameters, iload=iload)
     result = model.steady_state(doubler, vdd=vdd, iload=iload)[0]
-    figures = {"vout_ratio": result.vout_ratio, "pce_pct": result.pce_pct, "ripple_mv": 1e3 * result.ripple}
+    figures = {"vout_ratio": result.vout_ratio, "pce_pct": result.pce_pct, "ripple_mv": 1e3 * result.ripple,
+               "period": result.period}
     # nan where a switch carried no forward charge
     if not math.isnan(result.reverse_pct):
         figures["reverse_pct"] = result.reverse_pct
@@ -152,6 +153,8 @@ def compare(blocks, points, run):
                     figures = run(block.parameters, vdd, iload)
                 except model.ModelError as error:
                     figures, remark = {}, _join(remark, f"model: {error}")
+                if figures.get("period", 1) > 1:
+                    remark = _join(remark, f"model: the state repeats every {figures['period']} cycles")
                 compared.append(Point(corner, vdd, iload, figures, values, remark))
     return compared
 
@@ -292,7 +295,7 @@ def main(arguments):
     failed = [_where(point) for point in compared if not point.model]
     failed += [f"{run.corner} start-up" for run in startups if not run.model]
     if failed:
-        print(f"error: the model failed at {', '.join(failed)}", file=sys.stderr)
+        print(f"error: the model failed at {'; '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 

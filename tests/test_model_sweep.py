@@ -13,7 +13,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases", "model_sweep")
 MODEL = {
     (1.2, 0.0001): {"vout_ratio": 0.93257, "pce_pct": 33.516, "reverse_pct": 37.236, "ripple_mv": 7.40},
     (1.2, 0.001): {"vout_ratio": 0.89990, "pce_pct": 80.199, "reverse_pct": 0.940, "ripple_mv": 73.80},
-    (1.2, 0.002): {"vout_ratio": 0.83888, "pce_pct": 79.474, "reverse_pct": 0.558, "ripple_mv": 147.20},
+    (1.2, 0.002): {"vout_ratio": 0.83888, "pce_pct": 79.474, "reverse_pct": 0.558, "ripple_mv": 147.20, "period": 2},
     (1.4, 0.0001): {"vout_ratio": 0.93338, "pce_pct": 33.063, "reverse_pct": 4.397, "ripple_mv": 7.40},
     (1.4, 0.001): {"vout_ratio": 0.91162, "pce_pct": 77.653, "reverse_pct": 0.500, "ripple_mv": 73.82},
     (1.4, 0.002): {"vout_ratio": 0.85788, "pce_pct": 81.342, "reverse_pct": 0.261, "ripple_mv": 147.30},
@@ -77,6 +77,12 @@ def test_points_without_transistor_figures():
     assert no_reverse.difference("pce_pct") == pytest.approx(1.0, abs=1e-9)
 
 
+def test_repeating_state_named():
+    points = compared()
+    assert at(points, 1.2, 0.002).remark == "model: the state repeats every 2 cycles"
+    assert at(points, 1.2, 0.001).remark == ""
+
+
 def test_largest_difference_in_both_orders():
     points = compared()
     for order in (points, points[::-1]):
@@ -127,7 +133,7 @@ def test_model_failure_fails(fake, monkeypatch, cases, capsys):
 
     monkeypatch.setattr(model_sweep, "model_figures", failing)
     code, out, err = run_main(cases, capsys)
-    assert code == 1 and "model failed at tt, 1.4 V, 1 mA" in err
+    assert code == 1 and err.strip().endswith("model failed at tt, 1.4 V, 1 mA")
     assert "model: no periodic state" in out
 
 
