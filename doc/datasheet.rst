@@ -107,7 +107,7 @@ The Source column of the table names for each figure whether it comes from the e
      - What was run
      - Netlist
    * - CI
-     - ``signoff run`` on both configurations, the CI run of commit eacb119. It gave the same figures, every one, as the CI runs of commits dcbf417, 2f79de4 and aeb8fa1, since no circuit or bench changed between them.
+     - ``signoff run`` on both configurations, the CI run of commit 9d0cdbe. Apart from the model bench, which it was the first to run, it gave the same figures, every one, as the CI runs of commits dcbf417, 2f79de4, aeb8fa1 and eacb119, since no circuit or bench changed between them.
      - extracted (doubler, startup, iq and core benches), schematic (levels and power_good benches)
    * - range
      - ``make range`` on commit dcbf417, the doubler bench at 1.2, 1.4 and 1.6 V peak and 0.1, 1 and 2 mA at every corner (Doubler over its range)
@@ -116,10 +116,10 @@ The Source column of the table names for each figure whether it comes from the e
      - ``make consumption`` at commit 2748596, tt, 1.4 V peak and 1 mA (Internal consumption)
      - schematic
    * - blocks
-     - ``python3 -m kobnfc.blocks`` at commit 74f33fb as a command bench with cell core, at tt (1.4 V peak, 27 C, vout held at vrail = 2.6 V), written to a tt parameter file of the model (Block parameters of the model)
+     - the model bench at tt (``signoff sim`` of the tree of commit 458b31f, 1.4 V peak, 27 C, vout held at vrail = 2.6 V): the block simulations, which wrote the tt parameter file of the model (Block parameters of the model), and one doubler run at 1.4 V peak and 1 mA
      - extracted
    * - model
-     - the model of commit eacb119 on the tt parameter file of run blocks (Model)
+     - the model of commit 9d0cdbe on the tt parameter file of run blocks (Model)
      - model
 
 The typical figures are those of tt. Min and max are taken over the corners tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C), and over six mismatch samples at tt where the row names them. Rows with an input amplitude of their own run at it in every corner, and the typical figure of a row over several inputs is that of tt at 1.4 V. Limits are the specification's, except those marked as the project's, and a stretch limit gates nothing.
@@ -259,7 +259,7 @@ The typical figures are those of tt. Min and max are taken over the corners tt (
    * - Model PCE less extracted PCE
      - 1.4 V peak, 1 mA, tt only
      -
-     - not yet run
+     - 0.871
      -
      - points
      - within 3
@@ -331,14 +331,14 @@ The typical figures are those of tt. Min and max are taken over the corners tt (
 
 Efficiency is the output power (load current times mean vout) over the mean power into vin, and the output ratio is the mean vout over twice the vin peak, both over a window of 20 carrier cycles in steady state. Over the six mismatch samples at tt the efficiency spans 76.266 to 76.628 %, the output ratio 0.90808 to 0.91562 and the reverse charge 0.221 to 1.032 %. The stretch limit on efficiency at tt is missed with 76.653 %, and the stretch limit on the output at 1.2 V peak and 2 mA is missed at ss_hot (0.76038) and ss_cold (0.78624). The ripple, the lowest vout and the input capacitance are printed by the doubler bench and judged by no row. In run range ss_cold gave no figure at 2 mA with 1.4 or 1.6 V peak, and only 5 of the 12 points at 0.1 mA gave figures, so the rows at 2 mA and 0.1 mA are taken over the points that did (Efficiency and output over the range, below).
 
-The model_pce row requires the model's PCE to lie within 3 points of the extracted PCE at tt, 1.4 V peak and 1 mA, with the model's parameters taken from block simulations in the same CI run. The model bench that prints that figure (pce_error_pp) is not yet part of the CI run, so the row has no figure. In run model the model gives 74.496 % at that point against 76.653 % extracted in CI, 2.157 points apart. That is not the row's figure, since the row takes its parameters from the CI run itself.
+The model_pce row requires the model's PCE to lie within 3 points of the extracted PCE at tt, 1.4 V peak and 1 mA, with the model's parameters taken from block simulations in the same run. The model bench (Model, Model bench) gives 77.524 % against 76.653 % from its own doubler run, 0.871 points apart, and a vout_ratio of 0.90784 against 0.91162.
 
 The current for the IP itself is split by part in Internal consumption, section Results, where the gates of N1 and P1 take 42% of it. The model draws 176.3 uA at the same point, its quiescent current of 46.9 uA and the gate charges of run blocks at the carrier.
 
 Comparators and pass devices
 ----------------------------
 
-Every figure in this section comes from run blocks, whose methods are given in Block parameters of the model. Only tt has been run, with no mismatch, so each figure is a typical one and no minimum or maximum is given. The offsets are those of the circuit before any per-part trim.
+Every figure in this section comes from run blocks, whose methods are given in Block parameters of the model. Each is a typical figure at tt, with no mismatch, and the block parameters at the other corners are listed in Model over the range. The offsets are those of the circuit before any per-part trim.
 
 .. list-table::
    :header-rows: 1
@@ -439,8 +439,13 @@ The delay runs from VD crossing the trip level to the gate crossing half of vout
      - 4.22
      - 3.83
      - 5.68
+   * - 250 mV
+     - 3.40
+     - 3.11
+     - 3.15
+     - 4.06
 
-The figures at 5 mV are unreliable. The overdrive is counted from the trip level of a slow ramp in the same run, and the turn-on level of cmp_p moved by up to about 4 mV from one ramp to the next, which is nearly the overdrive itself (Block parameters of the model, section Accuracy). That is why the 5 mV delays of on_n and on_p are not longer than those at 20 mV, and both should be read as about 6 to 9 ns. At code 01 the turn-on advance (2.64 ns for cmp_n and 2.75 ns for cmp_p) is shorter than the turn-on delay at 100 mV (5.44 and 3.83 ns).
+The figures at 5 mV are unreliable. The overdrive is counted from the trip level of a slow ramp in the same run, and the turn-on level of cmp_p moved by up to about 4 mV from one ramp to the next, which is nearly the overdrive itself (Block parameters of the model, section Accuracy). That is why the 5 mV delays of on_n and on_p are not longer than those at 20 mV, and both should be read as about 6 to 9 ns. At code 01 the turn-on advance (2.64 ns for cmp_n and 2.75 ns for cmp_p) is shorter than the turn-on delay at 100 mV (5.44 and 3.83 ns). In the doubler VD moves at up to about 100 mV/ns near the turn-on levels, so the overdrive reaches some hundred millivolts within the delay, and the delay at 250 mV (3.40 and 3.15 ns) is the one that sets the turn-on.
 
 Blanking and jitter
 ~~~~~~~~~~~~~~~~~~~
@@ -454,23 +459,27 @@ Blanking and jitter
      - cmp_p
      - Unit
    * - Hold-off, the on time with VD held 100 mV past the turn-off level
-     - 7.85
-     - 5.79
+     - 7.86
+     - 5.78
      - ns
    * - Hold-off less the turn-off delay at 100 mV
-     - 3.63
+     - 3.64
      - 0.11
      - ns
    * - Lockout, from the turn-off to the next turn-on with VD held as above
-     - 49.3
+     - 49.4
      - 47.1
+     - ns
+   * - Lockout less the turn-on delay at the overdrive of that step
+     - 45.0
+     - 43.7
      - ns
    * - Switching-instant jitter, estimate from .noise
      -
      - 14.0
      - ps rms
 
-The measured hold-off contains the turn-off decision at 100 mV of overdrive, and the second row takes that delay out. The lockout likewise contains a turn-on decision, and it is two thirds of the 73.7 ns carrier period. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter is an estimate. The input-referred noise of each comparator's input stage from .noise is divided by the slope of VD at its turn-on level, and the larger of the two figures, that of cmp_p, is given (Block parameters of the model, section Jitter estimate).
+The measured hold-off contains the turn-off decision at 100 mV of overdrive, and the second row takes that delay out. The lockout likewise contains a turn-on decision, which the fourth row takes out, and it is two thirds of the 73.7 ns carrier period. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter is an estimate. The input-referred noise of each comparator's input stage from .noise is divided by the slope of VD at its turn-on level, and the larger of the two figures, that of cmp_p, is given (Block parameters of the model, section Jitter estimate).
 
 Loss breakdown
 --------------
@@ -489,47 +498,47 @@ The model splits the power into vin into the load power and the losses of the IP
      - 1
      - 2
    * - Power into vin (uW)
-     - 809.10
-     - 1884.74
-     - 3261.20
-     - 6044.14
+     - 771.31
+     - 1886.04
+     - 3278.94
+     - 6038.07
    * - Load power (uW)
-     - 254.86
-     - 1245.55
-     - 2429.45
-     - 4632.13
+     - 268.01
+     - 1309.25
+     - 2541.96
+     - 4841.09
    * - PCE (%)
-     - 31.500
-     - 66.086
-     - 74.496
-     - 76.638
+     - 34.747
+     - 69.418
+     - 77.524
+     - 80.176
    * - Conduction (uW)
-     - 89.07
-     - 193.33
-     - 399.19
-     - 997.97
+     - 30.05
+     - 113.65
+     - 286.15
+     - 765.03
    * - Gate charge (uW)
-     - 330.07
-     - 323.51
-     - 316.45
-     - 303.33
+     - 347.28
+     - 340.07
+     - 331.09
+     - 317.09
    * - Quiescent (uW)
-     - 119.57
-     - 116.87
-     - 113.98
-     - 108.66
+     - 125.74
+     - 122.85
+     - 119.26
+     - 113.56
    * - Reverse conduction (uW)
-     - 15.03
-     - 4.73
-     - 1.13
-     - 0.61
+     - 0.29
+     - 0.12
+     - 0.23
+     - 0.74
    * - Input capacitance (uW)
+     - 0.01
      - 0.00
-     - 0.00
-     - 0.00
-     - 0.00
+     - -0.01
+     - -0.02
 
-The gate charge and the quiescent current cost about the same power at every load, so they dominate at light load and take 56 % of the input power at 0.1 mA. Conduction grows with the load and is the largest loss at 2 mA (16.5 %). What the parts leave of the input power, at most 1.41 uW, is the change of the energy in the pump and output capacitors over the cycle and the integration error. The parameter file of run blocks holds no VIN capacitance (cin_pf), so the model runs with none. That leaves the periodic state at a given input peak as it is, since an ideal capacitance takes no power, but it moves the tank's tuning, and with it the EMF and the start-up.
+The gate charge and the quiescent current cost about the same power at every load, so they dominate at light load and take 61 % of the input power at 0.1 mA. Conduction grows with the load and is the largest loss at 2 mA (12.7 %). What the parts leave of the input power, at most 0.59 uW, is the change of the energy in the pump and output capacitors over the cycle and the integration error. The input capacitance is ideal in the model and takes no power within that error.
 
 Efficiency and output over the range
 ------------------------------------
@@ -537,9 +546,9 @@ Efficiency and output over the range
 .. image:: doubler_range.png
    :width: 640
 
-The points are the extracted doubler bench at every corner from run range, whose figures are tabulated in Doubler over its range, section Results. The lines are the model at tt over 18 loads from 0.1 to 2 mA at each input peak (run model, drawn by ``make plots``). Nine points gave no figures and are not drawn: seven windows at 0.1 mA that still drifted (ss_cold at every input, ss_hot at 1.2 and 1.4 V, ff_hot at 1.4 and 1.6 V), and ss_cold at 2 mA with 1.4 or 1.6 V peak. At 0.1 mA the efficiency falls to between 28.668 and 35.829 %.
+The points are the extracted doubler bench at every corner from run range, whose figures are tabulated in Doubler over its range, section Results. The lines are the model at tt over 18 loads from 0.1 to 2 mA at each input peak (run model, drawn by ``make plots``). The model found no periodic state at 1.2 V with 0.271 and 0.405 mA and at 1.4 V with 0.271 mA (Model, section Periodic state), and its lines break there. Nine points gave no figures and are not drawn: seven windows at 0.1 mA that still drifted (ss_cold at every input, ss_hot at 1.2 and 1.4 V, ff_hot at 1.4 and 1.6 V), and ss_cold at 2 mA with 1.4 or 1.6 V peak. At 0.1 mA the efficiency falls to between 28.668 and 35.829 %.
 
-At tt, 1.4 V peak and 1 mA the model gives an output ratio of 0.86766 against 0.91162 extracted, and its output ratio lies under the tt points at every load and input. A comparison of the model with ``make range`` at every corner is not available yet.
+At tt, 1.4 V peak and 1 mA the model gives an output ratio of 0.90784 against 0.91162 extracted, and 77.524 % against 76.653 % of PCE. The model against every point of ``make range``, on block parameters of each corner, is in Model over the range. At 1 and 2 mA its PCE is within 3.91 points of the transistor runs at every corner, while at 0.1 mA it does not follow them, and at ff_hot and 0.1 mA its output is far too low.
 
 Switching waveforms
 -------------------
@@ -557,7 +566,7 @@ Start-up
 
 vout and su of the startup bench at tt, 1.2 V peak, with 1 nF and 10 kOhm on vout, from the CI run of commit eacb119 (extracted core). Every node starts at 0 V, and the EMF is the one that gives 1.2 V peak at vin in steady state with 10 kOhm and the active IP as the load. su released at 9.262 us with vout at 1.9567 V, and vout reached 90% of its final 2.2708 V at 10.361 us.
 
-The start-up time is over its limit of 10 us at every corner, and it trades against the IP's own current. The startup bench freezes the EMF that gives 1.2 V peak into 10 kOhm with the active IP as part of the load, so a lower internal current lowers that EMF and with it the passive output that the first phase heads for. The model shows the trade at tt with the quiescent current and both gate charges scaled together, the EMF leveled again at each point as the bench does (run model, each step of ``startup_sweep`` run on its own).
+The start-up time is over its limit of 10 us at every corner, and it trades against the IP's own current. The startup bench freezes the EMF that gives 1.2 V peak into 10 kOhm with the active IP as part of the load, so a lower internal current lowers that EMF and with it the passive output that the first phase heads for. The model shows the trade at tt with the quiescent current and both gate charges scaled together, the EMF leveled again at each point as the bench does (run model, ``startup`` of kobnfc.model at each scale).
 
 .. list-table::
    :header-rows: 1
@@ -568,32 +577,32 @@ The start-up time is over its limit of 10 us at every corner, and it trades agai
      - su release (us)
      - t90 (us)
    * - 88.1 (x0.5)
-     - 168.35
-     - 2.1926
-     - none in 60 us
-     - none in 60 us
+     - 162.40
+     - 2.2322
+     - 24.445
+     - 24.518
    * - 132.2 (x0.75)
-     - 181.80
-     - 2.1882
-     - 19.206
-     - 19.277
+     - 175.12
+     - 2.2138
+     - 13.900
+     - 13.972
    * - 176.3
-     - 195.28
-     - 2.1839
-     - 11.315
-     - 11.386
+     - 187.95
+     - 2.1962
+     - 10.727
+     - 10.798
    * - 220.3 (x1.25)
-     - 208.79
-     - 2.1798
-     - 8.808
-     - 8.879
+     - no periodic state
+     -
+     -
+     -
    * - 264.4 (x1.5)
-     - 222.33
-     - 2.1760
-     - 7.406
-     - 7.477
+     - 218.23
+     - 2.2199
+     - 7.264
+     - 7.335
 
-At half the internal current the model's passive output levels off at 1.803 V, under the release level of 1.957 V, so su would never fall, and ``startup_sweep`` stops with an error at that point. With the EMF held at 195.28 mV instead, t90 runs from 15.964 us at 88.1 uA to 6.741 us at 264.4 uA, since a larger current then lowers the final output and the 90 % target with it. At that EMF, halving both forward drops of the passive phase gives 8.660 us, and at 1.5 times the drops the passive output does not reach the release level. The model's passive settings are estimates (Model, section Start-up) and its file has no VIN capacitance, and its t90 at the nominal current, 11.386 us, is longer than the bench's 10.361 us, so the table gives the direction and size of the trade rather than the circuit's t90. A comparison of the model's t90 with the startup bench at every corner is not available yet.
+At 1.25 times the internal current the model found no running state that repeats within 8 cycles, so that point has no figure (Model, section Results). With the EMF held at 187.95 mV instead, t90 runs from 16.774 us at 88.1 uA to 6.892 us at 264.4 uA, since a larger current then lowers the final output and the 90 % target with it. At that EMF, halving both forward drops of the passive phase gives 9.029 us, and 1.5 times the drops gives 13.746 us. The model's passive settings are estimates (Model, section Start-up), and its t90 at the nominal current, 10.798 us, is 0.437 us longer than the bench's 10.361 us, so the table gives the direction and size of the trade rather than the circuit's t90. The model's t90 at every corner is set beside the start-up bench's in Model over the range. It is later by 0.44 us at tt, 3.53 us at ss_cold and 2.51 us at ss_hot, and at ff_hot the model's running output stays under the release level, so it gives no t90 of the circuit there.
 
 The transistors showed the same trade when the internal current was cut from 258.01 to 172.05 uA (Internal consumption, section Results, schematic). Before the cut the startup bench gave 10.215 us at tt, 10.657 us at ss_cold, 9.845 us at ss_hot and 9.771 us at ff_hot. After it, with a fast replica feed that is on only until the bias is present, it gave 11.247, 12.058, 11.469 and 10.73 us (schematic, scratch runs of the cells of commit 05fc425). The attempts are recorded in Design failures, sections Start-up slower than 10 us and Start-up slower after the consumption cut, and the trade is finding A1 of Design review.
 
@@ -646,3 +655,6 @@ Return level at the crossing ss_bcs
 
 Brown-out at ss_cold
    ``make brownout`` on commit dcbf417 gives a recovery of 35.753 us and one pg edge during the 50 us dip at tt, 1.2 V peak and 1 mA. At ss_cold the deck's leveling loop had not settled at its freeze after 70 cycles (vin peak 1.055 V against 1.2 V, EMF 357.8 mV), so its figures describe a field too weak for 1 mA and not a brown-out from 1.2 V peak. The deck needs a longer leveling.
+
+Model at light load
+   The model agrees with the transistors within 3.91 points of PCE at 1 and 2 mA at every corner, but at 0.1 mA it does not follow them, at ff_hot and 0.1 mA its output is far too low, and at some loads between 0.2 and 0.4 mA it finds no state that repeats within 8 cycles (Model over the range, Differences, and Model, Periodic state).

@@ -30,13 +30,13 @@ Sources
      - ``make model_sweep`` on commit 2da12b6, whose block simulations are those of commit 458b31f. ngspice took 435 s (tt), 524 s (ss_cold), 530 s (ss_hot) and 453 s (ff_hot) of CPU.
      - core extracted, bias, startup and power_good from their schematics
    * - Model
-     - ``python3 -m kobnfc.model_sweep`` on commit cda80d8, with the model of commit 9d0cdbe, on those parameter files (70 s for the four corners)
+     - ``python3 -m kobnfc.model_sweep`` with the model of commit 30bf56e, on those parameter files (30 s for the four corners)
      -
    * - Doubler over its range
      - ``make range`` on commit dcbf417 (Doubler over its range, Results)
      - core extracted, bias, startup and power_good from their schematics
    * - Start-up bench
-     - CI run of commit eacb119, bench startup at 1.2 V peak
+     - CI run of commit 9d0cdbe, bench startup at 1.2 V peak (the same figures as the CI run of commit eacb119)
      - core extracted, bias, startup and power_good from their schematics
 
 The cells, the layout script and the doubler and start-up decks are the same at every commit named here, so every run simulates the same drawn core.
@@ -563,17 +563,17 @@ Each point's model and transistor figures, their difference and the model's ripp
    * - ff_hot
      - 1.2
      - 0.1
-     - none
+     - 0.76738
      - 0.95782
-     - none
-     - none
+     - -0.19044
+     - 26.859
      - 32.851
-     - none
-     - none
+     - -5.992
+     - 0.000
      - 4.337
-     - none
-     - none
-     - model: the leveled doubler found no periodic state in 4000 cycles
+     - -4.337
+     - 25.06
+     - 
    * - ff_hot
      - 1.2
      - 1
@@ -605,17 +605,17 @@ Each point's model and transistor figures, their difference and the model's ripp
    * - ff_hot
      - 1.4
      - 0.1
+     - 0.87785
      - none
      - none
+     - 27.318
      - none
      - none
+     - 0.013
      - none
      - none
-     - none
-     - none
-     - none
-     - none
-     - vout drifts -0.088% across the window; model: the leveled doubler found no periodic state in 4000 cycles
+     - 25.04
+     - vout drifts -0.088% across the window
    * - ff_hot
      - 1.4
      - 1
@@ -647,17 +647,17 @@ Each point's model and transistor figures, their difference and the model's ripp
    * - ff_hot
      - 1.6
      - 0.1
+     - 0.92550
      - none
      - none
+     - 27.540
      - none
      - none
+     - 0.635
      - none
      - none
-     - none
-     - none
-     - none
-     - none
-     - vout drifts +0.082% across the window; model: the leveled doubler found no periodic state in 4000 cycles
+     - 25.01
+     - vout drifts +0.082% across the window
    * - ff_hot
      - 1.6
      - 1
@@ -687,9 +687,9 @@ Each point's model and transistor figures, their difference and the model's ripp
      - 135.64
      - 
 
-Largest pce_pct difference: +8.441 pp (ss_hot, 1.6 V, 0.1 mA), over 26 points with both figures.
+Largest pce_pct difference: +8.441 pp (ss_hot, 1.6 V, 0.1 mA), over 27 points with both figures.
 
-Largest vout_ratio difference: -0.08007 (ss_hot, 1.6 V, 2 mA), over 26 points with both figures.
+Largest vout_ratio difference: -0.19044 (ff_hot, 1.2 V, 0.1 mA), over 27 points with both figures.
 
 Points without a transistor figure:
 
@@ -700,8 +700,8 @@ Points without a transistor figure:
 - ss_cold, 1.6 V, 2 mA: vout drifts +0.663% across the window
 - ss_hot, 1.2 V, 0.1 mA: vout drifts -0.147% across the window
 - ss_hot, 1.4 V, 0.1 mA: vout drifts -0.116% across the window
-- ff_hot, 1.4 V, 0.1 mA: vout drifts -0.088% across the window; model: the leveled doubler found no periodic state in 4000 cycles
-- ff_hot, 1.6 V, 0.1 mA: vout drifts +0.082% across the window; model: the leveled doubler found no periodic state in 4000 cycles
+- ff_hot, 1.4 V, 0.1 mA: vout drifts -0.088% across the window
+- ff_hot, 1.6 V, 0.1 mA: vout drifts +0.082% across the window
 
 Start-up
 --------
@@ -756,36 +756,28 @@ The model's start-up against the start-up bench at 1.2 V peak into 10 kOhm.
      - +2.506
      - 
    * - ff_hot
-     - none
+     - 169.719
      - 199.315
-     - none
+     - 1.6643
      - 2.2829
-     - none
+     - 16.553
      - 7.816
-     - none
+     - 7.629
      - 10.066
-     - none
-     - model: the leveled doubler found no periodic state in 4000 cycles
+     - -2.437
+     - 
 
-.. list-table::
-   :header-rows: 1
-
-   * - Lossless rectifier
-     - t90 (us)
-   * - tuning capacitor less 10 pF, as on the benches
-     - 12.125
-   * - tuned exactly
-     - 16.336
+Lossless rectifier t90: 12.125 us with the tuning capacitor less 10 pF, 16.336 us tuned exactly.
 
 Differences
 -----------
 
-At tt, 1.4 V and 1 mA the model's figures and its start-up are those of the model bench in Model, Results, whose block simulations are the same. At 1 and 2 mA the model's PCE is within 3.91 points of the transistor run's at every corner, and within 2.5 points at tt and ff_hot. At 1.4 V and 1 mA, the point of the specification's model row, it is 0.87 points above at tt, 0.46 above at ss_cold, 0.39 below at ss_hot and 1.28 below at ff_hot. Its vout_ratio at 1 and 2 mA is within 0.007 of the transistor run's at tt and within 0.022 at ff_hot. At ss_cold and ss_hot it agrees within 0.024 at 1.2 V but is 0.045 to 0.080 low at 1.4 and 1.6 V, the largest being ss_hot at 1.6 V and 2 mA. At those corners the model's vout_ratio hardly moves with the input (0.850 to 0.853 at ss_cold and 1 mA), while the transistor run's rises from 0.873 to 0.914. The slow corners' parameters were measured with VOUT held at 2.0 V, near the output at 1.2 V peak, and the model's on-resistances and comparators do not follow VOUT (Model, Not modeled). Whether that accounts for the difference at the higher inputs was not checked.
+At tt, 1.4 V and 1 mA the model's figures and its start-up are those of the model bench in Model, Results, whose block simulations are the same. At 1 and 2 mA the model's PCE is within 3.91 points of the transistor run's at every corner (the largest at ss_hot, 1.6 V and 2 mA), and within 2.5 points at tt and ff_hot. At 1.4 V and 1 mA, the point of the specification's model row, it is 0.87 points above at tt, 0.46 above at ss_cold, 0.39 below at ss_hot and 1.28 below at ff_hot. Its vout_ratio at 1 and 2 mA is within 0.007 of the transistor run's at tt and within 0.022 at ff_hot. At ss_cold and ss_hot it is up to 0.062 and 0.080 low, the largest at 1.4 and 1.6 V. The slow corners' parameters were measured with VOUT held at 2.0 V, near the output at 1.2 V peak, and the model's on-resistances and comparators do not follow VOUT (Model, Not modeled). Whether that accounts for the difference at the higher inputs was not checked.
 
-The model's reverse charge is above the transistor run's at every point of tt, ss_cold and ss_hot at 1 and 2 mA, by 0.1 to 6.1 points, and it is zero at ff_hot against 0.095 to 0.142 %. At 0.1 mA the model gives 4.2 to 46.8 %, and at the four points with transistor figures the difference runs from -10.8 points (tt, 1.2 V) to +35.9 points (ss_hot, 1.6 V). The model's PCE at 0.1 mA is up to 8.4 points above the transistor run's (ss_hot, 1.6 V), the largest PCE difference of the sweep. The model therefore does not reproduce the light-load reverse charge of Doubler over its range, Results. Its ripple at 1.4 V and 1 mA is 75.07 mV at tt, against 73.09 mV in the range run's post.log.
+The model's reverse charge is above the transistor run's at tt, ss_cold and ss_hot at 1 and 2 mA, and it is zero at ff_hot against 0.095 to 0.142 %. At 0.1 mA the model's reverse charge and PCE do not follow the transistor runs. At the four points with transistor figures at tt and ss_hot the PCE difference runs from -1.27 points (tt, 1.2 V) to +8.44 points (ss_hot, 1.6 V), the largest of the sweep, and the model does not reproduce the light-load reverse charge of Doubler over its range, Results.
 
-At ff_hot the model found no periodic state at 0.1 mA at any input, nor at the start-up bench's load, so ff_hot has no model start-up. This was examined at 1.2 V. At ff_hot the hold-off of P1 less its off delay at 100 mV is zero (4.93 ns less 5.16 ns), and the model then turns a switch off only when its drive falls through the turn-off level. In a run of the model's leveling loop, P1 turned on in the first cycle and its forward drive peaked at 61.6 mV at 0.1 mA and at 71.2 mV at the start-up load, under the turn-off level of 101.5 mV. P1 therefore stayed on through the whole of the next cycle, and at 0.1 mA VOUT went on to tens of volts. Why the leveling did not settle later at the start-up load was not examined.
+At ff_hot and 0.1 mA the model's output is far too low (vout_ratio 0.767 against 0.958 at 1.2 V). There P1's hold-off less its off delay at 100 mV is zero (4.93 ns less 5.16 ns), and its turn-off level (101.5 mV) lies above the forward drive that a light load gives it. In a run of the model at 1.2 V, the on comparator of P1 tripped with VD 286 mV below VOUT, P1 turned on with its drive already under the turn-off level, turned off 3.6 ns later, and was then held off by its lockout while VD went on rising to 0.49 V above VOUT. The transistor run does not lose that charge, and the model does not show why. For the same reason the model's running output at ff_hot and the start-up load is 1.664 V, under the release level, so its ff_hot start-up figures (t90 7.629 us, reached in the passive phase) describe the model and not the circuit.
 
-The model's t90 is later than the start-up bench's by 0.44 us at tt, 3.53 us at ss_cold and 2.51 us at ss_hot, and its release is later by 1.47, 3.34 and 2.45 us. Its final output is 0.05 to 0.07 V lower and its EMF 3.2 to 10.4 mV lower. At ss_hot, 90 % of the model's final output (1.946 V) lies under its release level of 1.957 V, so the model's t90 falls in the passive phase. The bench released at 2.016 V at ss_cold, 2.004 V at ss_hot and 1.874 V at ff_hot, against the 1.957 V of tt that the model takes at every corner.
+The model's t90 is later than the start-up bench's by 0.44 us at tt, 3.53 us at ss_cold and 2.51 us at ss_hot, and its release is later by 1.47, 3.34 and 2.45 us. Its final output is 0.05 to 0.07 V lower and its EMF 3.2 to 10.4 mV lower at those corners. At ss_hot, 90 % of the model's final output (1.946 V) lies under its release level of 1.957 V, so the model's t90 falls in the passive phase. The bench released at 2.016 V at ss_cold, 2.004 V at ss_hot and 1.874 V at ff_hot, against the 1.957 V of tt that the model takes at every corner.
 
 The lossless rectifier's t90 is within 0.7 % of the 12.2 and 16.4 us found at the review of the first circuit (Model, Lossless check). The start-up bench's t90 at every corner (10.066 to 11.102 us) is shorter than the lossless rectifier's with the same tuning.

@@ -108,7 +108,7 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 | `make codes` | each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V (build/codes/) | doc/design_review.rst |
 | `make consumption` | the current that the IP draws from VOUT, split by part, at tt, 1.4 V peak and 1 mA, on the schematic | doc/consumption.rst |
 | `make range` | the doubler bench at 1.2, 1.4 and 1.6 V peak and 0.1, 1 and 2 mA at every corner, 36 runs on the extracted core, `JOBS` at a time (2 by default); kobnfc/range.py writes the table build/range/range.rst | doc/range.rst |
-| `make plots` | doc/doubler_range.png, doc/startup.png and doc/switching.png from a range folder, a startup run folder and a doubler run folder (`PLOT_RANGE`, `PLOT_STARTUP`, `PLOT_DOUBLER`) | doc/datasheet.rst |
+| `make plots` | doc/doubler_range.png (with the model's lines), doc/losses.png, doc/startup.png and doc/switching.png from a range folder, a startup run folder, a doubler run folder and a parameter file of the model (`PLOT_RANGE`, `PLOT_STARTUP`, `PLOT_DOUBLER`, `PLOT_BLOCKS`) | doc/datasheet.rst |
 | `make blocks` | the block simulations that give the model its parameters (on-resistance, gate charge, trip levels per code, delay against overdrive, blanking, quiescent current, jitter estimated from .noise) at `CORNER`, with the header and netlist of an iq run (build/blocks/) | doc/blocks.rst |
 | `make crossings` | the bias, iq, levels and power_good benches (`CROSSING_BENCHES`) and the core bench at ss_cold and at three corners that the specification does not name, all at 1.2 V peak: ff_hot_low (ff, 85 C, passives bcs), ff_wcs (ff, 85 C, passives wcs) and ss_bcs (ss, -20 C, passives bcs), from signoff/crossings.corners | doc/crossings.rst |
 
@@ -122,8 +122,8 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 |---|---|
 | cells/ | one SPICE subcircuit a block: kobnfc_doubler (top), core, cmp_n, cmp_p, bias, startup, power_good |
 | benches/ | ngspice testbenches: doubler, startup, core, iq, bias, levels, power_good, brownout, and the tank that doubler, startup and brownout share (tank.inc) |
-| kobnfc/ | measurement code (PCE, charges, windows, settle test, t90, power-good delay, release and return levels), the post-processing of the benches, the consumption split, the range table and the plots |
+| kobnfc/ | measurement code (PCE, charges, windows, settle test, t90, power-good delay, release and return levels), the post-processing of the benches, the consumption split, the range table, the plots, the model of the doubler (model.py), its block simulations (blocks.py) and the model bench (model_bench.py) |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked copies of the specification's limits, the open items, and the corners of `make crossings` |
 | layout/ | the KLayout script that draws the core, and the one that draws its picture |
-| doc/ | datasheet (a draft, doc/datasheet.rst), the model (doc/model.rst) and its block simulations (doc/blocks.rst), design review, design failures, core layout, internal consumption, doubler over its range, power good |
+| doc/ | [datasheet](doc/datasheet.rst), the model (doc/model.rst) and its block simulations (doc/blocks.rst), design review, design failures, core layout, internal consumption, doubler over its range, power good |
