@@ -39,7 +39,7 @@ kobnfc-doubler is a 13.56 MHz active voltage doubler for a batteryless NFC senso
 
 ## Results
 
-The table gives the worst figure of each row over the corners and mismatch samples that the row names, with the range of the figures. Every figure comes from the CI run of commit dcbf417: `.ci/run` on a clean clone, which ended in SIGNOFF OPEN for both configurations. The CI runs of commits 2f79de4, aeb8fa1 and eacb119, which changed no circuit or bench, gave the same figures, every one, and ended the same way. The core (N1, P1 and both comparators) is simulated from its extracted layout in every doubler, startup and core row, and bias, startup and power_good from their schematics, since they are not drawn. signoff labels the doubler configuration's figures "schematic" because three of its four cells are, although the core in them is extracted. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner. Project rows are the project's own, beside the specification's.
+The table gives the worst figure of each row over the corners and mismatch samples that the row names, with the range of the figures. Every figure comes from the CI run of commit 9d0cdbe: `.ci/run` on a clean clone, which ended in SIGNOFF OPEN for both configurations. It gave the same figures, every one, as the CI runs of commits dcbf417, 2f79de4, aeb8fa1 and eacb119, which changed no circuit or bench, and was the first to run the model bench (row model_pce). The core (N1, P1 and both comparators) is simulated from its extracted layout in every doubler, startup and core row, and bias, startup and power_good from their schematics, since they are not drawn. signoff labels the doubler configuration's figures "schematic" because three of its four cells are, although the core in them is extracted. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner. Project rows are the project's own, beside the specification's.
 
 | Row | Condition | Limit | Worst figure, where, and range | Status |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The table gives the worst figure of each row over the corners and mismatch sampl
 | reverse_charge | 1.2, 1.4 and 1.6 V peak, 1 mA, every corner | at most 5 % | 2.826 % at ss_cold, 1.6 V; 12 values from 0.095 to 2.826 | met |
 | startup | 1.2 V peak, 1 nF and 10 kOhm, every corner | at most 10 us | 11.102 us at ss_cold; 4 values from 10.066 to 11.102, 4 outside | open |
 | iq | tt | at most 120 uA | 46.916 uA at tt | met |
-| model_pce | tt | within 3 points | there is no model bench yet | open |
+| model_pce | tt, 1.4 V peak, 1 mA | within 3 points | 0.871 points (model 77.524 %, its own transistor run 76.653 %) | met |
 | function_tt | tt, 1.4 V peak, 1 mA | vout_ratio at least 0.85 | 0.91162 at tt | met |
 | function | 1.2 and 1.6 V peak, 1 mA, every corner | 0 missed cycles | 0 at all 8 points | met |
 | bias_start | every corner | 0.95 to 1.05 | 1 at all 4 corners | met |
@@ -82,7 +82,7 @@ The return_ceiling bound was 1.717 V in the run of commit dcbf417 and 1.710 V in
 
 The budget is 180 CPU-minutes. On a 2-core machine CI would take about half its CPU time in wall time, under the 120 minutes that CI has.
 
-The core configuration (signoff/core.toml) also passed DRC, LVS and capacitance extraction of the drawn core (area 63249 um2), and its planted layout fault (foot_via_missing) was caught by LVS. The planted circuit faults bias_no_start and pg_timer_missing were caught by their rows.
+The core configuration (signoff/core.toml) also passed DRC, LVS and capacitance extraction of the drawn core (area 63249 um2), and its planted layout fault (foot_via_missing) was caught by LVS. The planted circuit faults bias_no_start, pg_timer_missing and reference_width_slip were caught by their rows. reference_width_slip types the width of cmp_n's reference source as 80 um in place of 8 um, draws the core again from the patched cells, and moves the quiescent current that the model bench and the iq bench print over its limit of 120 uA (139.03 uA in a scratch iq run at tt).
 
 Rows not met, and the parts of the specification not built yet, are listed with their reasons in signoff/pending. The default offset code is 01 on every pin (on_n, off_n, on_p, off_p).
 
@@ -110,6 +110,7 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 | `make range` | the doubler bench at 1.2, 1.4 and 1.6 V peak and 0.1, 1 and 2 mA at every corner, 36 runs on the extracted core, `JOBS` at a time (2 by default); kobnfc/range.py writes the table build/range/range.rst | doc/range.rst |
 | `make plots` | doc/doubler_range.png (with the model's lines), doc/losses.png, doc/startup.png and doc/switching.png from a range folder, a startup run folder, a doubler run folder and a parameter file of the model (`PLOT_RANGE`, `PLOT_STARTUP`, `PLOT_DOUBLER`, `PLOT_BLOCKS`) | doc/datasheet.rst |
 | `make blocks` | the block simulations that give the model its parameters (on-resistance, gate charge, trip levels per code, delay against overdrive, blanking, quiescent current, jitter estimated from .noise) at `CORNER`, with the header and netlist of an iq run (build/blocks/) | doc/blocks.rst |
+| `make model_sweep` | the block simulations at every corner (`MODEL_CORNERS`) and the model over 0.1, 1 and 2 mA and 1.2, 1.4 and 1.6 V peak beside the transistor points of `make range` (`MODEL_RANGE`), and the model's t90 beside the start-up bench (`MODEL_STARTUP`) (build/model_sweep/) | doc/model_range.rst |
 | `make crossings` | the bias, iq, levels and power_good benches (`CROSSING_BENCHES`) and the core bench at ss_cold and at three corners that the specification does not name, all at 1.2 V peak: ff_hot_low (ff, 85 C, passives bcs), ff_wcs (ff, 85 C, passives wcs) and ss_bcs (ss, -20 C, passives bcs), from signoff/crossings.corners | doc/crossings.rst |
 
 `RANGE_CORNERS`, `RANGE_VDD` and `RANGE_ILOAD` narrow `make range`, and `CROSSING_CORNERS` narrows `make crossings`.

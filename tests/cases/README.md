@@ -13,3 +13,5 @@ model_tt.json is a provisional parameter file for the model at tt, 1.4 V. Its nu
 blocks/truncated_row.txt is a wrdata file in the form that the comparator deck of the block simulations writes, with one row short of a field, which the reader must reject. The block measurement tests build their ramps and gate edges at run time in tests/test_blocks.py.
 
 blocks/top_cell.spice is a top cell in the form of cells/kobnfc_doubler.spice with two wire loads on vin, written in both node orders and one pump capacitor, blocks/top_cell_bare.spice the same cell without them, and blocks/top_cell_garbled.spice one whose value carries a unit that the reader must refuse. model_bench/ holds a header, a netlist and a post step output in the forms that the model bench reads.
+
+model_sweep/ holds the inputs of the model sweep tests: a parameter file, a range folder, a start-up folder and garbled copies, described in model_sweep/README.md.
