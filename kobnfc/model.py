@@ -265,7 +265,7 @@ class Transient:
                     drive = a + slope * (start - t0)
                     if drive > level + LEVEL_MARGIN:
                         found.append((index, start,
-                                      self._switching(start, switch.on_delay.after_trip(slope, drive - level))))
+                                      self._switching(start, switch.on_delay.after_trip(max(slope, 0.0), drive - level))))
                         continue
                 if a < level <= b:
                     trip = t0 + length * (level - a) / (b - a)
@@ -277,11 +277,13 @@ class Transient:
             if t1 < expiry:
                 continue
             start = max(t0, expiry)
+            # at the end of a blind time vd may be moving back toward the level, which
+            # adds no overdrive, so only a slope toward the trip side counts
             if not comparator.expiry_checked:
                 comparator.expiry_checked = True
                 drive = a + slope * (start - t0)
                 if drive < level - LEVEL_MARGIN:
-                    found.append((index, start, self._switching(start, switch.off_delay.after_trip(slope, level - drive))))
+                    found.append((index, start, self._switching(start, switch.off_delay.after_trip(min(slope, 0.0), level - drive))))
                     continue
             if a > level >= b:
                 trip = t0 + length * (a - level) / (a - b)
