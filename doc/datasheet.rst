@@ -119,7 +119,7 @@ The Source column of the table names for each figure whether it comes from the e
      - the model bench at tt (``signoff sim`` of the tree of commit 458b31f, 1.4 V peak, 27 C, vout held at vrail = 2.6 V): the block simulations, which wrote the tt parameter file of the model (Block parameters of the model), and one doubler run at 1.4 V peak and 1 mA
      - extracted
    * - model
-     - the model of commit 9d0cdbe on the tt parameter file of run blocks (Model)
+     - the model of commit f2df57e on the tt parameter file of run blocks (Model)
      - model
 
 The typical figures are those of tt. Min and max are taken over the corners tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C), and over six mismatch samples at tt where the row names them. Rows with an input amplitude of their own run at it in every corner, and the typical figure of a row over several inputs is that of tt at 1.4 V. Limits are the specification's, except those marked as the project's, and a stretch limit gates nothing.
@@ -498,37 +498,37 @@ The model splits the power into vin into the load power and the losses of the IP
      - 1
      - 2
    * - Power into vin (uW)
-     - 771.31
+     - 766.53
      - 1886.04
      - 3278.94
      - 6038.07
    * - Load power (uW)
-     - 268.01
+     - 268.10
      - 1309.25
      - 2541.96
      - 4841.09
    * - PCE (%)
-     - 34.747
+     - 34.976
      - 69.418
      - 77.524
      - 80.176
    * - Conduction (uW)
-     - 30.05
+     - 25.24
      - 113.65
      - 286.15
      - 765.03
    * - Gate charge (uW)
-     - 347.28
+     - 347.38
      - 340.07
      - 331.09
      - 317.09
    * - Quiescent (uW)
-     - 125.74
+     - 125.78
      - 122.85
      - 119.26
      - 113.56
    * - Reverse conduction (uW)
-     - 0.29
+     - 0.26
      - 0.12
      - 0.23
      - 0.74
@@ -538,7 +538,7 @@ The model splits the power into vin into the load power and the losses of the IP
      - -0.01
      - -0.02
 
-The gate charge and the quiescent current cost about the same power at every load, so they dominate at light load and take 61 % of the input power at 0.1 mA. Conduction grows with the load and is the largest loss at 2 mA (12.7 %). What the parts leave of the input power, at most 0.59 uW, is the change of the energy in the pump and output capacitors over the cycle and the integration error. The input capacitance is ideal in the model and takes no power within that error.
+The gate charge and the quiescent current cost about the same power at every load, so they dominate at light load and take 62 % of the input power at 0.1 mA. Conduction grows with the load and is the largest loss at 2 mA (12.7 %). What the parts leave of the input power, at most 0.59 uW in size, is the change of the energy in the pump and output capacitors over the cycle and the integration error. The input capacitance is ideal in the model and takes no power within that error.
 
 Efficiency and output over the range
 ------------------------------------
@@ -546,9 +546,9 @@ Efficiency and output over the range
 .. image:: doubler_range.png
    :width: 640
 
-The points are the extracted doubler bench at every corner from run range, whose figures are tabulated in Doubler over its range, section Results. The lines are the model at tt over 18 loads from 0.1 to 2 mA at each input peak (run model, drawn by ``make plots``). The model found no periodic state at 1.2 V with 0.271 and 0.405 mA and at 1.4 V with 0.271 mA (Model, section Periodic state), and its lines break there. Nine points gave no figures and are not drawn: seven windows at 0.1 mA that still drifted (ss_cold at every input, ss_hot at 1.2 and 1.4 V, ff_hot at 1.4 and 1.6 V), and ss_cold at 2 mA with 1.4 or 1.6 V peak. At 0.1 mA the efficiency falls to between 28.668 and 35.829 %.
+The points are the extracted doubler bench at every corner from run range, whose figures are tabulated in Doubler over its range, section Results. The lines are the model at tt over 18 loads from 0.1 to 2 mA at each input peak (run model, drawn by ``make plots``). The model found no periodic state at 1.6 V with 0.182 mA (Model, section Periodic state), and its line breaks there. Nine points gave no figures and are not drawn: seven windows at 0.1 mA that still drifted (ss_cold at every input, ss_hot at 1.2 and 1.4 V, ff_hot at 1.4 and 1.6 V), and ss_cold at 2 mA with 1.4 or 1.6 V peak. At 0.1 mA the efficiency falls to between 28.668 and 35.829 %.
 
-At tt, 1.4 V peak and 1 mA the model gives an output ratio of 0.90784 against 0.91162 extracted, and 77.524 % against 76.653 % of PCE. The model against every point of ``make range``, on block parameters of each corner, is in Model over the range. At 1 and 2 mA its PCE is within 3.91 points of the transistor runs at every corner, while at 0.1 mA it does not follow them, and at ff_hot and 0.1 mA its output is far too low.
+At tt, 1.4 V peak and 1 mA the model gives an output ratio of 0.90784 against 0.91162 extracted, and 77.524 % against 76.653 % of PCE. The model against every point of ``make range``, on block parameters of each corner, is in Model over the range. At 1 and 2 mA its PCE is within 3.91 points of the transistor runs at every corner, while at 0.1 mA it does not follow them.
 
 Switching waveforms
 -------------------
@@ -577,32 +577,32 @@ The start-up time is over its limit of 10 us at every corner, and it trades agai
      - su release (us)
      - t90 (us)
    * - 88.1 (x0.5)
-     - 162.40
-     - 2.2322
-     - 24.445
-     - 24.518
+     - 166.88
+     - 2.2905
+     - 18.324
+     - 20.684
    * - 132.2 (x0.75)
-     - 175.12
-     - 2.2138
-     - 13.900
-     - 13.972
+     - 180.46
+     - 2.2826
+     - 12.350
+     - 12.428
    * - 176.3
-     - 187.95
-     - 2.1962
-     - 10.727
-     - 10.798
+     - 194.08
+     - 2.2745
+     - 9.768
+     - 9.845
    * - 220.3 (x1.25)
-     - no periodic state
-     -
-     -
-     -
+     - 207.72
+     - 2.2662
+     - 8.148
+     - 8.223
    * - 264.4 (x1.5)
-     - 218.23
-     - 2.2199
-     - 7.264
-     - 7.335
+     - 221.39
+     - 2.2581
+     - 7.043
+     - 7.117
 
-At 1.25 times the internal current the model found no running state that repeats within 8 cycles, so that point has no figure (Model, section Results). With the EMF held at 187.95 mV instead, t90 runs from 16.774 us at 88.1 uA to 6.892 us at 264.4 uA, since a larger current then lowers the final output and the 90 % target with it. At that EMF, halving both forward drops of the passive phase gives 9.029 us, and 1.5 times the drops gives 13.746 us. The model's passive settings are estimates (Model, section Start-up), and its t90 at the nominal current, 10.798 us, is 0.437 us longer than the bench's 10.361 us, so the table gives the direction and size of the trade rather than the circuit's t90. The model's t90 at every corner is set beside the start-up bench's in Model over the range. It is later by 0.44 us at tt, 3.53 us at ss_cold and 2.51 us at ss_hot, and at ff_hot the model's running output stays under the release level, so it gives no t90 of the circuit there.
+With the EMF held at 194.08 mV instead, t90 runs from 16.335 us at 88.1 uA to 6.746 us at 264.4 uA, since a larger current then lowers the final output and the 90 % target with it. At that EMF, halving both forward drops of the passive phase gives 10.361 us, and 1.5 times the drops gives 12.055 us. The model's passive settings are estimates (Model, section Start-up), and its t90 at the nominal current, 9.845 us, is 0.516 us shorter than the bench's 10.361 us, so the table gives the direction and size of the trade rather than the circuit's t90. The model's t90 at every corner is set beside the start-up bench's in Model over the range. It is 0.52 us shorter at tt and later by 3.53 us at ss_cold and 2.51 us at ss_hot, and at ff_hot it falls in the passive phase, 2.07 us shorter.
 
 The transistors showed the same trade when the internal current was cut from 258.01 to 172.05 uA (Internal consumption, section Results, schematic). Before the cut the startup bench gave 10.215 us at tt, 10.657 us at ss_cold, 9.845 us at ss_hot and 9.771 us at ff_hot. After it, with a fast replica feed that is on only until the bias is present, it gave 11.247, 12.058, 11.469 and 10.73 us (schematic, scratch runs of the cells of commit 05fc425). The attempts are recorded in Design failures, sections Start-up slower than 10 us and Start-up slower after the consumption cut, and the trade is finding A1 of Design review.
 
@@ -657,4 +657,4 @@ Brown-out at ss_cold
    ``make brownout`` on commit dcbf417 gives a recovery of 35.753 us and one pg edge during the 50 us dip at tt, 1.2 V peak and 1 mA. At ss_cold the deck's leveling loop had not settled at its freeze after 70 cycles (vin peak 1.055 V against 1.2 V, EMF 357.8 mV), so its figures describe a field too weak for 1 mA and not a brown-out from 1.2 V peak. The deck needs a longer leveling.
 
 Model at light load
-   The model agrees with the transistors within 3.91 points of PCE at 1 and 2 mA at every corner, but at 0.1 mA it does not follow them, at ff_hot and 0.1 mA its output is far too low, and at some loads between 0.2 and 0.4 mA it finds no state that repeats within 8 cycles (Model over the range, Differences, and Model, Periodic state).
+   The model agrees with the transistors within 3.91 points of PCE at 1 and 2 mA at every corner, but at 0.1 mA its PCE differs from the transistor runs by -5.40 to +8.44 points and its reverse charge does not follow theirs, and at some light loads it finds no state that repeats within 8 cycles (Model over the range, Differences, and Model, Periodic state).

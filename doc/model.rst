@@ -175,7 +175,7 @@ The model bench (bench ``model`` of signoff/kobnfc_doubler.toml, ``python3 -m ko
 Results
 -------
 
-The figures below are from the model bench at tt (signoff sim of the tree of commit 458b31f, the core extracted). ngspice took 623 s of CPU for the block simulations and the doubler run together, and the model about 5 s. The block parameters are listed in Block parameters of the model.
+The figures below are from the model bench at tt (signoff sim of the tree of commit 458b31f, the core extracted, the same parameters and figures as the CI runs of commits 9d0cdbe and 62fee46). The start-up figures are from the model of commit f2df57e on the same parameters. ngspice took 623 s of CPU for the block simulations and the doubler run together, and the model about 5 s. The block parameters are listed in Block parameters of the model.
 
 .. list-table::
    :header-rows: 1
@@ -212,16 +212,16 @@ Start-up at tt, on the same parameters, against the start-up bench (CI run of co
      - Model
      - Start-up bench
    * - EMF (mV)
-     - 187.947
+     - 194.077
      - 191.135
    * - final_v (V)
-     - 2.1962
+     - 2.2745
      - 2.2708
    * - release_us
-     - 10.727
+     - 9.768
      - 9.262
    * - t90_us
-     - 10.798
+     - 9.845
      - 10.361
 
 .. list-table::
@@ -231,28 +231,28 @@ Start-up at tt, on the same parameters, against the start-up bench (CI run of co
      - t90, EMF leveled again (us)
      - t90, EMF held (us)
    * - internal current 88.1 uA (x0.5)
-     - 24.518
-     - 16.774
+     - 20.684
+     - 16.335
    * - internal current 132.2 uA (x0.75)
-     - 13.972
-     - 14.930
+     - 12.428
+     - 14.491
    * - internal current 176.3 uA
-     - 10.798
-     - 10.798
+     - 9.845
+     - 9.845
    * - internal current 220.3 uA (x1.25)
-     - no periodic state
-     - 8.588
+     - 8.223
+     - 8.515
    * - internal current 264.4 uA (x1.5)
-     - 7.335
-     - 6.892
+     - 7.117
+     - 6.746
    * - forward drops x0.5
      -
-     - 9.029
+     - 10.361
    * - forward drops x1.5
      -
-     - 13.746
+     - 12.055
 
-With the EMF leveled again, a smaller internal current lowers the EMF and with it the passive output, so t90 grows, as the start-up bench showed after the consumption cut. At 1.5 times the internal current, 1.2 V peak and 10 kOhm, the leveled doubler repeats only every five cycles, with P1 on for 5.0 ns in three of them and 11.4 ns in two, since its turn-off is decided either at the end of its short hold-off or at the crossing of its turn-off level. At 1.25 times the model found no state that repeats within 8 cycles, so that point has no figure. The lossless check gave 12.125 us with the tuning capacitor less 10 pF and 16.336 us tuned exactly, against 12.2 and 16.4 us from the review.
+With the EMF leveled again, a smaller internal current lowers the EMF and with it the passive output, so t90 grows, as the start-up bench showed after the consumption cut. Halving the forward drops releases su sooner (8.294 us against 9.768 us) but gives a later t90 (10.361 us), which was not examined further. The lossless check gave 12.125 us with the tuning capacitor less 10 pF and 16.336 us tuned exactly, against 12.2 and 16.4 us from the review.
 
 The comparison over the load and input range at every corner is in Model over the range.
 

@@ -27,16 +27,16 @@ Sources
      - Run
      - Netlist
    * - Block parameters
-     - ``make model_sweep`` on commit 2da12b6, whose block simulations are those of commit 458b31f. ngspice took 435 s (tt), 524 s (ss_cold), 530 s (ss_hot) and 453 s (ff_hot) of CPU.
+     - ``make model_sweep`` on commit 2da12b6, whose block simulations are those of commit 458b31f. ngspice took 435 s (tt), 524 s (ss_cold), 530 s (ss_hot) and 453 s (ff_hot) of CPU. ``make blocks`` at commit 7d379ee (ss_cold, ss_hot, ff_hot) and the model bench of the CI run of commit 62fee46 (tt) wrote the same parameter files again, and the tables below were made from those.
      - core extracted, bias, startup and power_good from their schematics
    * - Model
-     - ``python3 -m kobnfc.model_sweep`` with the model of commit 30bf56e, on those parameter files (30 s for the four corners)
+     - ``python3 -m kobnfc.model_sweep`` with the model of commit f2df57e, on those parameter files (30 s for the four corners)
      -
    * - Doubler over its range
      - ``make range`` on commit dcbf417 (Doubler over its range, Results)
      - core extracted, bias, startup and power_good from their schematics
    * - Start-up bench
-     - CI run of commit 9d0cdbe, bench startup at 1.2 V peak (the same figures as the CI run of commit eacb119)
+     - CI run of commit 62fee46, bench startup at 1.2 V peak (the same figures as the CI run of commit eacb119)
      - core extracted, bias, startup and power_good from their schematics
 
 The cells, the layout script and the doubler and start-up decks are the same at every commit named here, so every run simulates the same drawn core.
@@ -165,6 +165,7 @@ Results
 
 Each point's model and transistor figures, their difference and the model's ripple, with the reason where a figure is missing.
 
+
 .. list-table::
    :header-rows: 1
 
@@ -185,16 +186,16 @@ Each point's model and transistor figures, their difference and the model's ripp
    * - tt
      - 1.2
      - 0.1
-     - 0.93367
+     - 0.95676
      - 0.95413
-     - -0.02046
-     - 34.557
+     - +0.00263
+     - 34.924
      - 35.829
-     - -1.272
-     - 4.189
+     - -0.905
+     - 3.734
      - 14.970
-     - -10.781
-     - 19.71
+     - -11.236
+     - 19.33
      - 
    * - tt
      - 1.2
@@ -227,16 +228,16 @@ Each point's model and transistor figures, their difference and the model's ripp
    * - tt
      - 1.4
      - 0.1
-     - 0.95716
+     - 0.95749
      - 0.96338
-     - -0.00622
-     - 34.747
+     - -0.00589
+     - 34.976
      - 32.063
-     - +2.684
-     - 7.978
+     - +2.913
+     - 7.380
      - 5.397
-     - +2.581
-     - 19.68
+     - +1.983
+     - 19.35
      - 
    * - tt
      - 1.4
@@ -269,16 +270,16 @@ Each point's model and transistor figures, their difference and the model's ripp
    * - tt
      - 1.6
      - 0.1
-     - 0.96065
+     - 0.96164
      - 0.96910
-     - -0.00845
-     - 34.850
+     - -0.00746
+     - 34.684
      - 28.668
-     - +6.182
-     - 11.710
+     - +6.016
+     - 15.931
      - 4.007
-     - +7.703
-     - 19.65
+     - +11.924
+     - 23.18
      - 
    * - tt
      - 1.6
@@ -563,16 +564,16 @@ Each point's model and transistor figures, their difference and the model's ripp
    * - ff_hot
      - 1.2
      - 0.1
-     - 0.76738
+     - 0.91594
      - 0.95782
-     - -0.19044
-     - 26.859
+     - -0.04188
+     - 27.447
      - 32.851
-     - -5.992
+     - -5.404
      - 0.000
      - 4.337
      - -4.337
-     - 25.06
+     - 24.79
      - 
    * - ff_hot
      - 1.2
@@ -605,16 +606,16 @@ Each point's model and transistor figures, their difference and the model's ripp
    * - ff_hot
      - 1.4
      - 0.1
-     - 0.87785
+     - 0.95344
      - none
      - none
-     - 27.318
+     - 27.677
      - none
      - none
      - 0.013
      - none
      - none
-     - 25.04
+     - 24.75
      - vout drifts -0.088% across the window
    * - ff_hot
      - 1.4
@@ -647,16 +648,16 @@ Each point's model and transistor figures, their difference and the model's ripp
    * - ff_hot
      - 1.6
      - 0.1
-     - 0.92550
+     - 0.96905
      - none
      - none
-     - 27.540
+     - 27.801
      - none
      - none
-     - 0.635
+     - 0.607
      - none
      - none
-     - 25.01
+     - 24.71
      - vout drifts +0.082% across the window
    * - ff_hot
      - 1.6
@@ -689,7 +690,7 @@ Each point's model and transistor figures, their difference and the model's ripp
 
 Largest pce_pct difference: +8.441 pp (ss_hot, 1.6 V, 0.1 mA), over 27 points with both figures.
 
-Largest vout_ratio difference: -0.19044 (ff_hot, 1.2 V, 0.1 mA), over 27 points with both figures.
+Largest vout_ratio difference: -0.08007 (ss_hot, 1.6 V, 2 mA), over 27 points with both figures.
 
 Points without a transistor figure:
 
@@ -723,15 +724,15 @@ The model's start-up against the start-up bench at 1.2 V peak into 10 kOhm.
      - t90 difference (us)
      - Remark
    * - tt
-     - 187.947
+     - 194.077
      - 191.135
-     - 2.1962
+     - 2.2745
      - 2.2708
-     - 10.727
+     - 9.768
      - 9.262
-     - 10.798
+     - 9.845
      - 10.361
-     - +0.437
+     - -0.516
      - 
    * - ss_cold
      - 173.546
@@ -756,15 +757,15 @@ The model's start-up against the start-up bench at 1.2 V peak into 10 kOhm.
      - +2.506
      - 
    * - ff_hot
-     - 169.719
+     - 206.337
      - 199.315
-     - 1.6643
+     - 2.1536
      - 2.2829
-     - 16.553
+     - 8.147
      - 7.816
-     - 7.629
+     - 7.998
      - 10.066
-     - -2.437
+     - -2.068
      - 
 
 Lossless rectifier t90: 12.125 us with the tuning capacitor less 10 pF, 16.336 us tuned exactly.
@@ -772,12 +773,12 @@ Lossless rectifier t90: 12.125 us with the tuning capacitor less 10 pF, 16.336 u
 Differences
 -----------
 
-At tt, 1.4 V and 1 mA the model's figures and its start-up are those of the model bench in Model, Results, whose block simulations are the same. At 1 and 2 mA the model's PCE is within 3.91 points of the transistor run's at every corner (the largest at ss_hot, 1.6 V and 2 mA), and within 2.5 points at tt and ff_hot. At 1.4 V and 1 mA, the point of the specification's model row, it is 0.87 points above at tt, 0.46 above at ss_cold, 0.39 below at ss_hot and 1.28 below at ff_hot. Its vout_ratio at 1 and 2 mA is within 0.007 of the transistor run's at tt and within 0.022 at ff_hot. At ss_cold and ss_hot it is up to 0.062 and 0.080 low, the largest at 1.4 and 1.6 V. The slow corners' parameters were measured with VOUT held at 2.0 V, near the output at 1.2 V peak, and the model's on-resistances and comparators do not follow VOUT (Model, Not modeled). Whether that accounts for the difference at the higher inputs was not checked.
+At tt, 1.4 V and 1 mA the model's figures are those of the model bench in Model, Results, whose block simulations are the same. At 1 and 2 mA the model's PCE is within 3.91 points of the transistor run's at every corner (the largest at ss_hot, 1.6 V and 2 mA), and within 2.5 points at tt and ff_hot. At 1.4 V and 1 mA, the point of the specification's model row, it is 0.87 points above at tt, 0.46 above at ss_cold, 0.39 below at ss_hot and 1.28 below at ff_hot. Its vout_ratio at 1 and 2 mA is within 0.007 of the transistor run's at tt and within 0.022 at ff_hot. At ss_cold and ss_hot it is up to 0.062 and 0.080 low, the largest at 1.4 and 1.6 V. The slow corners' parameters were measured with VOUT held at 2.0 V, near the output at 1.2 V peak, and the model's on-resistances and comparators do not follow VOUT (Model, Not modeled). Whether that accounts for the difference at the higher inputs was not checked.
 
-The model's reverse charge is above the transistor run's at tt, ss_cold and ss_hot at 1 and 2 mA, and it is zero at ff_hot against 0.095 to 0.142 %. At 0.1 mA the model's reverse charge and PCE do not follow the transistor runs. At the four points with transistor figures at tt and ss_hot the PCE difference runs from -1.27 points (tt, 1.2 V) to +8.44 points (ss_hot, 1.6 V), the largest of the sweep, and the model does not reproduce the light-load reverse charge of Doubler over its range, Results.
+The model's reverse charge is above the transistor run's at tt, ss_cold and ss_hot at 1 and 2 mA, and it is zero at ff_hot against 0.095 to 0.142 %. At 0.1 mA the model's PCE and reverse charge do not follow the transistor runs. At the five points with transistor figures the PCE difference runs from -5.40 points (ff_hot, 1.2 V) to +8.44 points (ss_hot, 1.6 V), the largest of the sweep, and the reverse charge difference from -11.2 points (tt, 1.2 V) to +35.9 points (ss_hot, 1.6 V). The model therefore does not reproduce the light-load reverse charge of Doubler over its range, Results.
 
-At ff_hot and 0.1 mA the model's output is far too low (vout_ratio 0.767 against 0.958 at 1.2 V). There P1's hold-off less its off delay at 100 mV is zero (4.93 ns less 5.16 ns), and its turn-off level (101.5 mV) lies above the forward drive that a light load gives it. In a run of the model at 1.2 V, the on comparator of P1 tripped with VD 286 mV below VOUT, P1 turned on with its drive already under the turn-off level, turned off 3.6 ns later, and was then held off by its lockout while VD went on rising to 0.49 V above VOUT. The transistor run does not lose that charge, and the model does not show why. For the same reason the model's running output at ff_hot and the start-up load is 1.664 V, under the release level, so its ff_hot start-up figures (t90 7.629 us, reached in the passive phase) describe the model and not the circuit.
+An earlier run of this sweep, with the model of commit 30bf56e, gave a vout_ratio of 0.767 at ff_hot, 1.2 V and 0.1 mA against 0.958. There P1's hold-off less its off delay at 100 mV is zero, and at the end of that blind time P1's drive lay under its turn-off level while still rising. The model counted the rising drive as further overdrive, turned P1 off 3.6 ns after its turn-on, and the lockout then held it off while VD went on rising to 0.49 V above VOUT. The model now counts the slope at the end of a blind time only where VD moves further past the level, which gives 0.91594 there.
 
-The model's t90 is later than the start-up bench's by 0.44 us at tt, 3.53 us at ss_cold and 2.51 us at ss_hot, and its release is later by 1.47, 3.34 and 2.45 us. Its final output is 0.05 to 0.07 V lower and its EMF 3.2 to 10.4 mV lower at those corners. At ss_hot, 90 % of the model's final output (1.946 V) lies under its release level of 1.957 V, so the model's t90 falls in the passive phase. The bench released at 2.016 V at ss_cold, 2.004 V at ss_hot and 1.874 V at ff_hot, against the 1.957 V of tt that the model takes at every corner.
+The model's t90 is 0.52 us shorter than the start-up bench's at tt and later by 3.53 us at ss_cold and 2.51 us at ss_hot. At ss_cold and ss_hot its final output is 0.05 V lower and its EMF about 10 mV lower. At ss_hot and ff_hot, 90 % of the model's final output lies under its release level of 1.957 V, so the model's t90 falls in the passive phase, and at ff_hot it is 2.07 us shorter than the bench's. The bench released at 2.016 V at ss_cold, 2.004 V at ss_hot and 1.874 V at ff_hot, against the 1.957 V of tt that the model takes at every corner.
 
 The lossless rectifier's t90 is within 0.7 % of the 12.2 and 16.4 us found at the review of the first circuit (Model, Lossless check). The start-up bench's t90 at every corner (10.066 to 11.102 us) is shorter than the lossless rectifier's with the same tuning.
