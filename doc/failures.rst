@@ -168,3 +168,6 @@ Model
 
 Model PCE low by 1.8 points
    The first model bench runs at tt (signoff sim of commits 5508af7 and 32907b3, extracted core) gave 74.898 % against 76.653 % from the transistors, and vout_ratio 0.88136 against 0.91162. A scratch run before them, with the hold-off taken as the measured on time, had given 74.496 % and a reverse charge of 4.3 %, since the off comparator was blind for the whole 7.9 ns and the off delay came on top. The model now takes the measured delays off the hold-off and the lockout. The remaining loss was at the turn-on of N1. The delay table stopped at 100 mV of overdrive and the model held it flat beyond, so N1 turned on 5.4 ns after its trip, by which time VD had fallen to -0.41 V. In the transistor run the gate of N1 rises 3.9 ns before the minimum of VIN and VIN keeps falling, so N1 turns on near VD = 0. The doubler drives VD past the turn-on levels at up to about 100 mV/ns, and the ramps of the block simulations showed the on_n delay falling from 5.3 ns at 106 mV to 3.1 ns at 307 mV. The delay table now has a 250 mV point from ramps up to 200 mV/ns (3.4 ns for on_n at tt), and the model bench of commit 458b31f gives 77.524 % and 0.90784, 0.871 point from the transistors.
+
+Model output too low at ff_hot and 0.1 mA
+   With the model of commit 30bf56e, make model_sweep gave a vout_ratio of 0.767 at ff_hot, 1.2 V and 0.1 mA against 0.958 from the transistors. P1's hold-off less its off delay at 100 mV is zero at ff_hot, and at the end of that blind time P1's drive lay under its turn-off level of 101.5 mV while still rising. The model took the rising drive as growing overdrive, turned P1 off 3.6 ns after its turn-on, and the lockout then held P1 off while VD rose to 0.49 V above VOUT. The model now counts the slope at the end of a blind time only where VD moves further past the level, and gives 0.916 there (commit f2df57e, Model over the range).
