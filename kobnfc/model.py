@@ -760,8 +760,7 @@ def jittered(doubler, transient, vdd, iload, jitter, cycles=100, seed=1):
     power_in = sum(result.power_in for result in results)
     power_load = sum(result.power_load for result in results)
     return {"pce_pct": 100.0 * power_load / power_in,
-            "vout_ratio": float(np.mean([result.vout_ratio for result in results])),
-            "reverse_pct": max(result.reverse_pct for result in results)}
+            "vout_ratio": float(np.mean([result.vout_ratio for result in results]))}
 
 
 @dataclass(frozen=True)

@@ -11,7 +11,6 @@ from kobnfc.post import InputError, figure
 
 ROOT = blocks.ROOT
 DOUBLER_DECK = os.path.join(ROOT, "benches", "doubler.sp")
-TOP_CELL = os.path.join(ROOT, "cells", "kobnfc_doubler.spice")
 
 # the operating point of the model_pce row
 VDD = 1.4
@@ -33,7 +32,7 @@ def doubler_deck(header, netlist, vdd, iload):
         netlist_text = handle.read()
     cells = [netlist] + blocks.missing_cells(netlist_text)
     if not re.search(r"(?im)^\.subckt\s+kobnfc_doubler\s", netlist_text):
-        cells.append(TOP_CELL)
+        cells.append(blocks.TOP_CELL)
 
     body = []
     for line in lines[1:]:

@@ -173,13 +173,6 @@ def _number(value, decimals, sign=False):
     return f"{value:+.{decimals}f}" if sign else f"{value:.{decimals}f}"
 
 
-def _list_table(headers, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [headers] + rows:
-        lines.append("   * - " + "\n     - ".join(cells))
-    return lines
-
-
 def _where(point):
     return f"{point.corner}, {point.vdd:g} V, {1e3 * point.iload:g} mA"
 
@@ -200,7 +193,7 @@ def parameter_table(blocks):
         rows.append([f"{name} ({', '.join(model.OVERDRIVES)} mV)"]
                     + [", ".join(_number(blocks[corner].data[name][overdrive], 2) for overdrive in model.OVERDRIVES)
                        for corner in corners])
-    return _list_table(["Key"] + corners, rows)
+    return transistor.list_table(["Key"] + corners, rows)
 
 
 def range_table(points):
@@ -216,7 +209,7 @@ def range_table(points):
                       _number(point.difference(name), decimals, sign=True)]
         cells += [_number(point.model.get("ripple_mv"), 2), point.remark]
         rows.append(cells)
-    return _list_table(headers, rows)
+    return transistor.list_table(headers, rows)
 
 
 def startup_table(startups):
@@ -233,7 +226,7 @@ def startup_table(startups):
         difference = run.model["t90_us"] - run.bench["t90_us"] if both else None
         cells += [_number(difference, 3, sign=True), run.remark]
         rows.append(cells)
-    return _list_table(headers, rows)
+    return transistor.list_table(headers, rows)
 
 
 def report(blocks, points, startups, lossless_us):

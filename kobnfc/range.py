@@ -147,19 +147,25 @@ def _cell(values, name, decimals):
     return f"{values[name]:.{decimals}f}"
 
 
+def list_table(headers, rows):
+    """Lines of an rst list-table with a header row."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [headers] + rows:
+        lines.append("   * - " + "\n     - ".join(cells))
+    return lines
+
+
 def table(corners, rows):
     rows = sorted(rows, key=lambda row: (corners.index(row[0]), row[1]["vdd"], row[1]["iload"]))
     columns = list(COLUMNS) + [column for column in PRINTED if any(column[0] in row[2] for row in rows)]
     netlists = sorted({row[2]["netlist"] for row in rows if "netlist" in row[2]})
     headers = ["Corner", "vdd (V)", "iload (mA)"] + [title for _, title, _ in columns] + ["su", "Netlist", "Remark"]
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    lines.append("   * - " + "\n     - ".join(headers))
+    cells = []
     for corner, conditions, values, su, remark in rows:
-        cells = [corner, f"{conditions['vdd']:g}", f"{1e3 * conditions['iload']:g}"]
-        cells += [_cell(values, name, decimals) for name, _, decimals in columns]
-        cells += [su, values.get("netlist", netlists[0] if len(netlists) == 1 else "none"), remark]
-        lines.append("   * - " + "\n     - ".join(cells))
-    return "\n".join(lines) + "\n"
+        cells.append([corner, f"{conditions['vdd']:g}", f"{1e3 * conditions['iload']:g}"]
+                     + [_cell(values, name, decimals) for name, _, decimals in columns]
+                     + [su, values.get("netlist", netlists[0] if len(netlists) == 1 else "none"), remark])
+    return "\n".join(list_table(headers, cells)) + "\n"
 
 
 def main(arguments):
