@@ -39,7 +39,7 @@ kobnfc-doubler is a 13.56 MHz active voltage doubler for a batteryless NFC senso
 
 ## Results
 
-The table gives the worst figure of each row over the corners and mismatch samples that the row names, with the range of the figures. Every figure comes from the CI run of commit 9d0cdbe: `.ci/run` on a clean clone, which ended in SIGNOFF OPEN for both configurations. It gave the same figures, every one, as the CI runs of commits dcbf417, 2f79de4, aeb8fa1 and eacb119, which changed no circuit or bench, and was the first to run the model bench (row model_pce). The CI runs of commits 62fee46 and d7f5eb0 gave the same figures again. The core (N1, P1 and both comparators) is simulated from its extracted layout in every doubler, startup and core row, and bias, startup and power_good from their schematics, since they are not drawn. signoff labels the doubler configuration's figures "schematic" because three of its four cells are, although the core in them is extracted. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner. Project rows are the project's own, beside the specification's.
+The table gives the worst figure of each row over the corners and mismatch samples that the row names, with the range of the figures. Every figure comes from the CI run of commit 9d0cdbe: `.ci/run` on a clean clone, which ended in SIGNOFF OPEN for both configurations. It gave the same figures, every one, as the CI runs of commits dcbf417, 2f79de4, aeb8fa1 and eacb119, which changed no circuit or bench, and was the first to run the model bench (row model_pce). The CI runs of commits 62fee46, d7f5eb0 and 56d03ee gave the same figures again. The core (N1, P1 and both comparators) is simulated from its extracted layout in every doubler, startup and core row, and bias, startup and power_good from their schematics, since they are not drawn. signoff labels the doubler configuration's figures "schematic" because three of its four cells are, although the core in them is extracted. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner. Project rows are the project's own, beside the specification's.
 
 | Row | Condition | Limit | Worst figure, where, and range | Status |
 |---|---|---|---|---|
@@ -82,8 +82,9 @@ The return_ceiling bound was 1.717 V in the run of commit dcbf417 and 1.710 V in
 | commit 9d0cdbe | 25.8 minutes | 175.2 minutes | 8 cores, shared with the block simulations of `make model_sweep` (2 ngspice runs) |
 | commit 62fee46 | 24.0 minutes | 162.9 minutes | 8 cores, not shared |
 | commit d7f5eb0 | 26.5 minutes | 178.0 minutes | 8 cores, not shared by any run of the project |
+| commit 56d03ee | 31.5 minutes | 217.8 minutes | 8 cores, not shared by any run of the project |
 
-The budget is 180 CPU-minutes. The runs of commits 62fee46 and d7f5eb0 did the same work and gave the same figures, yet took 162.9 and 178.0 CPU-minutes, and the faults check alone took 57 and 101 s, so the machine's speed varied by about 9 % between them and the margin under the budget is small. The model bench takes about 11 CPU-minutes of it (block simulations and its own doubler run). On a 2-core machine CI would take about half its CPU time in wall time, under the 120 minutes that CI has.
+The budget is 180 CPU-minutes. The runs of commits 62fee46, d7f5eb0 and 56d03ee did the same simulations and gave the same figures, yet took 162.9, 178.0 and 217.8 CPU-minutes, so the machine's speed varied by a third between them. The run of commit 56d03ee is over the budget, and CI does not reliably stay under it until its work is cut. The model bench takes about 11 CPU-minutes of it (block simulations and its own doubler run). On a 2-core machine CI would take about half its CPU time in wall time, under the 120 minutes that CI has.
 
 The core configuration (signoff/core.toml) also passed DRC, LVS and capacitance extraction of the drawn core (area 63249 um2), and its planted layout fault (foot_via_missing) was caught by LVS. The planted circuit faults bias_no_start, pg_timer_missing and reference_width_slip were caught by their rows. reference_width_slip types the width of cmp_n's reference source as 80 um in place of 8 um, draws the core again from the patched cells, and moves the quiescent current that the model bench and the iq bench print over its limit of 120 uA (139.03 uA in a scratch iq run at tt).
 
