@@ -33,4 +33,13 @@ xstart vbp absent vss vss sg13_hv_nmos w=1u l=2u ng=1
 xflagp bok absent vout vout sg13_hv_pmos w=1u l=1u ng=1
 xflagn bok absent vss vss sg13_hv_nmos w=1u l=1u ng=1
 
+* wire loads
+* estimated as on the drawn comparators' extraction: about 2.5 fF a device
+* terminal plus 2 fF, and 8 fF more for a net that crosses device rows.
+* vbn and vbp run along the whole row of 20 um devices
+xwvbn vbn vss cparasitic c=30f
+xwvbp vbp vss cparasitic c=25f
+xwdegen degen vss cparasitic c=15f
+xwabsent absent vss cparasitic c=15f
+
 .ends bias

@@ -45,4 +45,15 @@ xpg_n pg pg_bar vss vss sg13_hv_nmos w=4u l=0.6u ng=1
 xcready ready vss cap_cmim w=5u l=5u
 xcpg_bar vout pg_bar cap_cmim w=5u l=5u
 
+* wire loads
+* estimated as on the drawn comparators' extraction: about 2.5 fF a device
+* terminal plus 2 fF, and 8 fF more for a net that crosses device rows
+xwtimer timer vss cparasitic c=10f
+xwwaiting waiting vss cparasitic c=16f
+xwfoot foot vss cparasitic c=6f
+xwsu_bar su_bar vss cparasitic c=10f
+xwready ready vss cparasitic c=16f
+xwready_stack ready_stack vss cparasitic c=4f
+xwpg_bar pg_bar vss cparasitic c=12f
+
 .ends power_good

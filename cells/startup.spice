@@ -46,7 +46,7 @@ xcsub sub vss cap_cmim w=10u l=10u
 * same l as n1. the width sets its current density a little below threshold,
 * where n1 leaks little in reverse and still conducts with a small forward drop.
 * the switches are wide enough to pass the replica current from vout of 1 V.
-* 3840 squares keep the reverse leakage of n1 and p1 low once vout is up. until
+* 7680 squares keep the reverse leakage of n1 and p1 low once vout is up. until
 * the bias is present a parallel feed of a quarter of that length charges the
 * gates and their hold capacitors, which gave t90 0.3 to 0.5 us shorter.
 xheadn hn sub vout vout sg13_hv_pmos w=4u l=0.5u ng=1
@@ -67,5 +67,23 @@ xfastp fastp bokb fp vss sg13_hv_nmos w=2u l=0.6u ng=1
 xbokb_p bokb bok vout vout sg13_hv_pmos w=1u l=0.5u ng=1
 xbokb_n bokb bok vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xfootp fp su vss vss sg13_hv_nmos w=4u l=0.6u ng=1
+
+* wire loads
+* estimated as on the drawn comparators' extraction: about 2.5 fF a device
+* terminal plus 2 fF, and 8 fF more for a net that crosses device rows. the
+* detector nodes slew on under 1 uA, so these move the release level.
+xwps ps vss cparasitic c=12f
+xwhm hm vss cparasitic c=10f
+xwnd nd vss cparasitic c=12f
+xwbelow below vss cparasitic c=10f
+xwabove above vss cparasitic c=14f
+xwmid mid vss cparasitic c=4f
+xwhn hn vss cparasitic c=10f
+xwfastn fastn vss cparasitic c=5f
+xwfn fn vss cparasitic c=4f
+xwhp hp vss cparasitic c=8f
+xwfp fp vss cparasitic c=8f
+xwfastp fastp vss cparasitic c=5f
+xwbokb bokb vss cparasitic c=8f
 
 .ends startup
