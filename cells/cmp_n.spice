@@ -3,12 +3,15 @@
 * bias, cut off while su is high
 * the rail switch carries every mirror current of the comparator
 xrail rail su vout vout sg13_hv_pmos w=10u l=0.5u ng=2
+* every mirror of ib is built from 1 um fingers like the diode, so each current
+* is a finger count times 2 uA and the fingers can be interleaved
 * diode on ib, 2 uA at 2 uA/um
 xdiode ib ib rail vout sg13_hv_pmos w=1u l=0.5u ng=1
 
 * reference branch
-* 16 uA into half the input width, so the pair balances with vd at the foot voltage
-xreference_source common ib rail vout sg13_hv_pmos w=8u l=0.5u ng=2
+* 16 uA (16.3 uA at 1.3 V and tt) into half the input width, so the pair
+* balances with vd at the foot voltage
+xreference_source common ib rail vout sg13_hv_pmos w=8u l=0.5u ng=8
 xreference common common foot vss sg13_hv_nmos w=2u l=0.6u ng=1
 
 * offset-1, foot resistor under the reference while idle
@@ -29,7 +32,7 @@ xon1_n on1_bar on1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * input and load
 * 32 uA load on twice the reference width, with no cascode or clamp on sense
-xload sense ib rail vout sg13_hv_pmos w=16u l=0.5u ng=4
+xload sense ib rail vout sg13_hv_pmos w=16u l=0.5u ng=16
 xinput sense common vd vss sg13_hv_nmos w=4u l=0.6u ng=2
 * sense and common go to vss in start-up, where vd can dip below vss
 xidle sense su vss vss sg13_hv_nmos w=1u l=0.6u ng=1
@@ -37,11 +40,12 @@ xcommon_off common su vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * offset-2, extra load current once armed
 * default code off1,off0 = 01
-* 28 uA always armed, 4 uA and 8 uA by code
-xcut cut ib rail vout sg13_hv_pmos w=14u l=0.5u ng=2
-xcut0 cut0 ib rail vout sg13_hv_pmos w=2u l=0.5u ng=1
+* 28 uA, plus 4 uA with off0 high and 8 uA with off1 high, so 32 uA armed at
+* the default code (32.7 uA at 1.3 V and tt)
+xcut cut ib rail vout sg13_hv_pmos w=14u l=0.5u ng=14
+xcut0 cut0 ib rail vout sg13_hv_pmos w=2u l=0.5u ng=2
 xcut0_switch cut off0_bar cut0 vout sg13_hv_pmos w=2u l=0.5u ng=1
-xcut1 cut1 ib rail vout sg13_hv_pmos w=4u l=0.5u ng=1
+xcut1 cut1 ib rail vout sg13_hv_pmos w=4u l=0.5u ng=4
 xcut1_switch cut off1_bar cut1 vout sg13_hv_pmos w=2u l=0.5u ng=1
 xcut_arm sense arm_on cut vout sg13_hv_pmos w=2u l=0.5u ng=1
 xoff0_p off0_bar off0 vout vout sg13_hv_pmos w=1u l=0.5u ng=1
@@ -78,7 +82,8 @@ xblank_n blank ramp vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 * release recharges from a 2 uA mirror into about 50 fF, which sets the hold-off
 * time. at about 9 ns, a short pulse at light load and ff_hot ended near the peak
 * of vin and the switch fired again while vd was still within the turn-on offset
-* of the rail, so the gate capacitor went from 2 to 8 um2.
+* of the rail, so the gate capacitor went from 2 to 8 um2. it has been 4.8 um2
+* since the offsets were retuned for the smaller n1 and p1.
 xstarve starve ib rail vout sg13_hv_pmos w=1u l=0.5u ng=1
 xrelease_p release blank starve vout sg13_hv_pmos w=1u l=0.5u ng=1
 xrelease_n release blank vss vss sg13_hv_nmos w=1u l=0.6u ng=1

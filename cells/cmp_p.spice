@@ -5,18 +5,21 @@
 xrail rail su vout vout sg13_hv_pmos w=10u l=0.5u ng=2
 * diode on ib, 2 uA at 2 uA/um
 xdiode ib ib rail vout sg13_hv_pmos w=1u l=0.5u ng=1
-* 2 uA into a 0.5 um diode, so the nmos mirrors run at 4 uA/um
+* 2 uA into a 0.5 um diode, so the nmos mirrors run at 4 uA/um. every mirror
+* of bias_n is built from 0.5 um fingers like the diode, so each current is a
+* finger count times 2 uA and the fingers can be interleaved
 xbias_source bias_n ib rail vout sg13_hv_pmos w=1u l=0.5u ng=1
 xbias bias_n bias_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * reference branch
-* 16 uA out of half the input width, so the pair balances with vd at the foot voltage
-xreference_sink common bias_n vss vss sg13_hv_nmos w=4u l=0.6u ng=1
+* 16 uA (17.8 uA at 1.3 V and tt) out of half the input width, so the pair
+* balances with vd at the foot voltage
+xreference_sink common bias_n vss vss sg13_hv_nmos w=4u l=0.6u ng=8
 xreference common common foot vout sg13_hv_pmos w=4u l=0.5u ng=2
 
 * offset-1, foot resistor over the reference while idle
 * default code on1,on0 = 01
-* 37.5, 12.5 and 25 squares of 1 um rppd, 16 uA through 50 squares puts the trip near vout - 210 mV
+* 37.5, 12.5 and 25 squares of 1 um rppd, 17.8 uA through 50 squares puts the trip near vout - 230 mV
 xfoot0 foot foot_a vss rppd w=1u l=37.5u
 xfoot1 foot_a foot_b vss rppd w=1u l=12.5u
 xfoot2 foot_b vout vss rppd w=1u l=25u
@@ -28,20 +31,22 @@ xon1_short foot_b on1 vout vout sg13_hv_pmos w=6u l=0.5u ng=1
 
 * input and load
 * 32 uA load on twice the reference width, with no cascode or clamp on sense
-xload sense bias_n vss vss sg13_hv_nmos w=8u l=0.6u ng=2
-* bulk on vout, so its source junction sees at most the forward drop of p1
-xinput sense common vd vout sg13_hv_pmos w=8u l=0.5u ng=2
+xload sense bias_n vss vss sg13_hv_nmos w=8u l=0.6u ng=16
+* 2 um fingers like the reference. bulk on vout, so its source junction sees
+* at most the forward drop of p1
+xinput sense common vd vout sg13_hv_pmos w=8u l=0.5u ng=4
 * sense and common go to vout in start-up, where vd can rise above vout
 xidle sense sub vout vout sg13_hv_pmos w=1u l=0.5u ng=1
 xcommon_off common sub vout vout sg13_hv_pmos w=1u l=0.5u ng=1
 
 * offset-2, extra load current once armed
 * default code off1,off0 = 01
-* 28 uA always armed, 4 uA and 8 uA by code
-xcut cut bias_n vss vss sg13_hv_nmos w=7u l=0.6u ng=1
-xcut0 cut0 bias_n vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+* 28 uA, plus 4 uA with off0 high and 8 uA with off1 high, so 32 uA armed at
+* the default code (35.5 uA at 1.3 V and tt)
+xcut cut bias_n vss vss sg13_hv_nmos w=7u l=0.6u ng=14
+xcut0 cut0 bias_n vss vss sg13_hv_nmos w=1u l=0.6u ng=2
 xcut0_switch cut off0 cut0 vss sg13_hv_nmos w=2u l=0.6u ng=1
-xcut1 cut1 bias_n vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xcut1 cut1 bias_n vss vss sg13_hv_nmos w=2u l=0.6u ng=4
 xcut1_switch cut off1 cut1 vss sg13_hv_nmos w=2u l=0.6u ng=1
 xcut_arm sense short cut vss sg13_hv_nmos w=2u l=0.6u ng=1
 
@@ -69,7 +74,8 @@ xblank_c vss blank vss vss sg13_hv_nmos w=2u l=4u ng=1
 * release recharges from a 2 uA mirror into about 50 fF, which sets the hold-off
 * time. at about 9 ns, a short pulse at light load and ff_hot ended near the peak
 * of vin and the switch fired again while vd was still within the turn-on offset
-* of the rail, so the gate capacitor went from 2 to 8 um2.
+* of the rail, so the gate capacitor went from 2 to 8 um2. it has been 7.2 um2
+* since the offsets were retuned for the smaller n1 and p1.
 xstarve starve ib rail vout sg13_hv_pmos w=1u l=0.5u ng=1
 xrelease_p release blank starve vout sg13_hv_pmos w=1u l=0.5u ng=1
 xrelease_n release blank vss vss sg13_hv_nmos w=1u l=0.6u ng=1

@@ -9,23 +9,25 @@ CELLS = ["cells/core.spice", "cells/cmp_n.spice", "cells/cmp_p.spice"]
 OUTPUT = "build/gds/core.gds"
 TOP = "core"
 
-# rows from the bottom, by block and instance. "a~b" interleaves the fingers
-# of a and b, and a kind (nmos, pmos, rppd, cap) stands for the rest of the
-# block's devices of that kind. the segments of offset-1 lie side by side in
-# rows of their own.
+# rows from the bottom, by block and instance. "a~b~c" places the fingers of
+# a, b and c in mirrored halves about one middle, a innermost, with a dummy
+# finger at each end. a kind (nmos, pmos, rppd, cap) stands for the rest of
+# the block's devices of that kind. the segments of offset-1 lie side by side
+# in rows of their own.
 ROWS = {
     "": ["xn1", "xpwd xpwo xp1", "xchn xchp", "xrgn xrgp", "nmos", "pmos", "rppd", "cap"],
     "xcmpn": ["xfoot2", "xfoot1", "xfoot0",
               "xon1_short xon0_short xfoot_short xinput~xreference xidle xcommon_off xhold xon0_n xon1_n xoff0_n xoff1_n",
-              "xreference_source xload xcut_arm xcut xcut0_switch xcut0 xcut1_switch xcut1 xon0_p xon1_p xoff0_p xoff1_p",
-              "xrail xdiode xstarve xfirst_p xsecond_p xtrip_p xramp_p xblank_p xrelease_p xarm_off_p xarm_on_p xshort_p xhold_p1 xhold_p2",
+              "xdiode~xcut0~xload~xcut~xcut1~xreference_source",
+              "xcut_arm xcut0_switch xcut1_switch xon0_p xon1_p xoff0_p xoff1_p",
+              "xrail xstarve xfirst_p xsecond_p xtrip_p xramp_p xblank_p xrelease_p xarm_off_p xarm_on_p xshort_p xhold_p1 xhold_p2",
               "xfirst_n xsecond_n xtrip_n xramp_n xblank_n xrelease_n xrelease_off xrelease_c xramp_c xarm_off_n xarm_on_n xshort_n xhold_n1 xhold_n2",
               "rppd", "xpull_up_n1 xpull_up_n2 xpull_down_n1 xpull_down_n2 xout_n", "xpull_up_p1 xpull_up_p2 xpull_down_p1 xpull_down_p2 xout_p",
               "nmos", "pmos"],
     "xcmpp": ["xfoot2", "xfoot1", "xfoot0",
               "xon1_short xon0_short xfoot_short xinput~xreference xidle xcommon_off xhold",
-              "xbias xreference_sink xload xcut_arm xcut xcut0_switch xcut0 xcut1_switch xcut1",
-              "xfirst_n xsecond_n xtrip_n xblank_n xrelease_n xrelease_off xrelease_c xblank_c xarm_off_n xarm_on_n xshort_n xhold_n1 xhold_n2",
+              "xbias~xcut0~xload~xcut~xcut1~xreference_sink",
+              "xcut_arm xcut0_switch xcut1_switch xfirst_n xsecond_n xtrip_n xblank_n xrelease_n xrelease_off xrelease_c xblank_c xarm_off_n xarm_on_n xshort_n xhold_n1 xhold_n2",
               "xrail xdiode xbias_source xstarve xfirst_p xsecond_p xtrip_p xblank_p xrelease_p xarm_off_p xarm_on_p xshort_p xhold_p1 xhold_p2",
               "rppd", "xpull_up_n1 xpull_up_n2 xpull_down_n1 xpull_down_n2 xout_n", "xpull_up_p1 xpull_up_p2 xpull_down_p1 xpull_down_p2 xout_p",
               "nmos", "pmos"],
@@ -438,10 +440,24 @@ def frange(start, stop, step):
 
 # placement
 
-def interleave(parts_a, parts_b):
-    tagged = [((k + 0.5) / len(parts_a), 1, part) for k, part in enumerate(parts_a)]
-    tagged += [((k + 0.5) / len(parts_b), 0, part) for k, part in enumerate(parts_b)]
-    return [part for _, _, part in sorted(tagged, key=lambda item: item[:2])]
+def interleave(counts):
+    """Runs of (device index, fingers) along a row mirrored about its middle, the first device innermost.
+
+    Each device's two halves lie at equal distances from the middle, so all of
+    them share one centroid there. A device with an odd count puts its
+    remaining finger in the middle, so at most one may have one.
+    """
+    odd = [index for index, count in enumerate(counts) if count % 2]
+    if len(odd) > 1:
+        raise LayoutError(f"finger counts {counts} have more than one odd count, so they share no centroid")
+    half = [index for index, count in enumerate(counts) for _ in range(count // 2)]
+    runs = []
+    for index in half[::-1] + odd + half:
+        if runs and runs[-1][0] == index:
+            runs[-1][1] += 1
+        else:
+            runs.append([index, 1])
+    return [tuple(run) for run in runs]
 
 
 def parts_of(canvas, device):
@@ -455,10 +471,29 @@ def parts_of(canvas, device):
     return [Capacitor(canvas, device)]
 
 
-def fingers_of(canvas, device):
-    fingers = int(device["params"].get("ng", 1))
-    each = micron(device["params"]["w"]) / fingers
-    return [Mos(canvas, device, each, 1) for _ in range(fingers)]
+def finger_width(device):
+    return micron(device["params"]["w"]) / int(device["params"].get("ng", 1))
+
+
+def fingers_of(canvas, device, count):
+    """count fingers of a device as one part, each as wide as one of its own."""
+    return Mos(canvas, device, finger_width(device) * count, count)
+
+
+class Dummy(Mos):
+    """A finger at the end of a matched group, with gate, source and drain on its body's rail."""
+
+    def __init__(self, canvas, device, side):
+        rail = device["nodes"][3]
+        tied = dict(device, name=f"{device['name']}_dummy_{side}", nodes=[rail] * 4)
+        super().__init__(canvas, tied, finger_width(device), 1)
+
+
+def matched(canvas, found):
+    """The fingers of found in their common-centroid order between two dummies."""
+    runs = interleave([int(device["params"].get("ng", 1)) for device in found])
+    row = [fingers_of(canvas, found[index], count) for index, count in runs]
+    return [Dummy(canvas, found[runs[0][0]], "left")] + row + [Dummy(canvas, found[runs[-1][0]], "right")]
 
 
 def plan_rows(canvas, devices):
@@ -493,9 +528,9 @@ def plan_rows(canvas, devices):
                 found = [by_name[name] for name in names if name in by_name and name not in placed]
                 kind = kind or (found[0]["kind"] if found else None)
                 found = [device for device in found if device["kind"] == kind]
-                if len(found) == 2 and "~" in word:
+                if len(found) > 1 and "~" in word:
                     placed.update(device["name"] for device in found)
-                    row += interleave(fingers_of(canvas, found[0]), fingers_of(canvas, found[1]))
+                    row += matched(canvas, found)
                 else:
                     row += take(found)
             if row:
