@@ -205,3 +205,16 @@ model_sweep:
 	@mkdir -p build/model_sweep
 	$(PYTHON) -m kobnfc.model_sweep build/blocks $(MODEL_RANGE) $(MODEL_STARTUP) --corners $(MODEL_CORNERS) \
 	  > build/model_sweep/model_sweep.rst
+
+# the doubler bench over mismatch at 1.4 V peak and 1 mA, on the extracted
+# core, with a nominal run at each corner. sample k always has seed k, so a
+# narrower MISMATCH_SAMPLES reruns the first samples of the full sweep.
+.PHONY: mismatch
+
+MISMATCH_CORNERS ?= tt,ss_cold
+MISMATCH_SAMPLES ?= 30
+
+mismatch: layout
+	-$(SIGNOFF) sim $(CONFIG) doubler --corner $(MISMATCH_CORNERS) --at vdd=1.4 --at iload=0.001 --samples $(MISMATCH_SAMPLES) \
+	  -j $(JOBS) --out build/mismatch/runs
+	$(PYTHON) -m kobnfc.mismatch build/mismatch/runs > build/mismatch/mismatch.rst

@@ -115,6 +115,7 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 | `make plots` | doc/doubler_range.png (with the model's lines), doc/losses.png, doc/startup.png and doc/switching.png from a range folder, a startup run folder, a doubler run folder and a parameter file of the model (`PLOT_RANGE`, `PLOT_STARTUP`, `PLOT_DOUBLER`, `PLOT_BLOCKS`) | doc/datasheet.rst |
 | `make blocks` | the block simulations that give the model its parameters (on-resistance, gate charge, trip levels per code, delay against overdrive, blanking, quiescent current, jitter estimated from .noise) at `CORNER`, with the header and netlist of an iq run (build/blocks/) | doc/blocks.rst |
 | `make model_sweep` | the block simulations at every corner (`MODEL_CORNERS`) and the model over 0.1, 1 and 2 mA and 1.2, 1.4 and 1.6 V peak beside the transistor points of `make range` (`MODEL_RANGE`), and the model's t90 beside the start-up bench (`MODEL_STARTUP`) (build/model_sweep/) | doc/model_range.rst |
+| `make mismatch` | the doubler bench at tt and ss_cold, 1.4 V peak and 1 mA, on the extracted core, a nominal run and 30 mismatch samples at each (`MISMATCH_CORNERS`, `MISMATCH_SAMPLES`), `JOBS` at a time; kobnfc/mismatch.py writes the table build/mismatch/mismatch.rst with each sample's figures and turn-off timing, their mean, sigma and worst | doc/layout.rst |
 | `make crossings` | the bias, iq, levels and power_good benches (`CROSSING_BENCHES`) and the core bench at ss_cold and at three corners that the specification does not name, all at 1.2 V peak: ff_hot_low (ff, 85 C, passives bcs), ff_wcs (ff, 85 C, passives wcs) and ss_bcs (ss, -20 C, passives bcs), from signoff/crossings.corners | doc/crossings.rst |
 
 `RANGE_CORNERS`, `RANGE_VDD` and `RANGE_ILOAD` narrow `make range`, and `CROSSING_CORNERS` narrows `make crossings`.

@@ -15,3 +15,5 @@ blocks/truncated_row.txt is a wrdata file in the form that the comparator deck o
 blocks/top_cell.spice is a top cell in the form of cells/kobnfc_doubler.spice with two wire loads on vin, written in both node orders and one pump capacitor, blocks/top_cell_bare.spice the same cell without them, and blocks/top_cell_garbled.spice one whose value carries a unit that the reader must refuse. model_bench/ holds a header, a netlist and a post step output in the forms that the model bench reads.
 
 model_sweep/ holds the inputs of the model sweep tests: a parameter file, a range folder, a start-up folder and garbled copies, described in model_sweep/README.md.
+
+mismatch/ holds post step outputs that the mismatch table must refuse: a figure with a garbled number, a figure line without its equals sign, and an empty file. The mismatch tests write their run folders, with synthetic waveforms of known turn-off timing, at run time in tests/test_mismatch.py.
