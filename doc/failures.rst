@@ -16,7 +16,7 @@ cmp_p turning on 54 mV early at code 00
    Its input device ran at a high current density in strong inversion, so its threshold sat well below vout. The reference device was cut to 1 um at 4 uA and the input to 3 um.
 
 cmp_p turn-on codes without effect
-   NMOS code switches could not pass the sense node above the trip point at a 2 V rail. The code switches are now PMOS, driven by the inverted code bits.
+   NMOS code switches could not pass the sense node above the trip point at a 2 V rail. The code switches across the foot segments are now PMOS, and their gates take on1 and on0 directly, with no inverter. A bit at vss turns its switch on and shorts its segment, so the codes select the same segments as in cmp_n, whose NMOS switches take the inverted bits.
 
 cmp_n offset-2 range squeezed
    The 4 um rail switch dropped too much voltage at the armed offset-2 current. It is now 10 um wide.
@@ -43,7 +43,7 @@ Doubler lost its starting state
    At ss_cold 1.2 V, ff_hot 1.2 V and ff_hot 1.4 V the operating point of the doubler bench failed, ngspice fell back to a transient operating point, which drops every .ic, and the run started with vout at 0 V under the 1 mA sink, so su never released. Which cases failed changed with small edits anywhere in the comparators. The bench now holds its starting state with sources that let go 0.2 ns after the operating point.
 
 P1 firing twice a cycle at light load
-   On the startup bench at ff_hot (1.2 V peak into 10 kohm) P1 turned off near the peak of vin after a short pulse, and when the hold-off of about 9 ns ended vd was still within the turn-on offset of vout, which at ff_hot is larger than at tt because it scales with the bias current. P1 fired again on the falling side of vin and pulled about 75 mV back out of vout each cycle. The leveled run never settled and no t90 was printed. The hold-off capacitor of both comparators went from 2 to 8 um2 of gate.
+   On the startup bench at ff_hot (1.2 V peak into 10 kohm) P1 turned off near the peak of vin after a short pulse, and when the hold-off of about 9 ns ended vd was still within the turn-on offset of vout, which at ff_hot is larger than at tt because it scales with the bias current. P1 fired again on the falling side of vin and pulled about 75 mV back out of vout each cycle. The leveled run never settled and no t90 was printed. The hold-off capacitor of both comparators went from 2 to 8 um2 of gate. It has been 4.8 um2 in cmp_n and 7.2 um2 in cmp_p since the offsets were retuned (Internal current of 257 uA).
 
 Internal current of 257 uA
    At tt, 1.4 V and 1 mA on the doubler bench the IP drew about 257 uA from vout for itself, 21 % of the input power, which held PCE near 75 %. The consumption bench splits it by part (doc/consumption.rst). N1 and P1 went to 0.6 of their width, every comparator node that ramps slowly (ramp, blank, release, arm_off) got long-gate receivers, the output stages and predrivers were resized against crowbar current, and the offset currents were retuned. The total fell to 172 uA and PCE rose to 78.4 % on the same bench (schematic, cells of commit 05fc425). The aim of 140 uA was not reached, because the mirrors and offset currents (44 uA) set the comparators' trip points and were kept.
@@ -53,6 +53,9 @@ Reverse charge above 5 % on a stiff source
 
 Reverse charge above 5 % at 0.1 mA
    ``make range`` on commit dcbf417 (extracted core) gave 14.97 % at tt and 1.2 V, 5.40 % at tt and 1.4 V and 10.95 % at ss_hot and 1.6 V, which is 1.0 to 2.5 pC a cycle against a budget of about 0.9 pC. At tt, 1.2 V and 0.1 mA the current in N1 falls toward zero at about 0.8 mA/ns and N1 turns off about 2 ns after it reverses, so the off comparator's delay at small overdrive is the likely cause (doc/range.rst). No fix is made yet. An off offset that grows as the load falls, or a faster off comparator at small overdrive, are the candidates.
+
+Mirror currents raised by unit fingers
+   With every mirror of a comparator built from fingers as wide as its diode (1 um in cmp_n, 0.5 um in cmp_p) at the finger counts of the written currents, the iq bench at tt gave 51.351 uA against 46.916 uA, and the doubler bench at tt and 1.4 V a PCE of 75.951 % against 76.653 % (extracted core). The former mirrors had fingers of 1 to 7 um, which carry less current per um than the narrow diodes, so their real currents lay under the written ones. A scratch operating point of each mirror alone, at 1.3 V across it and tt, gives 14.96 uA for the former reference source of cmp_n and 14.49 uA for the reference sink of cmp_p, against 16.35 and 17.76 uA with unit fingers. The finger counts closest to the former real currents that keep a common centroid (cmp_n xcut 12, cmp_p xreference_sink 6, xload 12 and xcut 10) were tried. On the doubler bench at tt they gave a PCE of 76.417 %, but 1.155 % of reverse charge against 0.5 %, and 10.023 % on the core bench against 6.032 %. The smaller Offset-2 currents did not cover the turn-off delay that the added wire on sense brings. The written counts are kept, and the PCE cost stands.
 
 Arming delayed by wire on the extracted core
    On the extracted core at ss_cold and 1.2 V the doubler fell into start-up within 0.7 us, on the core bench and on the doubler bench alike, and vout collapsed to 0.5 V under the 1 mA sink. From the turn-on decision to arming took 13 ns against 7 ns on the schematic, so N1 and P1 stayed on after their current had reversed. The 10 to 20 fF of wire on blank and arm_off doubled the load of their 0.5 um wide pull-ups (0.5/2 and 0.5/3 um). Those pull-ups are now 1/1 um, and the blanking resistor of cmp_p went from 96 to 72 um to make up for the wire on blank. The extracted core then ran at ss_cold with 18.7 % reverse charge on the core bench (8.9 % on the schematic). A first stage with its turn-off device as wide as the other (cmp_n nmos 0.5 to 2 um, cmp_p pmos 1 to 3 um) brought that to 12.1 %. On the doubler bench the extracted core with both changes gave vout_ratio 0.901 at ff_hot and 1.4 V, and 0.93 % reverse charge at ss_hot and 1.4 V. These are scratch runs of the cells of commit 05fc425 with the changes applied.
@@ -162,6 +165,9 @@ Well load refused by LVS
 
 Extracted core falling back into start-up
    In the first drawing every net ran to one column of trunks beside the widest row, and the rppd stood upright in rows up to 96 um tall, so the comparators' own nets carried 90 to 160 fF of wire (sense 134 fF and common 138 fF in cmp_n). On the core bench at tt the doubler fell back into start-up and printed no figure, and the doubler bench printed none either. The resistors now lie along their rows, each comparator's trunks run among its own devices, its rows are grouped by function, and the tracks of each channel are ordered by the side their stubs come from. Those nets now carry 2 to 29 fF, and the core bench at tt gives vout_ratio 0.8867, pce_pct 72.736 and reverse_pct 24.613, against 0.90139, 74.13 and 14.682 for the schematic, without its wire loads, on the same bench.
+
+Armed sense node loaded by interleaved mirrors
+   The first matched drawing spread single fingers of the reference, load and Offset-2 mirrors evenly along a row about 136 um long. Each mirror's drain track then ran the whole row, and the armed sense node of cmp_n (sense with cut and cut0) carried 104 fF of wire against 34 fF before. The core bench at tt gave 12.735 % of reverse charge against 6.032 %. Each mirror's fingers now lie in two blocks mirrored about the diode, with the mirrors that join sense innermost, and the armed sense node carries 55 fF. The core bench at tt gives 6.982 %. The wire figures are the sums of the extracted capacitors on each net (``signoff extract signoff/core.toml core``).
 
 Model
 -----

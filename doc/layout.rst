@@ -100,6 +100,123 @@ Wells and guard rings
 
 N1 is ringed by a substrate tie on vss and, outside it, an n-well ring on vout, which collects the electrons that N1's drain injects while it is forward biased in start-up. The rings lie between N1 and everything above it. Stubs that leave N1 upward cross the rings on Metal1 through gaps in the rings' metal, with the diffusion left whole, and the vss stub leaves downward on Metal3. P1, xpwd and xpwo share one n-well on nw, tied by a strip along P1's source side and by the taps of the row.
 
+Matching
+--------
+
+Each comparator has two matched groups: its input and reference devices, and the mirrors that copy its bias diode into the reference, load and Offset-2 currents. Within a group every finger has one width and one length, so the cells set each ratio by a finger count, and ng is that count. A group is written in the row table as its devices joined by ``~``, the first innermost. The script splits each device's fingers into two equal halves and places them at equal distances on either side of the middle of the group, and the one device with an odd count puts its last finger in the middle. Every device of a group therefore has its centroid at the same point, and a linear gradient along the row moves all of them alike. Neighbouring fingers of one device are drawn as one PCell. The script stops if a group holds two odd counts, since those devices cannot share a centroid.
+
+A dummy finger stands at each end of every group. It is a copy of the outermost finger with its gate, source and drain on its body's rail (vss for HV NMOS, vout for HV PMOS). LVS drops these shorted devices, and the extracted netlist keeps them with all four terminals on one net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Group
+     - Unit finger (W x L)
+     - Fingers from one end, between two dummies
+   * - cmp_n input and reference
+     - HV NMOS 2 x 0.6 um
+     - xinput 1, xreference 1, xinput 1
+   * - cmp_p input and reference
+     - HV PMOS 2 x 0.5 um
+     - xreference 1, xinput 4, xreference 1
+   * - cmp_n mirrors of ib
+     - HV PMOS 1 x 0.5 um
+     - xreference_source 4, xcut1 2, xcut 7, xload 8, xcut0 1, xdiode 1, and the same in reverse order
+   * - cmp_p mirrors of bias_n
+     - HV NMOS 0.5 x 0.6 um
+     - xreference_sink 4, xcut1 2, xcut 7, xload 8, xcut0 1, xbias 1, and the same in reverse order
+
+Once a comparator is armed, xcut_arm joins the Offset-2 mirrors to the sense node, so their drain wire loads the turn-off decision. The mirrors that join sense at the default code (xcut0, xload and xcut) therefore lie innermost, and the reference mirror, whose drain is the common gate, lies outermost. Single fingers spread evenly along the row carried about twice that wire and doubled the reverse charge on the core bench (doc/failures.rst, Armed sense node loaded by interleaved mirrors). The hold-off mirror xstarve, and in cmp_p the PMOS pair xdiode and xbias_source, have fingers of the diode's width but stand in the decision chain's PMOS row, since a second odd count in a group would leave no common centroid. The three Offset-1 segments lie side by side in rows of their own.
+
+The figures below compare the drawing of commit 8566283 with the matched one. The first three come from ``signoff run signoff/core.toml --only drc,lvs,pex`` and from build/extracted/core.spice of ``signoff extract signoff/core.toml core``, where the wire of a net is the sum of the extracted capacitors on it. Both drawings pass DRC with no error, and LVS matches 134 devices and 17 ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Commit 8566283
+     - Matched
+   * - HV MOS devices in the extracted netlist
+     - 233
+     - 315
+   * - core.area_um2
+     - 63249
+     - 63876
+   * - core.wiring_fF
+     - 1809.0
+     - 1957.6
+   * - wire on the armed sense node (sense, cut and cut0), cmp_n
+     - 34.3 fF
+     - 55.1 fF
+   * - the same, cmp_p
+     - 29.7 fF
+     - 60.6 fF
+
+The runs below are of the extracted core, each one bench at one corner, for example ``signoff sim signoff/kobnfc_doubler.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0``, ``signoff sim signoff/core.toml core --corner tt --at iload=0.001 --samples 0`` and ``signoff sim signoff/kobnfc_doubler.toml iq --corner tt``. The run time is the user time of the run on the shared 8-core machine, where the same work has varied by about a fifth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Bench and point
+     - Commit 8566283
+     - Matched
+   * - doubler, tt, 1.4 V, 1 mA
+     - vout_ratio 0.91162, pce_pct 76.653, reverse_pct 0.500, 0 missed cycles, 4 min 6 s
+     - vout_ratio 0.91596, pce_pct 75.951, reverse_pct 0.258, 0 missed cycles, 4 min 45 s
+   * - doubler, ss_cold, 1.2 V, 1 mA
+     - vout_ratio 0.87315, pce_pct 77.942, reverse_pct 2.013, 0 missed cycles, 3 min 45 s
+     - vout_ratio 0.88865, pce_pct 77.394, reverse_pct 0.872, 0 missed cycles, 4 min 50 s
+   * - doubler, ff_hot, 1.4 V, 1 mA
+     - vout_ratio 0.90071, pce_pct 74.809, reverse_pct 0.100, 0 missed cycles, 3 min 43 s
+     - vout_ratio 0.89271, pce_pct 74.150, reverse_pct 0.119, 0 missed cycles, 4 min 43 s
+   * - core, tt, 1 mA
+     - reverse_pct 6.032, 1 min 45 s
+     - reverse_pct 6.982, 2 min 7 s
+   * - iq, tt
+     - iq_ua 46.916, 54 s
+     - iq_ua 51.351, 1 min 18 s
+
+The PCE falls by 0.5 to 0.7 points and iq rises by 4.4 uA because the unit fingers raise the real mirror currents (doc/failures.rst, Mirror currents raised by unit fingers). The runs took 16 to 44 % longer, mostly because the mirrors went from 18 to 90 extracted devices.
+
+Mismatch runs
+~~~~~~~~~~~~~
+
+``make mismatch`` runs the doubler bench with 30 mismatch samples at tt and at ss_cold, 1.4 V peak and 1 mA, on the extracted core. signoff sim draws sample k with seed k from the kit's mismatch models, so every run gives the same samples and a run with fewer samples (``MISMATCH_SAMPLES``) repeats the first of them. kobnfc/mismatch.py writes build/mismatch/mismatch.rst, with each sample's vout_ratio, pce_pct and reverse_pct as the post step printed them, and the turn-off timing of N1 and P1 from the bench's waveform. The timing is the time from the reversal of a switch's current to the end of its conduction window (the gate 0.4 V from its off rail, the window of the reverse charge), averaged over the window's cycles, so a late switch gives a positive figure. The table adds the mean, sigma, three sigma and the worst sample of each column. A sample whose window the post step refused is listed with its reason and left out of the statistics.
+
+The full sweep has not been run on this drawing. ``make mismatch MISMATCH_CORNERS=tt MISMATCH_SAMPLES=2`` ran the nominal point and samples 1 and 2 at tt in 13.5 minutes of CPU time (2 at a time), and its nominal run gave the figures of the doubler run above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 17 17
+
+   * - Sample
+     - vout_ratio
+     - pce_pct (%)
+     - reverse_pct (%)
+     - N1 off late (ns)
+     - P1 off late (ns)
+   * - nominal
+     - 0.91596
+     - 75.951
+     - 0.258
+     - 0.346
+     - 0.334
+   * - 1
+     - 0.91582
+     - 75.902
+     - 0.192
+     - 0.277
+     - 0.276
+   * - 2
+     - 0.92050
+     - 75.390
+     - 0.438
+     - 0.457
+     - 0.227
+
 Figures
 -------
 
