@@ -1,7 +1,7 @@
 .include cmp_n.spice
 .include cmp_p.spice
 
-.subckt core vd vout vss su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0
+.subckt core vd vout vss su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 nw
 
 * pass devices
 * n1: 32 x 7.5 um fingers, about 9.5 ohm at 2.5 V of gate drive

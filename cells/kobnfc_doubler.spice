@@ -124,10 +124,20 @@ xcin118 vd vin cap_cmim w=75u l=75u
 xcin119 vd vin cap_cmim w=75u l=75u
 
 * blocks
-xcore vd vout vss su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 core
+xcore vd_core vout_core vss_core su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 nw core
 xbias vout vss ibn ibp isu bok ipg bias
 xstartup vout vss isu bok su sub vgnr vgpr startup
 xpower_good vout vss su ipg pg power_good
+
+* power path of the drawn core
+* plain resistors for the straps from each switch terminal's contacts to its
+* pin, as kobnfc.power_path computes them from build/gds/core.gds at 85 C
+* (vss_ohm, vd_n1_ohm and vout_ohm; vd takes N1's path, the larger of its
+* two). the comparators sit on the core's side, since they tap the switches'
+* own terminals.
+rvd vd vd_core 0.1096
+rvss vss vss_core 0.1028
+rvout vout vout_core 0.0725
 
 * wire loads
 * metal5 bottom plates, 0.69 mm2 at 7.1 aF/um2
@@ -143,5 +153,10 @@ xwsu su vss cparasitic c=80f
 xwsub sub vss cparasitic c=80f
 xwvgnr vgnr vss cparasitic c=50f
 xwvgpr vgpr vss cparasitic c=50f
+* junction of p1's well, which magic does not extract: kobnfc.power_path
+* (nw_junction_pf) takes 1957 um2 and 185 um of drawn n-well at the kit's
+* zero-bias figures for the outer junction of its isolation box, the nearest
+* that the kit models for an n-well over the substrate
+xwnw nw vss_core cparasitic c=0.230p
 
 .ends kobnfc_doubler

@@ -1,5 +1,6 @@
 import fnmatch
 import os
+import re
 import sys
 
 import numpy as np
@@ -58,6 +59,7 @@ FIGURES = ("gate_n1", "gate_p1", CROWBAR, "predrivers", "decision", "blanking", 
 MOS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p", "sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 CAPACITORS = {"cap_cmim", "cparasitic"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
+WIRE = "wire"
 
 
 def _logical_lines(path):
@@ -101,6 +103,9 @@ def read_cells(paths):
                 if len(positional) < 2:
                     raise NetlistError(f"{path}: instance {words[0]} has no model")
                 cells[current][1].append((keyword, positional[:-1], positional[-1]))
+            elif keyword.startswith("r") and len(words) == 4 and re.fullmatch(r"[0-9.]+(e-?[0-9]+)?", words[3].lower()):
+                # a plain resistor is an estimated wire, so its ends are one net here
+                cells[current][1].append((keyword, words[1:3], WIRE))
             else:
                 raise NetlistError(f"{path}: {words[0]} in {current} is not a subcircuit instance")
         if current is not None:
@@ -115,9 +120,17 @@ def _walk(cells, cell, path, nets, supply, found):
     def net(name):
         return local.setdefault(name, ".".join(path + [name]))
 
+    for instance, terminals, model in instances:
+        if model == WIRE:
+            first, second = terminals
+            if second in local and first not in local:
+                first, second = second, first
+            local[second] = net(first)
     for name in SUPPLY.get(cell, ()):
         supply.add(net(name))
     for instance, terminals, model in instances:
+        if model == WIRE:
+            continue
         if model in cells:
             child_ports = cells[model][0]
             if len(child_ports) != len(terminals):

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -7,6 +8,7 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["cells/core.spice", "cells/cmp_n.spice", "cells/cmp_p.spice"]
 OUTPUT = "build/gds/core.gds"
+PATHS = "build/gds/core.paths.json"
 TOP = "core"
 
 # rows from the bottom, by block and instance. "a~b" interleaves the fingers
@@ -39,17 +41,44 @@ SUBSTRATE = "vss"
 COMBS = {"xn1": "up", "xp1": "down"}
 RINGS = {"xn1"}
 
+# comparator output stages, whose gate and supply paths are computed with
+# the switches'
+DRIVERS = {"xout_p", "xout_n"}
+
 # comb sizing
 # the peak current through each switch is about 40 mA (2 mA load, ff_hot).
 # limits of the SG13G2 Process Specification, section 2.15 (11 years at
 # 105 C): Metal1 0.36 mA up to 0.36 um wide, Metal2 to Metal4 2 mA/um,
-# Contact 0.3 mA, Via1 to Via3 0.4 mA each. each stripe carries its share on
-# Metal1, Metal2 and Metal3 in parallel, and each bus on Metal2 to Metal4.
+# Contact 0.3 mA, Via1 to Via4 0.4 mA each, Metal5 2 mA/um, TopVia1 1.4 mA
+# each, TopMetal1 15 mA/um. each stripe carries its share on Metal2 to Metal4
+# in parallel, each bus on Metal2 to Metal4, and the straps over the buses on
+# Metal5 and TopMetal1. metal1 stops at the diffusion, and a stripe's current
+# crowds where it turns into the bus, so the stripes are half as wide again
+# as their share needs.
 PEAK_MA = 40.0
 METAL1_MA = 0.36
 METAL_MA_PER_UM = 2.0
 VIA_MA = 0.4
 CONTACT_MA = 0.3
+TOPVIA_MA = 1.4
+CROWDING = 1.7
+# the gates and the drivers' supplies carry up to 5 mA, and a gate leaves its
+# comb on a metal5 bar, which must keep 0.6 um from the wide bus (rule M5.f)
+GATE_MA = 5.0
+GATE_GAP = 3.8
+WIDE_SPACE = 0.6
+# topmetal1 columns for the gates and the drivers' supplies, clear of the
+# hold capacitors' top plates
+COLUMN_WIDTH = 3.4
+TOPMETAL_SPACE = 1.64
+DRIVER_STRIPE = 0.5
+DRAIN_SHARE = 0.6
+TOPVIA = 0.42
+TOPVIA_PITCH = 0.84
+TOPVIA_MARGIN = 0.5
+PIN_LAYER = (126, 2)
+PIN_LABEL = (126, 25)
+PIN_SIDE = 7.0
 
 MAX_ROW = 60.0
 MAX_CORE_ROW = 110.0
@@ -170,6 +199,18 @@ class Canvas:
         return sorted((shape.dbbox() for shape in cell.each_shape(index)), key=lambda box: box.left) if index is not None else []
 
 
+def top_vias(canvas, left, bottom, right, top):
+    """A TopVia1 array in a box, on the 5 nm grid that the kit's deck checks it against."""
+    columns = max(1, int((right - left - 2 * TOPVIA_MARGIN - TOPVIA) // TOPVIA_PITCH) + 1)
+    rows = max(1, int((top - bottom - 2 * TOPVIA_MARGIN - TOPVIA) // TOPVIA_PITCH) + 1)
+    x0 = round(((left + right) / 2 - (columns - 1) * TOPVIA_PITCH / 2) / 0.005) * 0.005
+    y0 = round(((bottom + top) / 2 - (rows - 1) * TOPVIA_PITCH / 2) / 0.005) * 0.005
+    for i in range(columns):
+        for j in range(rows):
+            canvas.square("topvia1", x0 + i * TOPVIA_PITCH, y0 + j * TOPVIA_PITCH, TOPVIA)
+    return columns * rows
+
+
 def via_stack(canvas, x, y, low, high):
     """Vias from metal low up to metal high at one point, each level with a pad."""
     for level in range(low, high):
@@ -276,12 +317,12 @@ class Comb:
         active = pya.DBox()
         for box in canvas.shapes_of(self.cell, "activ"):
             active += box
-        self.height = active.height()
+        self.height, self.active = active.height(), active
         pitch = self.stripes[1] - self.stripes[0]
 
         # stripe and bus sizes from the current limits
         stripe_ma = PEAK_MA / fingers * (2 if fingers > 1 else 1)
-        self.stripe_width = max(0.5, math.ceil((stripe_ma - METAL1_MA) / (2 * METAL_MA_PER_UM) / 0.01) * 0.01)
+        self.stripe_width = max(0.5, math.ceil(CROWDING * stripe_ma / (3 * METAL_MA_PER_UM) / 0.01) * 0.01)
         self.bus_height = math.ceil(PEAK_MA / (3 * METAL_MA_PER_UM) / 0.5) * 0.5
         vias = int((self.height - 0.4 - VIA) // 0.41) + 1
         if self.stripe_width > pitch - 0.25 or vias * VIA_MA < stripe_ma or self.height / 0.34 * CONTACT_MA < stripe_ma:
@@ -293,16 +334,18 @@ class Comb:
         self.left, self.right = self.stripes[0] - 0.4, self.stripes[-1] + 0.4
         self.gate_x = self.right + 1.0
         h, bus = self.height, self.bus_height
-        self.drain_bus = (h + 1.2, h + 1.2 + bus)
+        self.drain_bus = (h + GATE_GAP, h + GATE_GAP + bus)
         self.source_bus = (-1.2 - bus, -1.2)
         low, high = self.source_bus[0], self.drain_bus[1]
         self.frame = pya.DBox(self.left - 2.0, low - 1.0, self.gate_x + 1.5, high + 1.0)
         if rings:
             self.frame = self.frame.enlarged(pya.DVector(4.0, 4.0))
 
-        # stubs in local coordinates, drains up
-        stubs = [(self.right - 1.0, high - 0.3, drain, "up"), (self.right - 1.0, low + 0.3, source, "down"),
-                 (self.gate_x, h + 0.38, gate, "up")]
+        # stubs in local coordinates, drains up. the drain and source stubs
+        # are the comparators' taps on the switch's own terminals. the gate
+        # has no stub, since a signal wire beside its metal5 bar would carry
+        # a share of the gate current.
+        stubs = [(self.right - 1.0, high - 0.3, drain, "up"), (self.right - 1.0, low + 0.3, source, "down")]
         if rings:
             stubs.append((self.frame.left + 2.5, self.frame.top - 1.5, "vout", "up"))
         else:
@@ -319,10 +362,37 @@ class Comb:
         self.width = self.frame.width()
 
     def buses(self, x, y):
-        """The drain bus, for the strap on Metal4 to a comb in the next row."""
+        """The drain and source buses as (net, box), drain first."""
         sign = -1 if self.flip else 1
-        low, high = sorted(sign * value for value in self.drain_bus)
-        return self.nets["drain"], pya.DBox(x + self.offset + self.left, y + low, x + self.offset + self.right, y + high)
+        found = []
+        for role, bus in (("drain", self.drain_bus), ("source", self.source_bus)):
+            low, high = sorted(sign * value for value in bus)
+            found.append((self.nets[role], pya.DBox(x + self.offset + self.left, y + low, x + self.offset + self.right, y + high)))
+        return found
+
+    def gate_bar(self):
+        """The metal5 bar that feeds the gate, in local coordinates."""
+        return pya.DBox(self.left, self.height + 0.3, self.gate_x + 0.5, self.drain_bus[0] - WIDE_SPACE)
+
+    def gate_link(self, x, y):
+        """The gate bar placed, for the wire to the driver."""
+        sign = -1 if self.flip else 1
+        bar = self.gate_bar()
+        low, high = sorted((y + sign * bar.bottom, y + sign * bar.top))
+        return self.nets["gate"], pya.DBox(x + self.offset + bar.left, low, x + self.offset + bar.right, high)
+
+    def ends(self, x, y):
+        """Boxes of the switch's contacts and of its gate bar, and a point on each terminal's metal1."""
+        sign = -1 if self.flip else 1
+
+        def place(box):
+            low, high = sorted((y + sign * box.bottom, y + sign * box.top))
+            return [x + self.offset + box.left, low, x + self.offset + box.right, high]
+
+        h = self.height
+        probes = {role: [x + self.offset + self.stripes[k], y + sign * h / 2] for role, k in (("source", 0), ("drain", 1))}
+        gate = pya.DBox(self.gates[0].left, h + 0.18, self.gates[-1].right, h + 0.58)
+        return place(self.active.enlarged(pya.DVector(0.2, 0.2))), place(gate), probes
 
     def draw(self, canvas, x, y):
         cell = canvas.layout.create_cell(f"comb_{self.device['name']}")
@@ -341,23 +411,44 @@ class Comb:
             low, high = (0.1, self.drain_bus[0]) if drain else (self.source_bus[1], h - 0.1)
             canvas.box("m2", x - half, low, x + half, high)
             canvas.box("m3", x - half, low, x + half, high)
+            canvas.box("m4", x - half, low, x + half, high)
             for j in range(self.vias):
                 y = h / 2 + (j - (self.vias - 1) / 2) * 0.41
-                canvas.square("via1", x, y, VIA)
-                canvas.square("via2", x, y, VIA)
+                for layer in ("via1", "via2", "via3"):
+                    canvas.square(layer, x, y, VIA)
 
-        # buses on metal2 to metal4
+            # metal2 would carry most of the stripe between the diffusion
+            # and the bus, so its upper layers are joined there too
+            gap = frange(h + 0.3, self.drain_bus[0] - 0.2, 0.41) if drain else [-0.3, -0.71]
+            for y in gap:
+                canvas.square("via2", x, y, VIA)
+                canvas.square("via3", x, y, VIA)
+
+        # buses on metal2 to metal4, straps on metal5 and topmetal1
         for low, high in (self.drain_bus, self.source_bus):
-            for layer in ("m2", "m3", "m4"):
+            for layer in ("m2", "m3", "m4", "m5", "tm1"):
                 canvas.box(layer, left, low, right, high)
-            canvas.vias("via2", left, low, right, high)
-            canvas.vias("via3", left, low, right, high)
+            counts = [canvas.vias(layer, left, low, right, high) for layer in ("via2", "via3", "via4")]
+            counts.append(top_vias(canvas, left, low, right, high) * TOPVIA_MA / VIA_MA)
+            if min(counts) * VIA_MA < PEAK_MA:
+                raise LayoutError(f"{self.device['name']}: the vias of a bus carry {min(counts) * VIA_MA:.1f} mA, under {PEAK_MA} mA")
 
         # gate bar with a strap on metal1
         canvas.box("poly", self.gates[0].left, h + 0.18, self.gates[-1].right, h + 0.58)
         for gate in self.gates:
             canvas.square("cont", gate.center().x, h + 0.38, 0.16)
         canvas.box("m1", self.gates[0].center().x - 0.16, h + 0.22, self.gate_x + 0.16, h + 0.54)
+
+        # the gate current comes down from a metal5 bar between the diffusion
+        # and the drain bus, at every source stripe, where the drain stripes
+        # leave room on metal2 to metal4
+        bar = self.gate_bar()
+        canvas.box("m5", bar.left, bar.bottom, bar.right, bar.top)
+        inner = [x for k, x in enumerate(self.stripes) if k % 2 == 0 and self.gates[0].center().x < x < self.gates[-1].center().x]
+        for x in inner:
+            via_stack(canvas, x, h + 0.38, 1, 5)
+        if len(inner) * VIA_MA < GATE_MA:
+            raise LayoutError(f"{self.device['name']}: {len(inner)} gate feeds carry under {GATE_MA} mA")
 
         # stub starts
         for x, y, net, way in self.local_stubs:
@@ -534,6 +625,100 @@ def with_taps(kind, row):
     return kind, well, tapped
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def driver_straps(canvas, part, x, base, trunks):
+    """Metal2 to metal4 along an output stage's stripes and metal5 bars over it, drains above and sources below.
+
+    Gives the bars as {net: box}. A stripe under a comparator trunk on metal3
+    keeps only its metal1 stub.
+    """
+    drain, _, source, _ = part.device["nodes"]
+    top = base + part.height
+
+    split = snap(base + part.height * (1 - DRAIN_SHARE))
+    stripes = [(x + dx, net) for dx, _, net, way in part.stubs if way == "up"]
+    left, right = stripes[0][0] - 0.3, x + part.width + 0.5
+    bars = {drain: pya.DBox(left, split + WIDE_SPACE / 2, right, top + 1.0),
+            source: pya.DBox(left, base - 2.0, right, split - WIDE_SPACE / 2)}
+    for net, bar in bars.items():
+        canvas.box("m5", bar.left, bar.bottom, bar.right, bar.top)
+    for sx, net in stripes:
+        if any(abs(sx - tx) < DRIVER_STRIPE / 2 + TRUNK_WIDTH / 2 + 0.21 for tx in trunks):
+            print(f"note: {part.device['name']} stripe at x = {sx:.2f} lies under a trunk and keeps its metal1 stub alone")
+            continue
+        canvas.box("m1", sx - 0.15, base, sx + 0.15, top)
+        for layer in ("m2", "m3"):
+            canvas.box(layer, sx - DRIVER_STRIPE / 2, base + 0.1, sx + DRIVER_STRIPE / 2, top - 0.1)
+        for y in frange(base + 0.3, top - 0.3, 0.41):
+            for layer in ("via1", "via2", "via3"):
+                canvas.square(layer, snap(sx), snap(y), VIA)
+
+        # metal4 runs on into the channel, where more vias reach the bar, since
+        # a short finger has too little length for them
+        if net == drain:
+            canvas.box("m4", sx - DRIVER_STRIPE / 2, base + 0.1, sx + DRIVER_STRIPE / 2, top + 0.9)
+            places = frange(split + 0.45, top - 0.3, 0.41) + frange(top + 0.2, top + 0.7, 0.41)
+        else:
+            canvas.box("m4", sx - DRIVER_STRIPE / 2, base - 1.8, sx + DRIVER_STRIPE / 2, top - 0.1)
+            places = frange(base - 1.6, base - 0.2, 0.41) + frange(base + 0.3, split - 0.45, 0.41)
+        for y in places:
+            canvas.square("via4", snap(sx), snap(y), VIA)
+    return bars
+
+
+def power_columns(canvas, links, left):
+    """TopMetal1 columns from left on, one a net, each joined to its net's metal5 boxes by metal5 links.
+
+    The net whose lowest box is highest takes the first column, so the links
+    at the bottom never pass under another column.
+    """
+    order = sorted(links, key=lambda net: -min(box.bottom for box in links[net]))
+    x = left
+    for net in order:
+        boxes = links[net]
+        for box in boxes:
+            canvas.box("m5", box.right - 0.1, box.bottom, x + COLUMN_WIDTH, box.top)
+            count = top_vias(canvas, x, box.bottom, x + COLUMN_WIDTH, box.top)
+            if count * TOPVIA_MA < GATE_MA or (box.height() - 0.21) * METAL_MA_PER_UM < GATE_MA:
+                raise LayoutError(f"{net}: a link at y = {box.bottom:.2f} carries under {GATE_MA} mA")
+        canvas.box("tm1", x, min(box.bottom for box in boxes), x + COLUMN_WIDTH, max(box.top for box in boxes))
+        x += COLUMN_WIDTH + TOPMETAL_SPACE
+    return x
+
+
+def power_paths(placed, bases, pins):
+    """Ends of the paths that carry the switch and gate currents, for kobnfc.power_path."""
+    combs, drivers = [], {}
+    for index, (*_, spots, _) in enumerate(placed):
+        for x, part in spots:
+            if isinstance(part, Comb):
+                combs.append((part, *part.ends(x, bases[index])))
+            elif isinstance(part, Mos) and part.device["name"].rpartition(".")[2] in DRIVERS:
+                base = bases[index]
+                box = [x - 0.5, base - 0.5, x + part.width + 0.5, base + part.height + 0.5]
+                probes = {net: [x + dx, base + part.height / 2] for dx, _, net, way in part.stubs if way == "up"}
+                drivers.setdefault(part.device["nodes"][0], []).append((part.device, box, probes))
+
+    paths, wells = [], []
+    for comb, active, gate, probes in combs:
+        nets, short = comb.nets, comb.device["name"].lstrip("x")
+        if nets["well"] != SUBSTRATE:
+            wells.append({"name": nets["well"], "probe": [round((active[0] + active[2]) / 2, 3), round((active[1] + active[3]) / 2, 3)]})
+        for role in ("source", "drain"):
+            name = nets[role] if role == "source" else f"{nets[role]}_{short}"
+            paths.append({"name": name, "kind": "power", "probe": probes[role], "from": [active], "pin": nets[role]})
+        for device, box, driver_probes in drivers.get(nets["gate"], []):
+            drain, _, source, _ = device["nodes"]
+            block = device["name"].rpartition(".")[0].lstrip("x")
+            direction = "up" if device["model"].endswith("pmos") else "down"
+            paths.append({"name": f"{drain}_{direction}", "kind": "gate", "probe": driver_probes[drain], "from": [box], "to": [gate]})
+            paths.append({"name": f"{source}_{block}", "kind": "supply", "probe": driver_probes[source], "from": [box], "pin": source})
+    return paths, wells
+
+
 def build():
     subckts = read_subckts(CELLS)
     ports = subckts[TOP][0]
@@ -646,13 +831,45 @@ def build():
         if well:
             canvas.box("nwell", -0.8, low - 0.1, end + 0.8, high + 0.7)
 
-    # drain buses of combs in neighbouring rows share a strap on metal4
+    # drain buses of combs in neighbouring rows share a strap on metal4 to
+    # topmetal1. a source bus, or a shared strap, holds its net's pin in the
+    # middle.
     buses = [[part.buses(x, bases[index]) for x, part in spots if isinstance(part, Comb)] for index, (*_, spots, _) in enumerate(placed)]
+    pins = {}
+    for row in buses:
+        for drain, source in row:
+            pins[source[0]] = source[1]
     for lower, upper in zip(buses, buses[1:]):
-        for net, box in lower:
-            for other, box_above in upper:
+        for (net, box), _ in lower:
+            for (other, box_above), _ in upper:
                 if net == other and box.right > box_above.left and box_above.right > box.left:
-                    canvas.box("m4", max(box.left, box_above.left), box.top - 0.5, min(box.right, box_above.right), box_above.bottom + 0.5)
+                    strap = pya.DBox(max(box.left, box_above.left), box.bottom, min(box.right, box_above.right), box_above.top)
+                    for layer in ("m4", "m5", "tm1"):
+                        canvas.box(layer, strap.left, box.top - 0.5, strap.right, box_above.bottom + 0.5)
+                    pins[net] = strap
+    # gates and drivers' supplies on metal5 and topmetal1
+    links = {}
+    for index, (*_, spots, _) in enumerate(placed):
+        for x, part in spots:
+            if isinstance(part, Comb):
+                net, box = part.gate_link(x, bases[index])
+                links.setdefault(net, []).append(box)
+                _, (source, bus) = part.buses(x, bases[index])
+                links.setdefault(source, []).append(bus)
+    gate_nets = set(links) - set(pins)
+    for index, (*_, spots, _) in enumerate(placed):
+        crossing = [tx for net, tx in trunk_x.items() if net in reach and reach[net][0] <= index < reach[net][1]]
+        for x, part in spots:
+            if isinstance(part, Mos) and part.device["name"].rpartition(".")[2] in DRIVERS and part.device["nodes"][0] in gate_nets:
+                for net, bar in driver_straps(canvas, part, x, bases[index], crossing).items():
+                    links.setdefault(net, []).append(bar)
+    left = max(x + part.width for *_, spots, _ in placed for x, part in spots if isinstance(part, (Comb, Capacitor)))
+    power_columns(canvas, links, left + TOPMETAL_SPACE)
+
+    for net, strap in pins.items():
+        side = min(strap.width(), strap.height(), PIN_SIDE)
+        middle = strap.center()
+        pins[net] = pya.DBox(middle.x - side / 2, middle.y - side / 2, middle.x + side / 2, middle.y + side / 2)
 
     # stubs
     for index, (*_, spots, _) in enumerate(placed):
@@ -682,13 +899,21 @@ def build():
         width = SUPPLY_TRUNK_WIDTH if net in SUPPLIES else TRUNK_WIDTH
         canvas.box("m3", x - width / 2, min(spans[net]) - 0.3, x + width / 2, max(spans[net]) + 0.3)
 
-    # port labels, in the order of the subcircuit
+    # port labels, in the order of the subcircuit. the pass devices' terminals
+    # have theirs on their pins.
     for port in ports:
-        top.shapes(layout.layer(*LABEL)).insert(pya.DText(port, trunk_x[port], max(spans[port])))
+        if port in pins:
+            top.shapes(layout.layer(*PIN_LAYER)).insert(pins[port])
+            top.shapes(layout.layer(*PIN_LABEL)).insert(pya.DText(port, pins[port].center().x, pins[port].center().y))
+        else:
+            top.shapes(layout.layer(*LABEL)).insert(pya.DText(port, trunk_x[port], max(spans[port])))
 
     path = os.path.join(ROOT, OUTPUT)
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)
+    with open(os.path.join(ROOT, PATHS), "w") as handle:
+        paths, wells = power_paths(placed, bases, pins)
+        json.dump({"paths": paths, "wells": wells}, handle, indent=1)
     box = top.dbbox()
     print(f"{OUTPUT}: {len(devices)} devices in {len(rows)} rows, {len(trunk_x)} trunks, {box.width():.1f} x {box.height():.1f} um")
 

@@ -21,8 +21,14 @@ vsupply vout 0 {vrail}
 vsu su 0 0
 vsub sub vout 0
 
-xcore vd vout 0 su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 core
+xcore vd_core vout_core vss_core su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 nw core
 xbias vout 0 ibn ibp isu bok ipg bias
+
+* power path of kobnfc_doubler
+rvd vd vd_core 0.1096
+rvss 0 vss_core 0.1028
+rvout vout vout_core 0.0725
+xwnw nw vss_core cparasitic c=0.230p
 
 * wire loads of kobnfc_doubler
 xwvd vd 0 cparasitic c=0.5p

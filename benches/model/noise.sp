@@ -23,8 +23,14 @@ vcode_high code_high vout 0
 vcode_low code_low 0 0
 vvd vd 0 dc {vd_n} ac 1
 
-xcore vd vout 0 su sub vgnr vgpr ibn ibp code_low code_high code_low code_high code_low code_high code_low code_high core
+xcore vd_core vout_core vss_core su sub vgnr vgpr ibn ibp code_low code_high code_low code_high code_low code_high code_low code_high nw core
 xbias vout 0 ibn ibp isu bok ipg bias
+
+* power path of kobnfc_doubler
+rvd vd vd_core 0.1096
+rvss 0 vss_core 0.1028
+rvout vout vout_core 0.0725
+xwnw nw vss_core cparasitic c=0.230p
 
 xwvd vd 0 cparasitic c=0.5p
 xwibn ibn 0 cparasitic c=50f
