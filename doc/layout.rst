@@ -1,7 +1,7 @@
 Core layout
 ===========
 
-The drawn core holds N1, P1 with its well switch, the start-up gate hold and both comparators. It is written by layout/core.py, a KLayout script that places the kit's PCells (library SG13_dev: nmosHV, pmosHV, rppd, cmim) and draws the wiring between them. The script reads every device and its W, L and ng (w and l for rppd and cap_cmim) from cells/core.spice, cells/cmp_n.spice and cells/cmp_p.spice each time it runs, so a resized, added or removed device needs no edit of the script. The top cell is core, and its ports are labelled on Metal3 in the port order of the subcircuit core.
+The drawn core holds N1, P1 with its well switch, the start-up gate hold and both comparators. It is written by layout/core.py, a KLayout script that places the kit's PCells (library SG13_dev: nmosHV, pmosHV, rppd, cmim) and draws the wiring between them. The script reads every device and its W, L and ng (w and l for rppd and cap_cmim) from cells/core.spice, cells/cmp_n.spice and cells/cmp_p.spice each time it runs, so a resized, added or removed device needs no edit of the script. The top cell is core. The pins of vd, vss and vout are 7 um squares on TopMetal1 over the pass devices' straps, and the other ports are labelled on Metal3, all in the port order of the subcircuit core.
 
 .. image:: core_layout.png
    :width: 30%
@@ -66,39 +66,120 @@ Each net in a channel has its own straight track. Source and drain stubs go up f
 Pass devices
 ------------
 
-N1 (40 fingers of 10 um, L 0.6 um) and P1 (80 fingers of 10 um, L 0.5 um) are each one PCell with combs drawn over it. Drains leave on one side and sources on the other, each stripe on Metal1, Metal2 and Metal3 in parallel with Via1 and Via2 along it, into a bus on Metal2, Metal3 and Metal4. The gate bar and its Metal1 strap lie on the drain side, where the drain stripes cross them on Metal2 and Metal3 only. P1 is drawn mirrored above N1, so their drain buses face each other across one channel and are joined by a strap on Metal4. The widths are set from a peak current of 40 mA through each switch (2 mA load, ff_hot) and the limits of the SG13G2 Process Specification, section 2.15.
+N1 (32 fingers of 7.5 um, L 0.6 um) and P1 (48 fingers of 10 um, L 0.5 um) are each one PCell with combs drawn over it. Drains leave on one side and sources on the other. Each stripe runs on Metal2, Metal3 and Metal4 in parallel, with Via1 to Via3 along it, into a bus on Metal2 to Metal4, and each bus carries a strap on Metal5 and TopMetal1 with Via2, Via3, Via4 and TopVia1 arrays over its whole area. The gate bar and its Metal1 strap lie on the drain side, where the drain stripes cross them on Metal2 to Metal4 only. P1 is drawn mirrored above N1, so their drain buses face each other across one channel and are joined there by a plate on Metal4, Metal5 and TopMetal1.
+
+The widths are set from a peak current of 40 mA through each switch (2 mA load, ff_hot) and the limits of the SG13G2 Process Specification, section 2.15 (11 years at 105 C).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 36
+   :widths: 22 14 28 36
 
    * - Conductor
      - Peak current
      - Drawn
      - Limit and capacity
    * - N1 stripe (two fingers)
-     - 2 mA
-     - Metal1 0.3 um, Metal2 and Metal3 0.5 um
-     - 0.36 mA on Metal1 up to 0.36 um wide, 2 mA/um on Metal2 and Metal3: 2.36 mA
+     - 2.5 mA
+     - Metal2 to Metal4, 0.71 um
+     - 2 mA/um on each: 4.3 mA
    * - P1 stripe (two fingers)
-     - 1 mA
-     - as N1
-     - 2.36 mA
+     - 1.7 mA
+     - Metal2 to Metal4, 0.5 um
+     - 3.0 mA
    * - stripe vias
-     - 2 mA
-     - 23 Via1 and 23 Via2
-     - 0.4 mA each: 9.2 mA
+     - 2.5 mA
+     - 17 Via1, Via2 and Via3 (N1), 23 (P1)
+     - 0.4 mA each: 6.8 mA
    * - bus (drain or source)
      - 40 mA
-     - 7 um on Metal2, Metal3 and Metal4
+     - 7 um on Metal2 to Metal4
      - 2 mA/um on each: 42 mA
+   * - bus vias (N1)
+     - 40 mA
+     - 938 Via2, Via3 and Via4, 259 TopVia1
+     - 0.4 mA and 1.4 mA each
+   * - strap
+     - 40 mA
+     - 7 um on Metal5 and TopMetal1
+     - 2 and 15 mA/um
 
-The script checks these figures each time it runs and stops if a stripe cannot carry its share at the drawn pitch.
+Metal1 stops at the diffusion, and a stripe's current crowds where it turns into the bus, so the stripes are drawn 1.7 times as wide as their share needs. The script checks these figures each time it runs and stops if a stripe cannot carry its share at the drawn pitch or a bus's vias carry less than the peak.
+
+Power path
+----------
+
+Current enters each switch terminal at its diffusion contacts and leaves at the terminal's pin on the TopMetal1 strap of the same comb. vss and vout have their pins at the middle of N1's and P1's source straps, and vd at the middle of the plate between the two drain buses.
+
+The rest of the core reaches the switch terminals through the drain and source stubs of the combs, which join the Metal3 trunks of vd, vss and vout as before. These stubs carry no switch current, so each comparator senses vd and its rail (cmp_n vss, cmp_p vout) at the switch's own terminals, outside the straps' resistance. The top cell kobnfc_doubler places the computed resistances between its pins and the core's ports, with the comparators on the core's side.
+
+The gates and the drivers' supplies carry up to 5 mA peaks, so they have wiring of their own on the upper metals, in parallel with the signal tracks:
+
+- Each comb's gate strap is fed at every source stripe by a via stack up to a Metal5 bar that lies between the diffusion and the drain bus. The bar keeps 0.6 um from the bus (rule M5.f), which sets the gap under the drain bus at 3.8 um. The comb has no gate stub on the signal tracks, since such a wire would carry a share of the gate current.
+- The output stages of both comparators (xout_p and xout_n) carry Metal2 to Metal4 along their stripes and two Metal5 bars over them, drains over the upper 60 % of the fingers and sources over the lower part. Metal4 runs on into the channels above and below, where more Via4 reach the bars, since the 4.5 um fingers of cmp_n's xout_n leave too little length for them.
+- Metal5 links join these bars, N1's source strap and P1's source strap to four TopMetal1 columns (vout, gp, gn, vss from the left, 3.4 um wide) beside the hold capacitors. The net whose lowest link is highest takes the leftmost column, so the links at the combs never pass under another column.
+
+kobnfc/power_path.py computes each path from the GDS. It takes the net's shapes on Metal1 to TopMetal2 and their vias, meshes them in cells of at most 0.5 um, and solves the resistor network with the sheet and via resistances of the SG13G2 Process Specification (sections 2.13 and 2.14) raised by 25 % for 85 C. The metals' coefficients (3500 to 3800 ppm/K) give 20 to 22 % over 58 K, and the document gives none for the vias. Current enters at the net's contacts in the path's source boxes in equal shares and leaves at the pin, or for a gate at the switch's gate contacts. The resistance is the dissipated power over the square of the current. The current per um of width in each cell, the current in each via and the current in each contact are held against the limits of section 2.15, at 40 mA for a switch terminal and 5 mA for a gate or a driver's supply. layout/core.py writes the ends of each path beside the GDS (build/gds/core.paths.json). The project row power_path in signoff/kobnfc_doubler.toml holds the largest terminal resistance to at most 0.5 ohm.
+
+The figures below are from ``python3 -m kobnfc.power_path build/gds/core.gds`` on the layout of this script, and on the layout of commit 8566283 (before), whose pins were labels at the top ends of the Metal3 trunks. Both are computed from the drawn layout, not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Path
+     - Before (ohm)
+     - After (ohm)
+     - Before, worst current over limit
+     - After, worst current over limit
+   * - vss, N1 source to pin
+     - 104.27
+     - 0.1028
+     - 100 (Via2)
+     - 0.92 (Metal2)
+   * - vd, N1 drain to pin
+     - 78.52
+     - 0.1096
+     - 100 (Via2)
+     - 0.95 (Metal2)
+   * - vd, P1 drain to pin
+     - 78.42
+     - 0.0795
+     - 100 (Via2)
+     - 0.77 (Metal2)
+   * - vout, P1 source to pin
+     - 103.85
+     - 0.0725
+     - 143 (Metal1)
+     - 0.74 (Metal2)
+   * - gn, cmp_n xout_p and xout_n to N1's gate
+     - 236.1 and 229.3
+     - 12.17 and 14.75
+     - 17.9 (Metal1)
+     - 0.98 (Metal5)
+   * - gp, cmp_p xout_p and xout_n to P1's gate
+     - 301.5 and 295.1
+     - 11.06 and 13.40
+     - 15.6 (Metal1)
+     - 0.98 (Metal5)
+   * - cmp_n supply, xout_p to vout pin and xout_n to vss pin
+     - 68.5 and 69.0
+     - 5.60 and 8.36
+     - 12.5 (Via2)
+     - 0.99 (Metal4)
+   * - cmp_p supply, xout_p to vout pin and xout_n to vss pin
+     - 50.5 and 50.9
+     - 6.47 and 9.11
+     - 12.5 (Via2)
+     - 0.87 (Via2)
+
+The worst figures of the terminals are at the ends of N1's stripes, and those of the gates at the Metal5 links where they enter their columns. The margins are small (0.92 to 0.99 of the limit), and they are held at the peak current. The rms current of a switch at 1.2 V peak, 2 mA and ff_hot is 5.16 mA for N1 and 5.12 mA for P1 (``python3 -m kobnfc.power_path --rms`` on the doubler.txt of the extracted doubler run below, over its last 20 carrier cycles, while each gate is on), at which the terminals stay under 0.13 of their limits. The largest pin current of that run is 17.5 mA, under the 40 mA that the layout is sized for.
+
+Wire resistance beyond these paths is not extracted: the signal wires, the comparators' own nets and the straps' share of the parallel signal tracks are simulated with their capacitance only. The top cell carries the three terminal resistances as plain resistors (rvd, rvss and rvout) and the gate and supply paths are not simulated with their resistance.
 
 Wells and guard rings
 ---------------------
 
-N1 is ringed by a substrate tie on vss and, outside it, an n-well ring on vout, which collects the electrons that N1's drain injects while it is forward biased in start-up. The rings lie between N1 and everything above it. Stubs that leave N1 upward cross the rings on Metal1 through gaps in the rings' metal, with the diffusion left whole, and the vss stub leaves downward on Metal3. P1, xpwd and xpwo share one n-well on nw, tied by a strip along P1's source side and by the taps of the row.
+N1 is ringed by a substrate tie on vss and, outside it, an n-well ring on vout, which collects the electrons that N1's drain injects while it is forward biased in start-up. The rings lie between N1 and everything above it. Stubs that leave N1 upward cross the rings on Metal1 through gaps in the rings' metal, with the diffusion left whole, and the vss stub leaves downward on Metal3. P1, xpwd and xpwo share one n-well on nw, tied by a strip along P1's source side and by the taps of the row. nw is a port of core, so that the top cell can load it with the well's junction, which Magic does not extract. kobnfc.power_path (nw_junction_pf) takes the drawn n-well on nw (1957 um2 and 185 um of perimeter) at the kit's zero-bias figures for the outer junction of its isolation box (70.1 aF/um2, 471 aF/um and 5.6 fF of corners), the nearest junction that the kit models for an n-well over the substrate, which gives 0.230 pF.
 
 Figures
 -------

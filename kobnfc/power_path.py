@@ -247,7 +247,10 @@ class Mesh:
         inside = ((middle_x >= box.left) & (middle_x <= box.right))[:, None] & ((middle_y >= box.bottom) & (middle_y <= box.top))[None, :]
         cells = index[inside & (index >= 0)]
         if not len(cells):
-            raise PowerPathError(f"no {layer} of the net under the pin {box}")
+            # a pin smaller than a cell, such as a bare label, takes the cell under it
+            cells = self.cells(layer, np.array([box.center().x]), np.array([box.center().y]))
+            if cells[0] < 0:
+                raise PowerPathError(f"no {layer} of the net under the pin {box}")
         return cells
 
 

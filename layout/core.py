@@ -68,8 +68,11 @@ GATE_MA = 5.0
 GATE_GAP = 3.8
 WIDE_SPACE = 0.6
 # topmetal1 columns for the gates and the drivers' supplies, clear of the
-# hold capacitors' top plates
-COLUMN_WIDTH = 3.4
+# hold capacitors' top plates. the links and columns are kept narrow and the
+# columns apart, since every fF on a gate is charged each cycle.
+COLUMN_WIDTH = 2.5
+COLUMN_SPACE = 4.0
+LINK_WIDTH = 3.4
 TOPMETAL_SPACE = 1.64
 DRIVER_STRIPE = 0.5
 DRAIN_SHARE = 0.6
@@ -669,23 +672,27 @@ def driver_straps(canvas, part, x, base, trunks):
     return bars
 
 
-def power_columns(canvas, links, left):
+def power_columns(canvas, links, gates, left):
     """TopMetal1 columns from left on, one a net, each joined to its net's metal5 boxes by metal5 links.
 
     The net whose lowest box is highest takes the first column, so the links
-    at the bottom never pass under another column.
+    at the bottom never pass under another column. A gate's links are
+    narrower than its bars, to keep their capacitance low.
     """
     order = sorted(links, key=lambda net: -min(box.bottom for box in links[net]))
     x = left
     for net in order:
-        boxes = links[net]
-        for box in boxes:
-            canvas.box("m5", box.right - 0.1, box.bottom, x + COLUMN_WIDTH, box.top)
-            count = top_vias(canvas, x, box.bottom, x + COLUMN_WIDTH, box.top)
-            if count * TOPVIA_MA < GATE_MA or (box.height() - 0.21) * METAL_MA_PER_UM < GATE_MA:
-                raise LayoutError(f"{net}: a link at y = {box.bottom:.2f} carries under {GATE_MA} mA")
-        canvas.box("tm1", x, min(box.bottom for box in boxes), x + COLUMN_WIDTH, max(box.top for box in boxes))
-        x += COLUMN_WIDTH + TOPMETAL_SPACE
+        bands = []
+        for box in links[net]:
+            middle, width = snap(box.center().y), LINK_WIDTH if net in gates else box.height()
+            low, high = max(box.bottom, middle - width / 2), min(box.top, middle + width / 2)
+            canvas.box("m5", box.right - 0.1, low, x + COLUMN_WIDTH, high)
+            count = top_vias(canvas, x, low, x + COLUMN_WIDTH, high)
+            if count * TOPVIA_MA < GATE_MA or (high - low - 0.21) * METAL_MA_PER_UM < GATE_MA:
+                raise LayoutError(f"{net}: a link at y = {low:.2f} carries under {GATE_MA} mA")
+            bands.append((low, high))
+        canvas.box("tm1", x, min(low for low, _ in bands), x + COLUMN_WIDTH, max(high for _, high in bands))
+        x += COLUMN_WIDTH + COLUMN_SPACE
     return x
 
 
@@ -852,8 +859,10 @@ def build():
     for index, (*_, spots, _) in enumerate(placed):
         for x, part in spots:
             if isinstance(part, Comb):
+                # right of the comb the link may be wider than the bar
                 net, box = part.gate_link(x, bases[index])
-                links.setdefault(net, []).append(box)
+                middle = box.center().y
+                links.setdefault(net, []).append(pya.DBox(box.left, middle - LINK_WIDTH / 2, box.right, middle + LINK_WIDTH / 2))
                 _, (source, bus) = part.buses(x, bases[index])
                 links.setdefault(source, []).append(bus)
     gate_nets = set(links) - set(pins)
@@ -864,7 +873,7 @@ def build():
                 for net, bar in driver_straps(canvas, part, x, bases[index], crossing).items():
                     links.setdefault(net, []).append(bar)
     left = max(x + part.width for *_, spots, _ in placed for x, part in spots if isinstance(part, (Comb, Capacitor)))
-    power_columns(canvas, links, left + TOPMETAL_SPACE)
+    power_columns(canvas, links, gate_nets, left + TOPMETAL_SPACE)
 
     for net, strap in pins.items():
         side = min(strap.width(), strap.height(), PIN_SIDE)
