@@ -163,6 +163,21 @@ Well load refused by LVS
 Extracted core falling back into start-up
    In the first drawing every net ran to one column of trunks beside the widest row, and the rppd stood upright in rows up to 96 um tall, so the comparators' own nets carried 90 to 160 fF of wire (sense 134 fF and common 138 fF in cmp_n). On the core bench at tt the doubler fell back into start-up and printed no figure, and the doubler bench printed none either. The resistors now lie along their rows, each comparator's trunks run among its own devices, its rows are grouped by function, and the tracks of each channel are ordered by the side their stubs come from. Those nets now carry 2 to 29 fF, and the core bench at tt gives vout_ratio 0.8867, pce_pct 72.736 and reverse_pct 24.613, against 0.90139, 74.13 and 14.682 for the schematic, without its wire loads, on the same bench.
 
+Power path through signal wires
+   Each switch terminal left its comb through one 0.3 um stub, one via and a 0.3 um Metal2 track to a 1 um Metal3 trunk, and its pin was a label at the top of that trunk. kobnfc.power_path gives 78 to 104 ohm from a terminal's contacts to its pin at 85 C (layout of commit 8566283), against switch on-resistances of 9.5 and 16 ohm, and 100 to 143 times the current limit at 40 mA, and capacitance-only extraction hid both. Each bus now carries straps on Metal5 and TopMetal1 with via arrays over its whole area, and the pins sit on the straps (doc/layout.rst, Power path).
+
+Stripes over their limit where Metal1 ends
+   With the first straps the ends of N1's stripes reached 1.62 times the Metal2 limit at 40 mA. Metal1 stops at the diffusion, so between the diffusion and the bus the stripe's current ran on Metal2 and Metal3 alone, mostly on Metal2, and crowded where it turned into the bus. The stripes now carry Metal4 too, are 1.7 times as wide as their share needs, and have Via2 and Via3 in the gap under the drain bus, which gives 0.95.
+
+Gate current on a signal stub
+   With the gates fed from Metal5, the comb's gate stub to its signal track stayed in parallel and carried about 0.3 mA, 1.01 times the limit of its 0.28 um Metal1. The combs have no gate stub now, and the gate reaches the rest of its net through its TopMetal1 column.
+
+Short driver fingers
+   The output stage xout_n of cmp_n has 4.5 um fingers, too short to hold the Via4 of both its Metal5 bars. With the bars split at the middle of the fingers its source path reached 1.91 times the Via4 limit at 5 mA. The drains now take 60 % of the fingers, and each stripe's Metal4 runs on into the channel with more Via4, which gives 0.98.
+
+Gate wire capacitance
+   The first gate wiring (3.4 um columns 1.64 um apart, links as tall as the drivers' bars) added 129 fF to gn and 166 fF to gp in Magic's extraction, and PCE at tt, 1.4 V and 1 mA fell from 76.539 % with the straps alone to 75.812 % (extracted, scratch runs). The gate links are now 3.4 um, the columns 2.5 um wide and 4 um apart, which leaves 95 fF on gn and 129 fF on gp over the layout of commit 8566283, and PCE at 75.969 % (doc/layout.rst, Figures).
+
 Model
 -----
 

@@ -116,7 +116,7 @@ The gates and the drivers' supplies carry up to 5 mA peaks, so they have wiring 
 
 - Each comb's gate strap is fed at every source stripe by a via stack up to a Metal5 bar that lies between the diffusion and the drain bus. The bar keeps 0.6 um from the bus (rule M5.f), which sets the gap under the drain bus at 3.8 um. The comb has no gate stub on the signal tracks, since such a wire would carry a share of the gate current.
 - The output stages of both comparators (xout_p and xout_n) carry Metal2 to Metal4 along their stripes and two Metal5 bars over them, drains over the upper 60 % of the fingers and sources over the lower part. Metal4 runs on into the channels above and below, where more Via4 reach the bars, since the 4.5 um fingers of cmp_n's xout_n leave too little length for them.
-- Metal5 links join these bars, N1's source strap and P1's source strap to four TopMetal1 columns (vout, gp, gn, vss from the left, 3.4 um wide) beside the hold capacitors. The net whose lowest link is highest takes the leftmost column, so the links at the combs never pass under another column.
+- Metal5 links join these bars, N1's source strap and P1's source strap to four TopMetal1 columns (vout, gp, gn, vss from the left, 2.5 um wide and 4 um apart) beside the hold capacitors. The net whose lowest link is highest takes the leftmost column, so the links at the combs never pass under another column. The gates' links are 3.4 um wide, narrower than the drivers' bars, since every fF on a gate is charged each cycle.
 
 kobnfc/power_path.py computes each path from the GDS. It takes the net's shapes on Metal1 to TopMetal2 and their vias, meshes them in cells of at most 0.5 um, and solves the resistor network with the sheet and via resistances of the SG13G2 Process Specification (sections 2.13 and 2.14) raised by 25 % for 85 C. The metals' coefficients (3500 to 3800 ppm/K) give 20 to 22 % over 58 K, and the document gives none for the vias. Current enters at the net's contacts in the path's source boxes in equal shares and leaves at the pin, or for a gate at the switch's gate contacts. The resistance is the dissipated power over the square of the current. The current per um of width in each cell, the current in each via and the current in each contact are held against the limits of section 2.15, at 40 mA for a switch terminal and 5 mA for a gate or a driver's supply. layout/core.py writes the ends of each path beside the GDS (build/gds/core.paths.json). The project row power_path in signoff/kobnfc_doubler.toml holds the largest terminal resistance to at most 0.5 ohm.
 
@@ -153,28 +153,28 @@ The figures below are from ``python3 -m kobnfc.power_path build/gds/core.gds`` o
      - 0.74 (Metal2)
    * - gn, cmp_n xout_p and xout_n to N1's gate
      - 236.1 and 229.3
-     - 12.17 and 14.75
+     - 14.27 and 15.28
      - 17.9 (Metal1)
-     - 0.98 (Metal5)
+     - 0.96 (Metal5)
    * - gp, cmp_p xout_p and xout_n to P1's gate
      - 301.5 and 295.1
-     - 11.06 and 13.40
+     - 13.17 and 14.32
      - 15.6 (Metal1)
-     - 0.98 (Metal5)
+     - 0.92 (Metal5)
    * - cmp_n supply, xout_p to vout pin and xout_n to vss pin
      - 68.5 and 69.0
-     - 5.60 and 8.36
+     - 6.28 and 9.33
      - 12.5 (Via2)
-     - 0.99 (Metal4)
+     - 0.98 (Metal4)
    * - cmp_p supply, xout_p to vout pin and xout_n to vss pin
      - 50.5 and 50.9
-     - 6.47 and 9.11
+     - 7.46 and 10.39
      - 12.5 (Via2)
-     - 0.87 (Via2)
+     - 0.97 (Via2)
 
-The worst figures of the terminals are at the ends of N1's stripes, and those of the gates at the Metal5 links where they enter their columns. The margins are small (0.92 to 0.99 of the limit), and they are held at the peak current. The rms current of a switch at 1.2 V peak, 2 mA and ff_hot is 5.16 mA for N1 and 5.12 mA for P1 (``python3 -m kobnfc.power_path --rms`` on the doubler.txt of the extracted doubler run below, over its last 20 carrier cycles, while each gate is on), at which the terminals stay under 0.13 of their limits. The largest pin current of that run is 17.5 mA, under the 40 mA that the layout is sized for.
+The worst figures of the terminals are at the ends of N1's stripes, and those of the gates and supplies on the output stages' stripes and bars, and on the single Via2 where a driver's signal track meets the vss trunk, in parallel with its column. The margins are small, up to 0.98 of the limit, and they are held at the peak current. The rms current of a switch at 1.2 V peak, 2 mA and ff_hot is 5.18 mA for N1 and 5.14 mA for P1 (``python3 -m kobnfc.power_path --rms`` on the doubler.txt of the extracted doubler run below, over its last 20 carrier cycles, while each gate is on), at which the terminals stay under 0.13 of their limits. The largest pin current of that run is 17.7 mA, under the 40 mA that the layout is sized for.
 
-Wire resistance beyond these paths is not extracted: the signal wires, the comparators' own nets and the straps' share of the parallel signal tracks are simulated with their capacitance only. The top cell carries the three terminal resistances as plain resistors (rvd, rvss and rvout) and the gate and supply paths are not simulated with their resistance.
+Wire resistance beyond these terminals is not extracted. The top cell carries the three terminal resistances as plain resistors (rvd, rvss and rvout), while the gate and supply paths, the signal wires and the comparators' own nets are simulated with their capacitance only.
 
 Wells and guard rings
 ---------------------
@@ -184,7 +184,7 @@ N1 is ringed by a substrate tie on vss and, outside it, an n-well ring on vout, 
 Figures
 -------
 
-Every figure below comes from the layout drawn by layout/core.py as of commit c0cd49c on branch layout, by the run named.
+Every figure below comes from the layout drawn by layout/core.py on this branch, by the run named. The layout of commit 8566283, before the power path, was drawn and run the same way for the comparison.
 
 .. list-table::
    :header-rows: 1
@@ -197,63 +197,75 @@ Every figure below comes from the layout drawn by layout/core.py as of commit c0
      - 0
      - ``signoff run signoff/core.toml --only drc,lvs,pex``
    * - LVS
-     - 134 devices and 17 ports match
+     - 134 devices and 18 ports match
      - same run
    * - core.area_um2 (bounding box)
-     - 62915 um2 (133.4 x 471.5 um)
+     - 64166 um2 (134.5 x 477.3 um), 63249 um2 before
      - same run
    * - core.wiring_fF
-     - 2022.4 fF
+     - 2254.9 fF, 1809.0 fF before
      - same run
    * - N1 with its rings
-     - 51.3 x 35.2 um (1809 um2)
+     - 43.5 x 35.3 um (1537 um2)
      - geometry of the GDS
    * - P1 with its well and buses
-     - 75.7 x 28.4 um (2150 um2)
+     - 47.5 x 31.0 um (1474 um2)
      - geometry of the GDS
 
-Most of the height goes to channels and to the straight rppd. The comparators' own nets carry 2 to 29 fF of wire each (trip is the largest), and the gates gn and gp 175 fF and 221 fF in all.
+Most of the height goes to channels and to the straight rppd. In Magic's extraction the gates gn and gp carry 245 fF and 305 fF of wire, against 150 fF and 176 fF before, most of the increase in their TopMetal1 columns and Metal5 links. The extracted netlist has 976 elements against 965 before, so the straps add almost no nodes.
 
-The extracted core is simulated within the doubler with bias and startup as schematics. Its netlist holds each finger as a device of its own, and a doubler run takes 2.5 times as long as with the schematic. The runs below are at tt, 1.4 V peak and 1 mA, on the doubler bench (``signoff sim signoff/kobnfc_doubler.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0``) and on the core bench (``signoff sim signoff/core.toml core --corner tt``). The schematic runs add ``--schematic`` and use the cells without their wire loads.
+The extracted core is simulated within the doubler with bias and startup as schematics, and the top cell carries the computed terminal resistances and the well's junction. The runs below are ``signoff sim signoff/kobnfc_doubler.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0 --out build/doubler_tt``, the same at ``--corner ff_hot --at vdd=1.2 --at iload=0.002``, and ``signoff sim signoff/core.toml core --corner tt --at iload=0.001 --samples 0``. CPU time is the user time of ``time`` on each run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 14 14 14 18
+   :widths: 26 14 14 14 14 18
 
-   * - Bench, core netlist
+   * - Run, layout
      - vout_ratio
      - pce_pct
      - reverse_pct
-     - qn_pc
-     - run time
-   * - doubler, extracted
-     - 0.93579
-     - 75.572
-     - 1.981
-     - 94.2
-     - 7 min 51 s
-   * - doubler, schematic
-     - 0.92866
-     - 75.909
-     - 1.307
-     - 93.68
-     - 3 min 10 s
-   * - core, extracted
-     - 0.8867
-     - 72.736
-     - 24.613
-     - 121.06
-     - 4 min 3 s
-   * - core, schematic
-     - 0.90139
-     - 74.13
-     - 14.682
-     - 108.17
-     - 1 min 56 s
+     - missed_cycles
+     - CPU time
+   * - doubler tt, 1.4 V, 1 mA, before
+     - 0.91162
+     - 76.653
+     - 0.5
+     - 0
+     - 3 min 45 s
+   * - doubler tt, 1.4 V, 1 mA, after
+     - 0.909
+     - 75.969
+     - 0.528
+     - 0
+     - 3 min 48 s
+   * - doubler ff_hot, 1.2 V, 2 mA, before
+     - 0.83018
+     - 77.268
+     - 0.138
+     - 0
+     - 4 min 21 s
+   * - doubler ff_hot, 1.2 V, 2 mA, after
+     - 0.82702
+     - 76.687
+     - 0.149
+     - 0
+     - 4 min 32 s
+   * - core tt, 1 mA, before
+     - 0.88228
+     - 75.886
+     - 6.032
+     - 0
+     - 1 min 57 s
+   * - core tt, 1 mA, after
+     - 0.87909
+     - 75.161
+     - 6.262
+     - 0
+     - 1 min 42 s
 
-The comparators were designed with no wire load on their inner nodes, and the drawn wiring slows them. On the stiff source of the core bench this raises the reverse charge from 14.7 to 24.6% of the forward charge. On the coil of the doubler bench it moves the figures by less than a point.
+The terminal resistances and the well's junction cost little. With the straps alone, before the gate wiring, the tt run gave 0.90903, 76.539 % and 0.524 % (scratch run). The rest of the loss in PCE, 0.57 point at tt, is the gates' wire capacitance, charged every cycle (doc/failures.rst, Gate wire capacitance). The core bench's reverse charge rises from 6.032 to 6.262 % at tt, and its row core_reverse stays open (signoff/pending). The before figures at tt equal those of the CI run of commit 9d0cdbe. The CPU time of the runs does not change.
 
 Rebuilding
 ----------
 
-``make layout`` writes build/gds/core.gds, and ``make signoff`` runs it first. ``signoff extract signoff/core.toml core`` matches the layout with the schematic in seconds and writes build/extracted/core.spice. ``signoff run signoff/core.toml --only drc,lvs,pex`` runs the drawn checks. The planted fault foot_via_missing in signoff/core.toml leaves out the Via1 of one comparator net and must fail LVS.
+``make layout`` writes build/gds/core.gds and the ends of its power paths (build/gds/core.paths.json), and ``make signoff`` runs it first. ``python3 -m kobnfc.power_path build/gds/core.gds`` prints the power path's figures and writes build/power_path/report.txt. ``signoff extract signoff/core.toml core`` matches the layout with the schematic in seconds and writes build/extracted/core.spice. ``signoff run signoff/core.toml --only drc,lvs,pex`` runs the drawn checks. The planted fault foot_via_missing in signoff/core.toml leaves out the Via1 of one comparator net and must fail LVS, which ``signoff run signoff/core.toml --only faults`` shows.

@@ -53,10 +53,9 @@ DRIVERS = {"xout_p", "xout_n"}
 # each, TopMetal1 15 mA/um. each stripe carries its share on Metal2 to Metal4
 # in parallel, each bus on Metal2 to Metal4, and the straps over the buses on
 # Metal5 and TopMetal1. metal1 stops at the diffusion, and a stripe's current
-# crowds where it turns into the bus, so the stripes are half as wide again
-# as their share needs.
+# crowds where it turns into the bus, so the stripes are 1.7 times as wide as
+# their share needs.
 PEAK_MA = 40.0
-METAL1_MA = 0.36
 METAL_MA_PER_UM = 2.0
 VIA_MA = 0.4
 CONTACT_MA = 0.3
@@ -696,7 +695,7 @@ def power_columns(canvas, links, gates, left):
     return x
 
 
-def power_paths(placed, bases, pins):
+def power_paths(placed, bases):
     """Ends of the paths that carry the switch and gate currents, for kobnfc.power_path."""
     combs, drivers = [], {}
     for index, (*_, spots, _) in enumerate(placed):
@@ -724,6 +723,16 @@ def power_paths(placed, bases, pins):
             paths.append({"name": f"{drain}_{direction}", "kind": "gate", "probe": driver_probes[drain], "from": [box], "to": [gate]})
             paths.append({"name": f"{source}_{block}", "kind": "supply", "probe": driver_probes[source], "from": [box], "pin": source})
     return paths, wells
+
+
+def rounded(value):
+    if isinstance(value, float):
+        return round(value, 4)
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, list):
+        return [rounded(item) for item in value]
+    return value
 
 
 def build():
@@ -854,6 +863,7 @@ def build():
                     for layer in ("m4", "m5", "tm1"):
                         canvas.box(layer, strap.left, box.top - 0.5, strap.right, box_above.bottom + 0.5)
                     pins[net] = strap
+
     # gates and drivers' supplies on metal5 and topmetal1
     links = {}
     for index, (*_, spots, _) in enumerate(placed):
@@ -921,8 +931,8 @@ def build():
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)
     with open(os.path.join(ROOT, PATHS), "w") as handle:
-        paths, wells = power_paths(placed, bases, pins)
-        json.dump({"paths": paths, "wells": wells}, handle, indent=1)
+        paths, wells = power_paths(placed, bases)
+        json.dump(rounded({"paths": paths, "wells": wells}), handle, indent=1)
     box = top.dbbox()
     print(f"{OUTPUT}: {len(devices)} devices in {len(rows)} rows, {len(trunk_x)} trunks, {box.width():.1f} x {box.height():.1f} um")
 

@@ -15,3 +15,5 @@ blocks/truncated_row.txt is a wrdata file in the form that the comparator deck o
 blocks/top_cell.spice is a top cell in the form of cells/kobnfc_doubler.spice with two wire loads on vin, written in both node orders and one pump capacitor, blocks/top_cell_bare.spice the same cell without them, and blocks/top_cell_garbled.spice one whose value carries a unit that the reader must refuse. model_bench/ holds a header, a netlist and a post step output in the forms that the model bench reads.
 
 model_sweep/ holds the inputs of the model sweep tests: a parameter file, a range folder, a start-up folder and garbled copies, described in model_sweep/README.md.
+
+power_path/ holds the layouts of the power path tests, written by power_path/generate.py (`python3 generate.py` in that folder) as lists of boxes by layer, with their pins and paths. tests/test_power_path.py draws each as a GDS at run time. strap.json is a 1 um pad with 4 contacts and 4 Via1 and 21 um of 1 um Metal2 to a pin, wide.json the same with 40 contacts and vias on a larger pad, so that the Metal2 strip sets the worst current, pair.json two such straps of 21 and 41 um on separate nets, and well.json one square n-well of 10 um. garbled.gds is a text file in place of a GDS, which the computation must refuse. The doubler runs that the rms tests read are synthetic and are generated in the test.
