@@ -135,7 +135,7 @@ xpower_good vout vss su ipg pg power_good
 * (vss_ohm, vd_n1_ohm and vout_ohm; vd takes N1's path, the larger of its
 * two). the comparators sit on the core's side, since they tap the switches'
 * own terminals.
-rvd vd vd_core 0.1096
+rvd vd vd_core 0.1104
 rvss vss vss_core 0.1028
 rvout vout vout_core 0.0725
 

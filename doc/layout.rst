@@ -114,7 +114,7 @@ The rest of the core reaches the switch terminals through the drain and source s
 
 The gates and the drivers' supplies carry up to 5 mA peaks, so they have wiring of their own on the upper metals, in parallel with the signal tracks:
 
-- Each comb's gate strap is fed at every source stripe by a via stack up to a Metal5 bar that lies between the diffusion and the drain bus. The bar keeps 0.6 um from the bus (rule M5.f), which sets the gap under the drain bus at 3.8 um. The comb has no gate stub on the signal tracks, since such a wire would carry a share of the gate current.
+- Each comb's gate strap is fed at every source stripe by a via stack up to a Metal5 bar that lies between the diffusion and the drain bus. The bar keeps 0.6 um from the bus (rule M5.f), which sets the gap under the drain bus at 3.8 um. The comb's gate stub to its signal track lies in parallel with the bar and carries a share of the gate current, so it is 0.6 um wide.
 - The output stages of both comparators (xout_p and xout_n) carry Metal2 to Metal4 along their stripes and two Metal5 bars over them, drains over the upper 60 % of the fingers and sources over the lower part. Metal4 runs on into the channels above and below, where more Via4 reach the bars, since the 4.5 um fingers of cmp_n's xout_n leave too little length for them.
 - Metal5 links join these bars, N1's source strap and P1's source strap to four TopMetal1 columns (vout, gp, gn, vss from the left, 2.5 um wide and 4 um apart) beside the hold capacitors. The net whose lowest link is highest takes the leftmost column, so the links at the combs never pass under another column. The gates' links are 3.4 um wide, narrower than the drivers' bars, since every fF on a gate is charged each cycle.
 
@@ -138,12 +138,12 @@ The figures below are from ``python3 -m kobnfc.power_path build/gds/core.gds`` o
      - 0.92 (Metal2)
    * - vd, N1 drain to pin
      - 78.52
-     - 0.1096
+     - 0.1104
      - 100 (Via2)
      - 0.95 (Metal2)
    * - vd, P1 drain to pin
      - 78.42
-     - 0.0795
+     - 0.0803
      - 100 (Via2)
      - 0.77 (Metal2)
    * - vout, P1 source to pin
@@ -153,26 +153,26 @@ The figures below are from ``python3 -m kobnfc.power_path build/gds/core.gds`` o
      - 0.74 (Metal2)
    * - gn, cmp_n xout_p and xout_n to N1's gate
      - 236.1 and 229.3
-     - 14.27 and 15.28
+     - 13.63 and 14.55
      - 17.9 (Metal1)
-     - 0.96 (Metal5)
+     - 0.96 (Via2)
    * - gp, cmp_p xout_p and xout_n to P1's gate
      - 301.5 and 295.1
-     - 13.17 and 14.32
+     - 12.75 and 13.63
      - 15.6 (Metal1)
-     - 0.92 (Metal5)
+     - 0.88 (Metal5)
    * - cmp_n supply, xout_p to vout pin and xout_n to vss pin
      - 68.5 and 69.0
-     - 6.28 and 9.33
+     - 6.28 and 9.35
      - 12.5 (Via2)
      - 0.98 (Metal4)
    * - cmp_p supply, xout_p to vout pin and xout_n to vss pin
      - 50.5 and 50.9
-     - 7.46 and 10.39
+     - 7.46 and 10.41
      - 12.5 (Via2)
      - 0.97 (Via2)
 
-The worst figures of the terminals are at the ends of N1's stripes, and those of the gates and supplies on the output stages' stripes and bars, and on the single Via2 where a driver's signal track meets the vss trunk, in parallel with its column. The margins are small, up to 0.98 of the limit, and they are held at the peak current. The rms current of a switch at 1.2 V peak, 2 mA and ff_hot is 5.18 mA for N1 and 5.14 mA for P1 (``python3 -m kobnfc.power_path --rms`` on the doubler.txt of the extracted doubler run below, over its last 20 carrier cycles, while each gate is on), at which the terminals stay under 0.13 of their limits. The largest pin current of that run is 17.7 mA, under the 40 mA that the layout is sized for.
+The worst figures of the terminals are at the ends of N1's stripes, and those of the gates and supplies on the output stages' stripes and bars, and on the single Via2 where a driver's signal track meets its trunk, in parallel with its column. The margins are small, up to 0.98 of the limit, and they are held at the peak current. The rms current of a switch at 1.2 V peak, 2 mA and ff_hot is 5.18 mA for N1 and 5.14 mA for P1 (``python3 -m kobnfc.power_path --rms`` on the doubler.txt of the extracted doubler run below, over its last 20 carrier cycles, while each gate is on), at which the terminals stay under 0.13 of their limits. The largest pin current of that run is 17.7 mA, under the 40 mA that the layout is sized for.
 
 Wire resistance beyond these terminals is not extracted. The top cell carries the three terminal resistances as plain resistors (rvd, rvss and rvout), while the gate and supply paths, the signal wires and the comparators' own nets are simulated with their capacitance only.
 

@@ -15,8 +15,8 @@ import klayout.db as db
 
 # typical sheet and via resistances of the SG13G2 Process Specification
 # (sections 2.13 and 2.14, measured at 27 C), and its current limits (section
-# 2.15, 11 years at 105 C). the limits of lines under 0.3 um (0.36 um on
-# Metal1) are totals, which the per-um figure never exceeds there.
+# 2.15, 11 years at 105 C). lines under 0.3 um (0.36 um on Metal1) have a
+# total limit instead, which the per-um figure is stricter than.
 CONDUCTORS = {
     "m1": {"gds": (8, 0), "ohm_sq": 0.110, "ma_um": 1.0},
     "m2": {"gds": (10, 0), "ohm_sq": 0.088, "ma_um": 2.0},
@@ -43,6 +43,8 @@ NWELL = (31, 0)
 WELL_AF_UM2 = 70.13
 WELL_AF_UM = 471.3
 WELL_CORNERS_FF = 5.6
+
+# pins and labels of a layer, by gds datatype
 PIN_PURPOSE = 2
 TEXT_PURPOSE = 25
 
@@ -62,8 +64,8 @@ RMS_MA = {"power": 5.2}
 CARRIER_HZ = 13.56e6
 WINDOW_CYCLES = 20
 
-MAX_CELL = 500
-UNIT = 0.001
+# mesh cells of at most 0.5 um
+MAX_CELL_UM = 0.5
 
 
 class PowerPathError(Exception):
@@ -145,7 +147,7 @@ def boxes_of(region):
     return boxes
 
 
-def grid(edges, limit=MAX_CELL):
+def grid(edges, limit):
     lines = sorted(set(edges))
     out = [lines[0]]
     for start, stop in zip(lines, lines[1:]):
@@ -158,14 +160,15 @@ class Mesh:
     """Cells of each conductor of one net, with conductances between them."""
 
     def __init__(self, layout, net):
-        self.layers, self.count = {}, 0
+        self.layers, self.count, self.unit = {}, 0, layout.layout.dbu
+        limit = round(MAX_CELL_UM / self.unit)
         rows, columns, values, self.edges = [], [], [], []
         for name, conductor in CONDUCTORS.items():
             boxes = boxes_of(layout.shapes(net, name))
             if not boxes:
                 continue
-            xs = grid([box.left for box in boxes] + [box.right for box in boxes])
-            ys = grid([box.bottom for box in boxes] + [box.top for box in boxes])
+            xs = grid([box.left for box in boxes] + [box.right for box in boxes], limit)
+            ys = grid([box.bottom for box in boxes] + [box.top for box in boxes], limit)
             covered = np.zeros((len(xs) - 1, len(ys) - 1), dtype=bool)
             for box in boxes:
                 covered[np.searchsorted(xs, box.left):np.searchsorted(xs, box.right),
@@ -176,7 +179,7 @@ class Mesh:
             self.layers[name] = (xs, ys, index)
 
             sheet = conductor["ohm_sq"] * HOT
-            width, height = np.diff(xs) * UNIT, np.diff(ys) * UNIT
+            width, height = np.diff(xs) * self.unit, np.diff(ys) * self.unit
             for axis in (0, 1):
                 first = index[:-1, :] if axis == 0 else index[:, :-1]
                 second = index[1:, :] if axis == 0 else index[:, 1:]
@@ -202,7 +205,7 @@ class Mesh:
             ys = np.array([point.y for point in points])
             below, above = self.cells(lower, xs, ys), self.cells(upper, xs, ys)
             if (below < 0).any() or (above < 0).any():
-                raise PowerPathError(f"a {name} off its metal near ({xs[0] * UNIT}, {ys[0] * UNIT})")
+                raise PowerPathError(f"a {name} off its metal near ({xs[0] * self.unit}, {ys[0] * self.unit})")
             self.vias.append((name, below, above, np.full(len(points), 1 / (via["ohm"] * HOT)), xs, ys))
 
         for name, axis, first, second, conductance, _ in self.edges:
@@ -238,9 +241,11 @@ class Mesh:
     def where(self, layer, cell):
         grid_x, grid_y, index = self.layers[layer]
         i, j = np.argwhere(index == cell)[0]
-        return f"({(grid_x[i] + grid_x[i + 1]) / 2 * UNIT:.2f}, {(grid_y[j] + grid_y[j + 1]) / 2 * UNIT:.2f})"
+        return f"({(grid_x[i] + grid_x[i + 1]) / 2 * self.unit:.2f}, {(grid_y[j] + grid_y[j + 1]) / 2 * self.unit:.2f})"
 
     def cells_in(self, layer, box):
+        if layer not in self.layers:
+            raise PowerPathError(f"no {layer} of the net under the pin {box}")
         grid_x, grid_y, index = self.layers[layer]
         middle_x = (grid_x[:-1] + grid_x[1:]) / 2
         middle_y = (grid_y[:-1] + grid_y[1:]) / 2
@@ -336,7 +341,7 @@ def solve(layout, path):
     for name, below, above, conductance, xs, ys in mesh.vias:
         flow = np.abs(conductance * (voltage[below] - voltage[above]))
         via = int(np.argmax(flow))
-        worst = max(worst, (flow[via] * 1e3 / VIAS[name]["ma"], f"{name} at ({xs[via] * UNIT:.2f}, {ys[via] * UNIT:.2f})"))
+        worst = max(worst, (flow[via] * 1e3 / VIAS[name]["ma"], f"{name} at ({xs[via] * mesh.unit:.2f}, {ys[via] * mesh.unit:.2f})"))
     return resistance, worst
 
 

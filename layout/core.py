@@ -66,6 +66,7 @@ CROWDING = 1.7
 GATE_MA = 5.0
 GATE_GAP = 3.8
 WIDE_SPACE = 0.6
+GATE_STUB_WIDTH = 0.6
 # topmetal1 columns for the gates and the drivers' supplies, clear of the
 # hold capacitors' top plates. the links and columns are kept narrow and the
 # columns apart, since every fF on a gate is charged each cycle.
@@ -344,10 +345,9 @@ class Comb:
             self.frame = self.frame.enlarged(pya.DVector(4.0, 4.0))
 
         # stubs in local coordinates, drains up. the drain and source stubs
-        # are the comparators' taps on the switch's own terminals. the gate
-        # has no stub, since a signal wire beside its metal5 bar would carry
-        # a share of the gate current.
-        stubs = [(self.right - 1.0, high - 0.3, drain, "up"), (self.right - 1.0, low + 0.3, source, "down")]
+        # are the comparators' taps on the switch's own terminals.
+        stubs = [(self.right - 1.0, high - 0.3, drain, "up"), (self.right - 1.0, low + 0.3, source, "down"),
+                 (self.gate_x, h + 0.38, gate, "up")]
         if rings:
             stubs.append((self.frame.left + 2.5, self.frame.top - 1.5, "vout", "up"))
         else:
@@ -895,9 +895,12 @@ def build():
         for x, part in spots:
             for dx, dy, net, way in part.stubs:
                 sx, sy = x + dx, bases[index] + dy
+                # a comb's gate stub carries a share of the gate current
+                # beside the metal5 bar, so it is wider
+                width = GATE_STUB_WIDTH if isinstance(part, Comb) and net == part.nets["gate"] else UP_WIDTH
                 if way == "up":
                     ty = tracks[index + 1][net]
-                    canvas.box("m1", sx - UP_WIDTH / 2, sy - 0.14, sx + UP_WIDTH / 2, ty + 0.2)
+                    canvas.box("m1", sx - width / 2, sy - 0.14, sx + width / 2, ty + 0.2)
                     canvas.square("via1", sx, ty, VIA)
                 else:
                     ty = tracks[index][net]

@@ -16,16 +16,18 @@ rlow pin 0 {1+1e12*code}
 * the nodes between stacked off devices have no dc path but leakage
 .option rshunt=1e10
 
-* active mode
+* active mode from 12 ns on. the operating point is taken in the start-up
+* state, since the active one was found only by source stepping, and on some
+* drawn cores not at all. the first ramp starts after 200 ns.
 vsupply vout 0 {vrail}
-vsu su 0 0
-vsub sub vout 0
+vsu su 0 pwl(0 {vrail} 10n {vrail} 12n 0)
+vsub sub 0 pwl(0 0 10n 0 12n {vrail})
 
 xcore vd_core vout_core vss_core su sub vgnr vgpr ibn ibp on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 nw core
 xbias vout 0 ibn ibp isu bok ipg bias
 
 * power path of kobnfc_doubler
-rvd vd vd_core 0.1096
+rvd vd vd_core 0.1104
 rvss 0 vss_core 0.1028
 rvout vout vout_core 0.0725
 xwnw nw vss_core cparasitic c=0.230p

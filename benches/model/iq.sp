@@ -23,7 +23,7 @@ xstartup vout 0 isu bok su sub vgnr vgpr startup
 xpower_good vout 0 su ipg pg power_good
 
 * power path of kobnfc_doubler
-rvd vd vd_core 0.1096
+rvd vd vd_core 0.1104
 rvss 0 vss_core 0.1028
 rvout vout vout_core 0.0725
 xwnw nw vss_core cparasitic c=0.230p

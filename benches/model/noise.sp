@@ -27,7 +27,7 @@ xcore vd_core vout_core vss_core su sub vgnr vgpr ibn ibp code_low code_high cod
 xbias vout 0 ibn ibp isu bok ipg bias
 
 * power path of kobnfc_doubler
-rvd vd vd_core 0.1096
+rvd vd vd_core 0.1104
 rvss 0 vss_core 0.1028
 rvout vout vout_core 0.0725
 xwnw nw vss_core cparasitic c=0.230p

@@ -8,10 +8,13 @@ kobnfc_doubler pass device on-resistance
 
 .param vds_low=0.01 vds_high=0.03 phase=100n
 
-* active mode, default offset codes
+* active mode from 12 ns on, default offset codes. the operating point is
+* taken in the start-up state, since the active one was found only by source
+* stepping, and on some drawn cores not at all. the first plateau starts
+* after 70 ns.
 vsupply vout 0 {vrail}
-vsu su 0 0
-vsub sub vout 0
+vsu su 0 pwl(0 {vrail} 10n {vrail} 12n 0)
+vsub sub 0 pwl(0 0 10n 0 12n {vrail})
 vcode_high code_high vout 0
 vcode_low code_low 0 0
 
@@ -27,7 +30,7 @@ xcore vd_core vout_core vss_core su sub vgnr vgpr ibn ibp code_low code_high cod
 xbias vout 0 ibn ibp isu bok ipg bias
 
 * power path of kobnfc_doubler
-rvd vd vd_core 0.1096
+rvd vd vd_core 0.1104
 rvss 0 vss_core 0.1028
 rvout vout vout_core 0.0725
 xwnw nw vss_core cparasitic c=0.230p
