@@ -176,7 +176,7 @@ Short driver fingers
    The output stage xout_n of cmp_n has 4.5 um fingers, too short to hold the Via4 of both its Metal5 bars. With the bars split at the middle of the fingers its source path reached 1.91 times the Via4 limit at 5 mA. The drains now take 60 % of the fingers, and each stripe's Metal4 runs on into the channel with more Via4, which gives 0.98.
 
 Gate wire capacitance
-   The first gate wiring (3.4 um columns 1.64 um apart, links as tall as the drivers' bars) added 129 fF to gn and 166 fF to gp in Magic's extraction, and PCE at tt, 1.4 V and 1 mA fell from 76.539 % with the straps alone to 75.812 % (extracted, scratch runs). The gate links are now 3.4 um, the columns 2.5 um wide and 4 um apart, which leaves 95 fF on gn and 129 fF on gp over the layout of commit 8566283, and PCE at 75.969 % (doc/layout.rst, Figures).
+   The first gate wiring (3.4 um columns 1.64 um apart, links as tall as the drivers' bars) added 129 fF to gn and 166 fF to gp in Magic's extraction, and PCE at tt, 1.4 V and 1 mA fell from 76.539 % with the straps alone to 75.812 % (extracted, scratch runs). With the gate links 3.4 um wide and the columns 2.5 um wide and 4 um apart, PCE was 75.969 %. With the combs' gate stubs kept (Gate current on a signal stub), gn and gp carry 117 fF and 148 fF more than on the layout of commit 8566283, and PCE is 75.879 % against 76.653 % before (doc/layout.rst, Figures). A gate drive that needs less wire, such as output stages placed beside the switches, is not tried.
 
 Model
 -----

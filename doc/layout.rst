@@ -172,7 +172,7 @@ The figures below are from ``python3 -m kobnfc.power_path build/gds/core.gds`` o
      - 12.5 (Via2)
      - 0.97 (Via2)
 
-The worst figures of the terminals are at the ends of N1's stripes, and those of the gates and supplies on the output stages' stripes and bars, and on the single Via2 where a driver's signal track meets its trunk, in parallel with its column. The margins are small, up to 0.98 of the limit, and they are held at the peak current. The rms current of a switch at 1.2 V peak, 2 mA and ff_hot is 5.18 mA for N1 and 5.14 mA for P1 (``python3 -m kobnfc.power_path --rms`` on the doubler.txt of the extracted doubler run below, over its last 20 carrier cycles, while each gate is on), at which the terminals stay under 0.13 of their limits. The largest pin current of that run is 17.7 mA, under the 40 mA that the layout is sized for.
+The worst figures of the terminals are at the ends of N1's stripes, and those of the gates and supplies on the output stages' stripes and bars, and on the single Via2 where a driver's signal track meets its trunk, in parallel with its column. The margins are small, up to 0.98 of the limit, and they are held at the peak current. The rms current of a switch at 1.2 V peak, 2 mA and ff_hot is 5.19 mA for N1 and 5.14 mA for P1 (``python3 -m kobnfc.power_path --rms`` on the doubler.txt of the extracted doubler run below, over its last 20 carrier cycles, while each gate is on), at which the terminals stay under 0.13 of their limits. The largest pin current of that run is 17.7 mA, under the 40 mA that the layout is sized for.
 
 Wire resistance beyond these terminals is not extracted. The top cell carries the three terminal resistances as plain resistors (rvd, rvss and rvout), while the gate and supply paths, the signal wires and the comparators' own nets are simulated with their capacitance only.
 
@@ -200,10 +200,10 @@ Every figure below comes from the layout drawn by layout/core.py on this branch,
      - 134 devices and 18 ports match
      - same run
    * - core.area_um2 (bounding box)
-     - 64166 um2 (134.5 x 477.3 um), 63249 um2 before
+     - 64422 um2 (134.5 x 479.2 um), 63249 um2 before
      - same run
    * - core.wiring_fF
-     - 2254.9 fF, 1809.0 fF before
+     - 2287.4 fF, 1809.0 fF before
      - same run
    * - N1 with its rings
      - 43.5 x 35.3 um (1537 um2)
@@ -212,7 +212,7 @@ Every figure below comes from the layout drawn by layout/core.py on this branch,
      - 47.5 x 31.0 um (1474 um2)
      - geometry of the GDS
 
-Most of the height goes to channels and to the straight rppd. In Magic's extraction the gates gn and gp carry 245 fF and 305 fF of wire, against 150 fF and 176 fF before, most of the increase in their TopMetal1 columns and Metal5 links. The extracted netlist has 976 elements against 965 before, so the straps add almost no nodes.
+Most of the height goes to channels and to the straight rppd. In Magic's extraction the gates gn and gp carry 267 fF and 324 fF of wire, against 150 fF and 176 fF before, most of the increase in their TopMetal1 columns and Metal5 links. The extracted netlist has 976 elements against 965 before, so the straps add almost no nodes.
 
 The extracted core is simulated within the doubler with bias and startup as schematics, and the top cell carries the computed terminal resistances and the well's junction. The runs below are ``signoff sim signoff/kobnfc_doubler.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --samples 0 --out build/doubler_tt``, the same at ``--corner ff_hot --at vdd=1.2 --at iload=0.002``, and ``signoff sim signoff/core.toml core --corner tt --at iload=0.001 --samples 0``. CPU time is the user time of ``time`` on each run.
 
@@ -233,11 +233,11 @@ The extracted core is simulated within the doubler with bias and startup as sche
      - 0
      - 3 min 45 s
    * - doubler tt, 1.4 V, 1 mA, after
-     - 0.909
-     - 75.969
-     - 0.528
+     - 0.90901
+     - 75.879
+     - 0.531
      - 0
-     - 3 min 48 s
+     - 3 min 17 s
    * - doubler ff_hot, 1.2 V, 2 mA, before
      - 0.83018
      - 77.268
@@ -245,11 +245,11 @@ The extracted core is simulated within the doubler with bias and startup as sche
      - 0
      - 4 min 21 s
    * - doubler ff_hot, 1.2 V, 2 mA, after
-     - 0.82702
-     - 76.687
+     - 0.82699
+     - 76.632
      - 0.149
      - 0
-     - 4 min 32 s
+     - 3 min 53 s
    * - core tt, 1 mA, before
      - 0.88228
      - 75.886
@@ -257,13 +257,13 @@ The extracted core is simulated within the doubler with bias and startup as sche
      - 0
      - 1 min 57 s
    * - core tt, 1 mA, after
-     - 0.87909
-     - 75.161
-     - 6.262
+     - 0.87896
+     - 75.063
+     - 6.294
      - 0
-     - 1 min 42 s
+     - 1 min 38 s
 
-The terminal resistances and the well's junction cost little. With the straps alone, before the gate wiring, the tt run gave 0.90903, 76.539 % and 0.524 % (scratch run). The rest of the loss in PCE, 0.57 point at tt, is the gates' wire capacitance, charged every cycle (doc/failures.rst, Gate wire capacitance). The core bench's reverse charge rises from 6.032 to 6.262 % at tt, and its row core_reverse stays open (signoff/pending). The before figures at tt equal those of the CI run of commit 9d0cdbe. The CPU time of the runs does not change.
+The terminal resistances and the well's junction cost little. With the straps alone, before the gate wiring, the tt run gave 0.90903, 76.539 % and 0.524 % (scratch run). The rest of the loss in PCE, 0.66 point at tt, is the gates' wire capacitance, charged every cycle (doc/failures.rst, Gate wire capacitance). The core bench's reverse charge rises from 6.032 to 6.294 % at tt, and its row core_reverse stays open (signoff/pending). The before figures at tt equal those of the CI run of commit 9d0cdbe. The CPU time of the runs does not grow, and differs between runs by about as much as the machine's speed does.
 
 Rebuilding
 ----------

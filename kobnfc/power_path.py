@@ -57,7 +57,7 @@ HOT = 1.25
 # and up to 5 mA into a switch gate or a driver's supply
 PEAK_MA = {"power": 40.0, "gate": 5.0, "supply": 5.0}
 
-# rms current through a switch at 1.2 V peak and 2 mA, ff_hot: N1's 5.18 mA,
+# rms current through a switch at 1.2 V peak and 2 mA, ff_hot: N1's 5.19 mA,
 # the larger, from the extracted doubler run of doc/layout.rst (Power path),
 # by switch_rms
 RMS_MA = {"power": 5.2}
