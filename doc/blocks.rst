@@ -8,7 +8,7 @@ The Python model of the doubler describes N1, P1 and the two comparators by a fe
 Conditions
 ----------
 
-Every deck except the quiescent current deck holds VOUT at the corner parameter vrail (2.6 V at tt) from an ideal source, with su at vss and sub at vout, so that both comparators are in the active mode. The bias block feeds ibn and ibp, and vd, ibn, ibp, vgnr and vgpr carry the wire loads of kobnfc_doubler. VD is driven from an ideal piecewise-linear source that kobnfc/blocks.py writes for each run (``stimulus.inc`` in the run folder). The offset codes are 01 on every pin group, except in the trip level runs.
+Every deck except the quiescent current deck holds VOUT at the corner parameter vrail (2.6 V at tt) from an ideal source, with su at vss and sub at vout, so that both comparators are in the active mode. The comparator and on-resistance decks take their operating point in the start-up state (su at vout, sub at vss) and go active at 12 ns, since the active operating point could not always be found on the drawn core (doc/failures.rst, Block decks losing their operating point). The bias block feeds ibn and ibp, and vd, ibn, ibp, vgnr and vgpr carry the wire loads of kobnfc_doubler, and the core's vd, vss and vout ports its power path resistances and nw its well's junction. VD is driven from an ideal piecewise-linear source that kobnfc/blocks.py writes for each run (``stimulus.inc`` in the run folder). The offset codes are 01 on every pin group, except in the trip level runs.
 
 Two vd levels hold each switch in a known state: 0.5 V and -0.3 V for N1, and vrail - 0.5 V and vrail + 0.3 V for P1. Each lies beyond the trip levels of every code. Every event starts from the idle level after 200 ns, which is longer than the lockout after a turn-off.
 

@@ -170,7 +170,10 @@ Stripes over their limit where Metal1 ends
    With the first straps the ends of N1's stripes reached 1.62 times the Metal2 limit at 40 mA. Metal1 stops at the diffusion, so between the diffusion and the bus the stripe's current ran on Metal2 and Metal3 alone, mostly on Metal2, and crowded where it turned into the bus. The stripes now carry Metal4 too, are 1.7 times as wide as their share needs, and have Via2 and Via3 in the gap under the drain bus, which gives 0.95.
 
 Gate current on a signal stub
-   With the gates fed from Metal5, the comb's gate stub to its signal track stayed in parallel and carried about 0.3 mA, 1.04 times the limit of its 0.28 um Metal1. Leaving the stub out met the limit, but then the comparator deck of the block simulations (make blocks, tt) lost its operating point at offset code 10, where gmin stepping, source stepping and ngspice's transient fallback all failed, while the same deck with the stub converged by source stepping (extracted, scratch runs). That deck's operating point needed source stepping before the power path too, so it is fragile. The stub is kept and drawn 0.6 um wide.
+   With the gates fed from Metal5, the comb's gate stub to its signal track stayed in parallel and carried about 0.3 mA, 1.04 times the limit of its 0.28 um Metal1. The stub is kept (Block decks losing their operating point) and drawn 0.6 um wide.
+
+Block decks losing their operating point
+   With the power path drawn, the comparator deck of the block simulations (make blocks, tt) lost its operating point, at offset code 10 without the combs' gate stubs and at offset code 00 with them, and the on-resistance deck did too. Gmin stepping, source stepping and ngspice's transient fallback all failed, with the active comparators' hold-off and Offset-2 nodes named (extracted, scratch runs). On the layout of commit 8566283 the same operating point was found only by source stepping, so it moves with any change of the drawn core. Both decks now take their operating point in the start-up state and go active at 12 ns, before the first ramp at 200 ns and the first plateau at 70 ns. make blocks at tt then runs through, and on the layout of commit 8566283 every block parameter stays within 0.6 % of the figure with the active operating point (delay of on_n at 5 mV, 6.859 against 6.898 ns, and ron_n, 8.928 against 8.973 ohm).
 
 Short driver fingers
    The output stage xout_n of cmp_n has 4.5 um fingers, too short to hold the Via4 of both its Metal5 bars. With the bars split at the middle of the fingers its source path reached 1.91 times the Via4 limit at 5 mA. The drains now take 60 % of the fingers, and each stripe's Metal4 runs on into the channel with more Via4, which gives 0.98.
