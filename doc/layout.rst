@@ -263,7 +263,7 @@ The extracted core is simulated within the doubler with bias and startup as sche
      - 0
      - 1 min 38 s
 
-The terminal resistances and the well's junction cost little. With the straps alone, before the gate wiring, the tt run gave 0.90903, 76.539 % and 0.524 % (scratch run). The rest of the loss in PCE, 0.66 point at tt, is the gates' wire capacitance, charged every cycle (doc/failures.rst, Gate wire capacitance). The core bench's reverse charge rises from 6.032 to 6.294 % at tt, and its row core_reverse stays open (signoff/pending). The before figures at tt equal those of the CI run of commit 9d0cdbe. The CPU time of the runs does not grow, and differs between runs by about as much as the machine's speed does.
+The terminal resistances and the well's junction cost little. With the straps alone, before the gate wiring, the tt run gave 0.90903, 76.539 % and 0.524 % (scratch run). The rest of the loss in PCE, 0.66 point at tt, is the gates' wire capacitance, charged every cycle (doc/failures.rst, Gate wire capacitance). The core bench's reverse charge rises from 6.032 to 6.294 % at tt, and its row core_reverse stays open (signoff/pending). The before figures at tt equal those of the CI run of commit 9d0cdbe. The CPU time of the runs does not grow, and differs between runs by about as much as the machine's speed does. On this layout a doubler run at ss_cold, 1.2 V and 1 mA gave 0.86594, 77.035 % and 2.318 % with no missed cycle (3 min 7 s), and a startup run at tt gave t90_us 9.699 (12 min 3 s). Neither was run on the layout before.
 
 Rebuilding
 ----------
