@@ -169,6 +169,24 @@ Extracted core falling back into start-up
 Armed sense node loaded by interleaved mirrors
    The first matched drawing spread single fingers of the reference, load and Offset-2 mirrors evenly along a row about 136 um long. Each mirror's drain track then ran the whole row, and the armed sense node of cmp_n (sense with cut and cut0) carried 104 fF of wire against 34 fF before. The core bench at tt gave 12.735 % of reverse charge against 6.032 %. Each mirror's fingers now lie in two blocks mirrored about the diode, with the mirrors that join sense innermost, and the armed sense node carries 55 fF. The core bench at tt gives 6.982 %. The wire figures are the sums of the extracted capacitors on each net (``signoff extract signoff/core.toml core``).
 
+Power path through signal wires
+   Each switch terminal left its comb through one 0.3 um stub, one via and a 0.3 um Metal2 track to a 1 um Metal3 trunk, and its pin was a label at the top of that trunk. kobnfc.power_path gives 78 to 104 ohm from a terminal's contacts to its pin at 85 C (layout of commit 8566283), against switch on-resistances of 9.5 and 16 ohm, and 100 to 143 times the current limit at 40 mA, and capacitance-only extraction hid both. Each bus now carries straps on Metal5 and TopMetal1 with via arrays over its whole area, and the pins sit on the straps (doc/layout.rst, Power path).
+
+Stripes over their limit where Metal1 ends
+   With the first straps the ends of N1's stripes reached 1.62 times the Metal2 limit at 40 mA. Metal1 stops at the diffusion, so between the diffusion and the bus the stripe's current ran on Metal2 and Metal3 alone, mostly on Metal2, and crowded where it turned into the bus. The stripes now carry Metal4 too, are 1.7 times as wide as their share needs, and have Via2 and Via3 in the gap under the drain bus, which gives 0.95.
+
+Gate current on a signal stub
+   With the gates fed from Metal5, the comb's gate stub to its signal track stayed in parallel and carried about 0.3 mA, 1.04 times the limit of its 0.28 um Metal1. The stub is kept (Block decks losing their operating point) and drawn 0.6 um wide.
+
+Block decks losing their operating point
+   With the power path drawn, the comparator deck of the block simulations (make blocks, tt) lost its operating point, at offset code 10 without the combs' gate stubs and at offset code 00 with them, and the on-resistance deck did too. Gmin stepping, source stepping and ngspice's transient fallback all failed, with the active comparators' hold-off and Offset-2 nodes named (extracted, scratch runs). On the layout of commit 8566283 the same operating point was found only by source stepping, so it moves with any change of the drawn core. Both decks now take their operating point in the start-up state and go active at 12 ns, before the first ramp at 200 ns and the first plateau at 70 ns. make blocks at tt then runs through, and on the layout of commit 8566283 every block parameter stays within 0.6 % of the figure with the active operating point (delay of on_n at 5 mV, 6.859 against 6.898 ns, and ron_n, 8.928 against 8.973 ohm).
+
+Short driver fingers
+   The output stage xout_n of cmp_n has 4.5 um fingers, too short to hold the Via4 of both its Metal5 bars. With the bars split at the middle of the fingers its source path reached 1.91 times the Via4 limit at 5 mA. The drains now take 60 % of the fingers, and each stripe's Metal4 runs on into the channel with more Via4, which gives 0.98.
+
+Gate wire capacitance
+   The first gate wiring (3.4 um columns 1.64 um apart, links as tall as the drivers' bars) added 129 fF to gn and 166 fF to gp in Magic's extraction, and PCE at tt, 1.4 V and 1 mA fell from 76.539 % with the straps alone to 75.812 % (extracted, scratch runs). With the gate links 3.4 um wide and the columns 2.5 um wide and 4 um apart, PCE was 75.969 %. With the combs' gate stubs kept (Gate current on a signal stub), gn and gp carry 117 fF and 148 fF more than on the layout of commit 8566283, and PCE is 75.879 % against 76.653 % before (doc/layout.rst, Figures). A gate drive that needs less wire, such as output stages placed beside the switches, is not tried.
+
 Model
 -----
 

@@ -11,13 +11,13 @@ The levels bench (benches/levels.sp, ``make levels``) runs the bias and start-up
 ========  =========  ========  ==========
 Corner    release_v  return_v  hysteresis
 ========  =========  ========  ==========
-tt        1.8775 V   1.5776 V  299.9 mV
-ss_cold   1.9560 V   1.6961 V  259.9 mV
-ss_hot    1.9437 V   1.6031 V  340.6 mV
-ff_hot    1.8038 V   1.4499 V  353.9 mV
+tt        1.8777 V   1.5774 V  300.3 mV
+ss_cold   1.9563 V   1.6959 V  260.4 mV
+ss_hot    1.9440 V   1.6028 V  341.2 mV
+ff_hot    1.8040 V   1.4497 V  354.3 mV
 ========  =========  ========  ==========
 
-These are scratch runs of the cells that CI runs (``signoff sim`` of the levels bench at each corner). The return level was lowered by about 180 mV from the first detector (doc/failures.rst, Bias and start-up).
+These are runs of the levels bench at each corner on the cells of commit 99c65d7 (``signoff sim signoff/kobnfc_doubler.toml levels --corner tt,ss_cold,ss_hot,ff_hot --samples 0``, schematic), whose bias and start-up blocks carry estimated wire loads on their internal nodes. Without those loads the levels were within 0.4 mV of these figures (1.8775, 1.9560, 1.9437 and 1.8038 V for release, 1.5776, 1.6961, 1.6031 and 1.4499 V for return), because the slow ramp leaves the detector nodes time to charge. The return level was lowered by about 180 mV from the first detector (doc/failures.rst, Bias and start-up).
 
 Windows
 -------

@@ -17,3 +17,5 @@ blocks/top_cell.spice is a top cell in the form of cells/kobnfc_doubler.spice wi
 model_sweep/ holds the inputs of the model sweep tests: a parameter file, a range folder, a start-up folder and garbled copies, described in model_sweep/README.md.
 
 mismatch/ holds post step outputs that the mismatch table must refuse: a figure with a garbled number, a figure line without its equals sign, and an empty file. The mismatch tests write their run folders, with synthetic waveforms of known turn-off timing, at run time in tests/test_mismatch.py.
+
+power_path/ holds the layouts of the power path tests, written by power_path/generate.py (`python3 generate.py` in that folder) as lists of boxes by layer, with their pins and paths. tests/test_power_path.py draws each as a GDS at run time. strap.json is a 1 um pad with 4 contacts and 4 Via1 and 21 um of 1 um Metal2 to a pin, wide.json the same with 40 contacts and vias on a larger pad, so that the Metal2 strip sets the worst current, pair.json two such straps of 21 and 41 um on separate nets, and well.json one square n-well of 10 um. garbled.gds is a text file in place of a GDS, which the computation must refuse. The doubler runs that the rms tests read are synthetic and are generated in the test.
