@@ -51,17 +51,19 @@ settle:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --at start_scale=0.95 --samples 0 --out build/settle_low
 	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.4 --at iload=0.001 --at start_scale=1.05 --samples 0 --out build/settle_high
 
-# 600 carrier cycles, 580 of them before the window, with the leveling loop
-# on throughout. the run takes several times the bench's time-out, so a copy
-# of the configuration in build/ raises the patience.
+# 600 carrier cycles, 580 of them before the window, 550 of those at the
+# frozen emf. the run takes several times the bench's time-out, so a copy of
+# the configuration in build/ raises the patience.
 long: build/long.toml
-	$(SIGNOFF) sim build/long.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --at cycles_settle=510 --samples 0 --out build/long
+	$(SIGNOFF) sim build/long.toml doubler --corner tt --at vdd=1.4 --at iload=0.001 --at cycles_settle=550 --samples 0 --out build/long
 
 build/long.toml: $(CONFIG)
 	@mkdir -p build
 	(echo "patience = 8"; cat $(CONFIG)) > $@
 
-# the startup bench with its cold run doubled, 48 us instead of 24 us
+# the startup bench with a cold run of 40 us in place of 14 us, long enough
+# for vout to settle, so that its post step also checks the end against the
+# final
 startup_long: build/long.toml
 	$(SIGNOFF) sim build/long.toml startup --corner $(CORNER) --at long_run=1 --samples 0 --out build/startup_long
 

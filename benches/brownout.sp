@@ -40,6 +40,11 @@ rlow pin 0 {1+1e12*code}
 * 0.33 us) and the estimates of an earlier doubler bench, su rose during the
 * leveling at ss_cold, before the dip
 .param loop_gain=36 loop_tau=0.25u
+* the loop runs from the start with its full gain up to the freeze
+.param t_loop=1p fine_cycles=4 t_fine={t_freeze+period} emf_limit={3*emf_start}
+vstart_emf start_emf 0 {emf_start}
+vstart_coil start_coil 0 {coil_start}
+vstart_phase start_phase 0 0
 .include tank.inc
 
 * operating point

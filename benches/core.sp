@@ -19,15 +19,25 @@ rlow pin 0 {1+1e12*code}
 .param fc=13.56meg period={1/fc} omega={2*3.141592653589793*fc}
 
 * warm start
-* the stiff source settles vout within a few cycles, so the start only has
-* to lie above the release level
-.param vout_start={held*held_v+(1-held)*2*vdd*0.93}
+* vout and vd start from their settled values at a rising zero crossing of
+* vin, as ratios to 2 x vdd and vdd per corner from runs on the cells of
+* commit 8566283 (extracted core). b sources pick the corner from temper and
+* vrail, as on the doubler bench. with vout started at 2 x vdd x 0.93 and
+* c_in at the peak, the window drifted by -0.13 % at ss_hot after 20 cycles
+* and by -0.015 % after 30.
+.func corner(t, r, typical, cold, hot, fast) {t < 0 ? cold : (t > 50 ? (r > 3 ? fast : hot) : typical)}
+bstart_vout start_vout 0 v=({held*held_v})+({2*(1-held)*vdd})*corner(temper, {vrail}, 0.8737, 0.8413, 0.8167, 0.8891)
+bstart_vd start_vd 0 v={vdd}*corner(temper, {vrail}, 0.9314, 0.9128, 0.8786, 0.9387)
+rstart_vout start_vout 0 1g
+rstart_vd start_vd 0 1g
 
 * the step cap is that of the doubler bench. at ss_cold and 1 mA, 0.25 ns
 * read vout_ratio within 0.0004 and reverse charge within 0.24 point of
 * 0.125 ns (11.835 against 12.07 %)
 .param t_step=0.25n
-.param cycles_settle=30 cycles_window=20
+* from that start the windows after 2 to 30 cycles all drift by less than
+* 0.05 % and read reverse_pct within 0.02 point of one another
+.param cycles_settle=5 cycles_window=20
 .param t_save={(cycles_settle-1)*period}
 .param t_stop={(cycles_settle+cycles_window+1)*period}
 
@@ -78,14 +88,14 @@ bheld_sub xdut.sub 0 i=({100*held})*(1-v(hold))*(v(xdut.sub)-v(vout))
 * starting state
 * as on the doubler bench, with su low. with vout held far below the return
 * level that operating point failed, so held runs take it in the start-up
-* state, su at vout and sub at vss. vd starts with c_in charged to the peak, at
-* the rising zero crossing of vin.
+* state, su at vout and sub at vss. vd starts at its settled value, at the
+* rising zero crossing of vin.
 vhold hold 0 pwl(0 1 0.1n 1 0.2n 0)
 vstart start 0 pwl(0 0 0.1n 0 0.2n 1 2n 1 2.1n 0)
-bhold_vd xdut.vd 0 i=100*v(hold)*(v(xdut.vd)-({vdd}))
-bhold_vout vout 0 i=100*v(hold)*(v(vout)-({vout_start}))
-bhold_su xdut.su 0 i=100*(v(hold)*(v(xdut.su)-({held*vout_start}))+v(start)*v(xdut.su))
-bhold_sub xdut.sub 0 i=100*(v(hold)*(v(xdut.sub)-({(1-held)*vout_start}))+v(start)*(v(xdut.sub)-v(vout)))
+bhold_vd xdut.vd 0 i=100*v(hold)*(v(xdut.vd)-v(start_vd))
+bhold_vout vout 0 i=100*v(hold)*(v(vout)-v(start_vout))
+bhold_su xdut.su 0 i=100*(v(hold)*(v(xdut.su)-({held})*v(start_vout))+v(start)*v(xdut.su))
+bhold_sub xdut.sub 0 i=100*(v(hold)*(v(xdut.sub)-({1-held})*v(start_vout))+v(start)*(v(xdut.sub)-v(vout)))
 bhold_above xdut.xstartup.above 0 i=100*(v(hold)+v(start))*(v(xdut.xstartup.above)-v(vout))
 bhold_gn xdut.xcore.gn 0 i=100*(v(hold)+v(start))*v(xdut.xcore.gn)
 bhold_gp xdut.xcore.gp 0 i=100*(v(hold)+v(start))*(v(xdut.xcore.gp)-v(vout))
@@ -103,6 +113,8 @@ bhold_gp xdut.xcore.gp 0 i=100*(v(hold)+v(start))*(v(xdut.xcore.gp)-v(vout))
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* no transient fallback, since the post step refuses a run that used one
+optran 0 1 1 0 10n 0
 tran $&t_step $&t_stop $&t_save
 wrdata core.txt v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(source)
 echo "vdd $&vdd" > core_setup.txt

@@ -15,40 +15,77 @@ rlow pin 0 {1+1e12*code}
 .param on_p1=0 on_p0=1 off_p1=0 off_p0=1
 
 * warm start
-* vout starts at its expected level with su low, so the comparators run from
-* the first cycle and the slow pole of vout is barely excited. the input power
-* is the output and the ip's own current times vout plus a conduction loss, and
-* the emf follows from it, trimmed to the tank's detuning. the figures fit the
-* extracted runs at tt 1.4 V 1 mA and tt 1.2 V 2 mA.
-.param ratio_estimate=0.968 rout_estimate=169 iown_estimate=220u rloss_estimate=132
-.param emf_trim=0.969
-* the doubler's current steepens vin at its zero crossings, and the settled
-* runs at tt 1.4 V 1 mA and tt 1.2 V 2 mA both carried 19.5 mA in the coil
-* there, against 14 to 16 mA for a sine of the same peak
-.param coil_start=19.5m
-.param vout_estimate={2*vdd*ratio_estimate-rout_estimate*iload}
-.param vout_start={start_scale*vout_estimate}
-.param itotal_estimate={iload+iown_estimate}
-.param power_estimate={vout_estimate*itotal_estimate+rloss_estimate*itotal_estimate*itotal_estimate}
-.param rac_estimate={vdd*vdd/(2*power_estimate)}
-.param emf_start={emf_trim*vdd*(1+rparallel/rac_estimate)/qcoil}
+* the run starts at a rising zero crossing of vin from the state that settled
+* runs showed there: vout, vd, the coil current, the phase by which vin lags
+* the emf, and the emf. each is typed per corner at 1.2, 1.4 and 1.6 V and
+* 1 mA and at 1.2 V and 2 mA from the post step's start figures of settled
+* runs on the cells of commit 8566283 (extracted core), and is interpolated
+* in vdd and iload. a deck cannot see the temperature in .param, so b sources
+* pick the corner from temper and vrail, and a corner that is none of the
+* four takes the figures of the one that shares its temperature and vrail.
+.func start(a12, a14, a16, b12) {(vdd < 1.4 ? a12+(a14-a12)*(vdd-1.2)/0.2 : a14+(a16-a14)*(vdd-1.4)/0.2)
++ +(b12-a12)*(iload-1m)/1m}
+.func corner(t, r, typical, cold, hot, fast) {t < 0 ? cold : (t > 50 ? (r > 3 ? fast : hot) : typical)}
+
+.param vout_tt={start(2.1217, 2.5257, 2.9244, 1.9635)}
+.param vout_ss_cold={start(2.0700, 2.5167, 2.8995, 1.8378)}
+.param vout_ss_hot={start(2.0347, 2.4562, 2.8577, 1.7765)}
+.param vout_ff_hot={start(2.1212, 2.4940, 2.8561, 1.9419)}
+
+.param vd_tt={start(1.1367, 1.3383, 1.5383, 1.1195)}
+.param vd_ss_cold={start(1.1139, 1.3389, 1.5309, 1.0593)}
+.param vd_ss_hot={start(1.0916, 1.3051, 1.5077, 1.0207)}
+.param vd_ff_hot={start(1.1508, 1.3438, 1.5320, 1.1145)}
+
+* coil current, ma
+.param coil_tt={start(16.930, 19.505, 22.025, 19.274)}
+.param coil_ss_cold={start(16.567, 19.354, 21.679, 18.628)}
+.param coil_ss_hot={start(16.437, 19.021, 21.517, 18.382)}
+.param coil_ff_hot={start(17.299, 19.801, 22.214, 19.307)}
+
+* phase, degrees
+.param phase_tt={start(12.04, 11.70, 11.05, 16.96)}
+.param phase_ss_cold={start(12.12, 11.54, 9.54, 17.21)}
+.param phase_ss_hot={start(10.54, 10.26, 9.74, 15.17)}
+.param phase_ff_hot={start(12.82, 12.71, 12.31, 16.97)}
+
+* emf, mv
+.param emf_tt={start(438.69, 459.88, 482.11, 749.86)}
+.param emf_ss_cold={start(432.95, 455.87, 479.96, 745.47)}
+.param emf_ss_hot={start(438.03, 458.97, 480.45, 749.08)}
+.param emf_ff_hot={start(444.78, 464.45, 484.45, 753.70)}
+
+bstart_vout start_vout 0 v={start_scale}*corner(temper, {vrail}, {vout_tt}, {vout_ss_cold}, {vout_ss_hot}, {vout_ff_hot})
+bstart_vd start_vd 0 v=corner(temper, {vrail}, {vd_tt}, {vd_ss_cold}, {vd_ss_hot}, {vd_ff_hot})
+bstart_coil start_coil 0 v=1m*corner(temper, {vrail}, {coil_tt}, {coil_ss_cold}, {coil_ss_hot}, {coil_ff_hot})
+bstart_phase start_phase 0 v=({3.141592653589793/180})*corner(temper, {vrail}, {phase_tt}, {phase_ss_cold}, {phase_ss_hot}, {phase_ff_hot})
+bstart_emf start_emf 0 v=1m*corner(temper, {vrail}, {emf_tt}, {emf_ss_cold}, {emf_ss_hot}, {emf_ff_hot})
+rstart_vout start_vout 0 1g
+rstart_vd start_vd 0 1g
+rstart_coil start_coil 0 1g
+rstart_phase start_phase 0 1g
+rstart_emf start_emf 0 1g
+
+* the emf is capped at three times a power estimate that holds at every point
+.param power_estimate={2*vdd*(iload+220u)+132*(iload+220u)*(iload+220u)}
+.param emf_limit={3*vdd*(1+2*power_estimate*rparallel/(vdd*vdd))/qcoil}
 
 * the step cap is 0.25 ns. at 0.5 ns some runs stalled with a time step too
 * small at switch edges. on the extracted core 0.25 ns read vout_ratio within
 * 0.002, pce within 0.1 point and reverse charge within 0.02 point of 0.125 ns
 .param t_step=0.25n
-* the leveling loop holds the vin peak through the window as well, and the
-* emf is not frozen. with the emf frozen after 70 cycles, the window at
-* ss_cold, 1.2 V and 2 mA drifted by -0.49 %, and after 130 cycles by -0.2 %,
-* since the loop's last correction and the slow pole of vout against a frozen
-* coil then decay over more than 100 cycles. with the loop held on, that
-* window still drifted by +0.16 % after 80 cycles, as the loop rings longer
-* at 2 mA, and by -0.03 % after 110 (Design failures, Windows refused for
-* drift).
-.param cycles_level={iload > 1.5m ? 100 : 70} cycles_settle=10 cycles_window=20
+
+* leveling
+* the loop waits for the first two cycles, in which the comparators leave
+* their starting state, then levels the vin peak, and its proportional part
+* fades out over the last four cycles before the freeze. the window is taken
+* at the frozen emf, so that the loop cannot hold the settle checks true
+* (Design failures, Benches).
+.param cycles_level={iload > 1.5m ? 60 : 30} cycles_settle=10 cycles_window=20
+.param t_loop={2*period} fine_cycles=4 t_fine={(cycles_level-fine_cycles)*period}
+.param t_freeze={cycles_level*period}
 .param t_save={(cycles_level+cycles_settle-1)*period}
 .param t_stop={(cycles_level+cycles_settle+cycles_window+1)*period}
-.param t_freeze={2*t_stop}
 
 * with the loop of the startup bench (gain 30, 0.33 us) vout still drifted
 * by 0.07 to 0.1 % across the window at ss_cold and ss_hot after 70 cycles,
@@ -57,11 +94,11 @@ rlow pin 0 {1+1e12*code}
 .include tank.inc
 
 * operating point
-* the plain newton iterations from 0 V ran away to nan on every node at some
-* corners, and gmin stepping from there failed as well, so they are skipped.
 * the nodes between stacked off devices in the comparators, and the switched
 * ends of the core's hold capacitors, have no dc path but leakage, so every
-* node gets 10 gohm, which draws 0.3 nA at 3.2 V.
+* node gets 10 gohm, which draws 0.3 nA at 3.2 V. the plain newton
+* iterations from 0 V ran away to nan on every node at some corners, so they
+* are skipped.
 .option rshunt=1e10 noopiter
 
 xdut vin vout 0 pg on_n1 on_n0 off_n1 off_n0 on_p1 on_p0 off_p1 off_p0 kobnfc_doubler
@@ -84,12 +121,13 @@ bload vout 0 i=({iload})*tanh(max(v(vout),0)/0.02)
 
 * starting state
 * sources hold it through the operating point and let go at 0.2 ns, those on
-* su, sub, the detector's latch node above and the gates at 2 ns. holding
-* above and the gates besides su and sub lets the operating point converge
-* without the transient fallback in most cases (Design failures, Benches).
-* vd starts with c_in charged to the peak.
-bhold_vd xdut.vd 0 i=100*v(hold)*(v(xdut.vd)-({vdd}))
-bhold_vout vout 0 i=100*v(hold)*(v(vout)-({vout_start}))
+* the detector's latch node above and the gates at 2 ns. the operating point
+* is taken in the start-up state, su at vout and sub at vss, and su falls
+* from 0.2 ns to 2 ns. with su low the operating point failed at tt and
+* ff_hot on the startup bench, where the comparators' hold-off loops and the
+* detector's latch are free.
+bhold_vd xdut.vd 0 i=100*v(hold)*(v(xdut.vd)-v(start_vd))
+bhold_vout vout 0 i=100*v(hold)*(v(vout)-v(start_vout))
 bhold_su xdut.su 0 i=100*(v(hold)+v(start))*v(xdut.su)
 bhold_sub xdut.sub 0 i=100*(v(hold)+v(start))*(v(xdut.sub)-v(vout))
 bhold_above xdut.xstartup.above 0 i=100*(v(hold)+v(start))*(v(xdut.xstartup.above)-v(vout))
@@ -97,6 +135,7 @@ bhold_gn xdut.xcore.gn 0 i=100*(v(hold)+v(start))*v(xdut.xcore.gn)
 bhold_gp xdut.xcore.gp 0 i=100*(v(hold)+v(start))*(v(xdut.xcore.gp)-v(vout))
 
 .save v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(amplitude)
++ v(xdut.vd) i(lcoil) v(start_phase)
 
 .csparam vdd={vdd}
 .csparam iload={iload}
@@ -109,12 +148,10 @@ bhold_gp xdut.xcore.gp 0 i=100*(v(hold)+v(start))*(v(xdut.xcore.gp)-v(vout))
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* where the operating point still fails, the transient fallback runs on a
-* finer step and for longer than by default, which the default failed at
-* tt and 1.2 V
-optran 1 1 1 10p 200n 0
+* no transient fallback, since the post step refuses a run that used one
+optran 0 1 1 0 10n 0
 tran $&t_step $&t_stop $&t_save
-wrdata doubler.txt v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(amplitude)
+wrdata doubler.txt v(vin) i(vpin) v(vout) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.su) v(amplitude) v(xdut.vd) i(lcoil) v(start_phase)
 echo "vdd $&vdd" > doubler_setup.txt
 echo "iload $&iload" >> doubler_setup.txt
 echo "cycles_window $&cycles_window" >> doubler_setup.txt

@@ -1,12 +1,21 @@
-* parameters from the deck
-* emf_start: first emf amplitude of the leveling loop, V
-* coil_start: coil current at the start, at the rising zero crossing of vin, A
-* t_freeze: end of leveling, s; a deck that keeps the loop on sets it past the run
+* parameters from the deck, which must set every one, since a .param here
+* would override the deck's
+* emf_limit: cap of the emf amplitude, V
+* t_loop: start of leveling, s
+* t_fine: from here on the proportional part fades out over fine_cycles, s
+* t_freeze: end of leveling, s
 * loop_gain, loop_tau: gain and integral time of the leveling loop
-* cold, emf_frozen: cold=1 runs at the fixed emf emf_frozen with every hold off
+* cold, emf_frozen: cold=1 runs at the fixed emf emf_frozen with every hold off;
+* both are 0 unless the deck changes them with alterparam
+
+* nodes from the deck, constant voltages
+* start_emf: first emf amplitude of the leveling loop, V
+* start_phase: phase of the emf at the start, rad
+* start_coil: coil current at the start, A
 
 * nodes
-* vin: the ip's input, fed through the ammeter vpin
+* vin: the ip's input, fed through the ammeter vpin, at its rising zero
+* crossing at the start
 * emf_scale: scales the emf, 1 V unless a deck drives it
 * hold: 1 V through the operating point, 0 from 0.2 ns on
 * start: 1 V from 0.2 ns to 2 ns, for holds that let go later
@@ -18,7 +27,6 @@
 .param rparallel={qcoil*omega*lcoil}
 .param cin_estimate=10p
 .param ctune={1/(omega*omega*lcoil)-cin_estimate}
-.param emf_limit={3*emf_start}
 .param cold=0 emf_frozen=0
 
 * emf scale
@@ -29,10 +37,11 @@ rscale_default scale_default emf_scale 1k
 * coil and tuning
 * numparam pastes each {expression} into a b source as text, so every one
 * is bracketed
-* the leveled emf starts at coil_start*rcoil so that the operating point puts
-* the tank current of the steady state in the coil, then follows the loop
-bemf emf 0 v=v(emf_scale)*(({1-cold})*(v(amplitude)*cos(({omega})*time)
-+ +(({coil_start*rcoil})-v(amplitude))*max(0,1-time/0.1n))+({cold*emf_frozen})*sin(({omega})*time))
+* the leveled emf starts at start_coil*rcoil so that the operating point puts
+* the tank current of the steady state in the coil, then follows the loop at
+* the phase that vin lags it by in steady state
+bemf emf 0 v=v(emf_scale)*(({1-cold})*(v(amplitude)*cos(({omega})*time+v(start_phase))
++ +(v(start_coil)*({rcoil})-v(amplitude)*cos(v(start_phase)))*max(0,1-time/0.1n))+({cold*emf_frozen})*sin(({omega})*time))
 rcoil emf coil {rcoil}
 * coil self-capacitance and pad
 ccoil coil 0 1p
@@ -58,16 +67,18 @@ vsample sample 0 pulse(0 1 {0.60*period} 1n 1n {0.06*period} {period})
 * emf leveling
 * proportional and integral, with the gain over qcoil because the peak moves
 * by qcoil times the emf once vout has followed. an integrator alone rings
-* against the slow pole of vout. the freeze keeps only the integral, since
-* the proportional part carries the scatter of the sampled peak. the emf is
-* capped so that a failed operating point cannot wind the loop up to tens of
-* volts at vin. camp is numerically the integral time.
-vrun run 0 pwl(0 1 {t_freeze} 1 {t_freeze+1n} 0)
+* against the slow pole of vout. the proportional part carries the scatter
+* of the sampled peak, so it fades out before the freeze, which keeps only
+* the integral. the emf is capped so that a failed operating point
+* cannot wind the loop up to tens of volts at vin. camp is numerically the
+* integral time.
+vrun run 0 pwl(0 0 {t_loop} 0 {t_loop+1n} 1 {t_freeze} 1 {t_freeze+1n} 0)
+vcoarse coarse 0 pwl(0 1 {t_fine} 1 {t_fine+fine_cycles*period} 0)
 bintegrate 0 integral i=({loop_gain/qcoil})*v(run)*(({vdd})-v(peak_hold))
 + *(v(peak_hold) < ({vdd}) ? v(integral) < ({emf_limit}) : v(integral) > 0)
 camp integral 0 {loop_tau}
 rintegral integral 0 10g
-bamplitude amplitude 0 v=min(max(v(integral)+({loop_gain/qcoil})*v(run)*(({vdd})-v(peak_hold)),0),({emf_limit}))
+bamplitude amplitude 0 v=min(max(v(integral)+({loop_gain/qcoil})*v(run)*v(coarse)*(({vdd})-v(peak_hold)),0),({emf_limit}))
 
 * starting state of the tank
 * sources hold it through the operating point and let go within 0.2 ns. .ic
@@ -78,4 +89,4 @@ vstart start 0 pwl(0 0 0.1n 0 0.2n 1 2n 1 2.1n 0)
 bhold_vin vin 0 i=({100*(1-cold)})*v(hold)*v(vin)
 bhold_track peak_track 0 i=({100*(1-cold)})*v(hold)*v(peak_track)
 bhold_peak peak_hold 0 i=({100*(1-cold)})*v(hold)*(v(peak_hold)-({vdd}))
-bhold_integral integral 0 i=({100*(1-cold)})*v(hold)*(v(integral)-({emf_start}))
+bhold_integral integral 0 i=({100*(1-cold)})*v(hold)*(v(integral)-v(start_emf))

@@ -219,6 +219,45 @@ def settle_faults(time, vin, vout, su, bounds, vdd, peak_tolerance=0.005, drift_
     return faults
 
 
+def amplitude_faults(time, amplitude, bounds, limit=0.0005):
+    """Reasons why the emf amplitude of a leveled source was not still over the window; empty when it was.
+
+    The span of every sample in the window, against its mean, must stay under limit, so that a
+    leveling loop left on through the window acts as a frozen emf and holds no slow swing of its own.
+    """
+    time, amplitude = _floats(time, amplitude)
+    time, (amplitude,) = insert_points(time, [amplitude], [bounds[0], bounds[-1]])
+    inside = amplitude[(time >= bounds[0]) & (time <= bounds[-1])]
+    level = float(np.mean(inside))
+    if level <= 0.0:
+        return ["the emf amplitude is not positive over the window"]
+    span = float(np.ptp(inside)) / level
+    if span > limit:
+        return [f"the emf amplitude moves by {100 * span:.3f}% over the window"]
+    return []
+
+
+def values_at(time, signal, moments):
+    """signal at each of the moments, interpolated."""
+    time, signal = _floats(time, signal)
+    moments = np.asarray(moments, dtype=float)
+    if len(moments) == 0 or moments.min() < time[0] or moments.max() > time[-1]:
+        raise MeasureError("a moment lies outside the data")
+    return np.interp(moments, time, signal)
+
+
+def phase_at(moments, frequency, offset=0.0):
+    """Mean phase, in radians within (-pi, pi], of a cosine of the frequency and the phase offset
+    at the moments; the mean is taken on the circle, so a spread across pi does not cancel."""
+    moments = np.asarray(moments, dtype=float)
+    if len(moments) == 0:
+        raise MeasureError("no moment given")
+    pointer = np.mean(np.exp(1j * (2.0 * np.pi * frequency * moments + offset)))
+    if abs(pointer) < 0.5:
+        raise MeasureError("the phases at the moments are spread too widely for a mean")
+    return float(np.angle(pointer))
+
+
 def pce_percent(time, vin, iin, vout, iload, start, stop):
     """Output power (iload times mean vout) over the mean input power at the pin, in percent."""
     time, vin, iin, vout = _floats(time, vin, iin, vout)
@@ -312,13 +351,14 @@ def largest_cycle_gap(time, signal, reference, bounds):
     return float(gaps[np.argmax(np.abs(gaps))])
 
 
-def startup_faults(time, vout, su, gn, gp, final, bounds, released, end_tolerance=0.02):
+def startup_faults(time, vout, su, gn, gp, final, bounds, released, end_tolerance=0.02, check_end=True):
     """Reasons why a cold run gives no t90; empty when it does.
 
     released is what release() gave for the run, time and level or None. The run must
-    release su, reach 90% of final, keep su low from its first release on, end within
-    end_tolerance of final over the cycles in bounds, and switch each gate exactly once
-    in each of those cycles.
+    release su, reach 90% of final, keep su low from its first release on, and switch each
+    gate exactly once in each of the cycles in bounds. With check_end it must also end
+    within end_tolerance of final over those cycles, which only a run long enough to
+    settle can do.
     """
     time, vout, su, gn, gp = _floats(time, vout, su, gn, gp)
     if released is None:
@@ -330,7 +370,7 @@ def startup_faults(time, vout, su, gn, gp, final, bounds, released, end_toleranc
     if back is not None:
         faults.append(f"su rose again at {1e6 * back:.3f} us")
     end = mean(time, vout, bounds[0], bounds[-1])
-    if abs(end / final - 1.0) > end_tolerance:
+    if check_end and abs(end / final - 1.0) > end_tolerance:
         faults.append(f"vout ends at {end:.4f} V, {100 * (end / final - 1):+.2f}% from {final:.4f} V")
     missed = missed_cycles(time, gn, gp, vout, bounds)
     if missed:

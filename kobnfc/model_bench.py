@@ -61,7 +61,9 @@ def transistor_run(folder, header, netlist, vdd=VDD, iload=ILOAD):
         handle.write(doubler_deck(header, netlist, vdd, iload))
     blocks.simulate(deck)
 
-    done = subprocess.run([sys.executable, "-m", "kobnfc.post", "doubler", folder], cwd=ROOT,
+    # blocks.simulate logs to ngspice.log, so the post step is pointed at it
+    done = subprocess.run([sys.executable, "-m", "kobnfc.post", "doubler", folder,
+                           os.path.join(folder, "ngspice.log")], cwd=ROOT,
                           capture_output=True, text=True)
     with open(os.path.join(folder, "post.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -12,7 +13,11 @@ class InputError(Exception):
 
 DOUBLER_COLUMNS = ["time", "v(vin)", "i(vpin)", "v(vout)", "v(xdut.xcore.gn)",
                    "v(xdut.xcore.gp)", "v(xdut.su)", "v(amplitude)"]
+# the state that the doubler bench starts from, which its post step reads besides
+START_COLUMNS = ["v(xdut.vd)", "i(lcoil)", "v(start_phase)"]
 CORE_COLUMNS = DOUBLER_COLUMNS[:-1] + ["v(source)"]
+# the carrier of the benches' tank
+CARRIER_HZ = 13.56e6
 LEVEL_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(amplitude)"]
 LEVELS_COLUMNS = ["time", "v(vout)", "v(su)"]
 STARTUP_COLUMNS = ["time", "v(vin)", "v(vout)", "v(xdut.su)", "v(xdut.xcore.gn)",
@@ -76,12 +81,49 @@ def read_setup(path, keys):
     return values
 
 
+# what ngspice prints when it did not find the operating point by itself
+OPERATING_POINT_MARKS = {
+    "Transient op started": "the operating point came from ngspice's transient fallback",
+    "operating point could not be simulated": "ngspice found no operating point",
+}
+
+
+def read_log(path):
+    """Text of an ngspice log, which must name the circuit that it ran."""
+    if not os.path.isfile(path):
+        raise InputError(f"{path} is missing")
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise InputError(f"{path} cannot be read: {error.strerror}") from None
+    if not re.search(r"^Circuit: ", text, re.M):
+        raise InputError(f"{path} does not read as an ngspice log")
+    return text
+
+
+def operating_point_faults(text):
+    """Reasons why the operating point of a run in that log is refused; empty when it is not."""
+    return [reason for mark, reason in OPERATING_POINT_MARKS.items() if mark in text]
+
+
+def refused_run(folder, log):
+    """True, with the reason printed, where the run's operating point is refused."""
+    faults = operating_point_faults(read_log(log or os.path.join(folder, "run.log")))
+    if faults:
+        print("no figures: " + "; ".join(faults))
+    return bool(faults)
+
+
 def figure(name, value, decimals):
     print(f"{name} = {value:.{decimals}f}")
 
 
-def steady_state(setup, data):
-    """Figures of the window of a warm-started run; the cycle bounds, or None with no figures."""
+def steady_state(setup, data, amplitude=None):
+    """Figures of the window of a warm-started run; the cycle bounds, or None with no figures.
+
+    amplitude is the emf amplitude of a leveled source, which must be still over the window.
+    """
     vdd, iload = setup["vdd"], setup["iload"]
     time, vin, iin, vout = data["time"], data["v(vin)"], data["i(vpin)"], data["v(vout)"]
     gn, gp, su = data["v(xdut.xcore.gn)"], data["v(xdut.xcore.gp)"], data["v(xdut.su)"]
@@ -89,6 +131,8 @@ def steady_state(setup, data):
     bounds = measure.cycle_bounds(time, vin, int(setup["cycles_window"]), 0.5 * vdd)
     start, stop = bounds[0], bounds[-1]
     faults = measure.settle_faults(time, vin, vout, su, bounds, vdd)
+    if amplitude is not None:
+        faults += measure.amplitude_faults(time, amplitude, bounds)
     if faults:
         print("no figures, the window is not a steady state: " + "; ".join(faults))
         return None
@@ -114,16 +158,32 @@ def steady_state(setup, data):
     return bounds
 
 
-def doubler(folder):
+def start_state(data, bounds):
+    """Figures of the state at the window's rising zero crossings of vin, from which a deck starts."""
+    time = data["time"]
+    figure("start_vout_v", float(np.mean(measure.values_at(time, data["v(vout)"], bounds))), 4)
+    figure("start_vd_v", float(np.mean(measure.values_at(time, data["v(xdut.vd)"], bounds))), 4)
+    figure("start_coil_ma", 1e3 * float(np.mean(measure.values_at(time, data["i(lcoil)"], bounds))), 3)
+    offset = float(data["v(start_phase)"][0])
+    figure("start_phase_deg", float(np.degrees(measure.phase_at(bounds, CARRIER_HZ, offset))), 2)
+
+
+def doubler(folder, log=None):
+    if refused_run(folder, log):
+        return 0
     setup = read_setup(os.path.join(folder, "doubler_setup.txt"), ["vdd", "iload", "cycles_window"])
-    data = read_wrdata(os.path.join(folder, "doubler.txt"), DOUBLER_COLUMNS)
-    bounds = steady_state(setup, data)
+    data = read_wrdata(os.path.join(folder, "doubler.txt"), DOUBLER_COLUMNS + START_COLUMNS)
+    bounds = steady_state(setup, data, data["v(amplitude)"])
     if bounds is not None:
-        figure("emf_mv", 1e3 * measure.mean(data["time"], data["v(amplitude)"], bounds[0], bounds[-1]), 3)
+        time = data["time"]
+        figure("emf_mv", 1e3 * measure.mean(time, data["v(amplitude)"], bounds[0], bounds[-1]), 3)
+        start_state(data, bounds)
     return 0
 
 
-def core(folder):
+def core(folder, log=None):
+    if refused_run(folder, log):
+        return 0
     setup = read_setup(os.path.join(folder, "core_setup.txt"), ["vdd", "iload", "cycles_window"])
     steady_state(setup, read_wrdata(os.path.join(folder, "core.txt"), CORE_COLUMNS))
     return 0
@@ -144,16 +204,19 @@ def passive_plateau(time, vin, vout, su, vdd, cycles):
     return 0
 
 
-def startup(folder):
+def startup(folder, log=None):
+    if refused_run(folder, log):
+        return 0
     setup = read_setup(os.path.join(folder, "startup_setup.txt"),
-                       ["vdd", "cycles_window", "cycles_check", "passive"])
-    level = read_wrdata(os.path.join(folder, "startup_level.txt"), LEVEL_COLUMNS)
+                       ["vdd", "cycles_window", "cycles_check", "passive", "check_end"])
+    level = read_wrdata(os.path.join(folder, "startup_level.txt"), LEVEL_COLUMNS + START_COLUMNS)
     run = read_wrdata(os.path.join(folder, "startup_run.txt"), STARTUP_COLUMNS)
     vdd = setup["vdd"]
     time, vin, vout, su = level["time"], level["v(vin)"], level["v(vout)"], level["v(xdut.su)"]
 
     bounds = measure.cycle_bounds(time, vin, int(setup["cycles_window"]), 0.5 * vdd)
     faults = measure.settle_faults(time, vin, vout, su, bounds, vdd)
+    faults += measure.amplitude_faults(time, level["v(amplitude)"], bounds)
     if faults:
         print("no figures, the leveled run is not a steady state: " + "; ".join(faults))
         return 0
@@ -161,6 +224,7 @@ def startup(folder):
     figure("final_v", final, 4)
     figure("vin_peak", float(np.mean(measure.cycle_peaks(time, vin, bounds))), 5)
     figure("emf_mv", 1e3 * measure.mean(time, level["v(amplitude)"], bounds[0], bounds[-1]), 3)
+    start_state(level, bounds)
 
     time, vout, su = run["time"], run["v(vout)"], run["v(xdut.su)"]
     gn, gp = run["v(xdut.xcore.gn)"], run["v(xdut.xcore.gp)"]
@@ -184,7 +248,8 @@ def startup(folder):
     else:
         print("no tracking figures: su left vout before vout reached 1.0 V")
 
-    faults = measure.startup_faults(time, vout, su, gn, gp, final, end, released)
+    faults = measure.startup_faults(time, vout, su, gn, gp, final, end, released,
+                                    check_end=bool(setup["check_end"]))
     if faults:
         print("no t90 figure: " + "; ".join(faults))
         return 0
@@ -309,17 +374,23 @@ def levels(folder):
 
 BENCHES = {"doubler": doubler, "core": core, "startup": startup, "levels": levels,
            "power_good": power_good, "brownout": brownout}
+# benches whose post step reads the ngspice log, run.log in the folder unless one is named
+LOGGED = ("doubler", "core", "startup")
 
 
 def main(arguments):
-    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m kobnfc.post {{{','.join(BENCHES)}}} [folder]", file=sys.stderr)
+    if (len(arguments) not in (1, 2, 3) or arguments[0] not in BENCHES
+            or (len(arguments) == 3 and arguments[0] not in LOGGED)):
+        print(f"usage: python3 -m kobnfc.post {{{','.join(BENCHES)}}} [folder] "
+              f"(and, for {', '.join(LOGGED)}, [log])", file=sys.stderr)
         return 2
-    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
+    folder = arguments[1] if len(arguments) >= 2 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
+        if len(arguments) == 3:
+            return BENCHES[arguments[0]](folder, arguments[2])
         return BENCHES[arguments[0]](folder)
     except (InputError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 
 import numpy as np
 import pytest
@@ -11,6 +12,7 @@ FREQUENCY = 13.56e6
 PERIOD = 1.0 / FREQUENCY
 OMEGA = 2.0 * math.pi * FREQUENCY
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+LOGS = os.path.join(CASES, "logs")
 
 
 def grid(start_cycles, stop_cycles, points=1000):
@@ -300,12 +302,85 @@ def test_drift_size_and_sign():
         assert measure.drift(time, vout, bounds) == pytest.approx(drift, rel=0.02)
 
 
+def window_amplitude(change=0.0, swing=0.0, step_at=None, cycles=20):
+    """An emf amplitude of 0.45 V over a window, ramped by change, with a slow swing of
+    relative amplitude swing, or stepped by change at step_at cycles."""
+    time = grid(0, cycles)
+    amplitude = 0.45 * (1 + swing * np.cos(2 * np.pi * time / (cycles * PERIOD)))
+    if step_at is None:
+        amplitude = amplitude * (1 + change * time / time[-1])
+    else:
+        amplitude = amplitude * (1 + change * (time >= step_at * PERIOD))
+    return time, amplitude, PERIOD * np.arange(cycles + 1)
+
+
+def test_amplitude_faults_pass_a_still_emf():
+    time, amplitude, bounds = window_amplitude()
+    assert measure.amplitude_faults(time, amplitude, bounds) == []
+
+
+@pytest.mark.parametrize("change, failing", [(0.0006, True), (-0.0006, True), (0.0004, False),
+                                             (-0.0004, False)])
+def test_amplitude_faults_on_a_ramp_of_either_sign(change, failing):
+    time, amplitude, bounds = window_amplitude(change=change)
+    faults = measure.amplitude_faults(time, amplitude, bounds)
+    assert bool(faults) == failing
+    if failing:
+        assert "0.060%" in faults[0]
+
+
+def test_amplitude_faults_see_a_swing_that_a_line_fit_misses():
+    time, amplitude, bounds = window_amplitude(swing=0.0004)
+    assert abs(measure.drift(time, amplitude, bounds)) < 0.0005
+    assert measure.amplitude_faults(time, amplitude, bounds) != []
+    time, amplitude, bounds = window_amplitude(swing=0.0002)
+    assert measure.amplitude_faults(time, amplitude, bounds) == []
+
+
+@pytest.mark.parametrize("step_at", [1.5, 18.5])
+def test_amplitude_faults_see_a_step_early_or_late(step_at):
+    time, amplitude, bounds = window_amplitude(change=-0.001, step_at=step_at)
+    assert measure.amplitude_faults(time, amplitude, bounds) != []
+
+
+def test_amplitude_faults_look_inside_the_window_only():
+    time, amplitude, bounds = window_amplitude(change=0.01, step_at=0.5)
+    assert measure.amplitude_faults(time, amplitude, bounds[1:]) == []
+    assert measure.amplitude_faults(time, amplitude, bounds) != []
+
+
 def test_ripple_is_the_largest_peak_to_peak_of_a_cycle():
     time = grid(0, 4)
     bounds = PERIOD * np.arange(5)
     for swings in ([0.09, 0.05, 0.05, 0.05], [0.05, 0.05, 0.05, 0.09]):
         vout = 2.5 + trapezoids(time, [(0.3, 0.6, swings)])
         assert measure.ripple(time, vout, bounds) == pytest.approx(0.09, rel=1e-9)
+
+
+def test_values_at_moments_between_samples():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.values_at(time, np.array([0.0, 2.0, 6.0]), [0.25, 1.5]) == pytest.approx([0.5, 4.0])
+    with pytest.raises(measure.MeasureError):
+        measure.values_at(time, np.zeros(3), [2.5])
+    with pytest.raises(measure.MeasureError):
+        measure.values_at(time, np.zeros(3), [])
+
+
+@pytest.mark.parametrize("phase", [0.3, -0.3, 3.1, -3.1])
+def test_phase_at_the_moments_of_a_cosine(phase):
+    moments = PERIOD * np.arange(10) + 0.05 * PERIOD
+    expected = math.remainder(phase + 2 * math.pi * 0.05, 2 * math.pi)
+    assert measure.phase_at(moments, FREQUENCY, phase) == pytest.approx(expected, abs=1e-9)
+
+
+def test_phase_at_averages_on_the_circle_and_refuses_a_spread():
+    moments = np.array([0.49, 0.51]) * PERIOD
+    assert abs(measure.phase_at(moments, FREQUENCY)) == pytest.approx(math.pi, abs=1e-9)
+    assert measure.phase_at(np.array([-0.01, 0.01]) * PERIOD, FREQUENCY) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_at(np.array([0.0, 0.5]) * PERIOD, FREQUENCY)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_at([], FREQUENCY)
 
 
 def test_cycle_peaks_follow_each_cycle():
@@ -440,12 +515,12 @@ def end_bounds(columns, cycles=5):
     return measure.cycle_bounds(columns["time"], columns["v(vin)"], cycles, 0.6)
 
 
-def fault_list(columns, final=2.2, released=None):
+def fault_list(columns, final=2.2, released=None, check_end=True):
     if released is None:
         released = measure.release(columns["time"], columns["v(xdut.su)"], columns["v(vout)"])
     return measure.startup_faults(columns["time"], columns["v(vout)"], columns["v(xdut.su)"],
                                   columns["v(xdut.xcore.gn)"], columns["v(xdut.xcore.gp)"], final,
-                                  end_bounds(columns), released)
+                                  end_bounds(columns), released, check_end=check_end)
 
 
 def test_startup_faults_pass_a_clean_start():
@@ -463,6 +538,20 @@ def test_startup_faults_pass_a_clean_start():
 def test_startup_faults_name_the_reason(columns, final, reason):
     faults = fault_list(columns, final)
     assert any(reason in fault for fault in faults), faults
+
+
+@pytest.mark.parametrize("final", [2.0, 2.3])
+def test_startup_faults_leave_the_end_to_a_long_run(final):
+    columns = cold_run(final=2.2, stop=13e-6)
+    assert any("vout ends at" in fault for fault in fault_list(columns, final))
+    assert fault_list(columns, final, check_end=False) == []
+
+
+@pytest.mark.parametrize("run, reason", [({"chatter": True}, "rose again at 14.00"),
+                                         ({"skip_n": (268,)}, "missed 1 of the last 5"),
+                                         ({"final": 1.9}, "never reached 90%")])
+def test_startup_faults_without_the_end_check_keep_the_others(run, reason):
+    assert any(reason in fault for fault in fault_list(cold_run(**run), check_end=False))
 
 
 def test_startup_faults_take_the_release_they_are_given(monkeypatch):
@@ -605,9 +694,9 @@ def write_setup(path, values):
             handle.write(f"{name} {value}\n")
 
 
-def doubler_columns(peak=1.4, cycles=22.25):
+def doubler_columns(peak=1.4, cycles=22.25, lag=0.0):
     time = grid(-0.5, cycles)
-    vin = peak * np.sin(OMEGA * time)
+    vin = peak * np.sin(OMEGA * time - lag)
     vout = 2.5 + 0.03 * np.cos(OMEGA * time)
     gn, gp = gates(time)
     gn = gn * vout / VOUT
@@ -615,10 +704,17 @@ def doubler_columns(peak=1.4, cycles=22.25):
     current = pin_current(time)
     return {"time": time, "v(vin)": vin, "i(vpin)": current, "v(vout)": vout,
             "v(xdut.xcore.gn)": gn, "v(xdut.xcore.gp)": gp, "v(xdut.su)": np.zeros_like(time),
-            "v(amplitude)": np.full_like(time, 0.42)}
+            "v(amplitude)": np.full_like(time, 0.42), "v(xdut.vd)": 1.3 + 0.5 * np.sin(OMEGA * time - lag),
+            "i(lcoil)": 0.02 * np.cos(OMEGA * time - lag) + 1e-3 * np.sin(OMEGA * time - lag),
+            "v(start_phase)": np.full_like(time, 0.2)}
 
 
-def doubler_folder(folder, columns=None, setup=None):
+def copy_log(folder, case="clean.log", name="run.log"):
+    shutil.copy(os.path.join(LOGS, case), folder / name)
+
+
+def doubler_folder(folder, columns=None, setup=None, log="clean.log"):
+    copy_log(folder, log)
     write_wrdata(folder / "doubler.txt", columns if columns is not None else doubler_columns())
     write_setup(folder / "doubler_setup.txt",
                 setup if setup is not None else {"vdd": 1.4, "iload": 0.001, "cycles_window": 20})
@@ -655,13 +751,27 @@ def test_doubler_post_prints_every_figure(tmp_path, capsys):
     admittance = (np.sum(columns["i(vpin)"][window] * phase)
                   / np.sum(columns["v(vin)"][window] * phase))
     assert printed["cin_pf"] == pytest.approx(1e12 * admittance.imag / OMEGA, rel=1e-2)
+    assert printed["start_vout_v"] == pytest.approx(2.53, abs=1e-4)
+    assert printed["start_vd_v"] == pytest.approx(1.3, abs=1e-4)
+    assert printed["start_coil_ma"] == pytest.approx(20.0, abs=1e-3)
+    assert printed["start_phase_deg"] == pytest.approx(math.degrees(0.2), abs=0.01)
+
+
+@pytest.mark.parametrize("lag", [0.1, -0.1])
+def test_doubler_post_gives_the_phase_by_which_vin_lags_the_emf(tmp_path, capsys, lag):
+    doubler_folder(tmp_path, columns=doubler_columns(lag=lag))
+    assert post.main(["doubler", str(tmp_path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["start_phase_deg"] == pytest.approx(math.degrees(0.2 + lag), abs=0.01)
+    assert printed["start_vd_v"] == pytest.approx(1.3, abs=1e-4)
 
 
 def test_core_post_prints_the_window_figures_without_an_emf(tmp_path, capsys):
-    columns = doubler_columns()
-    columns["v(source)"] = columns.pop("v(amplitude)")
+    columns = {name: value for name, value in doubler_columns().items() if name in post.CORE_COLUMNS}
+    columns["v(source)"] = columns["v(vin)"]
     write_wrdata(tmp_path / "core.txt", columns)
     write_setup(tmp_path / "core_setup.txt", {"vdd": 1.4, "iload": 0.001, "cycles_window": 20})
+    copy_log(tmp_path)
     assert post.main(["core", str(tmp_path)]) == 0
     printed = figures(capsys.readouterr().out)
     reverse_p = pulse_charge(0.31, 0.33, 1e-3) / pulse_charge(0.18, 0.30, 4e-3)
@@ -701,10 +811,11 @@ def garble(folder, transform):
     lambda lines: lines[:500] + [" ".join(lines[500].split()[:-1]) + "\n"] + lines[501:],
     lambda lines: lines[:500] + [" ".join(lines[500].split()[:-1] + ["nan"]) + "\n"] + lines[501:],
     lambda lines: [lines[0].replace("v(xdut.xcore.gp)", "v(xdut.xcore.gq)")] + lines[1:],
+    lambda lines: [lines[0].replace("v(start_phase)", "v(start_phasf)")] + lines[1:],
     lambda lines: lines[:1] + lines[1:3000],
     lambda lines: lines[:1] + lines[1:500][::-1] + lines[500:],
-], ids=["no rows", "not numeric", "short row", "nan", "missing column", "too few cycles",
-        "time runs back"])
+], ids=["no rows", "not numeric", "short row", "nan", "missing column", "missing start column",
+        "too few cycles", "time runs back"])
 def test_doubler_post_fails_on_garbled_data(tmp_path, transform):
     doubler_folder(tmp_path)
     garble(tmp_path, transform)
@@ -739,15 +850,19 @@ def test_post_fails_without_a_folder(monkeypatch):
     assert post.main(["unknown", "."]) != 0
 
 
-def startup_folder(folder, peak=1.2, passive=0, **run):
+def startup_folder(folder, peak=1.2, passive=0, emf_change=0.0, log="clean.log", check_end=1, **run):
     time = grid(-0.5, 22.25)
+    copy_log(folder, log)
     write_wrdata(folder / "startup_level.txt", {
         "time": time, "v(vin)": peak * np.sin(OMEGA * time),
         "v(vout)": 2.2 + 0.005 * np.cos(OMEGA * time), "v(xdut.su)": np.zeros_like(time),
-        "v(amplitude)": np.full_like(time, 0.16)})
+        "v(amplitude)": 0.16 * (1 + emf_change * time / time[-1]),
+        "v(xdut.vd)": 1.1 + 0.4 * np.sin(OMEGA * time), "i(lcoil)": 0.015 * np.cos(OMEGA * time),
+        "v(start_phase)": np.full_like(time, -0.02)})
     write_wrdata(folder / "startup_run.txt", cold_run(**run))
     write_setup(folder / "startup_setup.txt",
-                {"vdd": 1.2, "cycles_window": 20, "cycles_check": 5, "passive": passive})
+                {"vdd": 1.2, "cycles_window": 20, "cycles_check": 5, "passive": passive,
+                 "check_end": check_end})
     return folder
 
 
@@ -764,6 +879,10 @@ def test_startup_post_prints_t90_and_release(tmp_path, capsys):
     assert printed["end_v"] == pytest.approx(2.2 * (1 - math.exp(-19.8 / 3.5)), rel=1e-3)
     assert printed["vin_peak"] == pytest.approx(1.2, rel=1e-4)
     assert printed["emf_mv"] == pytest.approx(160.0, rel=1e-6)
+    assert printed["start_vout_v"] == pytest.approx(2.205, abs=1e-4)
+    assert printed["start_vd_v"] == pytest.approx(1.1, abs=1e-4)
+    assert printed["start_coil_ma"] == pytest.approx(15.0, abs=1e-3)
+    assert printed["start_phase_deg"] == pytest.approx(math.degrees(-0.02), abs=0.01)
 
 
 def test_startup_post_withholds_t90_without_release(tmp_path, capsys):
@@ -803,12 +922,25 @@ def test_startup_post_fails_without_the_replica_columns(tmp_path):
     assert post.main(["startup", str(tmp_path)]) == 1
 
 
-def test_startup_post_fails_on_a_setup_without_cycles_check(tmp_path):
+@pytest.mark.parametrize("left_out", ["cycles_check", "passive", "check_end"])
+def test_startup_post_fails_on_a_setup_without_a_key(tmp_path, left_out):
     startup_folder(tmp_path)
-    write_setup(tmp_path / "startup_setup.txt", {"vdd": 1.2, "cycles_window": 20, "passive": 0})
+    setup = {"vdd": 1.2, "cycles_window": 20, "cycles_check": 5, "passive": 0, "check_end": 1}
+    del setup[left_out]
+    write_setup(tmp_path / "startup_setup.txt", setup)
     assert post.main(["startup", str(tmp_path)]) == 1
-    write_setup(tmp_path / "startup_setup.txt", {"vdd": 1.2, "cycles_window": 20, "cycles_check": 5})
-    assert post.main(["startup", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("check_end, printed", [(0, True), (1, False)])
+def test_startup_post_checks_the_end_of_a_long_run_only(tmp_path, capsys, check_end, printed):
+    startup_folder(tmp_path, check_end=check_end, stop=13e-6)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert ("t90_us" in figures(output)) == printed
+    if printed:
+        assert figures(output)["t90_us"] == pytest.approx(3.5 * math.log(10), rel=1e-3)
+    else:
+        assert "vout ends at" in output
 
 
 def test_startup_post_prints_the_passive_plateau(tmp_path, capsys):
@@ -830,3 +962,88 @@ def test_startup_post_withholds_a_passive_figure_off_the_plateau(tmp_path, capsy
 def test_startup_post_fails_when_su_falls_in_a_passive_run(tmp_path):
     startup_folder(tmp_path, passive=1, stop=60e-6)
     assert post.main(["startup", str(tmp_path)]) == 1
+
+
+# refused windows and operating points
+
+def test_doubler_post_withholds_figures_while_the_emf_moves(tmp_path, capsys):
+    columns = doubler_columns()
+    time = columns["time"]
+    columns["v(amplitude)"] = 0.42 * (1 - 0.001 * time / time[-1])
+    doubler_folder(tmp_path, columns=columns)
+    assert post.main(["doubler", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert figures(output) == {}
+    assert "emf amplitude moves" in output
+
+
+def test_startup_post_withholds_figures_while_the_emf_moves(tmp_path, capsys):
+    startup_folder(tmp_path, emf_change=0.001)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert figures(output) == {}
+    assert "emf amplitude moves" in output
+
+
+def test_logs_of_genuine_ngspice_runs():
+    # written by ngspice from the decks beside them in tests/cases/logs
+    clean = post.read_log(os.path.join(LOGS, "clean.log"))
+    assert post.operating_point_faults(clean) == []
+    assert post.operating_point_faults(post.read_log(os.path.join(LOGS, "fallback.log"))) == [
+        "the operating point came from ngspice's transient fallback"]
+    assert post.operating_point_faults(post.read_log(os.path.join(LOGS, "no_operating_point.log"))) == [
+        "ngspice found no operating point"]
+
+
+def core_folder(folder, log="clean.log"):
+    columns = {name: value for name, value in doubler_columns().items() if name in post.CORE_COLUMNS}
+    columns["v(source)"] = columns["v(vin)"]
+    write_wrdata(folder / "core.txt", columns)
+    write_setup(folder / "core_setup.txt", {"vdd": 1.4, "iload": 0.001, "cycles_window": 20})
+    copy_log(folder, log)
+    return folder
+
+
+FOLDERS = {"doubler": doubler_folder, "core": core_folder, "startup": startup_folder}
+
+
+@pytest.mark.parametrize("bench", sorted(FOLDERS))
+@pytest.mark.parametrize("log", ["fallback.log", "no_operating_point.log"])
+def test_post_refuses_a_run_without_its_own_operating_point(tmp_path, capsys, bench, log):
+    FOLDERS[bench](tmp_path, log=log)
+    assert post.main([bench, str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert figures(output) == {}
+    assert output.startswith("no figures: ")
+
+
+@pytest.mark.parametrize("bench", sorted(FOLDERS))
+def test_post_passes_a_clean_log(tmp_path, capsys, bench):
+    FOLDERS[bench](tmp_path)
+    assert post.main([bench, str(tmp_path)]) == 0
+    assert "reverse_pct" in figures(capsys.readouterr().out) or bench == "startup"
+
+
+@pytest.mark.parametrize("bench", sorted(FOLDERS))
+@pytest.mark.parametrize("damage", ["missing", "empty", "not ngspice", "a folder"])
+def test_post_fails_on_a_missing_or_unreadable_log(tmp_path, capsys, bench, damage):
+    FOLDERS[bench](tmp_path)
+    log = tmp_path / "run.log"
+    os.remove(log)
+    if damage == "empty":
+        log.write_text("")
+    elif damage == "not ngspice":
+        log.write_text("stdbuf: failed to run command 'ngspice': No such file or directory\n")
+    elif damage == "a folder":
+        log.mkdir()
+    assert post.main([bench, str(tmp_path)]) == 1
+    assert figures(capsys.readouterr().out) == {}
+
+
+def test_post_reads_a_named_log(tmp_path, capsys):
+    doubler_folder(tmp_path, log="fallback.log")
+    copy_log(tmp_path, "clean.log", "ngspice.log")
+    assert post.main(["doubler", str(tmp_path), str(tmp_path / "ngspice.log")]) == 0
+    assert "pce_pct" in figures(capsys.readouterr().out)
+    assert post.main(["doubler", str(tmp_path), str(tmp_path / "other.log")]) == 1
+    assert post.main(["levels", str(tmp_path), str(tmp_path / "ngspice.log")]) == 2

@@ -15,3 +15,5 @@ blocks/truncated_row.txt is a wrdata file in the form that the comparator deck o
 blocks/top_cell.spice is a top cell in the form of cells/kobnfc_doubler.spice with two wire loads on vin, written in both node orders and one pump capacitor, blocks/top_cell_bare.spice the same cell without them, and blocks/top_cell_garbled.spice one whose value carries a unit that the reader must refuse. model_bench/ holds a header, a netlist and a post step output in the forms that the model bench reads.
 
 model_sweep/ holds the inputs of the model sweep tests: a parameter file, a range folder, a start-up folder and garbled copies, described in model_sweep/README.md.
+
+logs/ holds genuine ngspice logs, each written by ngspice from the deck beside it (`ngspice -b NAME.sp > NAME.log 2>&1` in that folder): clean.log from a deck whose operating point gmin stepping finds, fallback.log from a deck with a node that only a capacitor and a current source touch, so that ngspice falls back to its transient operating point, and no_operating_point.log from the same deck with that fallback deselected. The post-processing tests copy them into their run folders as run.log.
