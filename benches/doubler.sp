@@ -80,8 +80,10 @@ rstart_emf start_emf 0 1g
 * their starting state, then levels the vin peak, and its proportional part
 * fades out over the last four cycles before the freeze. the window is taken
 * at the frozen emf, so that the loop cannot hold the settle checks true
-* (Design failures, Benches).
-.param cycles_level={iload > 1.5m ? 60 : 30} cycles_settle=10 cycles_window=20
+* (Design failures, Benches). 30 cycles at 1 mA were enough at the nominal
+* corners, but left mismatch samples drifting by up to 0.135 % in the window,
+* since their settled state lies up to 0.4 % from the warm start.
+.param cycles_level={iload > 1.5m ? 60 : 50} cycles_settle=10 cycles_window=20
 .param t_loop={2*period} fine_cycles=4 t_fine={(cycles_level-fine_cycles)*period}
 .param t_freeze={cycles_level*period}
 .param t_save={(cycles_level+cycles_settle-1)*period}

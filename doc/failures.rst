@@ -149,6 +149,28 @@ Step cap of 0.4 ns
 CI over its CPU budget
    The CI run of commit a7053df took 239 CPU-minutes against 180. Its 22 doubler runs on the extracted core took 149 minutes in all (6.8 minutes each), the four startup runs 79 minutes and the core configuration about 14. The extracted core costs about twice the schematic, and neither merging the fingers that Magic extracts into multi-finger devices (a scratch run at ss_cold was slower, 301 against 219 s, with the same figures) nor the shorter leveling above brought the doubler runs down. The step cap of 0.25 ns cut a doubler run by about 20 %, and the CI run of commit 601891a took 223 CPU-minutes and 34 minutes of wall time on 8 cores, still over the budget. Three cuts followed. ngspice's KLU solver in place of its default sparse solver took a doubler run at tt, 1.4 V and 1 mA from 332 to 268 s of CPU with the same figures. The startup bench's cold run went from 30 to 24 us, where vout ends within 0.65 to 0.83 % of its final level at every corner, against the 2 % that its end check allows, with the same t90. The core bench's step cap went from 0.125 to 0.25 ns, that of the doubler bench. Together they more than pay for the 30 cycles of leveling that the 2 mA runs gained (Window at ss_cold, 1.2 V and 2 mA refused for drift). The CI run of commit dcbf417 took 175 CPU-minutes and 42 minutes of wall time on 8 cores, which it shared with two brown-out runs, the range sweep, the 600-cycle run and the long startup run. The CI run of commit 2f79de4, with the same benches, took 164 CPU-minutes and 24.2 minutes, sharing the cores with one brown-out run for its first 19 minutes, so CI is now within its budget.
 
+Plain iterations run despite noopiter
+   The doubler and startup decks set ``.option noopiter`` and then ran ``optran 1 1 1 10p 200n 0`` in their control sections, whose first field turns the plain Newton iterations on again, so those decks ran them in every CI run. A two-resistor deck in ngspice-45 showed the override: it started dynamic gmin stepping with the option alone and not with the command after it. Every deck now deselects the transient fallback with ``optran 0 1 1 0 10n 0``, which keeps the plain iterations off as well.
+
+Startup bench on the transient fallback
+   Operating-point-only runs of the startup deck of commit 8566283 (its starting state and a 1 ns transient, through signoff sim with the core extracted) fell back to the transient operating point at tt and ff_hot at 1.2 V, after dynamic gmin, true gmin and source stepping had failed on a singular matrix at an internal node of an hv pmos of the core. The CI startup figures at those corners therefore came from a fallback operating point, which the CI run did not flag. With the plain iterations skipped, tt failed outright and the other corners converged. With the operating point taken in the start-up state (su at vout, sub at vss), as the held core runs take it, all four corners converged with the plain iterations on or off. Holding the gates to 2 ns as well then stopped the ss_cold run with a time step too small at gn at 2.06 ns, so the startup deck lets the gates go with su at 0.2 ns. In the start-up state the first cycle overshoots (1.371 V at vin at tt), since the comparators wait out a hold-off after su falls. The doubler deck of the same commit, and the deck with the warm start below, converged at all 16 CI points with su low, and in the start-up state its first cycle at tt, 1.4 V overshot to 1.80 V, so the doubler deck keeps su low at its operating point. Every doubler, startup and core post step now refuses a run whose log shows "Transient op started" or "The operating point could not be simulated successfully", and a run without a readable ngspice log is an error.
+
+Windows held by the leveling loop
+   With the check that the EMF amplitude moves by at most 0.05 % over the window, the doubler deck of commit 8566283, whose loop stayed on to the end, had 4 of its 12 windows at 1 mA refused, at ss_cold and ff_hot at 1.4 and 1.6 V (0.10 to 0.28 %), and its window at ss_cold, 1.2 V and 2 mA moved by 0.37 % (extracted, runs with vd and the coil current saved as well). The proportional part passes the cycle-to-cycle scatter of the sampled peak to the EMF. At ss_cold, 1.2 V and 2 mA a 250-cycle run also showed bursts about every 90 cycles in which the vin peak alternated by about 1.5 mV from cycle to cycle for some 30 cycles. The loop now waits for the first two cycles (three on the startup bench), levels with its full gain, fades its proportional part out over four cycles and freezes, and the window follows 10 cycles later at the frozen EMF, so the settle checks are those of a steady field. Freezing after 70 cycles had drifted at ss_cold, 1.2 V and 2 mA because the freeze dropped the proportional part at once (Window at ss_cold, 1.2 V and 2 mA refused for drift). With the fade, that window drifted by +0.017 % after 60 cycles.
+
+   The loop left on also moved the figures a little. At ss_cold, 1.2 V and 1 mA the frozen window reads PCE 77.796 % against 77.942 % with the loop on (commit 8566283), and a run with 300 cycles at the frozen EMF before its window read 77.797 %, vout_ratio 0.87347 against 0.87332 and reverse_pct 2.035 against 2.026 %, so the short frozen window is at its steady state and the difference comes from the loop.
+
+Warm start out of phase
+   The doubler deck started the EMF at the peak of its cosine with vin at its rising zero crossing, but in settled runs vin lags the EMF by 9.5 to 17.2 degrees, and c_in started charged to the full peak, 62 mV (tt, 1.4 V, 1 mA) to 141 mV (ss_cold, 1.2 V, 2 mA) above its settled charge at that instant. At tt, 1.4 V and 1 mA, starting vout and the EMF at their settled values still sent the vin peak to 1.369 V and 1.422 V in the first two cycles. With c_in and the coil current also at their settled values the first peak was 1.414 V, and with the phase as well it was 1.399 V, with the EMF within 0.2 % of its settled value throughout (scratch runs, extracted). The doubler, startup and core decks now start from the settled state of their corner (the core deck from vout and vd only, since its source is stiff), typed from runs on the cells of commit 8566283, and the doubler and startup post steps print that state for every window (start_vout_v, start_vd_v, start_coil_ma, start_phase_deg, with emf_mv), so the tables can be typed again after a change of the cells. At ss_cold, 1.2 V and 2 mA the first two cycles still peaked 3.8 % and 1.3 % low from the settled state, since the comparators start from their dc state, and that is why the loop waits for them.
+
+Tank parameters overridden by their defaults
+   A first tank.inc gave the new loop parameters defaults with .param, and since it is included after the deck's own lines its values won, so a probe sweep ran with the loop on from the start and no fade. tank.inc now sets no parameter that a deck sets and lists the ones that each deck must give.
+
+Leveling, cold run and settle cut
+   The doubler bench levels for 30 cycles at 1 mA and 60 at 2 mA in place of 70 and 100, so a run has 61 or 91 cycles in place of 101 or 131. The 12 runs at 1 mA of the CI points took 1536 CPU-seconds in all (2.1 minutes a run, with the extraction), and the 4 runs at 2 mA RESULT_2MA, against 248 s of CPU for one tt, 1.4 V, 1 mA run and 321 s for ss_cold, 1.2 V, 2 mA before (extracted, signoff sim of the CI points, doc/range.rst for the former figures). Every figure stayed within 0.0003 in vout_ratio and 0.013 point in reverse_pct of the former ones, and PCE within 0.08 point except at ss_cold, 1.2 V and 1 mA (-0.146 point, Windows held by the leveling loop). The startup bench levels its warm run for 60 cycles in place of 80 and settles for 10 in place of 12, and its cold run ends at 14 us in place of 24 us, 2.9 us after the latest t90 (ss_cold) and 2.8 us after the latest release (11.18 us at ss_cold). At tt the cold run of 24 us gave the same release (9.227 us) and t90 (10.141 us) as the run of 14 us, and the four runs took RESULT_SU. The post step checks the end of the cold run against the final only where the run is long (long_run=1, 40 us, ``make startup_long``). The core bench settles for 5 cycles in place of 30, and reverse_pct moved by at most 0.015 point.
+
+   t90 itself moved at tt and ss_hot (10.141 and 10.289 us against 10.361 us) and not at ss_cold and ff_hot (11.099 and 10.065 us against 11.102 and 10.066 us). It follows the frozen EMF, and at tt the former bench froze 191.135 mV with the vin peak of its window at 1.19973 V, and the present one freezes 191.443 mV with 1.20024 V, since the fade keeps the proportional part that the former freeze dropped. vout crosses 90 % of its final level during a P1 pulse after release, and its cycle peaks rise by only a few mV a cycle there, so 0.16 % of EMF moved t90 by three cycles (0.22 us).
+
 Layout
 ------
 

@@ -121,7 +121,7 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 
 `make levels` runs the levels bench at one corner: the bias and start-up blocks alone, with VOUT ramped slowly up and down, printing the release and return levels. Two targets outside CI give the figures that the level windows in doc/levels.rst are derived from, each at the four corners: `make passive` (the startup bench with `passive=1`, which holds su high through a 60 us cold run and prints the plateau passive_v) and `make held` (the core bench with `held=1`, which feeds VOUT from a stiff source at `held_v` through 10 ohm with su held low, at each level of `HELD_LEVELS`). The doubler and startup benches share the coil, its tuning, the VIN ammeter, the peak tracker and the leveling loop in benches/tank.inc.
 
-Each doubler run starts at a rising zero crossing of VIN from the settled state of its corner, input peak and load (VOUT, VD, the coil current, the EMF and its phase), levels the VIN peak for 30 carrier cycles (60 at 2 mA), freezes the EMF, and takes its 20-cycle window 10 cycles later. The startup bench levels its warm run the same way for 60 cycles, takes the final level from its window at the frozen EMF, and then runs 14 us from 0 V at that EMF. The post steps print no figure for a window in which the EMF amplitude moved by more than 0.05 %, and none for a run whose ngspice log shows that the operating point came from the transient fallback; a missing or unreadable log is an error.
+Each doubler run starts at a rising zero crossing of VIN from the settled state of its corner, input peak and load (VOUT, VD, the coil current, the EMF and its phase), levels the VIN peak for 50 carrier cycles (60 at 2 mA), freezes the EMF, and takes its 20-cycle window 10 cycles later. The startup bench levels its warm run the same way for 60 cycles, takes the final level from its window at the frozen EMF, and then runs 14 us from 0 V at that EMF. The post steps print no figure for a window in which the EMF amplitude moved by more than 0.05 %, and none for a run whose ngspice log shows that the operating point came from the transient fallback; a missing or unreadable log is an error.
 
 ## Layout of the repository
 
