@@ -19,3 +19,5 @@ model_sweep/ holds the inputs of the model sweep tests: a parameter file, a rang
 mismatch/ holds post step outputs that the mismatch table must refuse: a figure with a garbled number, a figure line without its equals sign, and an empty file. The mismatch tests write their run folders, with synthetic waveforms of known turn-off timing, at run time in tests/test_mismatch.py.
 
 power_path/ holds the layouts of the power path tests, written by power_path/generate.py (`python3 generate.py` in that folder) as lists of boxes by layer, with their pins and paths. tests/test_power_path.py draws each as a GDS at run time. strap.json is a 1 um pad with 4 contacts and 4 Via1 and 21 um of 1 um Metal2 to a pin, wide.json the same with 40 contacts and vias on a larger pad, so that the Metal2 strip sets the worst current, pair.json two such straps of 21 and 41 um on separate nets, and well.json one square n-well of 10 um. garbled.gds is a text file in place of a GDS, which the computation must refuse. The doubler runs that the rms tests read are synthetic and are generated in the test.
+
+logs/ holds genuine ngspice logs, each written by ngspice from the deck beside it (`ngspice -b NAME.sp > NAME.log 2>&1` in that folder): clean.log from a deck whose operating point gmin stepping finds, fallback.log from a deck with a node that only a capacitor and a current source touch, so that ngspice falls back to its transient operating point, and no_operating_point.log from the same deck with that fallback deselected. The post-processing tests copy them into their run folders as run.log.
