@@ -170,7 +170,7 @@ Tank parameters overridden by their defaults
    A first tank.inc gave the new loop parameters defaults with .param, and since it is included after the deck's own lines its values won, so a probe sweep ran with the loop on from the start and no fade. tank.inc now sets no parameter that a deck sets and lists the ones that each deck must give.
 
 Leveling, cold run and settle cut
-   The doubler bench levels for 30 cycles at 1 mA and 60 at 2 mA in place of 70 and 100, so a run has 61 or 91 cycles in place of 101 or 131. The 12 runs at 1 mA of the CI points took 1536 CPU-seconds in all (2.1 minutes a run, with the extraction), and the 4 runs at 2 mA RESULT_2MA, against 248 s of CPU for one tt, 1.4 V, 1 mA run and 321 s for ss_cold, 1.2 V, 2 mA before (extracted, signoff sim of the CI points, doc/range.rst for the former figures). Every figure stayed within 0.0003 in vout_ratio and 0.013 point in reverse_pct of the former ones, and PCE within 0.08 point except at ss_cold, 1.2 V and 1 mA (-0.146 point, Windows held by the leveling loop). The startup bench levels its warm run for 60 cycles in place of 80 and settles for 10 in place of 12, and its cold run ends at 14 us in place of 24 us, 2.9 us after the latest t90 (ss_cold) and 2.8 us after the latest release (11.18 us at ss_cold). At tt the cold run of 24 us gave the same release (9.227 us) and t90 (10.141 us) as the run of 14 us, and the four runs took RESULT_SU. The post step checks the end of the cold run against the final only where the run is long (long_run=1, 40 us, ``make startup_long``). The core bench settles for 5 cycles in place of 30, and reverse_pct moved by at most 0.015 point.
+   The doubler bench levels for 50 cycles at 1 mA and 60 at 2 mA in place of 70 and 100, so a run has 81 or 91 cycles in place of 101 or 131. With 30 cycles at 1 mA the nominal corners passed, but the six mismatch samples at tt drifted by up to 0.135 % in the window, since their settled state lies up to 0.4 % from the warm start, so the bench levels for 50. On the cells of commit 8566283 (extracted core) the 12 runs at 1 mA of the CI points took 1791 CPU-seconds in all (2.5 minutes a run, with the extraction), the seven runs of the mismatch row 1069, and the 4 runs at 2 mA 690 (2.9 minutes a run, with 60 cycles), against 248 s of CPU for one tt, 1.4 V, 1 mA run and 321 s for ss_cold, 1.2 V, 2 mA before. At the eight of those points where the former bench was rerun on the same cells (the other four had windows refused for a moving EMF), every figure stayed within 0.0005 in vout_ratio and 0.012 point in reverse_pct of the former one, and PCE within 0.07 point except at ss_cold, 1.2 V and 1 mA (-0.17 point, Windows held by the leveling loop). The window at ss_cold, 1.6 V and 1 mA was refused in that run, its vout drifting by -0.074 %, while with 30 cycles it had passed (+0.0002 %). On the merged cells of the power path and the matched comparators the same point drifted by +0.0033 % with its loop settled within 35 cycles (scratch run with the whole transient saved). The startup bench levels its warm run for 60 cycles in place of 80 and settles for 10 in place of 12, and its cold run ends at 14 us in place of 24 us, 2.9 us after the latest t90 (ss_cold) and 2.8 us after the latest release (11.18 us at ss_cold). At tt the cold run of 24 us gave the same release (9.227 us) and t90 (10.141 us) as the run of 14 us, and the four runs took 1763 CPU-seconds, against about 13 minutes a run before. The post step checks the end of the cold run against the final only where the run is long (long_run=1, 40 us, ``make startup_long``). The core bench settles for 5 cycles in place of 30, and reverse_pct moved by at most 0.015 point.
 
    t90 itself moved at tt and ss_hot (10.141 and 10.289 us against 10.361 us) and not at ss_cold and ff_hot (11.099 and 10.065 us against 11.102 and 10.066 us). It follows the frozen EMF, and at tt the former bench froze 191.135 mV with the vin peak of its window at 1.19973 V, and the present one freezes 191.443 mV with 1.20024 V, since the fade keeps the proportional part that the former freeze dropped. vout crosses 90 % of its final level during a P1 pulse after release, and its cycle peaks rise by only a few mV a cycle there, so 0.16 % of EMF moved t90 by three cycles (0.22 us).
 
