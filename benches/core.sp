@@ -20,13 +20,14 @@ rlow pin 0 {1+1e12*code}
 
 * warm start
 * vout and vd start from their settled values at a rising zero crossing of
-* vin, as ratios to 2 x vdd and vdd per corner from runs on the cells of
-* commit 8566283 (extracted core). b sources pick the corner from temper and
+* vin, as ratios to 2 x vdd and vdd per corner. vout is typed from the CI
+* run of commit 50c0689 and vd from runs on the cells of commit 8566283
+* (extracted core). b sources pick the corner from temper and
 * vrail, as on the doubler bench. with vout started at 2 x vdd x 0.93 and
 * c_in at the peak, the window drifted by -0.13 % at ss_hot after 20 cycles
 * and by -0.015 % after 30.
 .func corner(t, r, typical, cold, hot, fast) {t < 0 ? cold : (t > 50 ? (r > 3 ? fast : hot) : typical)}
-bstart_vout start_vout 0 v=({held*held_v})+({2*(1-held)*vdd})*corner(temper, {vrail}, 0.8737, 0.8413, 0.8167, 0.8891)
+bstart_vout start_vout 0 v=({held*held_v})+({2*(1-held)*vdd})*corner(temper, {vrail}, 0.8707, 0.8379, 0.8100, 0.8857)
 bstart_vd start_vd 0 v={vdd}*corner(temper, {vrail}, 0.9314, 0.9128, 0.8786, 0.9387)
 rstart_vout start_vout 0 1g
 rstart_vd start_vd 0 1g
@@ -36,8 +37,11 @@ rstart_vd start_vd 0 1g
 * 0.125 ns (11.835 against 12.07 %)
 .param t_step=0.25n
 * from that start the windows after 2 to 30 cycles all drift by less than
-* 0.05 % and read reverse_pct within 0.02 point of one another
-.param cycles_settle=5 cycles_window=20
+* 0.05 % and read reverse_pct within 0.02 point of one another. after the
+* power path and the matched comparators moved the settled vout by up to
+* 0.8 %, the windows after 5 cycles drifted by -0.095 % at ss_cold and
+* -0.208 % at ss_hot, so the bench settles for 10
+.param cycles_settle=10 cycles_window=20
 .param t_save={(cycles_settle-1)*period}
 .param t_stop={(cycles_settle+cycles_window+1)*period}
 

@@ -18,42 +18,47 @@ rlow pin 0 {1+1e12*code}
 * the run starts at a rising zero crossing of vin from the state that settled
 * runs showed there: vout, vd, the coil current, the phase by which vin lags
 * the emf, and the emf. each is typed per corner at 1.2, 1.4 and 1.6 V and
-* 1 mA and at 1.2 V and 2 mA from the post step's start figures of settled
-* runs on the cells of commit 8566283 (extracted core), and is interpolated
-* in vdd and iload. a deck cannot see the temperature in .param, so b sources
+* 1 mA and at 1.2 V and 2 mA from the post step's start figures of the CI
+* run of commit 50c0689 (extracted core), and is interpolated in vdd and
+* iload. the two points that run refused, ss_cold at 1.2 V and 1 mA and
+* ss_hot at 1.2 V and 2 mA, are typed from runs with 150 cycles of leveling.
+* the tables must be typed again after a change of the cells: typed from
+* commit 8566283, they left those two windows drifting by +0.083 and
+* +0.139 % once the power path and the matched comparators had moved the
+* settled emf by about 1.5 %. a deck cannot see the temperature in .param, so b sources
 * pick the corner from temper and vrail, and a corner that is none of the
 * four takes the figures of the one that shares its temperature and vrail.
 .func start(a12, a14, a16, b12) {(vdd < 1.4 ? a12+(a14-a12)*(vdd-1.2)/0.2 : a14+(a16-a14)*(vdd-1.4)/0.2)
 + +(b12-a12)*(iload-1m)/1m}
 .func corner(t, r, typical, cold, hot, fast) {t < 0 ? cold : (t > 50 ? (r > 3 ? fast : hot) : typical)}
 
-.param vout_tt={start(2.1217, 2.5257, 2.9244, 1.9635)}
-.param vout_ss_cold={start(2.0700, 2.5167, 2.8995, 1.8378)}
-.param vout_ss_hot={start(2.0347, 2.4562, 2.8577, 1.7765)}
-.param vout_ff_hot={start(2.1212, 2.4940, 2.8561, 1.9419)}
+.param vout_tt={start(2.1173, 2.5281, 2.9326, 1.9495)}
+.param vout_ss_cold={start(2.0920, 2.5075, 2.9047, 1.8452)}
+.param vout_ss_hot={start(2.0185, 2.4452, 2.8489, 1.7017)}
+.param vout_ff_hot={start(2.1194, 2.4768, 2.8309, 1.9316)}
 
-.param vd_tt={start(1.1367, 1.3383, 1.5383, 1.1195)}
-.param vd_ss_cold={start(1.1139, 1.3389, 1.5309, 1.0593)}
-.param vd_ss_hot={start(1.0916, 1.3051, 1.5077, 1.0207)}
-.param vd_ff_hot={start(1.1508, 1.3438, 1.5320, 1.1145)}
+.param vd_tt={start(1.1389, 1.3489, 1.5565, 1.1118)}
+.param vd_ss_cold={start(1.1212, 1.3316, 1.5331, 1.0587)}
+.param vd_ss_hot={start(1.0817, 1.2997, 1.5045, 0.9798)}
+.param vd_ff_hot={start(1.1564, 1.3473, 1.5377, 1.1102)}
 
 * coil current, ma
-.param coil_tt={start(16.930, 19.505, 22.025, 19.274)}
-.param coil_ss_cold={start(16.567, 19.354, 21.679, 18.628)}
-.param coil_ss_hot={start(16.437, 19.021, 21.517, 18.382)}
-.param coil_ff_hot={start(17.299, 19.801, 22.214, 19.307)}
+.param coil_tt={start(16.978, 19.614, 22.205, 19.247)}
+.param coil_ss_cold={start(16.737, 19.312, 21.805, 18.746)}
+.param coil_ss_hot={start(16.429, 19.033, 21.540, 18.099)}
+.param coil_ff_hot={start(17.372, 19.800, 22.190, 19.307)}
 
 * phase, degrees
-.param phase_tt={start(12.04, 11.70, 11.05, 16.96)}
-.param phase_ss_cold={start(12.12, 11.54, 9.54, 17.21)}
-.param phase_ss_hot={start(10.54, 10.26, 9.74, 15.17)}
-.param phase_ff_hot={start(12.82, 12.71, 12.31, 16.97)}
+.param phase_tt={start(12.13, 11.87, 11.32, 16.90)}
+.param phase_ss_cold={start(12.02, 11.51, 10.79, 17.29)}
+.param phase_ss_hot={start(10.62, 10.35, 9.83, 15.15)}
+.param phase_ff_hot={start(12.95, 12.93, 12.61, 16.94)}
 
 * emf, mv
-.param emf_tt={start(438.69, 459.88, 482.11, 749.86)}
-.param emf_ss_cold={start(432.95, 455.87, 479.96, 745.47)}
-.param emf_ss_hot={start(438.03, 458.97, 480.45, 749.08)}
-.param emf_ff_hot={start(444.78, 464.45, 484.45, 753.70)}
+.param emf_tt={start(444.48, 467.02, 490.96, 755.30)}
+.param emf_ss_cold={start(439.62, 461.84, 485.38, 750.87)}
+.param emf_ss_hot={start(442.67, 464.60, 487.09, 752.99)}
+.param emf_ff_hot={start(450.89, 470.62, 490.64, 759.50)}
 
 bstart_vout start_vout 0 v={start_scale}*corner(temper, {vrail}, {vout_tt}, {vout_ss_cold}, {vout_ss_hot}, {vout_ff_hot})
 bstart_vd start_vd 0 v=corner(temper, {vrail}, {vd_tt}, {vd_ss_cold}, {vd_ss_hot}, {vd_ff_hot})

@@ -3,10 +3,11 @@ kobnfc_doubler start-up testbench
 .include ../cells/kobnfc_doubler.spice
 
 .param rload=10k
-* the cold run ends at 14 us, 2.9 us after the latest t90 of CI (11.102 us
-* at ss_cold) and 4 us after the latest release, so vout has not settled and
-* only long_run=1, which runs on to 40 us, checks the end against the final
-.param startup_us=14 long_us=40 long_run=0
+* the cold run ends at 12.5 us, 2.4 us after the latest t90 of the CI run of
+* commit 50c0689 (10.066 us at ss_cold) and 2.2 us after the latest release
+* (10.294 us), so vout has not settled and only long_run=1, which runs on to
+* 40 us, checks the end against the final
+.param startup_us=12.5 long_us=40 long_run=0
 .param start_scale=1
 
 * offset codes, 1 ties a pin to vout and 0 to vss
@@ -22,15 +23,15 @@ rlow pin 0 {1+1e12*code}
 * the leveled run starts at a rising zero crossing of vin from the state that
 * settled runs at 1.2 V peak into 10 kohm showed there, per corner: vout, vd,
 * the coil current, the phase by which vin lags the emf, and the emf, typed
-* from the post step's start figures of settled runs on the cells of commit
-* 8566283 (extracted core). b sources pick the corner from temper and vrail,
+* from the post step's start figures of the CI run of commit 50c0689
+* (extracted core). b sources pick the corner from temper and vrail,
 * as on the doubler bench.
 .func corner(t, r, typical, cold, hot, fast) {t < 0 ? cold : (t > 50 ? (r > 3 ? fast : hot) : typical)}
-bstart_vout start_vout 0 v={start_scale}*corner(temper, {vrail}, 2.2630, 2.2386, 2.2088, 2.2744)
-bstart_vd start_vd 0 v=corner(temper, {vrail}, 1.1607, 1.1414, 1.1223, 1.1806)
-bstart_coil start_coil 0 v=1m*corner(temper, {vrail}, 14.769, 14.614, 14.612, 15.009)
-bstart_phase start_phase 0 v=({3.141592653589793/180})*corner(temper, {vrail}, -1.16, -0.29, 0.22, -1.29)
-bstart_emf start_emf 0 v=1m*corner(temper, {vrail}, 191.27, 183.99, 188.32, 199.37)
+bstart_vout start_vout 0 v={start_scale}*corner(temper, {vrail}, 2.2570, 2.2329, 2.1939, 2.2643)
+bstart_vd start_vd 0 v=corner(temper, {vrail}, 1.1599, 1.1357, 1.1112, 1.1803)
+bstart_coil start_coil 0 v=1m*corner(temper, {vrail}, 14.892, 14.727, 14.657, 15.098)
+bstart_phase start_phase 0 v=({3.141592653589793/180})*corner(temper, {vrail}, 0.18, 1.12, 1.43, -0.09)
+bstart_emf start_emf 0 v=1m*corner(temper, {vrail}, 196.39, 189.26, 192.40, 204.15)
 rstart_vout start_vout 0 1g
 rstart_vd start_vd 0 1g
 rstart_coil start_coil 0 1g
@@ -47,7 +48,9 @@ rstart_emf start_emf 0 1g
 * about 14 % since the comparators wait out a hold-off after su falls, then
 * levels the vin peak, and drops its proportional part over the last cycles
 * before the freeze, since the freeze keeps only the integral
-.param cycles_level=60 cycles_settle=10 cycles_window=20 cycles_check=5
+* a 10-cycle window gives the final level. after 45 cycles of leveling the
+* window at ss_hot drifted by -0.064 %, so the loop keeps 60
+.param cycles_level=60 cycles_settle=10 cycles_window=10 cycles_check=5
 .param t_loop={3*period} fine_cycles=4 t_fine={(cycles_level-fine_cycles)*period}
 .param t_freeze={cycles_level*period}
 .param t_save={(cycles_level+cycles_settle-1)*period}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the doubler was reviewed before any circuit was drawn. The table below restates each finding of that review for the circuits and benches as built, with the fix that was taken and the run that covers it. Findings F1 to F3 came from a second reading of the plan against the first transistor-level runs, C1 to C5 from a third reading of the plan alone, and A1 to A5 from a reading of the revised plan after the first working schematic. Figures of R and F rows are from schematic simulation, and the others say where they come from. The covering run is named by its bench and corner; runs marked CI are part of ``signoff run`` on signoff/kobnfc_doubler.toml.
+The plan of the doubler was reviewed before any circuit was drawn. The table below restates each finding of that review for the circuits and benches as built, with the fix that was taken and the run that covers it. Findings F1 to F3 came from a second reading of the plan against the first transistor-level runs, C1 to C5 from a third reading of the plan alone, A1 to A5 from a reading of the revised plan after the first working schematic, D1 to D7 from a review of the drawn core, the model and the datasheet, and E1 to E5 from a reading of the plan as revised after that review. D2, D5, D6 and E1 to E4 concern the start-up mode and the turn-off timing, which are not built yet, and their rows say so. Figures of R and F rows are from schematic simulation, and the others say where they come from. The covering run is named by its bench and corner; runs marked CI are part of ``signoff run`` on signoff/kobnfc_doubler.toml.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,71 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - wastes CI time
      - The brown-out run stays a make target, and the cost of the extracted core was measured before it entered CI (about 5 to 8 minutes a doubler run and 18 minutes a startup run).
      - CPU and wall time of the final CI run in the README
+   * - D1
+     - Each terminal of N1 and P1 left its comb through one 0.3 um stub, one via and a 0.3 um Metal2 track to a Metal3 trunk: 78 to 104 ohm from the contacts to the pin at 85 C, against on-resistances of 9.5 and 16 ohm, with up to 143 times the current limit at 40 mA, and capacitance-only extraction saw none of it.
+     - stops the IP in silicon
+     - Straps on Metal5 and TopMetal1 with via arrays over every bus, pins on the straps at the combs, the comparators sensing vd and their rails through the combs' own stubs, and the gates and the drivers' supplies on Metal5 and TopMetal1 columns. kobnfc/power_path.py computes each path's resistance and current density from the GDS at 85 C, and the top cell carries the three terminal resistances (0.1104, 0.1028 and 0.0725 ohm) in series with the core's ports. Wire resistance beyond these terminals is not extracted (doc/layout.rst, Power path).
+     - project row power_path, at most 0.5 ohm (CI: CI_POWER_PATH); pce, vout and reverse_charge at every corner with the resistances in the top cell (CI)
+   * - D2
+     - In start-up cmp_n's sense is parked low, so its trip is high, and if sub rises before su has fallen below the parking device's threshold, pull_up = nand(trip, sub) can drive gn to vout whatever vd does (read from the netlist, not simulated).
+     - risks start-up
+     - Not yet mended. The comparators are to be parked in their off state in start-up, or their pull-up held off for one hold-off after release, and the startup bench is to print whether either switch conducted against its current around release.
+     - startup bench at every corner, once the release figure is built (signoff/pending, startup)
+   * - D3
+     - The doubler bench kept its leveling loop on through the window, so the settle checks were held true by the loop itself, and no post step refused a run whose operating point came from ngspice's transient fallback.
+     - weakens every doubler figure
+     - The doubler and startup benches start from the settled state of their corner, level for 50 cycles at 1 mA (60 at 2 mA and in the warm start-up run), fade the loop's proportional part out and freeze the EMF, and take the window 10 cycles later at the frozen EMF. The post steps refuse a window in which the EMF moved by more than 0.05 % and any run whose ngspice log shows the transient fallback, and the decks no longer run that fallback (doc/failures.rst, Windows held by the leveling loop, Startup bench on the transient fallback).
+     - tests in tests/test_measure.py (a moving EMF, a fallback log, a missing log, each refused); every doubler, startup and core point of CI with the refusals on (CI_POINTS)
+   * - D4
+     - Only input and reference were interleaved, cmp_p's input fingers were twice as wide as its reference fingers, no pair had dummies, and the mirrors that set the offsets sat side by side.
+     - risks reverse_charge over mismatch
+     - Input and reference, and every mirror of each comparator's bias diode, are unit fingers of one width in common-centroid groups with a tied-off dummy at each end (doc/layout.rst, Matching).
+     - ``make mismatch``: 30 samples at tt and at ss_cold, 1.4 V and 1 mA (doc/mismatch.rst); the 6-sample mismatch rows in CI
+   * - D5
+     - The start-up row is out of reach without a start-up mode, because a phase that draws the full internal current heads only for the final output.
+     - blocks startup
+     - Not yet built: the reduced mode from release until power good.
+     - startup bench at every corner (CI, signoff/pending)
+   * - D6
+     - A fixed Offset-2 cannot cover the comparators' turn-off delay over corners and load (core bench at ss_cold and ss_hot, make range at 0.1 mA).
+     - blocks core_reverse, fails the light-load range
+     - Not yet mended: an Offset-2 that follows the comparator's own delay, or a turn-off path whose delay does not grow at small overdrive.
+     - core bench at every corner (core configuration, signoff/pending); ``make range`` at 0.1 mA
+   * - D7
+     - CI took 217.8 CPU-minutes for work that measured 163 to 178 on other runs, against a budget now of 150.
+     - risks landing on a slower or smaller CI machine
+     - The doubler runs level for 50 or 60 cycles in place of 70 or 100, the startup bench takes its final from the warm run and ends its cold run at 14 us in place of 24 us (``make startup_long`` runs 40 us), and the core bench settles for 5 cycles in place of 30 (doc/failures.rst, Leveling, cold run and settle cut).
+     - CPU and wall time of the CI run in the README (CI_TIME)
+   * - E1
+     - Reduced bias alone cuts too little of the internal current for the start-up row, since gate charge and drivers scale with vout, capacitance and frequency.
+     - blocks startup
+     - Not yet built: the reduced mode cuts the whole internal current, with a fraction of N1's and P1's fingers driven.
+     - startup bench and consumption bench in both modes, once built (signoff/pending)
+   * - E2
+     - At a quarter of its current the hold-off would pass a carrier period, and Offset-1 would fall from about 210 to 52 mV.
+     - breaks the reduced mode
+     - Not yet built: hold-off and blanking stay at full current and Offset-1 is compensated in the reduced mode.
+     - ``make held`` on reduced bias at every corner, once built
+   * - E3
+     - Benches shorter than the power-good delay would measure the reduced mode.
+     - eases the iq row
+     - Not yet built, since there is no reduced mode yet: no full-mode figure unless the mode node is full through the window.
+     - iq bench in both modes, once built
+   * - E4
+     - Going to full bias is a load step that can pulse PG in a weak field.
+     - invites the tag to connect into a weak field
+     - Not yet built: PG rises only after a further interval in the full mode.
+     - mode bench at every corner, once built
+   * - E5
+     - Stricter windows could drop a figure at ss_cold or 2 mA and send a met row to pending.
+     - contradicts the specification
+     - A met row that loses its figure is a CI failure to mend. The warm start from the settled state of each corner and the faded freeze give every CI point its figure with the refusals on, and the decks take their operating point without the transient fallback.
+     - CI (every point of every met row, CI_POINTS)
+   * - minor
+     - The internal nodes of bias, startup and power_good carried no wire loads, P1's well junction was no longer simulated, and several comments stated sizes the devices no longer have.
+     - weakens figures, misleads
+     - Estimated wire loads on every internal node of bias, startup and power_good (4 to 30 fF each, from the extraction of the drawn comparators), nw made a port of core with 0.230 pF of estimated junction in the top cell (computed from the drawn well), and the comments on the replica feed's squares, the armed Offset-2 current, the hold-off capacitors and cmp_p's code switches corrected. The release and return levels moved by at most 0.4 mV (doc/levels.rst).
+     - levels bench at every corner (CI rows release_window, return_floor, return_ceiling); the power_good and bias benches at every corner (CI)
 
 Code sweep
 ----------
