@@ -21,7 +21,9 @@ rlow pin 0 {1+1e12*code}
 * 1 mA and at 1.2 V and 2 mA from the post step's start figures of the CI
 * run of commit 50c0689 (extracted core), and is interpolated in vdd and
 * iload. the two points that run refused, ss_cold at 1.2 V and 1 mA and
-* ss_hot at 1.2 V and 2 mA, are typed from runs with 150 cycles of leveling.
+* ss_hot at 1.2 V and 2 mA, are typed from runs with 150 cycles of leveling,
+* and ss_cold at 1.2 V and 1 mA again from the start figures of the CI run
+* of commit 83598ce, which still refused it (+0.053 %).
 * the tables must be typed again after a change of the cells: typed from
 * commit 8566283, they left those two windows drifting by +0.083 and
 * +0.139 % once the power path and the matched comparators had moved the
@@ -33,30 +35,30 @@ rlow pin 0 {1+1e12*code}
 .func corner(t, r, typical, cold, hot, fast) {t < 0 ? cold : (t > 50 ? (r > 3 ? fast : hot) : typical)}
 
 .param vout_tt={start(2.1173, 2.5281, 2.9326, 1.9495)}
-.param vout_ss_cold={start(2.0920, 2.5075, 2.9047, 1.8452)}
+.param vout_ss_cold={start(2.0933, 2.5075, 2.9047, 1.8452)}
 .param vout_ss_hot={start(2.0185, 2.4452, 2.8489, 1.7017)}
 .param vout_ff_hot={start(2.1194, 2.4768, 2.8309, 1.9316)}
 
 .param vd_tt={start(1.1389, 1.3489, 1.5565, 1.1118)}
-.param vd_ss_cold={start(1.1212, 1.3316, 1.5331, 1.0587)}
+.param vd_ss_cold={start(1.1219, 1.3316, 1.5331, 1.0587)}
 .param vd_ss_hot={start(1.0817, 1.2997, 1.5045, 0.9798)}
 .param vd_ff_hot={start(1.1564, 1.3473, 1.5377, 1.1102)}
 
 * coil current, ma
 .param coil_tt={start(16.978, 19.614, 22.205, 19.247)}
-.param coil_ss_cold={start(16.737, 19.312, 21.805, 18.746)}
+.param coil_ss_cold={start(16.748, 19.312, 21.805, 18.746)}
 .param coil_ss_hot={start(16.429, 19.033, 21.540, 18.099)}
 .param coil_ff_hot={start(17.372, 19.800, 22.190, 19.307)}
 
 * phase, degrees
 .param phase_tt={start(12.13, 11.87, 11.32, 16.90)}
-.param phase_ss_cold={start(12.02, 11.51, 10.79, 17.29)}
+.param phase_ss_cold={start(12.03, 11.51, 10.79, 17.29)}
 .param phase_ss_hot={start(10.62, 10.35, 9.83, 15.15)}
 .param phase_ff_hot={start(12.95, 12.93, 12.61, 16.94)}
 
 * emf, mv
 .param emf_tt={start(444.48, 467.02, 490.96, 755.30)}
-.param emf_ss_cold={start(439.62, 461.84, 485.38, 750.87)}
+.param emf_ss_cold={start(439.96, 461.84, 485.38, 750.87)}
 .param emf_ss_hot={start(442.67, 464.60, 487.09, 752.99)}
 .param emf_ff_hot={start(450.89, 470.62, 490.64, 759.50)}
 

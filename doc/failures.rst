@@ -174,6 +174,11 @@ Leveling, cold run and settle cut
 
    t90 itself moved at tt and ss_hot (10.141 and 10.289 us against 10.361 us) and not at ss_cold and ff_hot (11.099 and 10.065 us against 11.102 and 10.066 us). It follows the frozen EMF, and at tt the former bench froze 191.135 mV with the vin peak of its window at 1.19973 V, and the present one freezes 191.443 mV with 1.20024 V, since the fade keeps the proportional part that the former freeze dropped. vout crosses 90 % of its final level during a P1 pulse after release, and its cycle peaks rise by only a few mV a cycle there, so 0.16 % of EMF moved t90 by three cycles (0.22 us).
 
+Warm start typed on the former cells
+   The first CI run of the merged power path and matched comparators (commit 50c0689) refused the doubler windows at ss_cold, 1.2 V and 1 mA (vout drifting by +0.083 %) and at ss_hot, 1.2 V and 2 mA (+0.139 %), and the core bench's windows at ss_cold and ss_hot (-0.095 and -0.208 %), so the rows reverse_charge, function and function_2ma had no figure there and CI failed. The warm starts had been typed on the cells of commit 8566283, and the new cells settle at an EMF about 1.5 % higher and, at ss_cold and 1.2 V, a vout 1 % higher, which 50 cycles of leveling did not absorb. The tables of the three decks were typed again from that run's start figures, and from runs with 150 cycles of leveling at the two refused points, and the core bench settles for 10 cycles in place of 5. The four refused points then gave their figures with drifts of +0.008 % (doubler, ss_hot, 2 mA), -0.010 % and -0.011 % (core, ss_cold and ss_hot). The startup bench's final window was cut to 10 cycles and its cold run to 12.5 us. Its leveling was cut to 45 cycles as well, but the window at ss_hot then drifted by -0.064 % and gave no t90, so it keeps 60 (scratch runs on commit 50c0689 with the edits).
+
+   The CI run of commit 83598ce still refused the doubler window at ss_cold, 1.2 V and 1 mA, with vout drifting by +0.053 % and still rising by about 0.3 mV in 5 cycles at the window. That point's entries were typed again from the start figures of that run (vout 2.0920 to 2.0933 V, emf 439.62 to 439.96 mV), and a scratch run of the point then drifted by +0.020 % (extracted core, PCE 76.431 %).
+
 Layout
 ------
 
@@ -208,6 +213,9 @@ Short driver fingers
 
 Gate wire capacitance
    The first gate wiring (3.4 um columns 1.64 um apart, links as tall as the drivers' bars) added 129 fF to gn and 166 fF to gp in Magic's extraction, and PCE at tt, 1.4 V and 1 mA fell from 76.539 % with the straps alone to 75.812 % (extracted, scratch runs). With the gate links 3.4 um wide and the columns 2.5 um wide and 4 um apart, PCE was 75.969 %. With the combs' gate stubs kept (Gate current on a signal stub), gn and gp carry 117 fF and 148 fF more than on the layout of commit 8566283, and PCE is 75.879 % against 76.653 % before (doc/layout.rst, Figures). A gate drive that needs less wire, such as output stages placed beside the switches, is not tried.
+
+Output stage under a trunk
+   When the matched comparator rows and the power path were merged, the rows of the comparators moved, and a comparator trunk on Metal3 came to lie over one stripe of each output stage xout_n. The power path drawing leaves such a stripe with its Metal1 stub alone, and kobnfc.power_path gave 9.2 times the current limit on it for cmp_n's vss supply and 9.0 times for cmp_p's gate path. Trunks now keep clear of the output stages' stripes, as they do of the gate stacks, and the worst gate or supply path is 0.98 of its limit again.
 
 Model
 -----

@@ -108,7 +108,7 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 | `make brownout` | the brown-out deck at tt and ss_cold, 1.2 V peak and 1 mA, with the EMF halved for 50 us (build/brownout/) | doc/power_good.rst |
 | `make settle` | the doubler bench at tt started 5% low and 5% high | doc/design_review.rst |
 | `make long` | the doubler bench at tt, 1.4 V peak and 1 mA over 600 carrier cycles, 580 of them before the window and 550 of those at the frozen EMF, with eight times the patience | doc/design_review.rst |
-| `make startup_long` | the startup bench with a 40 us cold run in place of the 14 us of CI, long enough for VOUT to settle, so that its post step also checks the end of the run against the final level, with eight times the patience | doc/design_review.rst |
+| `make startup_long` | the startup bench with a 40 us cold run in place of the 12.5 us of CI, long enough for VOUT to settle, so that its post step also checks the end of the run against the final level, with eight times the patience | doc/design_review.rst |
 | `make codes` | each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V (build/codes/) | doc/design_review.rst |
 | `make consumption` | the current that the IP draws from VOUT, split by part, at tt, 1.4 V peak and 1 mA, on the schematic | doc/consumption.rst |
 | `make range` | the doubler bench at 1.2, 1.4 and 1.6 V peak and 0.1, 1 and 2 mA at every corner, 36 runs on the extracted core, `JOBS` at a time (2 by default); kobnfc/range.py writes the table build/range/range.rst | doc/range.rst |
@@ -122,7 +122,7 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 
 `make levels` runs the levels bench at one corner: the bias and start-up blocks alone, with VOUT ramped slowly up and down, printing the release and return levels. Two targets outside CI give the figures that the level windows in doc/levels.rst are derived from, each at the four corners: `make passive` (the startup bench with `passive=1`, which holds su high through a 60 us cold run and prints the plateau passive_v) and `make held` (the core bench with `held=1`, which feeds VOUT from a stiff source at `held_v` through 10 ohm with su held low, at each level of `HELD_LEVELS`). The doubler and startup benches share the coil, its tuning, the VIN ammeter, the peak tracker and the leveling loop in benches/tank.inc.
 
-Each doubler run starts at a rising zero crossing of VIN from the settled state of its corner, input peak and load (VOUT, VD, the coil current, the EMF and its phase), levels the VIN peak for 50 carrier cycles (60 at 2 mA), freezes the EMF, and takes its 20-cycle window 10 cycles later. The startup bench levels its warm run the same way for 60 cycles, takes the final level from its window at the frozen EMF, and then runs 14 us from 0 V at that EMF. The post steps print no figure for a window in which the EMF amplitude moved by more than 0.05 %, and none for a run whose ngspice log shows that the operating point came from the transient fallback; a missing or unreadable log is an error.
+Each doubler run starts at a rising zero crossing of VIN from the settled state of its corner, input peak and load (VOUT, VD, the coil current, the EMF and its phase), levels the VIN peak for 50 carrier cycles (60 at 2 mA), freezes the EMF, and takes its 20-cycle window 10 cycles later. The startup bench levels its warm run the same way for 60 cycles, takes the final level from a 10-cycle window at the frozen EMF, and then runs 12.5 us from 0 V at that EMF. The warm starts are typed per corner from settled runs and must be typed again after a change of the cells (doc/failures.rst, Warm start typed on the former cells). The post steps print no figure for a window in which the EMF amplitude moved by more than 0.05 %, and none for a run whose ngspice log shows that the operating point came from the transient fallback; a missing or unreadable log is an error.
 
 ## Layout of the repository
 
