@@ -160,7 +160,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
    * - D7
      - CI took 217.8 CPU-minutes for work that measured 163 to 178 on other runs, against a budget now of 150.
      - risks landing on a slower or smaller CI machine
-     - The doubler runs level for 50 or 60 cycles in place of 70 or 100, the startup bench takes its final from the warm run and ends its cold run at 14 us in place of 24 us (``make startup_long`` runs 40 us), and the core bench settles for 5 cycles in place of 30 (doc/failures.rst, Leveling, cold run and settle cut).
+     - The doubler runs level for 50 or 60 cycles in place of 70 or 100, the startup bench takes its final from a 10-cycle window of the warm run and ends its cold run at 12.5 us in place of 24 us (``make startup_long`` runs 40 us), and the core bench settles for 10 cycles in place of 30 (doc/failures.rst, Leveling, cold run and settle cut, and Warm start typed on the former cells).
      - CPU and wall time of the CI run in the README (CI_TIME)
    * - E1
      - Reduced bias alone cuts too little of the internal current for the start-up row, since gate charge and drivers scale with vout, capacitance and frequency.
