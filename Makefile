@@ -61,7 +61,7 @@ build/long.toml: $(CONFIG)
 	@mkdir -p build
 	(echo "patience = 8"; cat $(CONFIG)) > $@
 
-# the startup bench with a cold run of 40 us in place of 14 us, long enough
+# the startup bench with a cold run of 40 us in place of 11.5 us, long enough
 # for vout to settle, so that its post step also checks the end against the
 # final
 startup_long: build/long.toml

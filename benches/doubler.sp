@@ -89,8 +89,14 @@ rstart_emf start_emf 0 1g
 * at the frozen emf, so that the loop cannot hold the settle checks true
 * (Design failures, Benches). 30 cycles at 1 mA were enough at the nominal
 * corners, but left mismatch samples drifting by up to 0.135 % in the window,
-* since their settled state lies up to 0.4 % from the warm start.
-.param cycles_level={iload > 1.5m ? 60 : 50} cycles_settle=10 cycles_window=20
+* since their settled state lies up to 0.4 % from the warm start. from the
+* warm starts typed on the present cells, 40 cycles at 1 mA left every point
+* of CI at 1.4 and 1.6 V and the six mismatch samples at tt drifting by at
+* most 0.021 %, but ss_cold at 1.2 V by +0.081 %, so 1.2 V keeps 50. the
+* window starts 3 cycles after the freeze: from 0 to 10 cycles after it the
+* drift across the window moved by at most 0.003 % (tt with its six mismatch
+* samples, ss_cold at 1.2 V and 2 mA, ff_hot at 1.6 V and 1 mA)
+.param cycles_level={iload > 1.5m ? 60 : (vdd < 1.3 ? 50 : 40)} cycles_settle=3 cycles_window=20
 .param t_loop={2*period} fine_cycles=4 t_fine={(cycles_level-fine_cycles)*period}
 .param t_freeze={cycles_level*period}
 .param t_save={(cycles_level+cycles_settle-1)*period}

@@ -3,11 +3,11 @@ kobnfc_doubler start-up testbench
 .include ../cells/kobnfc_doubler.spice
 
 .param rload=10k
-* the cold run ends at 12.5 us, 2.4 us after the latest t90 of the CI run of
-* commit 50c0689 (10.066 us at ss_cold) and 2.2 us after the latest release
-* (10.294 us), so vout has not settled and only long_run=1, which runs on to
-* 40 us, checks the end against the final
-.param startup_us=12.5 long_us=40 long_run=0
+* the cold run ends at 11.5 us, 1.4 us after the latest t90 of the CI run of
+* commit 8e7bba3 (10.066 us at ss_cold) and 1.2 us after the latest release
+* (10.295 us at ss_cold), so vout has not settled and only long_run=1, which
+* runs on to 40 us, checks the end against the final
+.param startup_us=11.5 long_us=40 long_run=0
 .param start_scale=1
 
 * offset codes, 1 ties a pin to vout and 0 to vss
@@ -48,9 +48,11 @@ rstart_emf start_emf 0 1g
 * about 14 % since the comparators wait out a hold-off after su falls, then
 * levels the vin peak, and drops its proportional part over the last cycles
 * before the freeze, since the freeze keeps only the integral
-* a 10-cycle window gives the final level. after 45 cycles of leveling the
-* window at ss_hot drifted by -0.064 %, so the loop keeps 60
-.param cycles_level=60 cycles_settle=10 cycles_window=10 cycles_check=5
+* a 10-cycle window, 3 cycles after the freeze, gives the final level. after
+* 45 cycles of leveling the window at ss_hot drifted by -0.064 %, so the loop
+* keeps 60. with 3 cycles in place of 10 after the freeze the final level
+* moved by at most 0.4 mV at the four corners
+.param cycles_level=60 cycles_settle=3 cycles_window=10 cycles_check=5
 .param t_loop={3*period} fine_cycles=4 t_fine={(cycles_level-fine_cycles)*period}
 .param t_freeze={cycles_level*period}
 .param t_save={(cycles_level+cycles_settle-1)*period}

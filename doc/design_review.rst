@@ -140,7 +140,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
    * - D3
      - The doubler bench kept its leveling loop on through the window, so the settle checks were held true by the loop itself, and no post step refused a run whose operating point came from ngspice's transient fallback.
      - weakens every doubler figure
-     - The doubler and startup benches start from the settled state of their corner, level for 50 cycles at 1 mA (60 at 2 mA and in the warm start-up run), fade the loop's proportional part out and freeze the EMF, and take the window 10 cycles later at the frozen EMF. The post steps refuse a window in which the EMF moved by more than 0.05 % and any run whose ngspice log shows the transient fallback, and the decks no longer run that fallback (doc/failures.rst, Windows held by the leveling loop, Startup bench on the transient fallback).
+     - The doubler and startup benches start from the settled state of their corner, level for 40 cycles at 1 mA (50 at 1.2 V and 1 mA, 60 at 2 mA and in the warm start-up run), fade the loop's proportional part out and freeze the EMF, and take the window 3 cycles later at the frozen EMF. The post steps refuse a window in which the EMF moved by more than 0.05 % and any run whose ngspice log shows the transient fallback, and the decks no longer run that fallback (doc/failures.rst, Windows held by the leveling loop, Startup bench on the transient fallback).
      - tests in tests/test_measure.py (a moving EMF, a fallback log, a missing log, each refused); every doubler, startup and core point of CI with the refusals on (CI_POINTS)
    * - D4
      - Only input and reference were interleaved, cmp_p's input fingers were twice as wide as its reference fingers, no pair had dummies, and the mirrors that set the offsets sat side by side.
@@ -160,7 +160,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
    * - D7
      - CI took 217.8 CPU-minutes for work that measured 163 to 178 on other runs, against a budget now of 150.
      - risks landing on a slower or smaller CI machine
-     - The doubler runs level for 50 or 60 cycles in place of 70 or 100, the startup bench takes its final from a 10-cycle window of the warm run and ends its cold run at 12.5 us in place of 24 us (``make startup_long`` runs 40 us), and the core bench settles for 10 cycles in place of 30 (doc/failures.rst, Leveling, cold run and settle cut, and Warm start typed on the former cells).
+     - The doubler runs level for 40 to 60 cycles in place of 70 or 100 and take their window 3 cycles after the freeze in place of 10, the startup bench takes its final from a 10-cycle window of the warm run and ends its cold run at 11.5 us in place of 24 us (``make startup_long`` runs 40 us), and the core bench settles for 10 cycles in place of 30 (doc/failures.rst, Leveling, cold run and settle cut, Warm start typed on the former cells, and Leveling cut on the typed warm starts).
      - CPU and wall time of the CI run in the README (CI_TIME)
    * - E1
      - Reduced bias alone cuts too little of the internal current for the start-up row, since gate charge and drivers scale with vout, capacitance and frequency.

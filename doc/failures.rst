@@ -54,6 +54,9 @@ Reverse charge above 5 % on a stiff source
 Reverse charge above 5 % at 0.1 mA
    ``make range`` on commit dcbf417 (extracted core) gave 14.97 % at tt and 1.2 V, 5.40 % at tt and 1.4 V and 10.95 % at ss_hot and 1.6 V, which is 1.0 to 2.5 pC a cycle against a budget of about 0.9 pC. At tt, 1.2 V and 0.1 mA the current in N1 falls toward zero at about 0.8 mA/ns and N1 turns off about 2 ns after it reverses, so the off comparator's delay at small overdrive is the likely cause (doc/range.rst). No fix is made yet. An off offset that grows as the load falls, or a faster off comparator at small overdrive, are the candidates.
 
+Mismatch sample out of operation at ss_cold
+   In ``make mismatch`` on commit 98c630c (doc/mismatch.rst), sample 15 of 30 at ss_cold, 1.4 V peak and 1 mA ended its window with su high and vout near 0.35 V. At the nominal EMF the sample settles with vout at 2.535 V and vin at 1.465 V peak, P1 turning on with vd up to 0.26 V over vout. The bench's leveling loop lowered the EMF toward 1.4 V peak, both switches then turned on later as vout fell (vd 0.94 V over vout and 0.8 V under vss at vout 1.95 V), vin's peak rose to 1.92 V while the EMF fell, and the loop drove the EMF down to 163 mV, where vout fell through the return level. So in this sample the input peak rises as the field falls, and no state at 1.4 V peak was reached. The turn-on delay of the comparators at low vout and small overdrive is the likely cause; it has not been analysed or mended, and the point stays open (signoff/pending, mismatch). Four more samples at ss_cold settled too slowly for the window in 50 cycles of leveling, and one of them, sample 22, still drifted after 150.
+
 Mirror currents raised by unit fingers
    With every mirror of a comparator built from fingers as wide as its diode (1 um in cmp_n, 0.5 um in cmp_p) at the finger counts of the written currents, the iq bench at tt gave 51.351 uA against 46.916 uA, and the doubler bench at tt and 1.4 V a PCE of 75.951 % against 76.653 % (extracted core). The former mirrors had fingers of 1 to 7 um, which carry less current per um than the narrow diodes, so their real currents lay under the written ones. A scratch operating point of each mirror alone, at 1.3 V across it and tt, gives 14.96 uA for the former reference source of cmp_n and 14.49 uA for the reference sink of cmp_p, against 16.35 and 17.76 uA with unit fingers. The finger counts closest to the former real currents that keep a common centroid (cmp_n xcut 12, cmp_p xreference_sink 6, xload 12 and xcut 10) were tried. On the doubler bench at tt they gave a PCE of 76.417 %, but 1.155 % of reverse charge against 0.5 %, and 10.023 % on the core bench against 6.032 %. The smaller Offset-2 currents did not cover the turn-off delay that the added wire on sense brings. The written counts are kept, and the PCE cost stands.
 
@@ -178,6 +181,9 @@ Warm start typed on the former cells
    The first CI run of the merged power path and matched comparators (commit 50c0689) refused the doubler windows at ss_cold, 1.2 V and 1 mA (vout drifting by +0.083 %) and at ss_hot, 1.2 V and 2 mA (+0.139 %), and the core bench's windows at ss_cold and ss_hot (-0.095 and -0.208 %), so the rows reverse_charge, function and function_2ma had no figure there and CI failed. The warm starts had been typed on the cells of commit 8566283, and the new cells settle at an EMF about 1.5 % higher and, at ss_cold and 1.2 V, a vout 1 % higher, which 50 cycles of leveling did not absorb. The tables of the three decks were typed again from that run's start figures, and from runs with 150 cycles of leveling at the two refused points, and the core bench settles for 10 cycles in place of 5. The four refused points then gave their figures with drifts of +0.008 % (doubler, ss_hot, 2 mA), -0.010 % and -0.011 % (core, ss_cold and ss_hot). The startup bench's final window was cut to 10 cycles and its cold run to 12.5 us. Its leveling was cut to 45 cycles as well, but the window at ss_hot then drifted by -0.064 % and gave no t90, so it keeps 60 (scratch runs on commit 50c0689 with the edits).
 
    The CI run of commit 83598ce still refused the doubler window at ss_cold, 1.2 V and 1 mA, with vout drifting by +0.053 % and still rising by about 0.3 mV in 5 cycles at the window. That point's entries were typed again from the start figures of that run (vout 2.0920 to 2.0933 V, emf 439.62 to 439.96 mV), and a scratch run of the point then drifted by +0.020 % (extracted core, PCE 76.431 %).
+
+Leveling cut on the typed warm starts
+   The CI run of commit 8e7bba3, the first in which every point of the merged cells gave its figure, took 150.2 CPU-minutes (user time of ``time .ci/run``) against the budget of 150, in 21.9 minutes of wall time. Its 22 doubler runs took about 87 minutes and its four startup runs about 41 (the age of each run folder, with 8 runs at a time). From the warm starts typed on the present cells the loop settles much faster than when 50 cycles were chosen: at tt, 1.4 V and 1 mA vout stayed within 0.5 mV of its window value from cycle 15 on, in the nominal run and in the six mismatch samples of CI (scratch runs with the whole transient saved). In those runs, and at ss_cold, 1.2 V and 2 mA and ff_hot, 1.6 V and 1 mA, a window placed 0 to 10 cycles after the freeze gave the same drift within 0.003 %, so the doubler's window now follows the freeze by 3 cycles. With 40 cycles of leveling at 1 mA the 12 points at 1 mA and the six samples drifted by at most 0.021 %, except ss_cold at 1.2 V, whose window drifted by +0.081 % and was refused, so 1 mA keeps 50 cycles at 1.2 V and 2 mA keeps 60. Against the CI run of commit 8e7bba3 the figures of those runs moved by at most 0.039 point of PCE, 0.00019 of vout_ratio and 0.009 point of reverse charge. The startup bench's warm run also takes its window 3 cycles after the freeze, and its cold run ends at 11.5 us in place of 12.5, 1.2 us after the latest release and 1.4 us after the latest t90 of that CI run (both at ss_cold, 10.295 and 10.066 us). Its final level moved by at most 0.4 mV, release and t90 stayed the same at ss_cold, ss_hot and ff_hot, and t90 at tt moved from 9.550 to 9.478 us, since vout crosses 90 % of the final on a slow part of its rise there (scratch runs of commit 8e7bba3 with the edits).
 
 Layout
 ------

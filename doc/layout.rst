@@ -267,36 +267,7 @@ Mismatch runs
 
 ``make mismatch`` runs the doubler bench with 30 mismatch samples at tt and at ss_cold, 1.4 V peak and 1 mA, on the extracted core. signoff sim draws sample k with seed k from the kit's mismatch models, so every run gives the same samples and a run with fewer samples (``MISMATCH_SAMPLES``) repeats the first of them. kobnfc/mismatch.py writes build/mismatch/mismatch.rst, with each sample's vout_ratio, pce_pct and reverse_pct as the post step printed them, and the turn-off timing of N1 and P1 from the bench's waveform. The timing is the time from the reversal of a switch's current to the end of its conduction window (the gate 0.4 V from its off rail, the window of the reverse charge), averaged over the window's cycles, so a late switch gives a positive figure. The table adds the mean, sigma, three sigma and the worst sample of each column. A sample whose window the post step refused is listed with its reason and left out of the statistics.
 
-The full sweep has not been run on this drawing. ``make mismatch MISMATCH_CORNERS=tt MISMATCH_SAMPLES=2`` ran the nominal point and samples 1 and 2 at tt in 13.5 minutes of CPU time (2 at a time), and its nominal run gave the figures of the doubler run above.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 16 16 18 17 17
-
-   * - Sample
-     - vout_ratio
-     - pce_pct (%)
-     - reverse_pct (%)
-     - N1 off late (ns)
-     - P1 off late (ns)
-   * - nominal
-     - 0.91596
-     - 75.951
-     - 0.258
-     - 0.346
-     - 0.334
-   * - 1
-     - 0.91582
-     - 75.902
-     - 0.192
-     - 0.277
-     - 0.276
-   * - 2
-     - 0.92050
-     - 75.390
-     - 0.438
-     - 0.457
-     - 0.227
+The full sweep of 30 samples at tt and at ss_cold, on the merged layout, is recorded in doc/mismatch.rst.
 
 Figures
 -------

@@ -108,21 +108,21 @@ For design work, `make doubler`, `make startup`, `make iq`, `make bias` and `mak
 | `make brownout` | the brown-out deck at tt and ss_cold, 1.2 V peak and 1 mA, with the EMF halved for 50 us (build/brownout/) | doc/power_good.rst |
 | `make settle` | the doubler bench at tt started 5% low and 5% high | doc/design_review.rst |
 | `make long` | the doubler bench at tt, 1.4 V peak and 1 mA over 600 carrier cycles, 580 of them before the window and 550 of those at the frozen EMF, with eight times the patience | doc/design_review.rst |
-| `make startup_long` | the startup bench with a 40 us cold run in place of the 12.5 us of CI, long enough for VOUT to settle, so that its post step also checks the end of the run against the final level, with eight times the patience | doc/design_review.rst |
+| `make startup_long` | the startup bench with a 40 us cold run in place of the 11.5 us of CI, long enough for VOUT to settle, so that its post step also checks the end of the run against the final level, with eight times the patience | doc/design_review.rst |
 | `make codes` | each neighbour of the default offset codes at tt 1.4 V, ss_hot 1.2 V and ff_hot 1.6 V (build/codes/) | doc/design_review.rst |
 | `make consumption` | the current that the IP draws from VOUT, split by part, at tt, 1.4 V peak and 1 mA, on the schematic | doc/consumption.rst |
 | `make range` | the doubler bench at 1.2, 1.4 and 1.6 V peak and 0.1, 1 and 2 mA at every corner, 36 runs on the extracted core, `JOBS` at a time (2 by default); kobnfc/range.py writes the table build/range/range.rst | doc/range.rst |
 | `make plots` | doc/doubler_range.png (with the model's lines), doc/losses.png, doc/startup.png and doc/switching.png from a range folder, a startup run folder, a doubler run folder and a parameter file of the model (`PLOT_RANGE`, `PLOT_STARTUP`, `PLOT_DOUBLER`, `PLOT_BLOCKS`) | doc/datasheet.rst |
 | `make blocks` | the block simulations that give the model its parameters (on-resistance, gate charge, trip levels per code, delay against overdrive, blanking, quiescent current, jitter estimated from .noise) at `CORNER`, with the header and netlist of an iq run (build/blocks/) | doc/blocks.rst |
 | `make model_sweep` | the block simulations at every corner (`MODEL_CORNERS`) and the model over 0.1, 1 and 2 mA and 1.2, 1.4 and 1.6 V peak beside the transistor points of `make range` (`MODEL_RANGE`), and the model's t90 beside the start-up bench (`MODEL_STARTUP`) (build/model_sweep/) | doc/model_range.rst |
-| `make mismatch` | the doubler bench at tt and ss_cold, 1.4 V peak and 1 mA, on the extracted core, a nominal run and 30 mismatch samples at each (`MISMATCH_CORNERS`, `MISMATCH_SAMPLES`), `JOBS` at a time; kobnfc/mismatch.py writes the table build/mismatch/mismatch.rst with each sample's figures and turn-off timing, their mean, sigma and worst | doc/layout.rst |
+| `make mismatch` | the doubler bench at tt and ss_cold, 1.4 V peak and 1 mA, on the extracted core, a nominal run and 30 mismatch samples at each (`MISMATCH_CORNERS`, `MISMATCH_SAMPLES`), `JOBS` at a time; kobnfc/mismatch.py writes the table build/mismatch/mismatch.rst with each sample's figures and turn-off timing, their mean, sigma and worst | doc/mismatch.rst |
 | `make crossings` | the bias, iq, levels and power_good benches (`CROSSING_BENCHES`) and the core bench at ss_cold and at three corners that the specification does not name, all at 1.2 V peak: ff_hot_low (ff, 85 C, passives bcs), ff_wcs (ff, 85 C, passives wcs) and ss_bcs (ss, -20 C, passives bcs), from signoff/crossings.corners | doc/crossings.rst |
 
 `RANGE_CORNERS`, `RANGE_VDD` and `RANGE_ILOAD` narrow `make range`, and `CROSSING_CORNERS` narrows `make crossings`.
 
 `make levels` runs the levels bench at one corner: the bias and start-up blocks alone, with VOUT ramped slowly up and down, printing the release and return levels. Two targets outside CI give the figures that the level windows in doc/levels.rst are derived from, each at the four corners: `make passive` (the startup bench with `passive=1`, which holds su high through a 60 us cold run and prints the plateau passive_v) and `make held` (the core bench with `held=1`, which feeds VOUT from a stiff source at `held_v` through 10 ohm with su held low, at each level of `HELD_LEVELS`). The doubler and startup benches share the coil, its tuning, the VIN ammeter, the peak tracker and the leveling loop in benches/tank.inc.
 
-Each doubler run starts at a rising zero crossing of VIN from the settled state of its corner, input peak and load (VOUT, VD, the coil current, the EMF and its phase), levels the VIN peak for 50 carrier cycles (60 at 2 mA), freezes the EMF, and takes its 20-cycle window 10 cycles later. The startup bench levels its warm run the same way for 60 cycles, takes the final level from a 10-cycle window at the frozen EMF, and then runs 12.5 us from 0 V at that EMF. The warm starts are typed per corner from settled runs and must be typed again after a change of the cells (doc/failures.rst, Warm start typed on the former cells). The post steps print no figure for a window in which the EMF amplitude moved by more than 0.05 %, and none for a run whose ngspice log shows that the operating point came from the transient fallback; a missing or unreadable log is an error.
+Each doubler run starts at a rising zero crossing of VIN from the settled state of its corner, input peak and load (VOUT, VD, the coil current, the EMF and its phase), levels the VIN peak for 40 carrier cycles at 1 mA (50 at 1.2 V peak and 1 mA, 60 at 2 mA), freezes the EMF, and takes its 20-cycle window 3 cycles later. The startup bench levels its warm run the same way for 60 cycles, takes the final level from a 10-cycle window 3 cycles after the freeze, and then runs 11.5 us from 0 V at that EMF. The warm starts are typed per corner from settled runs and must be typed again after a change of the cells (doc/failures.rst, Warm start typed on the former cells). The post steps print no figure for a window in which the EMF amplitude moved by more than 0.05 %, and none for a run whose ngspice log shows that the operating point came from the transient fallback; a missing or unreadable log is an error.
 
 ## Layout of the repository
 
@@ -134,4 +134,4 @@ Each doubler run starts at a rising zero crossing of VIN from the settled state 
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked copies of the specification's limits, the open items, and the corners of `make crossings` |
 | layout/ | the KLayout script that draws the core, and the one that draws its picture |
-| doc/ | [datasheet](doc/datasheet.rst), the model (doc/model.rst) and its block simulations (doc/blocks.rst), design review, design failures, core layout, internal consumption, doubler over its range, power good |
+| doc/ | [datasheet](doc/datasheet.rst), the model (doc/model.rst) and its block simulations (doc/blocks.rst), design review, design failures, core layout, mismatch (doc/mismatch.rst), internal consumption, doubler over its range, power good |
