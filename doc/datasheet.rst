@@ -97,7 +97,7 @@ The load must be connected through a switch that pg drives, such as a 100 um wid
 Electrical characteristics
 --------------------------
 
-The Source column of the table names for each figure whether it comes from the extracted layout, the schematic or the model, and the run below that made it. In an extracted run the core (N1, P1 and both comparators) is simulated from its extracted layout, and bias, startup and power_good from their schematics, since those are not drawn. signoff labels every figure of the doubler configuration "schematic" because three of its four cells are, although the core in them is extracted.
+The Source column of the table names for each figure whether it comes from the extracted layout, the schematic or the model, and the run below that made it. In an extracted run the core (N1, P1 and both comparators) is simulated from its extracted layout, and bias, startup and power_good from their schematics, since those are not drawn. signoff labels every figure of the doubler configuration "schematic" because three of its four cells are, although the core in them is extracted. The extraction gives the core's devices and wire capacitance only. The top cell adds the series resistance of the three power terminals computed from the drawn straps and vias at 85 C (vd 0.1104, vss 0.1028 and vout 0.0725 ohm, Core layout, section Power path) and the estimated junction of P1's well (0.230 pF); wire resistance beyond these three terminals is not extracted, and the undrawn cells carry estimated wire loads on their internal nodes.
 
 .. list-table::
    :header-rows: 1
@@ -107,22 +107,25 @@ The Source column of the table names for each figure whether it comes from the e
      - What was run
      - Netlist
    * - CI
-     - ``signoff run`` on both configurations, the CI run of commit 9d0cdbe. Apart from the model bench, which it was the first to run, it gave the same figures, every one, as the CI runs of commits dcbf417, 2f79de4, aeb8fa1 and eacb119, since no circuit or bench changed between them.
+     - ``signoff run`` on both configurations, the CI run of commit 5f9eb86, with the drawn power path and the matched comparators
      - extracted (doubler, startup, iq and core benches), schematic (levels and power_good benches)
+   * - mismatch
+     - ``make mismatch`` on commit 98c630c, the doubler bench at tt and at ss_cold, 1.4 V peak and 1 mA, with 30 mismatch samples at each (Mismatch)
+     - extracted
    * - range
-     - ``make range`` on commit dcbf417, the doubler bench at 1.2, 1.4 and 1.6 V peak and 0.1, 1 and 2 mA at every corner (Doubler over its range)
+     - ``make range`` on commit dcbf417, the doubler bench at 1.2, 1.4 and 1.6 V peak and 0.1, 1 and 2 mA at every corner (Doubler over its range), on the layout before the power path and the matched comparators; not run since
      - extracted
    * - consumption
-     - ``make consumption`` at commit 2748596, tt, 1.4 V peak and 1 mA (Internal consumption)
+     - ``make consumption`` at commit 2748596, tt, 1.4 V peak and 1 mA (Internal consumption), on the cells before the matched comparators, whose unit fingers raised iq by 4.4 uA; not run since
      - schematic
    * - blocks
-     - the model bench at tt (``signoff sim`` of the tree of commit 458b31f, 1.4 V peak, 27 C, vout held at vrail = 2.6 V): the block simulations, which wrote the tt parameter file of the model (Block parameters of the model), and one doubler run at 1.4 V peak and 1 mA
+     - the model bench at tt (``signoff sim`` of the tree of commit 458b31f, 1.4 V peak, 27 C, vout held at vrail = 2.6 V): the block simulations, which wrote the tt parameter file of the model (Block parameters of the model), and one doubler run at 1.4 V peak and 1 mA, on the layout before the power path and the matched comparators. The model bench of CI runs the same block simulations on the present layout, and its parameters are printed in its log
      - extracted
    * - model
      - the model of commit f2df57e on the tt parameter file of run blocks (Model)
      - model
 
-The typical figures are those of tt. Min and max are taken over the corners tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C), and over six mismatch samples at tt where the row names them. Rows with an input amplitude of their own run at it in every corner, and the typical figure of a row over several inputs is that of tt at 1.4 V. Limits are the specification's, except those marked as the project's, and a stretch limit gates nothing.
+The typical figures are those of tt. Min and max are taken over the corners tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C), and over the six mismatch samples at tt of CI where the row names them. Rows with an input amplitude of their own run at it in every corner, and the typical figure of a row over several inputs is that of tt at 1.4 V. Limits are the specification's, except those marked as the project's, and a stretch limit gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -138,9 +141,9 @@ The typical figures are those of tt. Min and max are taken over the corners tt (
      - Source
    * - Power conversion efficiency
      - 1.4 V peak, 1 mA, corners and mismatch
-     - 74.809
-     - 76.653
-     - 77.512
+     - 73.325
+     - 75.078
+     - 75.995
      - %
      - at least 65, and 78 at tt (stretch)
      - extracted, CI
@@ -162,25 +165,25 @@ The typical figures are those of tt. Min and max are taken over the corners tt (
      - extracted, range
    * - Output over 2 x Vpeak
      - 1.4 V peak, 1 mA, corners and mismatch
-     - 0.88654
-     - 0.91162
-     - 0.91562
+     - 0.88277
+     - 0.91269
+     - 0.91553
      -
      - at least 0.85
      - extracted, CI
    * - Output over 2 x Vpeak
      - 1.2 V peak, 2 mA
-     - 0.76038
-     - 0.83888
-     - 0.83888
+     - 0.72931
+     - 0.83304
+     - 0.83304
      -
      - at least 0.80 (stretch)
      - extracted, CI
    * - Reverse charge over forward charge, worse switch
      - 1.2, 1.4 and 1.6 V peak, 1 mA, corners and mismatch at 1.4 V
-     - 0.095
-     - 0.500
-     - 2.826
+     - 0.115
+     - 0.266
+     - 1.433
      - %
      - at most 5
      - extracted, CI
@@ -202,48 +205,48 @@ The typical figures are those of tt. Min and max are taken over the corners tt (
      - extracted, CI
    * - Output ripple, peak to peak
      - 1.4 V peak, 1 mA, corners and mismatch
-     - 71.93
-     - 73.09
-     - 74.95
+     - 72.28
+     - 73.85
+     - 75.52
      - mV
      -
      - extracted, CI
    * - Output ripple, peak to peak
      - 1.2 V peak, 2 mA
-     - 123.42
-     - 123.98
-     - 125.49
+     - 123.57
+     - 124.07
+     - 124.93
      - mV
      -
      - extracted, CI
    * - Lowest vout in the window
      - 1.2 V peak, 2 mA
-     - 1.7603
-     - 1.9480
-     - 1.9480
+     - 1.6858
+     - 1.9341
+     - 1.9341
      - V
      -
      - extracted, CI
    * - Input capacitance at the carrier
      - 1.4 V peak, 1 mA, corners and mismatch
-     - 17.57
-     - 18.66
-     - 19.73
+     - 17.72
+     - 18.99
+     - 20.15
      - pF
      -
      - extracted, CI
    * - Start-up time, 0 V to 90% of the final vout
      - 1.2 V peak, 1 nF and 10 kOhm on vout
+     - 9.406
+     - 9.478
      - 10.066
-     - 10.361
-     - 11.102
      - us
      - at most 10
      - extracted, CI
    * - Quiescent current from vout (comparators, bias, start-up and power good)
      - vout held at 2.6 V, su low, tt only
      -
-     - 46.916
+     - 51.351
      -
      - uA
      - at most 120
@@ -259,56 +262,64 @@ The typical figures are those of tt. Min and max are taken over the corners tt (
    * - Model PCE less extracted PCE
      - 1.4 V peak, 1 mA, tt only
      -
-     - 0.871
+     - 1.015
      -
      - points
      - within 3
      - model, CI
+   * - Series resistance of a power terminal, contacts to pin
+     - drawn core, 85 C, no corner
+     -
+     - 0.1104
+     - 0.1104
+     - ohm
+     - at most 0.5 (project)
+     - layout, CI
    * - Release level of su (vout rising)
      - levels bench
-     - 1.8038
-     - 1.8775
-     - 1.956
+     - 1.8040
+     - 1.8777
+     - 1.9563
      - V
      - at most 2.366 (project)
      - schematic, CI
    * - Return level of su (vout falling)
      - levels bench
-     - 1.4499
-     - 1.5776
-     - 1.6961
+     - 1.4497
+     - 1.5774
+     - 1.6959
      - V
      - 1.35 to 1.710 (project)
      - schematic, CI
    * - pg delay, su falling to pg rising
      - power_good bench
-     - 23.858
-     - 41.713
-     - 70.659
+     - 24.331
+     - 42.336
+     - 71.451
      - us
      - 20 to 100 (project)
      - schematic, CI
    * - pg fall, su rising to pg under 10% of vout
      - 0.5 pF on pg
-     - 1.36
-     - 2.19
-     - 4.97
+     - 2.04
+     - 2.95
+     - 6.58
      - ns
      - at most 20 (project)
      - schematic, CI
    * - pg rise, 10 to 90% of vout
      - 0.5 pF on pg
-     - 1.44
-     - 1.80
-     - 3.25
+     - 1.43
+     - 1.75
+     - 3.29
      - ns
      - at most 20 (project)
      - schematic, CI
    * - Highest pg at power-up
      - vout ramped from 0 V in 10 us with su high
-     - 0.0031
-     - 0.0039
-     - 0.0048
+     - 0.0034
+     - 0.0042
+     - 0.0051
      - V
      - -0.1 to 0.2 (project)
      - schematic, CI
@@ -329,11 +340,38 @@ The typical figures are those of tt. Min and max are taken over the corners tt (
      - at most 2 (project)
      - schematic, CI
 
-Efficiency is the output power (load current times mean vout) over the mean power into vin, and the output ratio is the mean vout over twice the vin peak, both over a window of 20 carrier cycles in steady state. Over the six mismatch samples at tt the efficiency spans 76.266 to 76.628 %, the output ratio 0.90808 to 0.91562 and the reverse charge 0.221 to 1.032 %. The stretch limit on efficiency at tt is missed with 76.653 %, and the stretch limit on the output at 1.2 V peak and 2 mA is missed at ss_hot (0.76038) and ss_cold (0.78624). The ripple, the lowest vout and the input capacitance are printed by the doubler bench and judged by no row. In run range ss_cold gave no figure at 2 mA with 1.4 or 1.6 V peak, and only 5 of the 12 points at 0.1 mA gave figures, so the rows at 2 mA and 0.1 mA are taken over the points that did (Efficiency and output over the range, below).
+Efficiency is the output power (load current times mean vout) over the mean power into vin, and the output ratio is the mean vout over twice the vin peak, both over a window of 20 carrier cycles in steady state. Over the six mismatch samples at tt the efficiency spans 74.824 to 75.334 %, the output ratio 0.91142 to 0.91553 and the reverse charge 0.240 to 0.647 %; 30 samples at tt and at ss_cold are in Mismatch, below. The stretch limit on efficiency at tt is missed with 75.078 %, and the stretch limit on the output at 1.2 V peak and 2 mA is missed at ss_hot (0.72931) and ss_cold (0.78909). The series resistance of the power terminals is computed from the drawn shapes, not simulated (Core layout, section Power path). The ripple, the lowest vout and the input capacitance are printed by the doubler bench and judged by no row. In run range ss_cold gave no figure at 2 mA with 1.4 or 1.6 V peak, and only 5 of the 12 points at 0.1 mA gave figures, so the rows at 2 mA and 0.1 mA are taken over the points that did (Efficiency and output over the range, below).
 
-The model_pce row requires the model's PCE to lie within 3 points of the extracted PCE at tt, 1.4 V peak and 1 mA, with the model's parameters taken from block simulations in the same run. The model bench (Model, Model bench) gives 77.524 % against 76.653 % from its own doubler run, 0.871 points apart, and a vout_ratio of 0.90784 against 0.91162.
+The model_pce row requires the model's PCE to lie within 3 points of the extracted PCE at tt, 1.4 V peak and 1 mA, with the model's parameters taken from block simulations in the same run. The model bench (Model, Model bench) gives 76.093 % against 75.078 % from its own doubler run, 1.015 points apart, and a vout_ratio of 0.90399 against 0.91269 (CI run of commit 5f9eb86).
 
 The current for the IP itself is split by part in Internal consumption, section Results, where the gates of N1 and P1 take 42% of it. The model draws 176.3 uA at the same point, its quiescent current of 46.9 uA and the gate charges of run blocks at the carrier.
+
+Mismatch
+--------
+
+``make mismatch`` on commit 98c630c ran the doubler bench with 30 mismatch samples of every device at tt and at ss_cold, 1.4 V peak and 1 mA (extracted core). The full tables, the turn-off timing of each switch and the refused samples are in Mismatch (doc/mismatch.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - Samples with figures
+     - PCE (%), worst and mean
+     - vout_ratio, worst and mean
+     - Reverse charge (%), worst and mean
+   * - tt, 1.4 V peak, 1 mA
+     - 30 of 30
+     - 74.747, 75.034
+     - 0.90674, 0.91270
+     - 0.905, 0.383
+   * - ss_cold, 1.4 V peak, 1 mA
+     - 25 of 30
+     - 75.688, 75.925
+     - 0.88723, 0.90355
+     - 4.266, 1.237
+
+At ss_cold four samples still drifted after 50 cycles of leveling, and sample 15 fell out of operation under the bench's leveling: its input peak rises as the field falls, the loop lowered the EMF to follow it, and vout fell through the return level (Known limitations).
 
 Comparators and pass devices
 ----------------------------
@@ -556,7 +594,7 @@ Switching waveforms
 .. image:: switching.png
    :width: 640
 
-The last two carrier cycles of the 20-cycle window of the doubler bench at tt, 1.4 V peak and 1 mA, from the CI run of commit eacb119 (extracted core). gn rises while vin is near its negative peak and N1 pulls vd to vss, and gp falls near the positive peak while P1 passes charge into vout. The current into vin flows mostly while a switch is on. In that run each switch passed 88.70 pC (N1) and 88.95 pC (P1) of forward charge a cycle.
+The last two carrier cycles of the 20-cycle window of the doubler bench at tt, 1.4 V peak and 1 mA, from the CI run of commit eacb119 (extracted core, on the layout before the power path and the matched comparators; not drawn again since). gn rises while vin is near its negative peak and N1 pulls vd to vss, and gp falls near the positive peak while P1 passes charge into vout. The current into vin flows mostly while a switch is on. In that run each switch passed 88.70 pC (N1) and 88.95 pC (P1) of forward charge a cycle, and in the CI run of commit 5f9eb86 90.00 pC and 90.37 pC.
 
 Start-up
 --------
@@ -564,9 +602,9 @@ Start-up
 .. image:: startup.png
    :width: 640
 
-vout and su of the startup bench at tt, 1.2 V peak, with 1 nF and 10 kOhm on vout, from the CI run of commit eacb119 (extracted core). Every node starts at 0 V, and the EMF is the one that gives 1.2 V peak at vin in steady state with 10 kOhm and the active IP as the load. su released at 9.262 us with vout at 1.9567 V, and vout reached 90% of its final 2.2708 V at 10.361 us.
+vout and su of the startup bench at tt, 1.2 V peak, with 1 nF and 10 kOhm on vout, from the CI run of commit eacb119 (extracted core, on the layout before the power path and the matched comparators; not drawn again since). Every node starts at 0 V, and the EMF is the one that gives 1.2 V peak at vin in steady state with 10 kOhm and the active IP as the load. su released at 9.262 us with vout at 1.9567 V, and vout reached 90% of its final 2.2708 V at 10.361 us. In the CI run of commit 5f9eb86 su released at 8.612 us with vout at 1.9606 V, and vout reached 90 % of its final 2.2648 V at 9.478 us.
 
-The start-up time is over its limit of 10 us at every corner, and it trades against the IP's own current. The startup bench freezes the EMF that gives 1.2 V peak into 10 kOhm with the active IP as part of the load, so a lower internal current lowers that EMF and with it the passive output that the first phase heads for. The model shows the trade at tt with the quiescent current and both gate charges scaled together, the EMF leveled again at each point as the bench does (run model, ``startup`` of kobnfc.model at each scale).
+The start-up time is over its limit of 10 us at ss_cold (10.066 us, CI run of commit 5f9eb86), and it trades against the IP's own current. The startup bench freezes the EMF that gives 1.2 V peak into 10 kOhm with the active IP as part of the load, so a lower internal current lowers that EMF and with it the passive output that the first phase heads for. The model shows the trade at tt with the quiescent current and both gate charges scaled together, the EMF leveled again at each point as the bench does (run model, ``startup`` of kobnfc.model at each scale).
 
 .. list-table::
    :header-rows: 1
@@ -612,7 +650,7 @@ Area
 .. image:: core_layout.png
    :width: 30%
 
-Area is reported only and has no limit. Only the core is drawn, so no area is given for the whole IP. The picture shows the core as ``make layout`` draws it from the cells of commit eacb119 (``make picture``, Core layout).
+Area is reported only and has no limit. Only the core is drawn, so no area is given for the whole IP. The picture shows the core as ``make layout`` draws it from the cells of commit 5c5de38, with the power path's straps and the matched comparator rows (``make picture``, Core layout).
 
 .. list-table::
    :header-rows: 1
@@ -622,8 +660,8 @@ Area is reported only and has no limit. Only the core is drawn, so no area is gi
      - Area (um2)
      - Source
    * - Core (N1, P1, both comparators and the gate hold), bounding box
-     - 63249
-     - layout checks of the core configuration in the CI run of commit eacb119, no DRC error and an LVS match
+     - 65054
+     - layout checks of the core configuration in the CI run of commit 5f9eb86, no DRC error and an LVS match
    * - Pump capacitor, 119 cap_cmim of 75 x 75 um
      - 669375
      - MIM plate area from the cell, not drawn
@@ -631,27 +669,33 @@ Area is reported only and has no limit. Only the core is drawn, so no area is gi
      - 10289
      - MIM plate area from the cells
 
-The pump capacitor is 91 % of the core and the pump capacitor together (732624 um2). Its MIM alone is 3.83 times the recommended total MIM area per chip of 174800 um2 (rule MIM.gR of the SG13G2 layout rules), and the MIM of the whole IP, 679664 um2, is 3.89 times. The 1 nF is the specification's value, so the capacitor is kept at it and the excess is stated here.
+The pump capacitor is 91 % of the core and the pump capacitor together (734429 um2). Its MIM alone is 3.83 times the recommended total MIM area per chip of 174800 um2 (rule MIM.gR of the SG13G2 layout rules), and the MIM of the whole IP, 679664 um2, is 3.89 times. The 1 nF is the specification's value, so the capacitor is kept at it and the excess is stated here.
 
 Design review
 -------------
 
-Every finding of the reviews of the plan is kept with its fix and the run that covers it in Design review. Findings A1, A4, C1 and C3 remain open and appear below as known limitations.
+Every finding of the reviews of the plan is kept with its fix and the run that covers it in Design review. Findings A1, A4, C1 and C3 remain open, and D2, D5, D6 and E1 to E4 wait for the reduced start-up mode and a turn-off offset that follows the comparator's delay, which are not built; their effects appear below as known limitations.
 
 Known limitations
 -----------------
 
 Start-up over 10 us
-   t90 is 11.102 us at ss_cold, 10.361 us at tt and ss_hot and 10.066 us at ff_hot against 10 us (extracted core, CI run of commit eacb119). Cutting the internal current lowered the passive target, and the recorded attempts did not close it.
+   t90 is 10.066 us at ss_cold against 10 us, and 9.406 to 9.478 us at the other corners (extracted core, CI run of commit 5f9eb86). Cutting the internal current lowered the passive target, and the recorded attempts did not close it. A reduced start-up mode is planned and not built.
 
 Reverse charge on a stiff source
-   Driven from a stiff sine instead of the coil (core bench, 1 mA), the extracted core gives 11.835 % at ss_cold, 10.108 % at ss_hot and 6.032 % at tt against 5 % (CI run of commit eacb119). A fixed Offset-2 cannot cover the spread of the comparators' turn-off delay over the corners, and the four recorded attempts either missed at the slow corners or cut vout on the coil at ff_hot. On the coil the reverse charge stays under 2.83 % at 1 mA.
+   Driven from a stiff sine instead of the coil (core bench, 1 mA), the extracted core gives 14.589 % at ss_cold, 12.521 % at ss_hot, 7.409 % at tt and 3.178 % at ff_hot against 5 % (CI run of commit 5f9eb86). A fixed Offset-2 cannot cover the spread of the comparators' turn-off delay over the corners, and the four recorded attempts either missed at the slow corners or cut vout on the coil at ff_hot. On the coil the reverse charge stays under 1.44 % at 1 mA at every corner in CI, and under 4.27 % over 30 mismatch samples at ss_cold and 1.4 V.
 
 Reverse charge at 0.1 mA
    At 0.1 mA the reverse charge is 14.97 % at tt and 1.2 V, 5.40 % at tt and 1.4 V and 10.95 % at ss_hot and 1.6 V (1.0 to 2.5 pC a cycle against a budget of about 0.9 pC), since N1 turns off about 2 ns after its current reverses on the slow ramp of a light load (``make range`` on commit dcbf417, extracted core). At 0.1 mA seven windows were refused for drift, and at ss_cold and 2 mA the 1.6 V window drifted and at 1.4 V the doubler fell back into start-up.
 
 Return level at the crossing ss_bcs
    At ss_bcs (slow transistors, -20 C, fast passives) the return level is 1.741 V against the return_ceiling bound of 1.710 V (``make crossings`` at commit 2748596, schematic). Over the corners and crossings the diode-stack detector spreads from 1.39 to 1.74 V, nearly the whole window, so a temperature-compensated reference is needed and is not built. The ripple valley at ss_bcs, 1.2 V peak and 2 mA was not measured, so whether the doubler falls back into start-up there is not known.
+
+Mismatch at ss_cold
+   Of 30 mismatch samples at ss_cold, 1.4 V peak and 1 mA, one fell out of operation under the bench's leveling: P1 turned on late, the input peak rose as the EMF fell, and vout fell through the return level. At the nominal EMF the same sample settled with vout at 2.535 V and vin at 1.465 V peak. Four more samples settled too slowly for the window after 50 cycles of leveling. The cause is not found (Mismatch).
+
+Return ceiling under the ripple valley
+   The return_ceiling bound of 1.710 V was derived from a ripple valley of 1.7603 V at ss_hot, 1.2 V peak and 2 mA on an earlier layout. On the present layout that valley is 1.6858 V (CI run of commit 5f9eb86). The return level at ss_hot, 1.6028 V, lies 83 mV under it, but the single bound no longer keeps every corner's return level 0.05 V under every corner's valley, and the level windows are to be derived again with a temperature-compensated reference.
 
 Brown-out at ss_cold
    ``make brownout`` on commit dcbf417 gives a recovery of 35.753 us and one pg edge during the 50 us dip at tt, 1.2 V peak and 1 mA. At ss_cold the deck's leveling loop had not settled at its freeze after 70 cycles (vin peak 1.055 V against 1.2 V, EMF 357.8 mV), so its figures describe a field too weak for 1 mA and not a brown-out from 1.2 V peak. The deck needs a longer leveling.

@@ -131,7 +131,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - Each terminal of N1 and P1 left its comb through one 0.3 um stub, one via and a 0.3 um Metal2 track to a Metal3 trunk: 78 to 104 ohm from the contacts to the pin at 85 C, against on-resistances of 9.5 and 16 ohm, with up to 143 times the current limit at 40 mA, and capacitance-only extraction saw none of it.
      - stops the IP in silicon
      - Straps on Metal5 and TopMetal1 with via arrays over every bus, pins on the straps at the combs, the comparators sensing vd and their rails through the combs' own stubs, and the gates and the drivers' supplies on Metal5 and TopMetal1 columns. kobnfc/power_path.py computes each path's resistance and current density from the GDS at 85 C, and the top cell carries the three terminal resistances (0.1104, 0.1028 and 0.0725 ohm) in series with the core's ports. Wire resistance beyond these terminals is not extracted (doc/layout.rst, Power path).
-     - project row power_path, at most 0.5 ohm (CI: CI_POWER_PATH); pce, vout and reverse_charge at every corner with the resistances in the top cell (CI)
+     - project row power_path, at most 0.5 ohm (CI run of commit 5f9eb86: 0.1104 ohm, met); pce, vout and reverse_charge at every corner with the resistances in the top cell (CI)
    * - D2
      - In start-up cmp_n's sense is parked low, so its trip is high, and if sub rises before su has fallen below the parking device's threshold, pull_up = nand(trip, sub) can drive gn to vout whatever vd does (read from the netlist, not simulated).
      - risks start-up
@@ -141,12 +141,12 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - The doubler bench kept its leveling loop on through the window, so the settle checks were held true by the loop itself, and no post step refused a run whose operating point came from ngspice's transient fallback.
      - weakens every doubler figure
      - The doubler and startup benches start from the settled state of their corner, level for 40 cycles at 1 mA (50 at 1.2 V and 1 mA, 60 at 2 mA and in the warm start-up run), fade the loop's proportional part out and freeze the EMF, and take the window 3 cycles later at the frozen EMF. The post steps refuse a window in which the EMF moved by more than 0.05 % and any run whose ngspice log shows the transient fallback, and the decks no longer run that fallback (doc/failures.rst, Windows held by the leveling loop, Startup bench on the transient fallback).
-     - tests in tests/test_measure.py (a moving EMF, a fallback log, a missing log, each refused); every doubler, startup and core point of CI with the refusals on (CI_POINTS)
+     - tests in tests/test_measure.py (a moving EMF, a fallback log, a missing log, each refused); every doubler, startup and core point of CI with the refusals on (CI run of commit 5f9eb86: every point gave its figure)
    * - D4
      - Only input and reference were interleaved, cmp_p's input fingers were twice as wide as its reference fingers, no pair had dummies, and the mirrors that set the offsets sat side by side.
      - risks reverse_charge over mismatch
      - Input and reference, and every mirror of each comparator's bias diode, are unit fingers of one width in common-centroid groups with a tied-off dummy at each end (doc/layout.rst, Matching).
-     - ``make mismatch``: 30 samples at tt and at ss_cold, 1.4 V and 1 mA (doc/mismatch.rst); the 6-sample mismatch rows in CI
+     - ``make mismatch``: 30 samples at tt and at ss_cold, 1.4 V and 1 mA (doc/mismatch.rst, commit 98c630c: worst reverse charge 0.905 % at tt and 4.266 % over the 25 samples with figures at ss_cold, where one sample fell out of operation under the bench's leveling, listed in signoff/pending); the 6-sample mismatch rows in CI
    * - D5
      - The start-up row is out of reach without a start-up mode, because a phase that draws the full internal current heads only for the final output.
      - blocks startup
@@ -161,7 +161,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - CI took 217.8 CPU-minutes for work that measured 163 to 178 on other runs, against a budget now of 150.
      - risks landing on a slower or smaller CI machine
      - The doubler runs level for 40 to 60 cycles in place of 70 or 100 and take their window 3 cycles after the freeze in place of 10, the startup bench takes its final from a 10-cycle window of the warm run and ends its cold run at 11.5 us in place of 24 us (``make startup_long`` runs 40 us), and the core bench settles for 10 cycles in place of 30 (doc/failures.rst, Leveling, cold run and settle cut, Warm start typed on the former cells, and Leveling cut on the typed warm starts).
-     - CPU and wall time of the CI run in the README (CI_TIME)
+     - CPU and wall time of the CI run in the README (CI run of commit 5f9eb86: 124.0 CPU-minutes and 18.9 minutes of wall time)
    * - E1
      - Reduced bias alone cuts too little of the internal current for the start-up row, since gate charge and drivers scale with vout, capacitance and frequency.
      - blocks startup
@@ -186,7 +186,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - Stricter windows could drop a figure at ss_cold or 2 mA and send a met row to pending.
      - contradicts the specification
      - A met row that loses its figure is a CI failure to mend. The warm start from the settled state of each corner and the faded freeze give every CI point its figure with the refusals on, and the decks take their operating point without the transient fallback.
-     - CI (every point of every met row, CI_POINTS)
+     - CI (every point of every met row, CI run of commit 5f9eb86: every point gave its figure)
    * - minor
      - The internal nodes of bias, startup and power_good carried no wire loads, P1's well junction was no longer simulated, and several comments stated sizes the devices no longer have.
      - weakens figures, misleads

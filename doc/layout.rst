@@ -272,7 +272,7 @@ The full sweep of 30 samples at tt and at ss_cold, on the merged layout, is reco
 Figures
 -------
 
-Every figure below comes from the layout drawn by layout/core.py on this branch, by the run named. The layout of commit 8566283, before the power path, was drawn and run the same way for the comparison.
+The table gives the merged layout of the power path and the matched comparators, from the layout checks of the core configuration in the CI run of commit 5f9eb86, and, for comparison, the layout of commit 8566283, before both, drawn and run the same way. The figures after the table compare the power path alone with the layout before it.
 
 .. list-table::
    :header-rows: 1
@@ -283,16 +283,16 @@ Every figure below comes from the layout drawn by layout/core.py on this branch,
      - Run
    * - DRC errors (kit's KLayout deck)
      - 0
-     - ``signoff run signoff/core.toml --only drc,lvs,pex``
+     - CI run of commit 5f9eb86
    * - LVS
      - 134 devices and 18 ports match
      - same run
    * - core.area_um2 (bounding box)
-     - 64422 um2 (134.5 x 479.2 um), 63249 um2 before
-     - same run
+     - 65054 um2 (134.4 x 483.9 um); 64422 um2 with the power path alone; 63249 um2 before
+     - same run; ``signoff run signoff/core.toml --only drc,lvs,pex`` on the power path alone and before
    * - core.wiring_fF
-     - 2287.4 fF, 1809.0 fF before
-     - same run
+     - 2438.3 fF; 2287.4 fF with the power path alone; 1809.0 fF before
+     - same runs
    * - N1 with its rings
      - 43.5 x 35.3 um (1537 um2)
      - geometry of the GDS

@@ -39,37 +39,42 @@ kobnfc-doubler is a 13.56 MHz active voltage doubler for a batteryless NFC senso
 
 ## Results
 
-The table gives the worst figure of each row over the corners and mismatch samples that the row names, with the range of the figures. Every figure comes from the CI run of commit 9d0cdbe: `.ci/run` on a clean clone, which ended in SIGNOFF OPEN for both configurations. It gave the same figures, every one, as the CI runs of commits dcbf417, 2f79de4, aeb8fa1 and eacb119, which changed no circuit or bench, and was the first to run the model bench (row model_pce). The CI runs of commits 62fee46, d7f5eb0 and 56d03ee gave the same figures again. The core (N1, P1 and both comparators) is simulated from its extracted layout in every doubler, startup and core row, and bias, startup and power_good from their schematics, since they are not drawn. signoff labels the doubler configuration's figures "schematic" because three of its four cells are, although the core in them is extracted. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner. Project rows are the project's own, beside the specification's.
+The table gives the worst figure of each row over the corners and mismatch samples that the row names, with the range of the figures. Every figure comes from the CI run of commit 5f9eb86: `.ci/run` on a clean clone, which ended in SIGNOFF OPEN for both configurations. The core (N1, P1 and both comparators) is simulated from its extracted layout in every doubler, startup, core and model row, with the series resistance of its three power terminals, computed from the drawn straps and vias at 85 C, in the top cell; wire resistance beyond these three terminals is not extracted. bias, startup and power_good are simulated from their schematics, with estimated wire loads on their internal nodes, since they are not drawn. signoff labels the doubler configuration's figures "schematic" because three of its four cells are, although the core in them is extracted. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner. Project rows are the project's own, beside the specification's.
 
 | Row | Condition | Limit | Worst figure, where, and range | Status |
 |---|---|---|---|---|
-| pce | 1.4 V peak, 1 mA, every corner | at least 65 % | 74.809 % at ff_hot; 4 values from 74.809 to 77.512 | met |
-| vout | 1.4 V peak, 1 mA, every corner | at least 0.85 | 0.88654 at ss_hot; 4 values from 0.88654 to 0.91162 | met |
-| reverse_charge | 1.2, 1.4 and 1.6 V peak, 1 mA, every corner | at most 5 % | 2.826 % at ss_cold, 1.6 V; 12 values from 0.095 to 2.826 | met |
-| startup | 1.2 V peak, 1 nF and 10 kOhm, every corner | at most 10 us | 11.102 us at ss_cold; 4 values from 10.066 to 11.102, 4 outside | open |
-| iq | tt | at most 120 uA | 46.916 uA at tt | met |
-| model_pce | tt, 1.4 V peak, 1 mA | within 3 points | 0.871 points (model 77.524 %, its own transistor run 76.653 %) | met |
-| function_tt | tt, 1.4 V peak, 1 mA | vout_ratio at least 0.85 | 0.91162 at tt | met |
+| pce | 1.4 V peak, 1 mA, every corner | at least 65 % | 73.325 % at ff_hot; 4 values from 73.325 to 75.995 | met |
+| vout | 1.4 V peak, 1 mA, every corner | at least 0.85 | 0.88277 at ss_hot; 4 values from 0.88277 to 0.91269 | met |
+| reverse_charge | 1.2, 1.4 and 1.6 V peak, 1 mA, every corner | at most 5 % | 1.433 % at ss_hot, 1.2 V; 12 values from 0.115 to 1.433 | met |
+| startup | 1.2 V peak, 1 nF and 10 kOhm, every corner | at most 10 us | 10.066 us at ss_cold; 4 values from 9.406 to 10.066, 1 outside | open |
+| iq | tt | at most 120 uA | 51.351 uA at tt | met |
+| model_pce | tt, 1.4 V peak, 1 mA | within 3 points | 1.015 points (model 76.093 %, its own transistor run 75.078 %) | met |
+| function_tt | tt, 1.4 V peak, 1 mA | vout_ratio at least 0.85 | 0.91269 at tt | met |
 | function | 1.2 and 1.6 V peak, 1 mA, every corner | 0 missed cycles | 0 at all 8 points | met |
 | bias_start | every corner | 0.95 to 1.05 | 1 at all 4 corners | met |
-| pce_mismatch | tt, 1.4 V, 6 samples | at least 65 % | 76.266 % at sample 1; 6 values from 76.266 to 76.628 | met |
-| vout_mismatch | tt, 1.4 V, 6 samples | at least 0.85 | 0.90808 at sample 3; 6 values from 0.90808 to 0.91562 | met |
-| reverse_mismatch | tt, 1.4 V, 6 samples | at most 5 % | 1.032 % at sample 3; 6 values from 0.221 to 1.032 | met |
-| pg_delay | power_good bench, every corner (project row) | 20 to 100 us | 23.858 us at ff_hot; 8 values from 23.858 to 70.659 | met |
-| pg_fall | power_good bench, every corner (project row) | at most 20 ns | 4.97 ns at ss_hot; 4 values from 1.36 to 4.97 | met |
-| pg_rise | power_good bench, every corner (project row) | at most 20 ns | 3.25 ns at ss_hot; 6 values from 1.44 to 3.25 | met |
-| pg_powerup | power_good bench, every corner (project row) | -0.1 to 0.2 V | 0.0031 V at ff_hot; 4 values from 0.0031 to 0.0048 | met |
+| pce_mismatch | tt, 1.4 V, 6 samples | at least 65 % | 74.824 % at sample 3; 6 values from 74.824 to 75.334 | met |
+| vout_mismatch | tt, 1.4 V, 6 samples | at least 0.85 | 0.91142 at sample 6; 6 values from 0.91142 to 0.91553 | met |
+| reverse_mismatch | tt, 1.4 V, 6 samples | at most 5 % | 0.647 % at sample 6; 6 values from 0.240 to 0.647 | met |
+| power_path | drawn core at 85 C, no corner (project row) | at most 0.5 ohm | 0.1104 ohm at N1's vd; vss 0.1028 and vout 0.0725 ohm | met |
+| pg_delay | power_good bench, every corner (project row) | 20 to 100 us | 24.331 us at ff_hot; 8 values from 24.331 to 71.451 | met |
+| pg_fall | power_good bench, every corner (project row) | at most 20 ns | 6.58 ns at ss_hot; 4 values from 2.04 to 6.58 | met |
+| pg_rise | power_good bench, every corner (project row) | at most 20 ns | 3.29 ns at ss_hot; 8 values from 1.43 to 3.29 | met |
+| pg_powerup | power_good bench, every corner (project row) | -0.1 to 0.2 V | 0.0051 V at ss_cold; 4 values from 0.0034 to 0.0051 | met |
 | pg_short | power_good bench, every corner (project row) | -0.1 to 0.2 V | 0 V at all 4 corners | met |
 | pg_iq | power_good bench, every corner (project row) | at most 2 uA | 0.325 uA at tt; 4 values from 0.235 to 0.325 | met |
 | function_2ma | 1.2 V peak, 2 mA, every corner (project row) | 0 missed cycles | 0 at all 4 corners | met |
-| release_window | levels bench, every corner (project row) | at most 2.366 V | 1.956 V at ss_cold; 4 values from 1.8038 to 1.956 | met |
-| return_floor | levels bench, every corner (project row) | at least 1.35 V | 1.4499 V at ff_hot; 4 values from 1.4499 to 1.6961 | met |
-| return_ceiling | levels bench, every corner (project row) | at most 1.710 V | 1.6961 V at ss_cold; 4 values from 1.4499 to 1.6961 | met |
-| core_reverse (core configuration) | core bench (stiff sine), 1 mA, every corner | at most 5 % | 11.835 % at ss_cold; 4 values from 2.42 to 11.835, 3 outside | open |
-| pce_stretch (stretch) | tt, 1.4 V peak, 1 mA | at least 78 % | 76.653 % at tt | missed |
-| vout_2ma (stretch) | 1.2 V peak, 2 mA, every corner | at least 0.80 | 0.76038 at ss_hot, 0.78624 at ss_cold, 0.83018 at ff_hot, 0.83888 at tt | missed at ss_hot and ss_cold |
+| release_window | levels bench, every corner (project row) | at most 2.366 V | 1.9563 V at ss_cold; 4 values from 1.8040 to 1.9563 | met |
+| return_floor | levels bench, every corner (project row) | at least 1.35 V | 1.4497 V at ff_hot; 4 values from 1.4497 to 1.6959 | met |
+| return_ceiling | levels bench, every corner (project row) | at most 1.710 V | 1.6959 V at ss_cold; 4 values from 1.4497 to 1.6959 | met |
+| core_reverse (core configuration) | core bench (stiff sine), 1 mA, every corner | at most 5 % | 14.589 % at ss_cold; 4 values from 3.178 to 14.589, 3 outside | open |
+| pce_stretch (stretch) | tt, 1.4 V peak, 1 mA | at least 78 % | 75.078 % at tt | missed |
+| vout_2ma (stretch) | 1.2 V peak, 2 mA, every corner | at least 0.80 | 0.72931 at ss_hot, 0.78909 at ss_cold, 0.82597 at ff_hot, 0.83304 at tt | missed at ss_hot and ss_cold |
 
-The return_ceiling bound was 1.717 V in the run of commit dcbf417 and 1.710 V in the later runs, after the ripple valley at ss_hot was measured again with the doubler bench's loop on through the window (doc/levels.rst). The figure of that run, 1.6961 V, lies under both.
+No doubler, startup or core figure in this run comes from a window in which the EMF moved, or from an operating point that ngspice found by its transient fallback: the post steps refuse both, and every point of every row gave its figure. PCE at tt, 1.4 V peak and 1 mA is 75.078 % against 76.653 % in the CI run of commit 9d0cdbe, before the power path and the matched comparators. In scratch runs at that point the power path alone, most of it the wire of the gate columns, cost 0.77 point, and the unit-finger mirrors alone, which raised iq from 46.916 to 51.351 uA, cost 0.70 point (doc/layout.rst; doc/failures.rst, Gate wire capacitance and Mirror currents raised by unit fingers).
+
+The return_ceiling bound of 1.710 V was taken from the ripple valley at ss_hot, 1.2 V peak and 2 mA on the layout of commit dcbf417 (1.7603 V). In this run that valley is 1.6858 V, under the bound itself, so the row no longer holds the return level 0.05 V under the valley at every corner by itself; the case is listed in signoff/pending with the reference (doc/levels.rst, Ripple valley).
+
+`make mismatch` (outside CI) ran 30 mismatch samples at tt and at ss_cold, 1.4 V peak and 1 mA, on commit 98c630c (doc/mismatch.rst). At tt all 30 meet every limit (worst reverse charge 0.905 %). At ss_cold 25 gave figures, with reverse charge up to 4.266 %; four windows drifted, and one sample fell out of operation under the bench's leveling, which stands in signoff/pending.
 
 ### CI time
 
@@ -83,10 +88,14 @@ The return_ceiling bound was 1.717 V in the run of commit dcbf417 and 1.710 V in
 | commit 62fee46 | 24.0 minutes | 162.9 minutes | 8 cores, not shared |
 | commit d7f5eb0 | 26.5 minutes | 178.0 minutes | 8 cores, not shared by any run of the project |
 | commit 56d03ee | 31.5 minutes | 217.8 minutes | 8 cores, not shared by any run of the project |
+| commit 50c0689 | 21.5 minutes | 142.3 minutes | 8 cores, not shared; failed, windows refused for drift |
+| commit 83598ce | 19.4 minutes to its failure | not recorded | the CI run on record for that commit; failed, one window refused for drift |
+| commit 8e7bba3 | 21.9 minutes | 150.2 minutes | 8 cores, not shared |
+| commit 5f9eb86 | 18.9 minutes | 124.0 minutes | 8 cores, not shared |
 
-The budget is 180 CPU-minutes. The runs of commits 62fee46, d7f5eb0 and 56d03ee did the same simulations and gave the same figures, yet took 162.9, 178.0 and 217.8 CPU-minutes, so the machine's speed varied by a third between them. The run of commit 56d03ee is over the budget, and CI does not reliably stay under it until its work is cut. The model bench takes about 11 CPU-minutes of it (block simulations and its own doubler run). On a 2-core machine CI would take about half its CPU time in wall time, under the 120 minutes that CI has.
+The budget is 150 CPU-minutes, with no signoff job over 20 minutes. The run of commit 5f9eb86 took 124.0 CPU-minutes; the runs up to commit 56d03ee did the same work as each other and varied by a third, so a slower machine could take about a fifth more. Its work was cut from that of commit 8e7bba3, which was just over the budget, by leveling the doubler for 40 cycles at 1 mA above 1.2 V peak, taking the windows 3 cycles after the freeze and ending the cold start-up run at 11.5 us (doc/failures.rst, Leveling cut on the typed warm starts). In that run the 22 doubler runs took about 67 minutes and the 4 startup runs about 34, by the age of each run folder with 8 runs at a time. The longest signoff job was the run of the doubler configuration, 16.4 minutes of wall time (its spec check 904 s and its faults 79 s), and the longest single simulation a startup run, 8.3 to 9.0 minutes. The core configuration took under 2 minutes. On a 2-core machine CI would take, by estimate, about half its CPU time in wall time, some 62 minutes, under the 120 minutes that CI has there.
 
-The core configuration (signoff/core.toml) also passed DRC, LVS and capacitance extraction of the drawn core (area 63249 um2), and its planted layout fault (foot_via_missing) was caught by LVS. The planted circuit faults bias_no_start, pg_timer_missing and reference_width_slip were caught by their rows. reference_width_slip types the width of cmp_n's reference source as 80 um in place of 8 um, draws the core again from the patched cells, and moves the quiescent current that the model bench and the iq bench print over its limit of 120 uA (139.03 uA in a scratch iq run at tt).
+The core configuration (signoff/core.toml) also passed DRC, LVS and capacitance extraction of the drawn core (area 65054 um2, 2438 fF of wire), and its planted layout fault (foot_via_missing) was caught by LVS. The planted circuit faults bias_no_start, pg_timer_missing and reference_width_slip were caught by their rows. reference_width_slip types the width of cmp_n's reference source as 80 um in place of 8 um, draws the core again from the patched cells, and moves the quiescent current that the model bench and the iq bench print over its limit of 120 uA (139.03 uA in a scratch iq run at tt on the layout before the power path and the matched comparators).
 
 Rows not met, and the parts of the specification not built yet, are listed with their reasons in signoff/pending. The default offset code is 01 on every pin (on_n, off_n, on_p, off_p).
 
