@@ -349,7 +349,7 @@ The current for the IP itself is split by part in Internal consumption, section 
 Mismatch
 --------
 
-``make mismatch`` on commit 98c630c ran the doubler bench with 30 mismatch samples of every device at tt and at ss_cold, 1.4 V peak and 1 mA (extracted core). The full tables, the turn-off timing of each switch and the refused samples are in Mismatch (doc/mismatch.rst).
+``make mismatch`` on commit 98c630c ran the doubler bench with 30 mismatch samples of every device at tt and at ss_cold, 1.4 V peak and 1 mA (extracted core), with the bench's former leveling of 50 cycles, which CI now cuts to 40 at 1.4 V. The full tables, the turn-off timing of each switch and the refused samples are in Mismatch (doc/mismatch.rst).
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Mismatch
 ========
 
-This page records ``make mismatch`` on commit 98c630c: the doubler bench at tt and at ss_cold, 1.4 V peak and 1 mA, with a nominal run and 30 mismatch samples at each, on the extracted core, with bias, startup and power_good from their schematics (``signoff sim signoff/kobnfc_doubler.toml doubler --corner tt,ss_cold --at vdd=1.4 --at iload=0.001 --samples 30 -j 7``, 62 runs in 45 minutes of wall time on 8 cores). signoff sim draws sample k with seed k from the kit's mismatch models of every device, in the core and in the three schematic cells, so a rerun gives the same samples. The comparators' input and reference devices and their mirrors are the unit-finger, common-centroid groups with dummies of doc/layout.rst (Matching). CI runs 6 samples at tt in the rows pce_mismatch, vout_mismatch and reverse_mismatch (README, Results); this sweep is outside CI.
+This page records ``make mismatch`` on commit 98c630c: the doubler bench at tt and at ss_cold, 1.4 V peak and 1 mA, with a nominal run and 30 mismatch samples at each, on the extracted core, with bias, startup and power_good from their schematics (``signoff sim signoff/kobnfc_doubler.toml doubler --corner tt,ss_cold --at vdd=1.4 --at iload=0.001 --samples 30 -j 7``, 62 runs in 45 minutes of wall time on 8 cores). On that commit the doubler bench leveled for 50 cycles at 1 mA and took its window 10 cycles after the freeze. Since commit 5c5de38 it levels for 40 cycles at 1.4 V and takes its window 3 cycles after the freeze, and the sweep has not been run again with that bench. signoff sim draws sample k with seed k from the kit's mismatch models of every device, in the core and in the three schematic cells, so a rerun gives the same samples. The comparators' input and reference devices and their mirrors are the unit-finger, common-centroid groups with dummies of doc/layout.rst (Matching). CI runs 6 samples at tt in the rows pce_mismatch, vout_mismatch and reverse_mismatch (README, Results); this sweep is outside CI.
 
 The turn-off lateness of a switch is the time from the reversal of its current to the end of its conduction window (the gate 0.4 V from its off rail, the window of the reverse charge), averaged over the 20 cycles of the window, so a switch that turns off after its current has reversed gives a positive figure. kobnfc/mismatch.py computes it from each run's waveform.
 
