@@ -161,7 +161,7 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - CI took 217.8 CPU-minutes for work that measured 163 to 178 on other runs, against a budget now of 150.
      - risks landing on a slower or smaller CI machine
      - The doubler runs level for 40 to 60 cycles in place of 70 or 100 and take their window 3 cycles after the freeze in place of 10, the startup bench takes its final from a 10-cycle window of the warm run and ends its cold run at 11.5 us in place of 24 us (``make startup_long`` runs 40 us), and the core bench settles for 10 cycles in place of 30 (doc/failures.rst, Leveling, cold run and settle cut, Warm start typed on the former cells, and Leveling cut on the typed warm starts).
-     - CPU and wall time of the CI run in the README (CI run of commit 5f9eb86: 124.0 CPU-minutes and 18.9 minutes of wall time)
+     - CPU and wall time of the CI run in the README (CI run of commit 5f9eb86: 124.0 CPU-minutes and 18.9 minutes of wall time; the same work in the CI run of commit f3959f5: 161.6 CPU-minutes and 24.5 minutes, over the budget, so a further cut is still needed)
    * - E1
      - Reduced bias alone cuts too little of the internal current for the start-up row, since gate charge and drivers scale with vout, capacitance and frequency.
      - blocks startup

@@ -39,7 +39,7 @@ kobnfc-doubler is a 13.56 MHz active voltage doubler for a batteryless NFC senso
 
 ## Results
 
-The table gives the worst figure of each row over the corners and mismatch samples that the row names, with the range of the figures. Every figure comes from the CI run of commit 5f9eb86: `.ci/run` on a clean clone, which ended in SIGNOFF OPEN for both configurations. The core (N1, P1 and both comparators) is simulated from its extracted layout in every doubler, startup, core and model row, with the series resistance of its three power terminals, computed from the drawn straps and vias at 85 C, in the top cell; wire resistance beyond these three terminals is not extracted. bias, startup and power_good are simulated from their schematics, with estimated wire loads on their internal nodes, since they are not drawn. signoff labels the doubler configuration's figures "schematic" because three of its four cells are, although the core in them is extracted. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner. Project rows are the project's own, beside the specification's.
+The table gives the worst figure of each row over the corners and mismatch samples that the row names, with the range of the figures. Every figure comes from the CI run of commit 5f9eb86: `.ci/run` on a clean clone, which ended in SIGNOFF OPEN for both configurations. The CI run of commit f3959f5, which changed only documents and the reasons of open items, gave the same figures, every one, and ended the same way. The core (N1, P1 and both comparators) is simulated from its extracted layout in every doubler, startup, core and model row, with the series resistance of its three power terminals, computed from the drawn straps and vias at 85 C, in the top cell; wire resistance beyond these three terminals is not extracted. bias, startup and power_good are simulated from their schematics, with estimated wire loads on their internal nodes, since they are not drawn. signoff labels the doubler configuration's figures "schematic" because three of its four cells are, although the core in them is extracted. Corners are tt (1.4 V peak, 27 C), ss_cold (1.2 V, -20 C), ss_hot (1.2 V, 85 C) and ff_hot (1.6 V, 85 C); rows with a supply of their own run at it in every corner. Project rows are the project's own, beside the specification's.
 
 | Row | Condition | Limit | Worst figure, where, and range | Status |
 |---|---|---|---|---|
@@ -92,8 +92,9 @@ The return_ceiling bound of 1.710 V was taken from the ripple valley at ss_hot, 
 | commit 83598ce | 19.4 minutes to its failure | not recorded | the CI run on record for that commit; failed, one window refused for drift |
 | commit 8e7bba3 | 21.9 minutes | 150.2 minutes | 8 cores, not shared |
 | commit 5f9eb86 | 18.9 minutes | 124.0 minutes | 8 cores, not shared |
+| commit f3959f5 | 24.5 minutes | 161.6 minutes | 8 cores, not shared; the same work and figures as commit 5f9eb86 |
 
-The budget is 150 CPU-minutes, with no signoff job over 20 minutes. The run of commit 5f9eb86 took 124.0 CPU-minutes; the runs up to commit 56d03ee did the same work as each other and varied by a third, so a slower machine could take about a fifth more. Its work was cut from that of commit 8e7bba3, which was just over the budget, by leveling the doubler for 40 cycles at 1 mA above 1.2 V peak, taking the windows 3 cycles after the freeze and ending the cold start-up run at 11.5 us (doc/failures.rst, Leveling cut on the typed warm starts). In that run the 22 doubler runs took about 67 minutes and the 4 startup runs about 34, by the age of each run folder with 8 runs at a time. The longest signoff job was the run of the doubler configuration, 16.4 minutes of wall time (its spec check 904 s and its faults 79 s), and the longest single simulation a startup run, 8.3 to 9.0 minutes. The core configuration took under 2 minutes. On a 2-core machine CI would take, by estimate, about half its CPU time in wall time, some 62 minutes, under the 120 minutes that CI has there.
+The budget is 150 CPU-minutes, with no signoff job over 20 minutes. The run of commit 5f9eb86 took 124.0 CPU-minutes, but the run of commit f3959f5, with the same simulations and the same figures, took 161.6, over the budget, and its run of the doubler configuration took 21.4 minutes of wall time (spec check 1187 s, faults 98 s), over 20. The machine's speed varied by 30 % between the two, as it had by a third between the runs up to commit 56d03ee, so CI does not yet stay reliably inside its budget, and its work needs a further cut of about a fifth. Its work was cut from that of commit 8e7bba3, which was just over the budget, by leveling the doubler for 40 cycles at 1 mA above 1.2 V peak, taking the windows 3 cycles after the freeze and ending the cold start-up run at 11.5 us (doc/failures.rst, Leveling cut on the typed warm starts). In that run the 22 doubler runs took about 67 minutes and the 4 startup runs about 34, by the age of each run folder with 8 runs at a time. In the run of commit 5f9eb86 the run of the doubler configuration took 16.4 minutes of wall time (its spec check 904 s and its faults 79 s), and the longest single simulation, a startup run, 8.3 to 9.0 minutes (10.9 to 11.7 minutes in the run of commit f3959f5). The core configuration took under 2 minutes. On a 2-core machine CI would take, by estimate, about half its CPU time in wall time, some 62 minutes, under the 120 minutes that CI has there.
 
 The core configuration (signoff/core.toml) also passed DRC, LVS and capacitance extraction of the drawn core (area 65054 um2, 2438 fF of wire), and its planted layout fault (foot_via_missing) was caught by LVS. The planted circuit faults bias_no_start, pg_timer_missing and reference_width_slip were caught by their rows. reference_width_slip types the width of cmp_n's reference source as 80 um in place of 8 um, draws the core again from the patched cells, and moves the quiescent current that the model bench and the iq bench print over its limit of 120 uA (139.03 uA in a scratch iq run at tt on the layout before the power path and the matched comparators).
 
