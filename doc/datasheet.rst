@@ -90,7 +90,7 @@ Operating conditions
      - 0.5
      - pF
 
-The characteristics below were simulated with a coil of 1 uH, a Q of 20 and 1 pF of self-capacitance, tuned outside the IP, and with 1 nF from vout to vss. The load is a current sink on vout.
+The characteristics below were simulated with a coil of 1 uH, a Q of 20 and 1 pF of self-capacitance, tuned outside the IP by a capacitor of 1/(omega^2 L) less 10 pF (127.8 pF) from vin to vss, and with 1 nF from vout to vss. With the IP's input capacitance at the carrier (18.99 pF at tt) this tuning leaves the tank about 10 pF over resonance at 13.56 MHz. The load is a current sink on vout.
 
 The load must be connected through a switch that pg drives, such as a 100 um wide HV NMOS, and must not draw its current before pg rises. A load of 1 mA on vout from power-up, or kept on through a brown-out, can hold the doubler in its passive phase, from which it cannot carry that load. pg falls to vss as soon as su rises and rises to vout only after su has stayed low for 20 to 100 us, so a field too weak for the load makes the load cycle at that delay rather than within a few microseconds.
 
@@ -118,8 +118,11 @@ The Source column of the table names for each figure whether it comes from the e
    * - consumption
      - ``make consumption`` at commit 2748596, tt, 1.4 V peak and 1 mA (Internal consumption), on the cells before the matched comparators, whose unit fingers raised iq by 4.4 uA; not run since
      - schematic
+   * - comparators
+     - the model bench at tt of ``signoff sim signoff/kobnfc_doubler.toml model --corner tt`` on the tree of commit 5133493, with the drawn power path and the matched comparators: the block simulations at 1.4 V peak and 27 C with vout held at vrail = 2.6 V (Block parameters of the model), whose parameters the bench prints in its log (Comparators and pass devices)
+     - extracted
    * - blocks
-     - the model bench at tt (``signoff sim`` of the tree of commit 458b31f, 1.4 V peak, 27 C, vout held at vrail = 2.6 V): the block simulations, which wrote the tt parameter file of the model (Block parameters of the model), and one doubler run at 1.4 V peak and 1 mA, on the layout before the power path and the matched comparators. The model bench of CI runs the same block simulations on the present layout, and its parameters are printed in its log
+     - the model bench at tt (``signoff sim`` of the tree of commit 458b31f, 1.4 V peak, 27 C, vout held at vrail = 2.6 V): the block simulations, which wrote the tt parameter file of the model (Block parameters of the model), and one doubler run at 1.4 V peak and 1 mA, on the layout before the power path and the matched comparators
      - extracted
    * - model
      - the model of commit f2df57e on the tt parameter file of run blocks (Model)
@@ -376,7 +379,7 @@ At ss_cold four samples still drifted after 50 cycles of leveling, and sample 15
 Comparators and pass devices
 ----------------------------
 
-Every figure in this section comes from run blocks, whose methods are given in Block parameters of the model. Each is a typical figure at tt, with no mismatch, and the block parameters at the other corners are listed in Model over the range. The offsets are those of the circuit before any per-part trim.
+Every figure in this section comes from run comparators, the block simulations on the shipped core, whose methods are given in Block parameters of the model. Each is a typical figure at tt, with no mismatch. The block parameters at the other corners are listed in Model over the range, from the layout before the power path and the matched comparators. The offsets are those of the circuit before any per-part trim.
 
 .. list-table::
    :header-rows: 1
@@ -387,18 +390,18 @@ Every figure in this section comes from run blocks, whose methods are given in B
      - P1
      - Unit
    * - On-resistance, gate fully driven, 10 to 30 mV across the switch
-     - 8.93
-     - 15.03
+     - 9.24
+     - 15.06
      - ohm
    * - Gate charge drawn from vout per cycle, with the drivers' crowbar current
-     - 4.77
-     - 4.77
+     - 5.15
+     - 5.23
      - pC
 
 Trip levels
 ~~~~~~~~~~~
 
-A trip level is VD at the trip, relative to vss for cmp_n and to vout for cmp_p. The turn-on levels are also given as the time by which the trip comes before VD crosses vss (N1) or vout (P1), which is the level over the slope of VD at the trip. That slope is taken from a sine of the input peak (1.4 V) at 13.56 MHz centred on half of vrail (1.3 V), which VD follows while both switches are off, as the jitter estimate takes it (``kobnfc.blocks.vd_slope``). At code 01 it is 73.0 mV/ns at the turn-on level of cmp_n and 74.2 mV/ns at that of cmp_p. A turn-off level trips while its switch conducts, when VD is the switch current times the on-resistance rather than that sine, so it is given as the forward current at the trip, the level over the on-resistance.
+A trip level is VD at the trip, relative to vss for cmp_n and to vout for cmp_p. The turn-on levels are also given as the time by which the trip comes before VD crosses vss (N1) or vout (P1), which is the level over the slope of VD at the trip. That slope is taken from a sine of the input peak (1.4 V) at 13.56 MHz centred on half of vrail (1.3 V), which VD follows while both switches are off, as the jitter estimate takes it (``kobnfc.blocks.vd_slope``). At code 01 it is 74.9 mV/ns at the turn-on level of cmp_n and 78.8 mV/ns at that of cmp_p. A turn-off level trips while its switch conducts, when VD is the switch current times the on-resistance rather than that sine, so it is given as the forward current at the trip, the level over the on-resistance.
 
 .. list-table::
    :header-rows: 1
@@ -413,41 +416,41 @@ A trip level is VD at the trip, relative to vss for cmp_n and to vout for cmp_p.
      - off_p (mV)
      - off_p current (mA)
    * - 00
-     - 149.8
-     - 2.20
-     - -169.6
-     - 2.41
-     - -63.1
-     - 7.07
-     - 64.7
-     - 4.31
+     - 163.9
+     - 2.35
+     - -208.7
+     - 2.79
+     - -69.0
+     - 7.47
+     - 71.6
+     - 4.75
    * - 01
-     - 192.5
-     - 2.64
-     - -203.9
-     - 2.75
-     - -72.7
-     - 8.14
-     - 77.5
-     - 5.15
+     - 210.6
+     - 2.81
+     - -248.8
+     - 3.16
+     - -78.7
+     - 8.52
+     - 82.2
+     - 5.46
    * - 10
-     - 238.7
-     - 3.07
-     - -247.2
-     - 3.14
-     - -81.2
-     - 9.09
-     - 90.8
-     - 6.04
+     - 260.9
+     - 3.26
+     - -299.3
+     - 3.59
+     - -88.1
+     - 9.54
+     - 92.3
+     - 6.13
    * - 11
-     - 280.9
-     - 3.43
-     - -279.3
-     - 3.42
-     - -90.1
-     - 10.09
-     - 102.3
-     - 6.81
+     - 306.8
+     - 3.65
+     - -336.6
+     - 3.89
+     - -97.2
+     - 10.52
+     - 102.2
+     - 6.79
 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -463,27 +466,27 @@ The delay runs from VD crossing the trip level to the gate crossing half of vout
      - on_p (ns)
      - off_p (ns)
    * - 5 mV
-     - 6.86
+     - 7.90
      - 8.69
-     - 5.62
-     - 10.17
+     - 5.99
+     - 9.93
    * - 20 mV
-     - 8.54
-     - 7.28
-     - 3.83
+     - 11.04
+     - 7.26
+     - 3.56
      - 9.62
    * - 100 mV
-     - 5.44
-     - 4.22
-     - 3.83
-     - 5.68
+     - 6.59
+     - 4.28
+     - 3.96
+     - 5.83
    * - 250 mV
-     - 3.40
-     - 3.11
-     - 3.15
-     - 4.06
+     - 3.94
+     - 3.17
+     - 3.32
+     - 4.16
 
-The figures at 5 mV are unreliable. The overdrive is counted from the trip level of a slow ramp in the same run, and the turn-on level of cmp_p moved by up to about 4 mV from one ramp to the next, which is nearly the overdrive itself (Block parameters of the model, section Accuracy). That is why the 5 mV delays of on_n and on_p are not longer than those at 20 mV, and both should be read as about 6 to 9 ns. At code 01 the turn-on advance (2.64 ns for cmp_n and 2.75 ns for cmp_p) is shorter than the turn-on delay at 100 mV (5.44 and 3.83 ns). In the doubler VD moves at up to about 100 mV/ns near the turn-on levels, so the overdrive reaches some hundred millivolts within the delay, and the delay at 250 mV (3.40 and 3.15 ns) is the one that sets the turn-on.
+The turn-on delays at 5 and 20 mV are unreliable, since a delay that falls with overdrive would be longest at 5 mV: the 5 mV delay of on_n is shorter than its delay at 20 mV, and the 20 mV delay of on_p is shorter than its delay at 100 mV. The overdrive is counted from the trip level of a slow ramp in the same run. On three of cmp_p's turn-on ramps (0.5, 1 and 2 mV/ns) the gate switched before VD reached that level, by up to 15 mV at 1 mV/ns, and these ramps were left out (Block parameters of the model, section Accuracy); a level that moves that much is as large as the overdrive itself. No cmp_n ramp was left out, and the cause of its short 5 mV figure is not known. At code 01 the turn-on advance (2.81 ns for cmp_n and 3.16 ns for cmp_p) is shorter than the turn-on delay at 100 mV (6.59 and 3.96 ns). In the doubler VD moves at up to about 100 mV/ns near the turn-on levels, so the overdrive reaches some hundred millivolts within the delay, and the delay at 250 mV (3.94 and 3.32 ns) is the one that sets the turn-on.
 
 Blanking and jitter
 ~~~~~~~~~~~~~~~~~~~
@@ -497,27 +500,27 @@ Blanking and jitter
      - cmp_p
      - Unit
    * - Hold-off, the on time with VD held 100 mV past the turn-off level
-     - 7.86
-     - 5.78
+     - 7.91
+     - 5.82
      - ns
    * - Hold-off less the turn-off delay at 100 mV
-     - 3.64
-     - 0.11
+     - 3.63
+     - 0.00
      - ns
    * - Lockout, from the turn-off to the next turn-on with VD held as above
-     - 49.4
-     - 47.1
+     - 48.9
+     - 46.7
      - ns
    * - Lockout less the turn-on delay at the overdrive of that step
-     - 45.0
-     - 43.7
+     - 44.2
+     - 43.3
      - ns
    * - Switching-instant jitter, estimate from .noise
      -
-     - 14.0
+     - 14.3
      - ps rms
 
-The measured hold-off contains the turn-off decision at 100 mV of overdrive, and the second row takes that delay out. The lockout likewise contains a turn-on decision, which the fourth row takes out, and it is two thirds of the 73.7 ns carrier period. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter is an estimate. The input-referred noise of each comparator's input stage from .noise is divided by the slope of VD at its turn-on level, and the larger of the two figures, that of cmp_p, is given (Block parameters of the model, section Jitter estimate).
+The measured hold-off contains the turn-off decision at 100 mV of overdrive, and the second row takes that delay out; for cmp_p the hold-off equals that delay to within 0.01 ns. The lockout likewise contains a turn-on decision, which the fourth row takes out, and it is two thirds of the 73.7 ns carrier period. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter is an estimate. The input-referred noise of each comparator's input stage from .noise is divided by the slope of VD at its turn-on level, and the larger of the two figures, that of cmp_p, is given (Block parameters of the model, section Jitter estimate).
 
 Loss breakdown
 --------------
@@ -603,6 +606,8 @@ Start-up
    :width: 640
 
 vout and su of the startup bench at tt, 1.2 V peak, with 1 nF and 10 kOhm on vout, from the CI run of commit eacb119 (extracted core, on the layout before the power path and the matched comparators; not drawn again since). Every node starts at 0 V, and the EMF is the one that gives 1.2 V peak at vin in steady state with 10 kOhm and the active IP as the load. su released at 9.262 us with vout at 1.9567 V, and vout reached 90% of its final 2.2708 V at 10.361 us. In the CI run of commit 5f9eb86 su released at 8.612 us with vout at 1.9606 V, and vout reached 90 % of its final 2.2648 V at 9.478 us.
+
+The start-up figures in this datasheet hold for the benches' tuning of the coil (Operating conditions). With the coil tuned to resonance with the IP's input capacitance, start-up is slower and misses 10 us.
 
 The start-up time is over its limit of 10 us at ss_cold (10.066 us, CI run of commit 5f9eb86), and it trades against the IP's own current. The startup bench freezes the EMF that gives 1.2 V peak into 10 kOhm with the active IP as part of the load, so a lower internal current lowers that EMF and with it the passive output that the first phase heads for. The model shows the trade at tt with the quiescent current and both gate charges scaled together, the EMF leveled again at each point as the bench does (run model, ``startup`` of kobnfc.model at each scale).
 

@@ -192,6 +192,11 @@ The plan of the doubler was reviewed before any circuit was drawn. The table bel
      - weakens figures, misleads
      - Estimated wire loads on every internal node of bias, startup and power_good (4 to 30 fF each, from the extraction of the drawn comparators), nw made a port of core with 0.230 pF of estimated junction in the top cell (computed from the drawn well), and the comments on the replica feed's squares, the armed Offset-2 current, the hold-off capacitors and cmp_p's code switches corrected. The release and return levels moved by at most 0.4 mV (doc/levels.rst).
      - levels bench at every corner (CI rows release_window, return_floor, return_ceiling); the power_good and bias benches at every corner (CI)
+   * - minor
+     - The datasheet's trip levels came from the layout before the matched comparators, up to a fifth smaller in size than the shipped core's.
+     - misleads
+     - Comparators and pass devices taken again from the shipped core.
+     - model bench at tt (CI)
 
 Code sweep
 ----------
