@@ -119,7 +119,7 @@ The Source column of the table names for each figure whether it comes from the e
      - ``make consumption`` at commit 2748596, tt, 1.4 V peak and 1 mA (Internal consumption), on the cells before the matched comparators, whose unit fingers raised iq by 4.4 uA; not run since
      - schematic
    * - comparators
-     - the model bench at tt of ``signoff sim signoff/kobnfc_doubler.toml model --corner tt`` on the tree of commit 5133493, with the drawn power path and the matched comparators: the block simulations at 1.4 V peak and 27 C with vout held at vrail = 2.6 V (Block parameters of the model), whose parameters the bench prints in its log (Comparators and pass devices)
+     - the model bench of the CI run of commit f9082a7, at tt, with the drawn power path and the matched comparators: the block simulations at 1.4 V peak and 27 C with vout held at vrail = 2.6 V (Block parameters of the model), whose parameters the bench prints in its log (Comparators and pass devices). ``signoff sim signoff/kobnfc_doubler.toml model --corner tt`` on the tree of commit 5133493 printed the same figures, every one
      - extracted
    * - blocks
      - the model bench at tt (``signoff sim`` of the tree of commit 458b31f, 1.4 V peak, 27 C, vout held at vrail = 2.6 V): the block simulations, which wrote the tt parameter file of the model (Block parameters of the model), and one doubler run at 1.4 V peak and 1 mA, on the layout before the power path and the matched comparators

@@ -185,7 +185,7 @@ Warm start typed on the former cells
 Leveling cut on the typed warm starts
    The CI run of commit 8e7bba3, the first in which every point of the merged cells gave its figure, took 150.2 CPU-minutes (user time of ``time .ci/run``) against the budget of 150, in 21.9 minutes of wall time. Its 22 doubler runs took about 87 minutes and its four startup runs about 41 (the age of each run folder, with 8 runs at a time). From the warm starts typed on the present cells the loop settles much faster than when 50 cycles were chosen: at tt, 1.4 V and 1 mA vout stayed within 0.5 mV of its window value from cycle 15 on, in the nominal run and in the six mismatch samples of CI (scratch runs with the whole transient saved). In those runs, and at ss_cold, 1.2 V and 2 mA and ff_hot, 1.6 V and 1 mA, a window placed 0 to 10 cycles after the freeze gave the same drift within 0.003 %, so the doubler's window now follows the freeze by 3 cycles. With 40 cycles of leveling at 1 mA the 12 points at 1 mA and the six samples drifted by at most 0.021 %, except ss_cold at 1.2 V, whose window drifted by +0.081 % and was refused, so 1 mA keeps 50 cycles at 1.2 V and 2 mA keeps 60. Against the CI run of commit 8e7bba3 the figures of those runs moved by at most 0.039 point of PCE, 0.00019 of vout_ratio and 0.009 point of reverse charge. The startup bench's warm run also takes its window 3 cycles after the freeze, and its cold run ends at 11.5 us in place of 12.5, 1.2 us after the latest release and 1.4 us after the latest t90 of that CI run (both at ss_cold, 10.295 and 10.066 us). Its final level moved by at most 0.4 mV, release and t90 stayed the same at ss_cold, ss_hot and ff_hot, and t90 at tt moved from 9.550 to 9.478 us, since vout crosses 90 % of the final on a slow part of its rise there (scratch runs of commit 8e7bba3 with the edits).
 
-   The cut brought the CI run of commit 5f9eb86 to 124.0 CPU-minutes, but the CI run of commit f3959f5 did the same simulations, with the same figures, in 161.6 CPU-minutes, and its run of the doubler configuration took 21.4 minutes of wall time. The cut is not enough on a machine that slow, and a further cut of about a fifth is not made yet.
+   The cut brought the CI run of commit 5f9eb86 to 124.0 CPU-minutes, but the CI run of commit f3959f5 did the same simulations, with the same figures, in 161.6 CPU-minutes, and its run of the doubler configuration took 21.4 minutes of wall time. The cut is not enough on a machine that slow, and a further cut of about a fifth is not made yet. The CI run of commit f9082a7, the same simulations again, took 305.3 CPU-minutes, and its four startup runs did not finish within their 20-minute time-out (README, CI time).
 
 Layout
 ------
