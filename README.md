@@ -95,7 +95,7 @@ The return_ceiling bound of 1.710 V was taken from the ripple valley at ss_hot, 
 | commit f3959f5 | 24.5 minutes | 161.6 minutes | 8 cores, not shared; the same work and figures as commit 5f9eb86 |
 | commit f9082a7 | 46.2 minutes | 305.3 minutes | 8 cores, not shared; the same work as commit 5f9eb86, whose figures it gave again but for startup, whose four runs timed out at 20 minutes |
 
-The budget is 150 CPU-minutes, with no signoff job over 20 minutes. The run of commit 5f9eb86 took 124.0 CPU-minutes, but the run of commit f3959f5, with the same simulations and the same figures, took 161.6, over the budget, and its run of the doubler configuration took 21.4 minutes of wall time (spec check 1187 s, faults 98 s), over 20. The machine's speed varied by 30 % between the two, as it had by a third between the runs up to commit 56d03ee, so CI does not yet stay reliably inside its budget, and its work needs a further cut of about a fifth. Its work was cut from that of commit 8e7bba3, which was just over the budget, by leveling the doubler for 40 cycles at 1 mA above 1.2 V peak, taking the windows 3 cycles after the freeze and ending the cold start-up run at 11.5 us (doc/failures.rst, Leveling cut on the typed warm starts). In that run the 22 doubler runs took about 67 minutes and the 4 startup runs about 34, by the age of each run folder with 8 runs at a time. In the run of commit 5f9eb86 the run of the doubler configuration took 16.4 minutes of wall time (its spec check 904 s and its faults 79 s), and the longest single simulation, a startup run, 8.3 to 9.0 minutes (10.9 to 11.7 minutes in the run of commit f3959f5). The core configuration took under 2 minutes. The run of commit f9082a7, which changed only documents, ran the same simulations about twice as slowly: 305.3 CPU-minutes, its doubler configuration's spec check 2210 s, each doubler run 6.6 to 8.9 minutes by the age of its folder, and the four startup runs did not finish within their 20-minute time-out, so the startup row gave no figure in that run. Every other row gave the figure of the run of commit 5f9eb86. On such a machine CI's work would have to be cut by half to meet the budget, and no such cut is made. On a 2-core machine CI would take, by estimate, about half its CPU time in wall time, some 62 minutes, under the 120 minutes that CI has there.
+The budget is 150 CPU-minutes, with no signoff job over 20 minutes. The run of commit 5f9eb86 took 124.0 CPU-minutes, but the run of commit f3959f5, with the same simulations and the same figures, took 161.6, over the budget, and its run of the doubler configuration took 21.4 minutes of wall time (spec check 1187 s, faults 98 s), over 20. The machine's speed varied by 30 % between the two, as it had by a third between the runs up to commit 56d03ee, so CI does not yet stay reliably inside its budget, and its work needs a further cut of about a fifth. Its work was cut from that of commit 8e7bba3, which was just over the budget, by leveling the doubler for 40 cycles at 1 mA above 1.2 V peak, taking the windows 3 cycles after the freeze and ending the cold start-up run at 11.5 us (doc/failures.rst, Leveling cut on the typed warm starts). In that run the 22 doubler runs took about 67 minutes and the 4 startup runs about 34, by the age of each run folder with 8 runs at a time. In the run of commit 5f9eb86 the run of the doubler configuration took 16.4 minutes of wall time (its spec check 904 s and its faults 79 s), and the longest single simulation, a startup run, 8.3 to 9.0 minutes (10.9 to 11.7 minutes in the run of commit f3959f5). The core configuration took under 2 minutes. The run of commit f9082a7, which changed only documents, ran the same simulations about twice as slowly: 305.3 CPU-minutes, its doubler configuration's spec check 2210 s, each doubler run 6.6 to 8.9 minutes by the age of its folder, and the four startup runs did not finish within their 20-minute time-out, so the startup row gave no figure in that run. Every other row gave the figure of the run of commit 5f9eb86. On such a machine CI's work would have to be cut by half to meet the budget, and no such cut is made. On a 2-core machine CI would take, by estimate, about half its CPU time in wall time: some 62 minutes at the speed of the run of commit 5f9eb86, under the 120 minutes that CI has there, but some 153 minutes at the speed of the run of commit f9082a7, over them.
 
 The core configuration (signoff/core.toml) also passed DRC, LVS and capacitance extraction of the drawn core (area 65054 um2, 2438 fF of wire), and its planted layout fault (foot_via_missing) was caught by LVS. The planted circuit faults bias_no_start, pg_timer_missing and reference_width_slip were caught by their rows. reference_width_slip types the width of cmp_n's reference source as 80 um in place of 8 um, draws the core again from the patched cells, and moves the quiescent current that the model bench and the iq bench print over its limit of 120 uA (139.03 uA in a scratch iq run at tt on the layout before the power path and the matched comparators).
 
